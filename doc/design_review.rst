@@ -1,0 +1,156 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    Findings of the plan reviews and their tests
+.. ------------------------------------------------------------------------------
+
+====================
+Design review record
+====================
+
+1. Findings
+===========
+
+The plan was reviewed twice before circuits were drawn, by reading and hand calculation. Each
+finding below is kept with its severity, the fix taken into the design and the test or run that
+covers it. A status of *planned* names the part of the work that will carry the test; such a
+test is not built yet and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - R1
+     - Band search counted the halved feedback clock, one count being 2.5 band steps, so the
+       search ended outside the varactor's reach in up to half of all starts.
+     - serious
+     - FCOUNT counts the 1.25 GHz node (625 counts in 0.5 us), then a three-band neighbour check.
+     - Logic bench over 244 to 256 MHz and 20 counter phases. *Planned* with the logic.
+       The fcount cell and its block bench (``benches/blocks/fcount.sp``) exist.
+   * - R2
+     - Lock declared on edge counts within a 19.5 MHz window, so an open loop 7 MHz off read
+       locked.
+     - serious
+     - Lock judged by phase from the PFD's lock-sample flip-flops.
+     - Logic bench cases (open loop, clamped vtune). *Planned* with the logic. The ``loop``
+       bench judges lock by phase error from the transistor waveforms, not by a flag.
+   * - R3
+     - Kvco budgeted over too narrow a vtune range, so f_c fell to 1.33 MHz after a
+       temperature swing.
+     - serious
+     - Varactor slices with staggered bias cover residual, preset spread and drift.
+     - ``vco`` bench prints Kvco at five tuning voltages (schematic, every corner). The model
+       case with a temperature ramp is *planned* with the model.
+   * - R4
+     - Bandwidth undefined, and the open-loop and closed-loop figures fell either side of the
+       row.
+     - serious
+     - The rows use the open-loop unity-gain frequency.
+     - pytest on an analytic type-II loop. *Planned* with the model.
+   * - R5
+     - XOR output reached the 1.2 V comparator at 1.43 V, and 10 GHz ripple beat with the
+       comparator clock.
+     - serious
+     - Second-order RC average level-shifted to about 0.6 V, and a 3:1 input mux.
+     - ``dutycmp`` bench: project rows ``dutycmp_device_voltage`` (at most 1.32 V) and
+       ``dutycmp_decision`` (one trim code either side, both swap states), every corner.
+   * - R6
+     - A stopped reference froze the logic with locked high while vtune ran to a rail.
+     - serious
+     - Watchdog in the feedback domain clears locked, sets ref_lost and engages the preset.
+     - Logic bench case and Icarus reset test. *Planned* with the logic.
+   * - R7
+     - Off bank switches biased at vdd saw 1.32 to 1.42 V.
+     - serious
+     - Off switches biased near 0.6 V through rppd.
+     - ``vco`` bench prints ``vmax_lv`` (Q of 10 and 12, codes 0, 15, 31, vtune at both
+       rails); project row ``vco_device_voltage`` holds it at 1.32 V at every corner.
+   * - R8
+     - The mux's off input carried full 5 GHz and leaked -31 to -41 dBc into the output.
+     - serious
+     - Separate bypass stage, tail off and inputs shunted in doubled mode; neutralised mux.
+     - ``outbuf`` bench: project row ``outbuf_leakage`` at most -55 dBc, every corner.
+   * - R9
+     - Random offsets of the limiter pairs gave -29 dBc at 1 sigma in both paths.
+     - serious
+     - Unit-instance limiter pairs with an offset DAC each, calibrated by the comparator.
+     - Doubler bench at 5 seeds (row ``subharmonic``). *Planned* with the drawn doubler.
+   * - R10
+     - The whole transistor loop and the trim search overran CI's time.
+     - serious
+     - Per-bench CPU budget, loop started at its lock voltage, one calibration decision per
+       run.
+     - Each bench prints ``ms_per_point``, recorded in the README; CI prints each bench's
+       wall time.
+   * - M1
+     - ready stayed high during recalibration after a mode change.
+     - minor
+     - ready drops during any recalibration.
+     - *Planned* with the logic.
+   * - M2
+     - The flow was timed at 125 MHz, not 128 MHz.
+     - minor
+     - Flow timed at 128 MHz.
+     - *Planned* with the flow.
+   * - M3
+     - Edge counts between reference edges read 19 or 21.
+     - minor
+     - ``count`` counts oscillator cycles in each feedback period.
+     - ``cycles`` bench, row ``count``; ``cycle_counts`` is tested in pytest.
+   * - M4
+     - A 5-bit trim at 0.6 deg spans 18.6 deg, not +-10 deg.
+     - minor
+     - Trim spans +-9 deg in 0.6 deg steps.
+     - Doubler block bench prints the phase at codes 0, 16 and 31.
+   * - M5
+     - 50 steps a cycle read the oscillator 0.13% low.
+     - minor
+     - 100 steps a cycle in the range rows.
+     - ``vco`` bench uses 100 steps a cycle.
+   * - M6
+     - The output stage at 5 mA gave only 100 mV per side.
+     - minor
+     - At least 300 mV peak differential, outbuf at 6 mA.
+     - ``outbuf`` bench prints ``out_swing_mv``.
+
+2. Second review
+================
+
+A second reading of the plan found the cases below. They are kept with their outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - S1
+     - A feedback clock that leads by more than 0.5 ns, or runs 3% fast, is never sampled
+       dirty by the reference-edge sample, so locked stays high at the wrong frequency.
+     - serious
+     - The PFD has a second sample flip-flop, clocked about 0.5 ns after each feedback edge.
+       The logic counts a cycle dirty if either sample is high.
+     - PFD block bench (``benches/blocks/pfd.sp``) reads ``dirty_fb`` for a 1 ns lead. The
+       logic-bench case with feedback 3% fast is *planned* with the logic.
+   * - S2
+     - The offset calibration cannot see the XOR's own input offsets, because the XOR's
+       average does not move while the other input toggles.
+     - serious
+     - The doubler has ``hold_i`` and ``hold_q``, which hold one limiter static so that each
+       path is calibrated from the XOR output with the XOR's offset included.
+     - Doubler block bench with ``hold_i`` asserted. The calibration sequence is *planned* with
+       the logic and the doubler bench.
+   * - S3
+     - The 8-code pass-difference rule rejects comparator offsets above 2 mV that the two
+       passes cancel, and two offset codes in one 8-bit register leave too little range.
+     - serious
+     - Offset DAC of 6 bits a path, range sized for 4 sigma of comparator and limiter offset.
+       Each offset code gets its own register, and the pass rule follows the DAC range.
+     - DAC range in the doubler block bench. Register map and the search rule are *planned*
+       with the logic.
