@@ -47,7 +47,7 @@ foreach modeval 1 0
 * first feedback edge with the reference held low
   tran 2p 40n
   let tfb = 0
-  meas tran tfb when v(xcore.fb)=v(vhalf) rise=1
+  meas tran tfb when v(xcore.fb)=v(vhalf) rise=2
   if tfb < 1n
     echo "no feedback edge in the first run"
     quit 1

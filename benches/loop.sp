@@ -42,7 +42,7 @@ save v(ref) v(xcore.fb) v(xcore.lp) v(xcore.ln) v(xcore.vtune) v(xcore.cpout) i(
 * first feedback edge with the reference held low
 tran 2p 40n
 let tfb = 0
-meas tran tfb when v(xcore.fb)=v(vhalf) rise=1
+meas tran tfb when v(xcore.fb)=v(vhalf) rise=2
 if tfb < 1n
   echo "no feedback edge in the first run"
   quit 1
