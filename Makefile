@@ -41,7 +41,7 @@ build/osdi/%.osdi: va/%.va
 block-%: all
 	@rm -rf build/blocks/$* && mkdir -p build/blocks/$*
 	@cp $(KIT)/libs.tech/ngspice/.spiceinit build/blocks/$*/
-	@echo 'setcs sourcepath = ( $$sourcepath $(CURDIR)/benches/blocks $(CURDIR)/build/xschem $(CURDIR)/spice $(CURDIR)/build/osdi )' >> build/blocks/$*/.spiceinit
+	@echo 'setcs sourcepath = ( $$sourcepath $(CURDIR)/build/xschem $(CURDIR)/spice $(CURDIR)/build/osdi $(CURDIR)/benches/blocks )' >> build/blocks/$*/.spiceinit
 	cd build/blocks/$* && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/benches/blocks/$*.sp > $*.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' $*.log; exit $$status
 
@@ -50,10 +50,10 @@ block-%: all
 test: all
 	$(PYTHON) -m pytest -q tests
 
-LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/tt
+LOOP_RUN := build/signoff/lock.sim.loop/spec/loop/tt
 
 lock: all
-	signoff sim signoff/pll.toml loop --corner tt
+	signoff sim benches/lock.toml loop --corner tt
 	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop.txt 1.2 doc/img/lock_transient.png
 
 clean:

@@ -35,7 +35,6 @@ voq5 oq5 0 {vdd*bit(offq, 5)}
 
 * mode, preset, divider ratio
 vmode  mode   0 {vdd*mode}
-vpre   preset 0 0
 vhi    hold_i 0 0
 vhq    hold_q 0 0
 vp0    p0     0 {vdd*bit(pcode, 0)}

@@ -152,5 +152,7 @@ A second reading of the plan found the cases below. They are kept with their out
      - serious
      - Offset DAC of 6 bits a path, range sized for 4 sigma of comparator and limiter offset.
        Each offset code gets its own register, and the pass rule follows the DAC range.
-     - DAC range in the doubler block bench. Register map and the search rule are *planned*
+     - The doubler block bench prints the DAC step and range: 0.142 deg a step, +-16.1 mV (I)
+       and +-13.5 mV (Q) at the limiter input, short of the 19 mV that 4 sigma asks. The range
+       is *open* and listed in ``signoff/pending``. Register map and search rule are *planned*
        with the logic.

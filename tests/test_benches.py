@@ -21,7 +21,7 @@ def load(name):
     return module
 
 
-cycles_post = load("cycles_post")
+cycles_post = load("cycles")
 loop_post = load("loop_post")
 
 

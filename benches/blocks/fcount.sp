@@ -33,6 +33,7 @@ cq9 q9 0 5f
 
 .control
 set num_threads=1
+let wrong = 0
 save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) i(vdd_dut) v(clk) v(en)
 
 * cases: en edges in the clock-low phase at 1.25 and 1.5 GHz, then in the clock-high phase
@@ -62,7 +63,7 @@ foreach index 1 2 3
     foreach k 0 1 2 3 4 5 6 7 8 9
       let bit = -1
       meas tran bit find v(q$k) at=$when
-      if bit < 0
+      if bit < -0.5
         let failed = 1
       end
       if bit > 0.6
@@ -82,18 +83,29 @@ foreach index 1 2 3
   end
 
   let idd = 1
+  let idd_stop = 1
   meas tran idd avg i(vdd_dut) from=10n to=100n
-  if failed > 0 or idd > 0
+  meas tran idd_stop avg i(vdd_dut) from=108n to=115n
+  if failed > 0 or idd > 0 or idd_stop > 0
     echo fcount measurement failed
     quit 1
   end
   let expected = fclk * 100e-9
+  if abs(count_stopped - expected) > 0.5 or abs(count_held - expected) > 0.5 or count_cleared > 0.5
+    let wrong = 1
+  end
   let idd_ma = -idd * 1e3
+  let idd_stop_ua = -idd_stop * 1e6
   echo fcount_{$tag}_expected = $&expected
   echo fcount_{$tag}_count = $&count_stopped
   echo fcount_{$tag}_count_held = $&count_held
   echo fcount_{$tag}_count_cleared = $&count_cleared
   echo fcount_{$tag}_idd_ma = $&idd_ma
+  echo fcount_{$tag}_idd_stopped_ua = $&idd_stop_ua
+end
+if wrong > 0
+  echo fcount count wrong
+  quit 1
 end
 quit 0
 .endc
