@@ -24,7 +24,7 @@ netlists: $(NETLISTS)
 
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $< > /dev/null
+	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/$(@D) $< > /dev/null
 	@test -s $@ || { echo "no netlist for $<"; exit 1; }
 
 # ---------------------------------------------------------------- behavioural models

@@ -112,7 +112,7 @@ def correction_ok(lead, lag):
     """Pump correction opposes both presets in one mode.
 
     With the reference leading, the feedback lags (positive phase error), so
-    the pump must raise vtune and the gap between the lead and lag runs must
+    the pump must raise vtune and the gap between the leading and lagging runs must
     close. Comparing the two runs cancels any common frequency offset.
     """
     raises = lead["swing"] > 0.0

@@ -4,23 +4,13 @@
 # ------------------------------------------------------------------------------
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import measure  # noqa: E402
+from windoubler import measure, spicerun  # noqa: E402
 
 VECTORS = ["v(ref)", "v(xcore.fb)", "v(xcore.lp)", "v(xcore.ln)", "v(xcore.vtune)"]
-
-
-def cpu_figures(log_text):
-    """CPU seconds and time points of the last transient run in an ngspice log."""
-    seconds = re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", log_text)
-    points = re.findall(r"Transient timepoints\s*=\s*([0-9]+)", log_text)
-    if not seconds or not points:
-        raise measure.MeasureError("no transient statistics in the run log")
-    return float(seconds[-1]), int(points[-1])
 
 
 def main():
@@ -34,7 +24,7 @@ def main():
     osc = measure.crossings(time, data["v(xcore.lp)"] - data["v(xcore.ln)"], 0.0)
     lock = measure.lock_check(ref, fb, osc, ratio=20, window=100, tolerance=2e-12)
 
-    seconds, points = cpu_figures((run / "run.log").read_text(errors="replace"))
+    seconds, points = spicerun.cpu((run / "run.log").read_text(errors="replace"))
 
     print(f"locked = {lock['locked']}")
     print(f"static_error_ps = {lock['static_error_s'] * 1e12:.3f}")
@@ -49,6 +39,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, spicerun.RunError) as error:
         print(f"loop_post: {error}", file=sys.stderr)
         sys.exit(1)

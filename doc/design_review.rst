@@ -83,8 +83,10 @@ test is not built yet and its row stands in ``signoff/pending``.
      - serious
      - Per-bench CPU budget, loop started at its lock voltage, one calibration decision per
        run.
-     - Each bench prints ``ms_per_point``, recorded in the README; CI prints each bench's
-       wall time.
+     - The vco and cycles benches print ``ms_per_point``, the loop post script too, and the
+       README records every bench's CPU time; CI prints each bench's wall time. The whole
+       loop measured about 40 ms a point (2.7 hours at tt), so it runs outside CI and its
+       rows are pending: the finding is *open* for the loop.
    * - M1
      - ready stayed high during recalibration after a mode change.
      - minor

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from windoubler import measure
+from windoubler import measure, spicerun
 
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
@@ -22,7 +22,6 @@ def load(name):
 
 
 cycles_post = load("cycles")
-loop_post = load("loop_post")
 
 
 # ---------------------------------------------------------------- count
@@ -76,9 +75,21 @@ def test_correction_common_offset_cancels():
 def test_cpu_figures_last_run():
     log = ("Transient analysis time = 1.5\nTransient timepoints = 100\n"
            "Transient analysis time = 12.0\nTransient timepoints = 4000\n")
-    assert loop_post.cpu_figures(log) == (12.0, 4000)
+    assert spicerun.cpu(log) == (12.0, 4000)
 
 
 def test_cpu_figures_missing():
-    with pytest.raises(measure.MeasureError):
-        loop_post.cpu_figures("no statistics here")
+    with pytest.raises(spicerun.RunError):
+        spicerun.cpu("no statistics here")
+
+
+# ---------------------------------------------------------------- measure lines
+
+def test_measured_value():
+    assert spicerun.measured("tfb                 =  4.381400e-08\n", "tfb") == 4.3814e-08
+
+
+def test_measured_failed():
+    log = "Error: measure  tfb  when(WHEN) : out of interval\n meas tran tfb ... failed!\n"
+    with pytest.raises(spicerun.RunError):
+        spicerun.measured(log, "tfb")
