@@ -118,7 +118,8 @@ The following table gives the figures measured at tt.
 
 The whole loop therefore runs outside CI (`make lock`, configuration `benches/lock.toml`), and
 its rows stand in `signoff/pending` until the MOSFET count comes down. `.ci/run` prints the wall
-time of every bench run after the sign-off.
+time of every bench run after the sign-off. A whole `.ci/run` on 8 cores took 58 minutes: 30 for
+the benches and 27 for the planted fault, which reruns cycles at every corner.
 
 ## 4. Tools
 
