@@ -78,7 +78,9 @@ criterion of the loop bench: no cycle slip, 20 oscillator cycles in every feedba
 the phase error drifting 1.97 ps over the last 100 reference cycles (limit 2 ps). The static
 phase error was 30 ps and the settling time 1.10 us, after a start that pumped 0.8 pC out of the
 filter (`doc/failures/loop-first-edge-kick.md`). That run took 3,025 s of CPU for 334,000
-points.
+points. It was made with the pfd and bias cells as they stood before the PFD lock samples were
+rebuilt and before the bias start-up was revised, and has not been repeated with the committed
+cells.
 
 ### 2.3 Blocks
 
@@ -90,7 +92,7 @@ The following table gives the main figure of each block bench at tt.
 | cp       | 0.59 mA vdd                     | 198 uA; UP and DN within 0.4% at 0.3 to 0.9 V                      |
 | lpf      | none                            | R1 9.03 kohm, C1 44.7 pF, C2 1.40 pF, R3 2.65 kohm, C3 0.70 pF     |
 | bias     | 0.25 mA vcc, 0.04 mA vdd        | 100.5 uA into the pump, vbt 0.516 V, vpreset 0.450 V, settles 14 ns after a 3 ns ramp |
-| vco      | 3.0 mA vcc, 0.05 mA vdd         | code 15: 4.975, 4.998, 5.022 GHz at vtune 0.3, 0.45, 0.6 V; Kvco 156 MHz/V at 0.45 V |
+| vco      | 3.0 mA vcc, 0.05 mA vdd         | code 15: 4.975, 4.998, 5.022 GHz at vtune 0.3, 0.45, 0.6 V; Kvco 156 MHz/V at 0.45 V (sign-off `vco` bench) |
 | vcobuf   | 1.0 mA vcc each                 | 331 mV per side into 40 fF                                         |
 | div2     | 0.95 mA vcc each                | divides at 5 and 6 GHz, 360 mV peak differential                   |
 | cml2cmos | 0.16 mA vdd                     | 49% duty, 192 ps                                                   |

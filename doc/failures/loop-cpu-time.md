@@ -1,0 +1,22 @@
+# Loop: CPU time of the whole transistor core
+
+## Failure
+
+The whole core at tt ran at about 40 ms of CPU a time point at a 5 ps step (runs of 10 ns and
+30 ns of the core with ngspice directly). The lock run needs about 1.2 us, 240,000 points and
+so about 2.7 hours, beyond CI's 120 minutes.
+
+## Cause
+
+The kit's PSP MOSFET model costs about 13 us per device per Newton iteration on this machine,
+whether or not the device switches, and the core held about 950 MOSFETs. fcount (362, ten kit
+flip-flops) and the doubler (150, mostly control inverters) were the largest. Neither KLU
+(about 5% faster) nor looser step control changed the figure much, because the 5 ps step limit
+sets the number of points.
+
+## Fix
+
+fcount was rebuilt from its own static toggle stages (133 MOSFETs), the doubler's control was
+reduced (80), and the PFD's lock samples were rebuilt (130 in all), which brings the core to about
+750. That is not enough: the loop bench runs outside CI (`make lock`) and the lock rows stay
+pending until the count and the run length come down further.
