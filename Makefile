@@ -5,14 +5,15 @@
 PDK_ROOT ?= /opt/pdk
 KIT      := $(PDK_ROOT)/ihp-sg13g2
 XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
-PYTHON   ?= python3
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VAMODELS := $(basename $(notdir $(wildcard va/*.va)))
 OSDI     := $(VAMODELS:%=build/osdi/%.osdi)
 
-.PHONY: all netlists osdi test lock clean
+.PHONY: all netlists osdi venv test lock lock-corners clean
 .SECONDARY:
 
 all: netlists osdi
@@ -35,10 +36,21 @@ build/osdi/%.osdi: va/%.va
 	@mkdir -p $(@D)
 	openvaf -o $@ $<
 
-# ---------------------------------------------------------------- block benches
-# make block-NAME runs benches/blocks/NAME.sp at tt in build/blocks/NAME.
+# ---------------------------------------------------------------- python environment
 
-block-%: all
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+# ---------------------------------------------------------------- block benches
+# make block-NAME runs benches/blocks/NAME.sp at tt in build/blocks/NAME. Only the
+# compiled models are made here; netlist the cells a bench needs first
+# (make build/xschem/CELL.spice), so that a cell under edit stops no other bench.
+
+block-%: osdi
 	@rm -rf build/blocks/$* && mkdir -p build/blocks/$*
 	@cp $(KIT)/libs.tech/ngspice/.spiceinit build/blocks/$*/
 	@echo 'setcs sourcepath = ( $$sourcepath $(CURDIR)/build/xschem $(CURDIR)/spice $(CURDIR)/build/osdi $(CURDIR)/benches/blocks )' >> build/blocks/$*/.spiceinit
@@ -47,14 +59,21 @@ block-%: all
 
 # ---------------------------------------------------------------- tests and runs
 
-test: all
+test: all venv
 	$(PYTHON) -m pytest -q tests
 
-LOOP_RUN := build/signoff/lock.sim.loop/spec/loop/tt
+LOOP_RUN = build/signoff/pll.sim.loop/spec/loop/$(1)
 
-lock: all
-	signoff sim benches/lock.toml loop --corner tt
-	$(PYTHON) benches/plot_lock.py $(LOOP_RUN)/loop.txt 1.2 doc/img/lock_transient.png
+lock: all venv
+	PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/pll.toml loop --corner tt
+	$(PYTHON) benches/plot_lock.py $(call LOOP_RUN,tt)/loop.txt 1.2 doc/img/lock_transient.png
+
+# whole transistor deck at slow and fast, outside CI
+lock-corners: all venv
+	for corner in slow fast; do \
+	  LOOP_WHOLE_DECK=1 PATH=$(CURDIR)/$(VENV)/bin:$$PATH signoff sim signoff/pll.toml loop --corner $$corner \
+	    | tee build/lock-$$corner.log; \
+	done
 
 clean:
 	rm -rf build

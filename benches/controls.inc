@@ -1,6 +1,8 @@
+* ------------------------------------------------------------------------------
 * controls.inc    Static control levels of the core
 * ------------------------------------------------------------------------------
-* Expects .param band, mode; everything else sits at its reset value.
+* Expects .param band, mode; everything else sits at its reset value. Each
+* level follows vdd, as the logic's register outputs do during the supply ramp.
 
 .param trim   = 16
 .param offi   = 32
@@ -9,44 +11,52 @@
 
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
-* band, trim, offsets
-vb0  b0  0 {vdd*bit(band, 0)}
-vb1  b1  0 {vdd*bit(band, 1)}
-vb2  b2  0 {vdd*bit(band, 2)}
-vb3  b3  0 {vdd*bit(band, 3)}
-vb4  b4  0 {vdd*bit(band, 4)}
-vt0  t0  0 {vdd*bit(trim, 0)}
-vt1  t1  0 {vdd*bit(trim, 1)}
-vt2  t2  0 {vdd*bit(trim, 2)}
-vt3  t3  0 {vdd*bit(trim, 3)}
-vt4  t4  0 {vdd*bit(trim, 4)}
-voi0 oi0 0 {vdd*bit(offi, 0)}
-voi1 oi1 0 {vdd*bit(offi, 1)}
-voi2 oi2 0 {vdd*bit(offi, 2)}
-voi3 oi3 0 {vdd*bit(offi, 3)}
-voi4 oi4 0 {vdd*bit(offi, 4)}
-voi5 oi5 0 {vdd*bit(offi, 5)}
-voq0 oq0 0 {vdd*bit(offq, 0)}
-voq1 oq1 0 {vdd*bit(offq, 1)}
-voq2 oq2 0 {vdd*bit(offq, 2)}
-voq3 oq3 0 {vdd*bit(offq, 3)}
-voq4 oq4 0 {vdd*bit(offq, 4)}
-voq5 oq5 0 {vdd*bit(offq, 5)}
+* band and its complement
+eb0   b0   0 vdd 0 {bit(band, 0)}
+eb1   b1   0 vdd 0 {bit(band, 1)}
+eb2   b2   0 vdd 0 {bit(band, 2)}
+eb3   b3   0 vdd 0 {bit(band, 3)}
+eb4   b4   0 vdd 0 {bit(band, 4)}
+eb0n  b0n  0 vdd 0 {1 - bit(band, 0)}
+eb1n  b1n  0 vdd 0 {1 - bit(band, 1)}
+eb2n  b2n  0 vdd 0 {1 - bit(band, 2)}
+eb3n  b3n  0 vdd 0 {1 - bit(band, 3)}
+eb4n  b4n  0 vdd 0 {1 - bit(band, 4)}
 
-* mode, preset, divider ratio
-vmode  mode   0 {vdd*mode}
-vhi    hold_i 0 0
-vhq    hold_q 0 0
-vp0    p0     0 {vdd*bit(pcode, 0)}
-vp1    p1     0 {vdd*bit(pcode, 1)}
+* trim and offsets
+et0   t0   0 vdd 0 {bit(trim, 0)}
+et1   t1   0 vdd 0 {bit(trim, 1)}
+et2   t2   0 vdd 0 {bit(trim, 2)}
+et3   t3   0 vdd 0 {bit(trim, 3)}
+et4   t4   0 vdd 0 {bit(trim, 4)}
+eoi0  oi0  0 vdd 0 {bit(offi, 0)}
+eoi1  oi1  0 vdd 0 {bit(offi, 1)}
+eoi2  oi2  0 vdd 0 {bit(offi, 2)}
+eoi3  oi3  0 vdd 0 {bit(offi, 3)}
+eoi4  oi4  0 vdd 0 {bit(offi, 4)}
+eoi5  oi5  0 vdd 0 {bit(offi, 5)}
+eoq0  oq0  0 vdd 0 {bit(offq, 0)}
+eoq1  oq1  0 vdd 0 {bit(offq, 1)}
+eoq2  oq2  0 vdd 0 {bit(offq, 2)}
+eoq3  oq3  0 vdd 0 {bit(offq, 3)}
+eoq4  oq4  0 vdd 0 {bit(offq, 4)}
+eoq5  oq5  0 vdd 0 {bit(offq, 5)}
+
+* mode, holds, divider ratio
+emode   mode     0 vdd 0 {mode}
+emodeb  mode_b   0 vdd 0 {1 - mode}
+ehi     hold_i   0 vdd 0 0
+ehib    hold_i_b 0 vdd 0 1
+ehq     hold_q   0 vdd 0 0
+ehqb    hold_q_b 0 vdd 0 1
+ep0     p0       0 vdd 0 {bit(pcode, 0)}
+ep1     p1       0 vdd 0 {bit(pcode, 1)}
 
 * counter stopped and cleared, comparator idle
-vfcen  fc_en    0 0
-vfcclr fc_clr   0 {vdd}
-vdsi   dc_sel_i 0 0
-vdsq   dc_sel_q 0 0
-vdsw   dc_swap  0 0
-vdclk  dc_clk   0 0
+efcen   fc_en    0 vdd 0 0
+efcclr  fc_clr   0 vdd 0 1
+edsw    dc_swap  0 vdd 0 0
+edclk   dc_clk   0 vdd 0 0
 
 * half supply for edge measurements
 vhalf  vhalf 0 {vdd/2}

@@ -16,55 +16,58 @@ vvdd    vdd     0   {vdd}
 vvss    vss     0   0
 
 * ---------------------------------------------------------------- XOR output, 10 GHz at the set duty
+* A source through 200 ohm stands in for the XOR's loads until the reworked doubler is in the deck.
 vxp     xps     0   pulse({vcc-swing} {vcc} 0 {edge} {edge} {duty*period-edge} {period})
 vxn     xns     0   pulse({vcc} {vcc-swing} 0 {edge} {edge} {duty*period-edge} {period})
 rxp     xps     xp  200
 rxn     xns     xn  200
 
-* ---------------------------------------------------------------- limiter outputs, 5 GHz
-* The unselected inputs carry 20 mV of opposite averages, so that leakage through the mux shows.
-vip     ips     0   sin({vcc-0.19}  0.2 5g)
-vin     ins     0   sin({vcc-0.21} -0.2 5g)
-vqp     qps     0   sin({vcc-0.21}  0.2 5g 0 0 90)
-vqn     qns     0   sin({vcc-0.19} -0.2 5g 0 0 90)
-rip     ips     ip  200
-rin     ins     in  200
-rqp     qps     qp  200
-rqn     qns     qn  200
-
 * ---------------------------------------------------------------- logic drivers
 * clk is the 125 MHz logic clock. swap is set after the first 100 ns.
 vclk    clks    0   pulse(0 {vdd} 2n 30p 30p 3.97n 8n)
 rclk    clks    clk 50
-vseli   sel_i   0   0
-vselq   sel_q   0   0
 vswap   swaps   0   pwl(0 0 100n 0 100.03n {vdd})
 rswap   swaps   swap 50
 
 * ---------------------------------------------------------------- comparator
-xdut xp xn ip in qp qn sel_i sel_q swap clk dec vcc vdd vss dutycmp
+xdut xp xn swap clk dec vcc vdd vss dutycmp
 cdec    dec     vss 5f
 
 * Start the first pole at the input's mean to save the long initial settling.
 .ic v(xdut.avgp)={vcc-swing/2} v(xdut.avgn)={vcc-swing/2}
 
 * The hold latch has no reset, so start it in one state to avoid resolving it at time zero.
-.ic v(xdut.held)=0 v(xdut.held_b)={vdd}
+.ic v(dec)=0 v(xdut.held_b)={vdd}
 
 .control
 set num_threads=1
-save v(xdut.avgp) v(xdut.avgn) i(vvcc) i(vvdd) v(clk) v(dec) v(vdd) v(vss) v(xdut.clk_b)
-+ v(xdut.cmpn) v(xdut.cmpp) v(xdut.gate_i) v(xdut.gate_q) v(xdut.gate_q_mid) v(xdut.gate_x)
-+ v(xdut.gate_x_b) v(xdut.gate_x_b_mid) v(xdut.head) v(xdut.held) v(xdut.held_b) v(xdut.latchn)
-+ v(xdut.latchp) v(xdut.noden) v(xdut.nodep) v(xdut.sel_i_slow) v(xdut.sel_q_slow) v(xdut.swap_b)
+save i(vvcc) i(vvdd) v(xdut.cmpp) v(xdut.cmpn)
++ v(dec)
++ v(vdd)
++ v(vss)
++ v(xdut.clk_slow)
++ v(xdut.cmpn)
++ v(xdut.cmpp)
++ v(xdut.head)
++ v(xdut.held_b)
++ v(xdut.latchn)
++ v(xdut.latchp)
++ v(xdut.mn)
++ v(xdut.mp)
++ v(xdut.noden)
++ v(xdut.nodep)
++ v(xdut.shiftn)
++ v(xdut.shiftp)
 + v(xdut.swap_slow)
++ v(xdut.swap_b)
 let ok   = 1
 let vmax = 0
 let ivcc = 0
 let ivdd = 0
 
 * ---------------------------------------------------------------- one code above, then one below
-* Decisions are read 2 ns after the last two clock edges of each 100 ns half.
+* The comparator decides on each falling clock edge. Decisions are read 6 ns after the last two
+* falling edges of each 100 ns half.
 foreach sign 1 -1
   alterparam duty = {0.5 + $sign*0.0034}
   reset
@@ -95,114 +98,79 @@ foreach sign 1 -1
   echo "duty $sign code: straight $&straight, swapped $&swapped, average $&millivolts mV"
 
   let peak = 0
-  foreach other xdut.clk_b vdd vss
-    let across = 99
-    let across = maximum(abs(v(clk) - v($other)))
-    let peak = peak + (across - peak)*(across gt peak)
-  end
-  foreach other xdut.head xdut.latchn xdut.latchp vdd vss
-    let across = 99
-    let across = maximum(abs(v(xdut.clk_b) - v($other)))
-    let peak = peak + (across - peak)*(across gt peak)
-  end
-  foreach other xdut.head xdut.noden vdd
-    let across = 99
-    let across = maximum(abs(v(xdut.cmpn) - v($other)))
-    let peak = peak + (across - peak)*(across gt peak)
-  end
-  foreach other xdut.head xdut.nodep vdd
-    let across = 99
-    let across = maximum(abs(v(xdut.cmpp) - v($other)))
-    let peak = peak + (across - peak)*(across gt peak)
-  end
-  foreach other xdut.held_b vdd vss
+  foreach other vdd vss xdut.held_b xdut.latchp
     let across = 99
     let across = maximum(abs(v(dec) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.gate_q xdut.gate_q_mid xdut.sel_i_slow vdd vss
+  foreach other xdut.clk_slow xdut.cmpn xdut.cmpp xdut.head xdut.held_b xdut.latchn xdut.latchp xdut.noden xdut.nodep xdut.swap_b xdut.swap_slow
     let across = 99
-    let across = maximum(abs(v(xdut.gate_i) - v($other)))
+    let across = maximum(abs(v(vdd) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.gate_q_mid xdut.sel_q_slow vdd vss
+  foreach other xdut.clk_slow xdut.held_b xdut.latchn xdut.latchp xdut.swap_b xdut.swap_slow
     let across = 99
-    let across = maximum(abs(v(xdut.gate_q) - v($other)))
+    let across = maximum(abs(v(vss) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.sel_q_slow vss
+  foreach other xdut.head xdut.latchn xdut.latchp
     let across = 99
-    let across = maximum(abs(v(xdut.gate_q_mid) - v($other)))
+    let across = maximum(abs(v(xdut.clk_slow) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.gate_x_b vdd vss
+  foreach other xdut.head xdut.noden
     let across = 99
-    let across = maximum(abs(v(xdut.gate_x) - v($other)))
+    let across = maximum(abs(v(xdut.cmpn) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.gate_x_b_mid xdut.sel_i_slow xdut.sel_q_slow vdd vss
+  foreach other xdut.head xdut.nodep
     let across = 99
-    let across = maximum(abs(v(xdut.gate_x_b) - v($other)))
+    let across = maximum(abs(v(xdut.cmpp) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.sel_i_slow xdut.sel_q_slow vdd
-    let across = 99
-    let across = maximum(abs(v(xdut.gate_x_b_mid) - v($other)))
-    let peak = peak + (across - peak)*(across gt peak)
-  end
-  foreach other xdut.noden xdut.nodep vdd
+  foreach other xdut.noden xdut.nodep
     let across = 99
     let across = maximum(abs(v(xdut.head) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.held_b xdut.latchp vdd vss
-    let across = 99
-    let across = maximum(abs(v(xdut.held) - v($other)))
-    let peak = peak + (across - peak)*(across gt peak)
-  end
-  foreach other xdut.latchn vdd vss
+  foreach other xdut.latchn
     let across = 99
     let across = maximum(abs(v(xdut.held_b) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.latchp xdut.noden xdut.nodep vdd vss
+  foreach other xdut.latchp xdut.noden xdut.nodep
     let across = 99
     let across = maximum(abs(v(xdut.latchn) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.noden xdut.nodep vdd vss
+  foreach other xdut.noden xdut.nodep
     let across = 99
     let across = maximum(abs(v(xdut.latchp) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other vdd
+  foreach other xdut.shiftn xdut.shiftp xdut.swap_b xdut.swap_slow
     let across = 99
-    let across = maximum(abs(v(xdut.noden) - v($other)))
+    let across = maximum(abs(v(xdut.mn) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other vdd
+  foreach other xdut.shiftn xdut.shiftp xdut.swap_b xdut.swap_slow
     let across = 99
-    let across = maximum(abs(v(xdut.nodep) - v($other)))
+    let across = maximum(abs(v(xdut.mp) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other vdd vss
+  foreach other xdut.swap_b xdut.swap_slow
     let across = 99
-    let across = maximum(abs(v(xdut.sel_i_slow) - v($other)))
+    let across = maximum(abs(v(xdut.shiftn) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other vdd vss
+  foreach other xdut.swap_b xdut.swap_slow
     let across = 99
-    let across = maximum(abs(v(xdut.sel_q_slow) - v($other)))
+    let across = maximum(abs(v(xdut.shiftp) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
-  foreach other xdut.swap_slow vdd vss
+  foreach other xdut.swap_slow
     let across = 99
     let across = maximum(abs(v(xdut.swap_b) - v($other)))
-    let peak = peak + (across - peak)*(across gt peak)
-  end
-  foreach other vdd vss
-    let across = 99
-    let across = maximum(abs(v(xdut.swap_slow) - v($other)))
     let peak = peak + (across - peak)*(across gt peak)
   end
   let vmax = vmax + (peak - vmax)*(peak gt vmax)

@@ -22,10 +22,14 @@ from windoubler.measure import MeasureError, crossings, frequency, read_wrdata  
 # Run plan
 # ------------------------------------------------------------------------------
 
-# All 32 codes at seven voltages would take about 25 CPU minutes a corner.
+# All 32 codes at seven voltages would take about 10 CPU minutes a corner.
 # The range runs therefore take both ends of the bank and both sides of every
 # carry into bits 1 to 4, each at both rails, which is where binary weighting
 # errors and the largest steps show.
+# Five codes across the bank also run at vpreset, from which the bench picks
+# the bands nearest 4.88 and 5.12 GHz. Those run across the tuning window, with their
+# neighbours at vpreset for the band step, and at both temperature ends for
+# the drift. The tuning window is where Kvco holds within 15%.
 RANGE_CODES   = (0, 1, 2, 3, 4, 7, 8, 15, 16, 23, 24, 30, 31)
 MIDDLE_CODE   = 15
 END_CODES     = (0, 31)
@@ -35,6 +39,12 @@ KVCO_REPORTED = (0.3, 0.45, 0.6, 0.75, 0.9)
 TABLE_LEVELS  = (0.3, 0.6, 0.9)
 VOLTAGE_CODES = (0, 15, 31)
 GAIN_CODES    = (31, 15)
+VPRESET       = 0.45
+PRESET_CODES  = (0, 8, 15, 23, 31)
+TUNE_WINDOW   = (0.15, 0.75)
+TARGETS       = (4.88e9, 5.12e9)
+TARGET_LEVELS = (0.0, 0.15, 0.45, 0.75, 1.2)
+DRIFT_TEMPS   = (-40.0, 125.0)
 
 STEPS_PER_CYCLE = 100
 F_CEILING       = 6.4e9
@@ -49,10 +59,11 @@ C_SIDE    = 2.5e-12
 AMPLITUDE = 0.4
 LOAD_DIV  = "40f"
 LOAD_DBL  = "40f"
+BIT_DRIVE = "2k"
 
-PORT_NETS = {"lp": "lp", "ln": "ln", "vtune": "vtune", "b0": "b0", "b1": "b1",
-             "b2": "b2", "b3": "b3", "b4": "b4", "vbt": "vbtcore", "vcc": "vcco",
-             "vdd": "vdd", "vss": "0"}
+BITS      = [f"b{k}" for k in range(5)] + [f"b{k}n" for k in range(5)]
+PORT_NETS = dict({"lp": "lp", "ln": "ln", "vtune": "vtune", "vbt": "vbtcore",
+                  "vcc": "vcco", "vdd": "vdd", "vss": "0"}, **{bit: bit for bit in BITS})
 
 TANK    = ["v(lp)", "v(ln)"]
 OUTPUTS = ["v(divp)", "v(divn)", "v(dblp)", "v(dbln)"]
@@ -129,7 +140,12 @@ def lv_devices(netlist):
 # ------------------------------------------------------------------------------
 
 def circuit(includes, code, level, q):
-    bits = "\n".join(f"Vb{k} b{k} 0 {{vdd*{(code >> k) & 1}}}" for k in range(5))
+    bits = []
+    for k in range(5):
+        on = (code >> k) & 1
+        bits += [f"Vb{k}  d{k}  0 {{vdd*{on}}}", f"Rb{k}  d{k}  b{k} {BIT_DRIVE}",
+                 f"Vbn{k} dn{k} 0 {{vdd*{1 - on}}}", f"Rbn{k} dn{k} b{k}n {BIT_DRIVE}"]
+    bits = "\n".join(bits)
     include_lines = "\n".join(f".include {path}" for path in includes)
     return f"""{include_lines}
 
@@ -147,12 +163,12 @@ Vset vset 0 dc {level}
 Rset vset vtune 1k
 Cset vtune 0 20p
 
-* band code
+* band code and its complement from register outputs of about 2 kOhm
 {bits}
 
 * tank, oscillator and buffers with their next stages stood in
 XL lp ln vcco 0 coil q={q}
-XV lp ln vtune b0 b1 b2 b3 b4 vbtcore vcco vdd 0 vco
+XV lp ln vtune {" ".join(BITS)} vbtcore vcco vdd 0 vco
 XB1 lp ln divp divn vbt vccb 0 vcobuf
 XB2 lp ln dblp dbln vbt vccb 0 vcobuf
 Cdivp divp 0 {LOAD_DIV}
@@ -177,10 +193,12 @@ quit
 
 
 def transient_deck(includes, code, levels, q, step, stop, kick, outputs, vectors):
+    # A later tran in the same deck starts without the coil current of the .ic
+    # kick and reads 6 MHz low at slow, so each run after the first follows a reset.
     runs = []
     for index, (level, output) in enumerate(zip(levels, outputs)):
         if index:
-            runs.append(f"alter vset dc = {level}")
+            runs += ["reset", f"alter vset dc = {level}"]
         runs += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
                  "rusage trantime",
                  f"wrdata {output} {' '.join(vectors)}"]
@@ -205,6 +223,25 @@ def ac_deck(includes, code, level, q, outputs):
             + control(runs))
 
 
+def at_temperature(run_dir, includes, temp):
+    """Includes with the corner header copied at another temperature.
+
+    The temperature is set in the header, not by option temp in the control
+    block, because option temp left the oscillator 4 MHz away from the same
+    deck with .temp at 125 C.
+    """
+    header = includes[0]
+    lines = [line for line in header.read_text().splitlines()
+             if not line.strip().lower().startswith(".temp")]
+    copy = run_dir / f"{header.stem}_{temp_label(temp)}{header.suffix}"
+    copy.write_text("\n".join(lines + [f".temp {temp:g}"]) + "\n")
+    return [copy] + list(includes[1:])
+
+
+def temp_label(temp):
+    return f"{'m' if temp < 0 else ''}{abs(temp):.0f}c"
+
+
 def kick_for(amplitude, q):
     """Differential .ic whose coil current holds the energy of the given amplitude."""
     series = 2 * np.pi * 5e9 * L_DIFF / q
@@ -226,10 +263,9 @@ def simulate(run_dir, env, name, text):
         if lowered.startswith("error") or "fatal" in lowered or "too small" in lowered:
             raise BenchError(f"{name}: {line.strip()} (see {log})")
 
-    # rusage reports a running total, so each run is a difference
-    totals = [float(value) for value in
-              re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", output)]
-    return list(np.diff([0.0] + totals))
+    # reset restarts the rusage total, so each figure is one run
+    return [float(value) for value in
+            re.findall(r"Transient analysis time\s*=\s*([0-9.eE+-]+)", output)]
 
 
 # ------------------------------------------------------------------------------
@@ -294,6 +330,19 @@ def loop_gain(active_path, passive_path):
     return 1.0 - g_active / g_passive
 
 
+def nearest_code(preset, target):
+    """Band whose frequency at vpreset lies nearest the target, inside the bank."""
+    codes = np.array([code for code, _ in preset], dtype=float)
+    inverse = np.array([1.0 / f ** 2 for _, f in preset])
+    order = np.argsort(inverse)
+    code = np.interp(1.0 / target ** 2, inverse[order], codes[order])
+    return int(np.clip(round(code), 1, 30))
+
+
+def target_label(f):
+    return f"{f / 1e9:.2f}".replace(".", "p")
+
+
 def label(level):
     return f"{level:.2f}".replace(".", "p")
 
@@ -350,7 +399,8 @@ def main():
 
     # band ends, with the device voltages at the watched codes
     for code in sorted((set(codes) | set(END_CODES)) - {MIDDLE_CODE}):
-        code_levels = RAILS + (TABLE_LEVELS if code in END_CODES else ())
+        code_levels = (RAILS + ((VPRESET,) if code in PRESET_CODES else ())
+                       + (TABLE_LEVELS if code in END_CODES else ()))
         vectors = full if code in VOLTAGE_CODES else TANK
         outputs = [f"code{code:02d}_{label(level)}.txt" for level in code_levels]
         simulate(run_dir, env, f"code{code:02d}", transient_deck(
@@ -373,6 +423,41 @@ def main():
                 steps_seen.append(steps)
                 peaks[(code, 12, level)] = device_peak(data, devices)
 
+    # bands nearest the ends of the range, tuning range and drift
+    picked = {}
+    drift = {}
+    if not args.quick:
+        preset = sorted((code, f) for (code, level), f in table.items() if level == VPRESET)
+        for target in TARGETS:
+            code = nearest_code(preset, target)
+            picked[target] = code
+            name = f"target{target_label(target)}"
+            wanted = [level for level in TARGET_LEVELS if (code, level) not in table]
+            runs = {name: (code, wanted)}
+            for neighbour in (code - 1, code + 1):
+                if (neighbour, VPRESET) not in table:
+                    runs[f"{name}_code{neighbour:02d}"] = (neighbour, [VPRESET])
+            for deck, (run_code, run_levels) in runs.items():
+                if not run_levels:
+                    continue
+                outputs = [f"{deck}_{label(level)}.txt" for level in run_levels]
+                simulate(run_dir, env, deck, transient_deck(
+                    includes, run_code, run_levels, 10, step, stop, kick[10], outputs, TANK))
+                for level, output in zip(run_levels, outputs):
+                    f, steps, _, _ = tank_run(run_dir / output, TANK)
+                    table[(run_code, level)] = f
+                    steps_seen.append(steps)
+
+            # same band and vtune at both ends of the temperature range
+            ends_hz = []
+            for temp in DRIFT_TEMPS:
+                deck = f"drift{target_label(target)}_{temp_label(temp)}"
+                simulate(run_dir, env, deck, transient_deck(
+                    at_temperature(run_dir, includes, temp), code, [VPRESET], 10, step, stop,
+                    kick[10], [f"{deck}.txt"], TANK))
+                ends_hz.append(tank_run(run_dir / f"{deck}.txt", TANK)[0])
+            drift[target] = tuple(ends_hz)
+
     # start-up from a small kick
     simulate(run_dir, env, "startup", transient_deck(
         includes, MIDDLE_CODE, [0.6], 10, STARTUP_STEP, STARTUP_STOP, STARTUP_KICK,
@@ -390,7 +475,8 @@ def main():
     if min(steps_seen) < STEPS_PER_CYCLE:
         raise BenchError(f"only {min(steps_seen):.1f} time steps in a cycle")
     ends = {code: (table[(code, RAILS[0])], table[(code, RAILS[1])])
-            for code in {code for code, _ in table}}
+            for code in {code for code, _ in table}
+            if (code, RAILS[0]) in table and (code, RAILS[1]) in table}
     overlaps, band_steps = [], []
     for code in sorted(ends):
         if code + 1 in ends:
@@ -430,6 +516,32 @@ def main():
     print(f"startup_ns = {startup * 1e9:.2f}")
     for code, gain in gains.items():
         print(f"loop_gain_code{code:02d} = {gain:.2f}")
+    margins = []
+    span = DRIFT_TEMPS[1] - DRIFT_TEMPS[0]
+    for target, code in picked.items():
+        name = target_label(target)
+        centre = table[(code, VPRESET)]
+        band_step = (table[(code - 1, VPRESET)] - table[(code + 1, VPRESET)]) / 2
+        cold, hot = drift[target]
+        drift_hz = hot - cold
+        need = 0.5 + abs(drift_hz) / band_step
+        down = (centre - table[(code, TUNE_WINDOW[0])]) / band_step
+        up = (table[(code, TUNE_WINDOW[1])] - centre) / band_step
+        down_rail = (centre - table[(code, RAILS[0])]) / band_step
+        up_rail = (table[(code, RAILS[1])] - centre) / band_step
+        margins += [down - need, up - need]
+        print(f"band_{name} = {code}")
+        print(f"f_{name}_vpreset_ghz = {centre / 1e9:.4f}")
+        print(f"band_step_{name}_mhz = {band_step / 1e6:.1f}")
+        print(f"drift_{name}_mhz = {drift_hz / 1e6:.1f}")
+        print(f"drift_{name}_ppm_k = {1e6 * drift_hz / centre / span:.1f}")
+        print(f"range_need_{name}_steps = {need:.2f}")
+        print(f"range_down_{name}_steps = {down:.2f}")
+        print(f"range_up_{name}_steps = {up:.2f}")
+        print(f"range_down_rail_{name}_steps = {down_rail:.2f}")
+        print(f"range_up_rail_{name}_steps = {up_rail:.2f}")
+    if margins:
+        print(f"range_margin_steps = {min(margins):.2f}")
     print(f"ms_per_point = {ms_per_point:.2f}")
 
     if args.plot:

@@ -54,7 +54,8 @@ test is not built yet and its row stands in ``signoff/pending``.
      - XOR output reached the 1.2 V comparator at 1.43 V, and 10 GHz ripple beat with the
        comparator clock.
      - serious
-     - Second-order RC average level-shifted to about 0.6 V, and a 3:1 input mux.
+     - Second-order RC average level-shifted to about 0.6 V. The 3:1 input mux was dropped
+       once each path came to be calibrated through the XOR (G4).
      - ``dutycmp`` bench: project rows ``dutycmp_device_voltage`` (at most 1.32 V) and
        ``dutycmp_decision`` (one trim code either side, both swap states), every corner.
    * - R6
@@ -83,10 +84,9 @@ test is not built yet and its row stands in ``signoff/pending``.
      - serious
      - Per-bench CPU budget, loop started at its lock voltage, one calibration decision per
        run.
-     - The vco and cycles benches print ``ms_per_point``, the loop post script too, and the
-       README records every bench's CPU time; CI prints each bench's wall time. The whole
-       loop measured about 40 ms a point (2.7 hours at tt), so it runs outside CI and its
-       rows are pending: the finding is *open* for the loop.
+     - The vco, pump, cycles and loop benches print ``ms_per_point``, the loop bench also its
+       MOSFET count and time points, and the README records them; CI prints each bench's
+       wall time. See G1 for the whole transistor loop.
    * - M1
      - ready stayed high during recalibration after a mode change.
      - minor
@@ -158,3 +158,112 @@ A second reading of the plan found the cases below. They are kept with their out
        and +-13.5 mV (Q) at the limiter input, short of the 19 mV that 4 sigma asks. The range
        is *open* and listed in ``signoff/pending``. Register map and search rule are *planned*
        with the logic.
+
+3. Review of the first loop
+===========================
+
+The first transistor loop was reviewed once built, from its netlists, the waveforms of the
+ten-cycle bench at tt and three short single-block runs. The findings below are kept with their
+outcome.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - F1
+     - The tuning node carries about 5 pF of varactor, but the filter assumed 0.3 pF, so the
+       loop crossed at 1.4 to 1.7 MHz with 42 to 45 deg of margin.
+     - serious
+     - Filter redesigned against the measured tuning-node admittance. With 200 uA no passive
+       filter reaches 60 deg at 2 MHz, so the pump runs at 600 uA (R1 3.40 kohm, C1 124.6 pF,
+       C2 1.00 pF, R3 1.21 kohm, C3 0.76 pF). The lag of the varactor gates behind vtune
+       (bias-tap ladder of the oscillator) was found on the way and costs 9 to 11 deg.
+     - ``benches/blocks/lpf.sp`` loads vtune with the vco netlist and ``benches/lpf_loop.py``
+       prints fc and margin at every corner (about 49 deg at nominal Kvco with the gate lag).
+       The margin is *open*: the bias-tap lag is listed in ``signoff/pending``, and the model
+       bench, which carries the rows, is *planned*.
+   * - F2
+     - Releasing the pump's preset switched the source mirror's gate and drew about 170 mV out
+       of the filter, the same in every run, which decided the ten-cycle sign check.
+     - serious
+     - The pump's source and sink run through preset, steered into the dummy, and preset
+       drives one switch between out and vpreset. The PFD has its own reset input.
+     - ``pump`` bench: project rows ``pump_release_step`` (at most 5 mV) and ``pump_sign``.
+       ``cycles`` releases the preset 32 ns before the first counted edge with the reference
+       running, and judges the sign from vtune against a run with no preset error.
+   * - F3
+     - Bias start-up devices of sg13_lv sat across vcc, up to 1.575 V at fast.
+     - serious
+     - The bias cell runs from vdd; vcc feeds only a resistor.
+     - ``devices`` bench: peak voltage across any two terminals of every sg13_lv device of
+       bias, vcobuf, div2, cml2cmos, doubler, bypass and outbuf in the whole core, coil Q of
+       12, both modes, with a project row for each cell at 1.32 V at every corner.
+   * - F4
+     - The bypass input shunt loaded the doubler's buffer, which gave the doubler 182 mV
+       instead of 341 mV of drive.
+     - serious
+     - The bypass input is isolated from the doubler's drive.
+     - Doubler block bench driven from the vcobuf with the bypass attached
+       (``benches/blocks/doubler.sp``), printing the 10 GHz swing and the DAC step in degrees.
+       The sign-off doubler bench is *planned* with the drawn doubler.
+
+The minor findings of that review are handled as follows. Each bench now finds its own band and
+starts the filter at its own corner's voltage. The cp block bench feeds iref_cp from a resistor
+and releases the preset with the pump running. The outbuf bench still drives ideal trapezoids
+(listed). The PFD has a reset input, and its lock samples are taken about 0.3 ns after each edge
+at tt, just after its 0.18 to 0.2 ns minimum pulse.
+
+4. Review of the changed plan
+=============================
+
+The plan as changed after the first loop's review was read once more with a linear model of the
+loop. Its findings are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - G1
+     - The whole transistor deck at three corners, with the model part first, could not fit
+       CI's 120 minutes.
+     - serious
+     - The core holds at most 300 MOSFETs, the whole deck runs at tt within 180,000 points and
+       starts from its operating point at full supply, and slow and fast take the settling run
+       and ten transistor cycles.
+     - ``loop`` bench prints its run, points, CPU seconds and ms a point; ``.ci/run`` prints
+       every bench's wall time.
+   * - G2
+     - Band steps of 28 to 33 MHz leave 2.95 steps of varactor range, and a 0.5 us count in the
+       neighbour check can leave 0.85 step.
+     - serious
+     - Neighbour check counted over 2 us; range stated in band steps at both band ends.
+     - ``vco`` bench prints the drift from -40 to 125 C and the range in band steps. The
+       logic-bench case of R1 is *planned* with the logic.
+   * - G3
+     - The loop deck's 5 ps step reads the oscillator 10 MHz slow, so a start at the model's
+       lock voltage is a frequency error.
+     - serious
+     - Band and lock voltage of every transistor deck come from oscillator runs at the deck's
+       own 6.25 ps step, at that corner.
+     - ``loop`` bench prints ``f_start_ghz`` (the oscillator over 20 ns before the first
+       reference edge) beside ``f_target_ghz``.
+   * - G4
+     - The swap sits after the level shift, so the level shift's offset stays.
+     - serious
+     - Each path is calibrated through the XOR with the other held static at each polarity.
+     - Doubler bench at 5 seeds. *Planned* with the logic and the drawn doubler.
+   * - G5
+     - The status register needed 9 bits, and the offset codes had no override.
+     - serious
+     - Sequencer state at 0x7, offset_override in ctrl.
+     - Logic bench reads every register. *Planned* with the logic.

@@ -16,6 +16,7 @@ module vco_va(outp, outn, vtune, vcc, vss);
     parameter real v0    = 0.6;
     parameter real fmin  = 1e9    from (0:inf);
     parameter real fmax  = 20e9   from (0:inf);
+    parameter real ctune = 0.0    from [0:inf);
 
     // output levels
     parameter real vdrop = 0.2;
@@ -49,6 +50,9 @@ module vco_va(outp, outn, vtune, vcc, vss);
             I(x) <+ cstate * (ddt(V(x)) + w * V(y) - gamp * w * V(x) * (1 - r2) - kick * w);
             I(y) <+ cstate * (ddt(V(y)) - w * V(x) - gamp * w * V(y) * (1 - r2));
         end
+
+        // tuning-node load of the varactor
+        I(vtune, vss) <+ ctune * ddt(V(vtune, vss));
 
         // output stage
         if (sharp > 0)

@@ -91,12 +91,15 @@ def cpu(log_text):
 def kit_cells(run_dir, netlist, sources):
     """A file with the kit's standard cells that sources use and netlist lacks.
 
+    A source is a file's path or a deck's text.
+
     Returns its path, or None when nothing is missing.
     """
     defined = set(re.findall(r"^\.subckt\s+(sg13g2_\w+)", netlist.read_text(), re.M | re.I))
     used = set()
     for source in sources:
-        used |= set(re.findall(r"\b(sg13g2_\w+)\s*$", source.read_text(), re.M | re.I))
+        text = source.read_text() if isinstance(source, Path) else source
+        used |= set(re.findall(r"\b(sg13g2_\w+)\s*$", text, re.M | re.I))
     missing = sorted(used - defined)
     if not missing:
         return None

@@ -4,271 +4,162 @@ K {}
 V {}
 S {}
 E {}
-T {div23.sch    E-TSPC 2/3 cell of the modular divider} -400 -700 0 0 0.5 0.5 {}
-C {ipin.sym} -600 -500 0 0 {name=p1 lab=clk}
-C {ipin.sym} -600 -460 0 0 {name=p2 lab=mod_in}
-C {ipin.sym} -600 -420 0 0 {name=p3 lab=p}
-C {opin.sym} -600 -380 0 0 {name=p4 lab=clk_out}
-C {opin.sym} -600 -340 0 0 {name=p5 lab=mod_out}
-C {iopin.sym} -600 -300 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -600 -260 0 0 {name=p7 lab=vss}
-T {Prescaler, swallows one clock when mod_in and p are high} 0 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -450 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -480 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -20 -450 0 0 {name=l2 lab=count1_n}
-C {lab_pin.sym} 20 -420 0 0 {name=l3 lab=ff1_u}
-C {lab_pin.sym} 20 -450 0 0 {name=l4 lab=vdd}
-T {first stage takes count1 or (count2 and swallow), 1u/0.5u} 40 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -350 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -380 0 0 {name=l5 lab=vdd}
-C {lab_pin.sym} 80 -350 0 0 {name=l6 lab=count2_n}
-C {lab_pin.sym} 120 -320 0 0 {name=l7 lab=ff1_v}
-C {lab_pin.sym} 120 -350 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 120 -280 0 0 {name=l9 lab=ff1_v}
-C {lab_pin.sym} 80 -250 0 0 {name=l10 lab=swallow_n}
-C {lab_pin.sym} 120 -220 0 0 {name=l11 lab=ff1_u}
-C {lab_pin.sym} 120 -250 0 0 {name=l12 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -230 0 0 {name=l13 lab=ff1_u}
-C {lab_pin.sym} -20 -200 0 0 {name=l14 lab=clk}
-C {lab_pin.sym} 20 -170 0 0 {name=l15 lab=ff1_x}
-C {lab_pin.sym} 20 -200 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -80 0 0 {name=M5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -110 0 0 {name=l17 lab=ff1_x}
-C {lab_pin.sym} -20 -80 0 0 {name=l18 lab=count1_n}
-C {lab_pin.sym} 20 -50 0 0 {name=l19 lab=ff1_w}
-C {lab_pin.sym} 20 -80 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 40 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} -80 10 0 0 {name=l21 lab=ff1_w}
-C {lab_pin.sym} -120 40 0 0 {name=l22 lab=count2_n}
-C {lab_pin.sym} -80 70 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} -80 40 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 40 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 10 0 0 {name=l25 lab=ff1_w}
-C {lab_pin.sym} 80 40 0 0 {name=l26 lab=swallow_n}
-C {lab_pin.sym} 120 70 0 0 {name=l27 lab=vss}
-C {lab_pin.sym} 120 40 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 -330 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 380 -300 0 0 {name=l30 lab=clk}
-C {lab_pin.sym} 420 -270 0 0 {name=l31 lab=ff1_y}
-C {lab_pin.sym} 420 -300 0 0 {name=l32 lab=vdd}
-T {1u/0.5u, divides a 3 GHz clock at tt} 440 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -150 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -180 0 0 {name=l33 lab=ff1_y}
-C {lab_pin.sym} 380 -150 0 0 {name=l34 lab=ff1_x}
-C {lab_pin.sym} 420 -120 0 0 {name=l35 lab=ff1_s}
-C {lab_pin.sym} 420 -150 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 0 {name=l37 lab=ff1_s}
-C {lab_pin.sym} 380 0 0 0 {name=l38 lab=clk}
-C {lab_pin.sym} 420 30 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 420 0 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -330 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 580 -300 0 0 {name=l42 lab=ff1_y}
-C {lab_pin.sym} 620 -270 0 0 {name=l43 lab=count1_n}
-C {lab_pin.sym} 620 -300 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -150 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 0 {name=l45 lab=count1_n}
-C {lab_pin.sym} 580 -150 0 0 {name=l46 lab=clk}
-C {lab_pin.sym} 620 -120 0 0 {name=l47 lab=ff1_t}
-C {lab_pin.sym} 620 -150 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l49 lab=ff1_t}
-C {lab_pin.sym} 580 0 0 0 {name=l50 lab=ff1_y}
-C {lab_pin.sym} 620 30 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 620 0 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 150 0 0 {name=C82 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 150 120 0 0 {name=l53 lab=ff1_x}
-C {lab_pin.sym} 150 180 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 350 150 0 0 {name=C85 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 350 120 0 0 {name=l55 lab=ff1_y}
-C {lab_pin.sym} 350 180 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 550 150 0 0 {name=C88 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 550 120 0 0 {name=l57 lab=count1_n}
-C {lab_pin.sym} 550 180 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -450 0 0 {name=M14 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -480 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 980 -450 0 0 {name=l60 lab=clk_out}
-C {lab_pin.sym} 1020 -420 0 0 {name=l61 lab=ff2_u}
-C {lab_pin.sym} 1020 -450 0 0 {name=l62 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1020 -230 0 0 {name=l63 lab=ff2_u}
-C {lab_pin.sym} 980 -200 0 0 {name=l64 lab=clk}
-C {lab_pin.sym} 1020 -170 0 0 {name=l65 lab=ff2_x}
-C {lab_pin.sym} 1020 -200 0 0 {name=l66 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -80 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1020 -110 0 0 {name=l67 lab=ff2_x}
-C {lab_pin.sym} 980 -80 0 0 {name=l68 lab=clk_out}
-C {lab_pin.sym} 1020 -50 0 0 {name=l69 lab=vss}
-C {lab_pin.sym} 1020 -80 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -330 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 1380 -300 0 0 {name=l72 lab=clk}
-C {lab_pin.sym} 1420 -270 0 0 {name=l73 lab=ff2_y}
-C {lab_pin.sym} 1420 -300 0 0 {name=l74 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -150 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -180 0 0 {name=l75 lab=ff2_y}
-C {lab_pin.sym} 1380 -150 0 0 {name=l76 lab=ff2_x}
-C {lab_pin.sym} 1420 -120 0 0 {name=l77 lab=ff2_s}
-C {lab_pin.sym} 1420 -150 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 0 {name=l79 lab=ff2_s}
-C {lab_pin.sym} 1380 0 0 0 {name=l80 lab=clk}
-C {lab_pin.sym} 1420 30 0 0 {name=l81 lab=vss}
-C {lab_pin.sym} 1420 0 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M20 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 -330 0 0 {name=l83 lab=vdd}
-C {lab_pin.sym} 1580 -300 0 0 {name=l84 lab=ff2_y}
-C {lab_pin.sym} 1620 -270 0 0 {name=l85 lab=count2_n}
-C {lab_pin.sym} 1620 -300 0 0 {name=l86 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -150 0 0 {name=M21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -180 0 0 {name=l87 lab=count2_n}
-C {lab_pin.sym} 1580 -150 0 0 {name=l88 lab=clk}
-C {lab_pin.sym} 1620 -120 0 0 {name=l89 lab=ff2_t}
-C {lab_pin.sym} 1620 -150 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 -30 0 0 {name=l91 lab=ff2_t}
-C {lab_pin.sym} 1580 0 0 0 {name=l92 lab=ff2_y}
-C {lab_pin.sym} 1620 30 0 0 {name=l93 lab=vss}
-C {lab_pin.sym} 1620 0 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1150 150 0 0 {name=C136 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1150 120 0 0 {name=l95 lab=ff2_x}
-C {lab_pin.sym} 1150 180 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 150 0 0 {name=C139 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1350 120 0 0 {name=l97 lab=ff2_y}
-C {lab_pin.sym} 1350 180 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1550 150 0 0 {name=C142 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1550 120 0 0 {name=l99 lab=count2_n}
-C {lab_pin.sym} 1550 180 0 0 {name=l100 lab=vss}
-T {Modulus flip-flop} 2000 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -450 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -480 0 0 {name=l101 lab=vdd}
-C {lab_pin.sym} 1980 -450 0 0 {name=l102 lab=mod_in}
-C {lab_pin.sym} 2020 -420 0 0 {name=l103 lab=ffm_u}
-C {lab_pin.sym} 2020 -450 0 0 {name=l104 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -350 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 -380 0 0 {name=l105 lab=vdd}
-C {lab_pin.sym} 2080 -350 0 0 {name=l106 lab=count2}
-C {lab_pin.sym} 2120 -320 0 0 {name=l107 lab=ffm_u}
-C {lab_pin.sym} 2120 -350 0 0 {name=l108 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 -230 0 0 {name=l109 lab=ffm_u}
-C {lab_pin.sym} 1980 -200 0 0 {name=l110 lab=clk}
-C {lab_pin.sym} 2020 -170 0 0 {name=l111 lab=ffm_x}
-C {lab_pin.sym} 2020 -200 0 0 {name=l112 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -80 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -110 0 0 {name=l113 lab=ffm_x}
-C {lab_pin.sym} 1980 -80 0 0 {name=l114 lab=mod_in}
-C {lab_pin.sym} 2020 -50 0 0 {name=l115 lab=ffm_w}
-C {lab_pin.sym} 2020 -80 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 40 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 10 0 0 {name=l117 lab=ffm_w}
-C {lab_pin.sym} 1980 40 0 0 {name=l118 lab=count2}
-C {lab_pin.sym} 2020 70 0 0 {name=l119 lab=vss}
-C {lab_pin.sym} 2020 40 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M28 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 -330 0 0 {name=l121 lab=vdd}
-C {lab_pin.sym} 2380 -300 0 0 {name=l122 lab=clk}
-C {lab_pin.sym} 2420 -270 0 0 {name=l123 lab=ffm_y}
-C {lab_pin.sym} 2420 -300 0 0 {name=l124 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -150 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -180 0 0 {name=l125 lab=ffm_y}
-C {lab_pin.sym} 2380 -150 0 0 {name=l126 lab=ffm_x}
-C {lab_pin.sym} 2420 -120 0 0 {name=l127 lab=ffm_s}
-C {lab_pin.sym} 2420 -150 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 0 0 0 {name=M30 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 -30 0 0 {name=l129 lab=ffm_s}
-C {lab_pin.sym} 2380 0 0 0 {name=l130 lab=clk}
-C {lab_pin.sym} 2420 30 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 2420 0 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -300 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2620 -330 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 2580 -300 0 0 {name=l134 lab=ffm_y}
-C {lab_pin.sym} 2620 -270 0 0 {name=l135 lab=mod_n}
-C {lab_pin.sym} 2620 -300 0 0 {name=l136 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -150 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -180 0 0 {name=l137 lab=mod_n}
-C {lab_pin.sym} 2580 -150 0 0 {name=l138 lab=clk}
-C {lab_pin.sym} 2620 -120 0 0 {name=l139 lab=ffm_t}
-C {lab_pin.sym} 2620 -150 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 -30 0 0 {name=l141 lab=ffm_t}
-C {lab_pin.sym} 2580 0 0 0 {name=l142 lab=ffm_y}
-C {lab_pin.sym} 2620 30 0 0 {name=l143 lab=vss}
-C {lab_pin.sym} 2620 0 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2150 150 0 0 {name=C201 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2150 120 0 0 {name=l145 lab=ffm_x}
-C {lab_pin.sym} 2150 180 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2350 150 0 0 {name=C204 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2350 120 0 0 {name=l147 lab=ffm_y}
-C {lab_pin.sym} 2350 180 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2550 150 0 0 {name=C207 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2550 120 0 0 {name=l149 lab=mod_n}
-C {lab_pin.sym} 2550 180 0 0 {name=l150 lab=vss}
-T {Static gates} 3000 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -450 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -480 0 0 {name=l151 lab=vdd}
-C {lab_pin.sym} 2980 -450 0 0 {name=l152 lab=count1_n}
-C {lab_pin.sym} 3020 -420 0 0 {name=l153 lab=clk_out}
-C {lab_pin.sym} 3020 -450 0 0 {name=l154 lab=vdd}
-T {drives the next cell clock} 3040 -500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 -330 0 0 {name=M35 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 -360 0 0 {name=l155 lab=clk_out}
-C {lab_pin.sym} 2980 -330 0 0 {name=l156 lab=count1_n}
-C {lab_pin.sym} 3020 -300 0 0 {name=l157 lab=vss}
-C {lab_pin.sym} 3020 -330 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -450 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -480 0 0 {name=l159 lab=vdd}
-C {lab_pin.sym} 3180 -450 0 0 {name=l160 lab=count2_n}
-C {lab_pin.sym} 3220 -420 0 0 {name=l161 lab=count2}
-C {lab_pin.sym} 3220 -450 0 0 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3200 -330 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3220 -360 0 0 {name=l163 lab=count2}
-C {lab_pin.sym} 3180 -330 0 0 {name=l164 lab=count2_n}
-C {lab_pin.sym} 3220 -300 0 0 {name=l165 lab=vss}
-C {lab_pin.sym} 3220 -330 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -450 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -480 0 0 {name=l167 lab=vdd}
-C {lab_pin.sym} 3380 -450 0 0 {name=l168 lab=mod_n}
-C {lab_pin.sym} 3420 -420 0 0 {name=l169 lab=mod_out}
-C {lab_pin.sym} 3420 -450 0 0 {name=l170 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -330 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 -360 0 0 {name=l171 lab=mod_out}
-C {lab_pin.sym} 3380 -330 0 0 {name=l172 lab=mod_n}
-C {lab_pin.sym} 3420 -300 0 0 {name=l173 lab=vss}
-C {lab_pin.sym} 3420 -330 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -150 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3020 -180 0 0 {name=l175 lab=vdd}
-C {lab_pin.sym} 2980 -150 0 0 {name=l176 lab=p}
-C {lab_pin.sym} 3020 -120 0 0 {name=l177 lab=swallow_n}
-C {lab_pin.sym} 3020 -150 0 0 {name=l178 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3200 -150 0 0 {name=M41 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3220 -180 0 0 {name=l179 lab=vdd}
-C {lab_pin.sym} 3180 -150 0 0 {name=l180 lab=mod_in}
-C {lab_pin.sym} 3220 -120 0 0 {name=l181 lab=swallow_n}
-C {lab_pin.sym} 3220 -150 0 0 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -150 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 -180 0 0 {name=l183 lab=swallow_n}
-C {lab_pin.sym} 3380 -150 0 0 {name=l184 lab=p}
-C {lab_pin.sym} 3420 -120 0 0 {name=l185 lab=nand_s}
-C {lab_pin.sym} 3420 -150 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 -30 0 0 {name=l187 lab=nand_s}
-C {lab_pin.sym} 3380 0 0 0 {name=l188 lab=mod_in}
-C {lab_pin.sym} 3420 30 0 0 {name=l189 lab=vss}
-C {lab_pin.sym} 3420 0 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 150 0 0 {name=C262 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3000 120 0 0 {name=l191 lab=clk_out}
-C {lab_pin.sym} 3000 180 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3200 150 0 0 {name=C265 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3200 120 0 0 {name=l193 lab=count2}
-C {lab_pin.sym} 3200 180 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3400 150 0 0 {name=C268 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 3400 120 0 0 {name=l195 lab=mod_out}
-C {lab_pin.sym} 3400 180 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3600 150 0 0 {name=C271 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3600 120 0 0 {name=l197 lab=swallow_n}
-C {lab_pin.sym} 3600 180 0 0 {name=l198 lab=vss}
+T {div23.sch    E-TSPC divide-by-2/3 cell} -400 -900 0 0 0.5 0.5 {}
+C {ipin.sym} -700 -600 0 0 {name=p1 lab=clk}
+C {ipin.sym} -700 -560 0 0 {name=p2 lab=mod_in}
+C {ipin.sym} -700 -520 0 0 {name=p3 lab=p}
+C {opin.sym} -700 -480 0 0 {name=p4 lab=clk_out}
+C {opin.sym} -700 -440 0 0 {name=p5 lab=mod_out}
+C {iopin.sym} -700 -400 0 0 {name=p6 lab=vdd}
+C {iopin.sym} -700 -360 0 0 {name=p7 lab=vss}
+T {Ratioed stages} -700 -760 0 0 0.3 0.3 {}
+T {Each first stage has a clocked PMOS load and each output stage a clocked NMOS pull-down.} -700 -730 0 0 0.2 0.2 {}
+T {They fight the data devices on purpose, which saves the stacked clock devices of TSPC.} -700 -705 0 0 0.2 0.2 {}
+T {mod_out is clk_out delayed one clock and ANDed with mod_in, so it also makes the swallow.} -700 -680 0 0 0.2 0.2 {}
+T {Count flip-flop, clk_out = NOR(clk_out, mod_out p)} -20 -520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=clk}
+C {lab_pin.sym} 20 -400 0 1 {name=l3 lab=vdd}
+T {clocked load, loses to any pull-down} 40 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -280 0 0 {name=MN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -250 0 1 {name=l4 lab=vss}
+C {lab_pin.sym} -20 -280 0 0 {name=l5 lab=clk_out}
+C {lab_pin.sym} 20 -280 0 1 {name=l6 lab=vss}
+T {toggle} -120 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -280 0 0 {name=MN2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -280 0 0 {name=l7 lab=mod_out}
+C {lab_pin.sym} 140 -280 0 1 {name=l8 lab=vss}
+T {swallow pair, series still beats MP1} 60 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 120 -200 0 0 {name=MN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 -200 0 0 {name=l9 lab=p}
+C {lab_pin.sym} 140 -170 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 140 -200 0 1 {name=l11 lab=vss}
+T {as MN2} 180 -220 0 0 0.15 0.15 {}
+N 20 -370 20 -310 {lab=count_next}
+N 20 -340 240 -340 {lab=count_next}
+N 140 -340 140 -310 {lab=count_next}
+N 140 -250 140 -230 {lab=swallow}
+N 240 -340 240 -280 {lab=count_next}
+N 240 -280 300 -280 {lab=count_next}
+C {sg13g2_pr/cap_cpara.sym} 200 -280 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 200 -250 0 1 {name=l12 lab=vss}
+N 200 -340 200 -310 {lab=count_next}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 -400 0 0 {name=MP2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 -430 0 1 {name=l13 lab=vdd}
+C {lab_pin.sym} 300 -400 0 0 {name=l14 lab=clk}
+C {lab_pin.sym} 340 -400 0 1 {name=l15 lab=vdd}
+T {precharge in half a period} 360 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -280 0 0 {name=MN4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 -280 0 1 {name=l16 lab=vss}
+T {evaluate in 0.1 ns} 360 -300 0 0 0.15 0.15 {}
+N 340 -370 340 -310 {lab=count_eval}
+N 340 -340 520 -340 {lab=count_eval}
+N 520 -340 520 -400 {lab=count_eval}
+N 520 -400 580 -400 {lab=count_eval}
+C {sg13g2_pr/cap_cpara.sym} 460 -280 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 460 -250 0 1 {name=l17 lab=vss}
+N 460 -340 460 -310 {lab=count_eval}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MP3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -430 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 620 -400 0 1 {name=l19 lab=vdd}
+T {beats MN5 for a high above 1 V} 640 -420 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -280 0 0 {name=MN5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 -280 0 0 {name=l20 lab=clk}
+C {lab_pin.sym} 620 -250 0 1 {name=l21 lab=vss}
+C {lab_pin.sym} 620 -280 0 1 {name=l22 lab=vss}
+T {clocked pull-down} 640 -300 0 0 0.15 0.15 {}
+N 620 -370 620 -310 {lab=clk_out}
+N 620 -340 780 -340 {lab=clk_out}
+C {lab_pin.sym} 780 -340 0 1 {name=l23 lab=clk_out}
+C {sg13g2_pr/cap_cpara.sym} 700 -280 0 0 {name=C3 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 700 -250 0 1 {name=l24 lab=vss}
+N 700 -340 700 -310 {lab=clk_out}
+N 340 -250 340 -220 {lab=foot}
+N 340 -220 400 -220 {lab=foot}
+N 400 -220 400 380 {lab=foot}
+N 400 380 340 380 {lab=foot}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 410 0 0 {name=MN9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 300 410 0 0 {name=l25 lab=clk}
+C {lab_pin.sym} 340 440 0 1 {name=l26 lab=vss}
+C {lab_pin.sym} 340 410 0 1 {name=l27 lab=vss}
+T {shared footer of both evaluate stages} 420 390 0 0 0.15 0.15 {}
+T {Modulus flip-flop, mod_n = NAND(clk_out, mod_in)} -20 80 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 200 0 0 {name=MP4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 170 0 1 {name=l28 lab=vdd}
+C {lab_pin.sym} -20 200 0 0 {name=l29 lab=clk}
+C {lab_pin.sym} 20 200 0 1 {name=l30 lab=vdd}
+T {clocked load, as MP1} 40 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=MN6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 320 0 0 {name=l31 lab=clk_out}
+C {lab_pin.sym} 20 320 0 1 {name=l32 lab=vss}
+T {series pair beats MP4} 40 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=MN7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 400 0 0 {name=l33 lab=mod_in}
+C {lab_pin.sym} 20 430 0 1 {name=l34 lab=vss}
+C {lab_pin.sym} 20 400 0 1 {name=l35 lab=vss}
+T {as MN6} 40 380 0 0 0.15 0.15 {}
+N 20 230 20 290 {lab=modulus_next}
+N 20 350 20 370 {lab=modulus_stack}
+N 20 260 240 260 {lab=modulus_next}
+N 240 260 240 320 {lab=modulus_next}
+N 240 320 300 320 {lab=modulus_next}
+C {sg13g2_pr/cap_cpara.sym} 200 320 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 200 350 0 1 {name=l36 lab=vss}
+N 200 260 200 290 {lab=modulus_next}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 200 0 0 {name=MP5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 170 0 1 {name=l37 lab=vdd}
+C {lab_pin.sym} 300 200 0 0 {name=l38 lab=clk}
+C {lab_pin.sym} 340 200 0 1 {name=l39 lab=vdd}
+T {as MP2} 360 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 320 0 0 {name=MN8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 320 0 1 {name=l40 lab=vss}
+T {as MN4} 420 300 0 0 0.15 0.15 {}
+N 340 230 340 290 {lab=modulus_eval}
+N 340 350 340 380 {lab=foot}
+N 340 260 520 260 {lab=modulus_eval}
+N 520 260 520 200 {lab=modulus_eval}
+N 520 200 580 200 {lab=modulus_eval}
+C {sg13g2_pr/cap_cpara.sym} 460 320 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 460 350 0 1 {name=l41 lab=vss}
+N 460 260 460 290 {lab=modulus_eval}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 200 0 0 {name=MP6 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 170 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 620 200 0 1 {name=l43 lab=vdd}
+T {beats MN10} 640 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 320 0 0 {name=MN10 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 320 0 0 {name=l44 lab=clk}
+C {lab_pin.sym} 620 350 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 620 320 0 1 {name=l46 lab=vss}
+T {clocked pull-down, small load} 640 300 0 0 0.15 0.15 {}
+N 620 230 620 290 {lab=mod_n}
+N 620 260 820 260 {lab=mod_n}
+N 820 200 820 320 {lab=mod_n}
+N 820 200 880 200 {lab=mod_n}
+N 820 320 880 320 {lab=mod_n}
+C {sg13g2_pr/cap_cpara.sym} 720 320 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 720 350 0 1 {name=l47 lab=vss}
+N 720 260 720 290 {lab=mod_n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 200 0 0 {name=MP7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 170 0 1 {name=l48 lab=vdd}
+C {lab_pin.sym} 920 200 0 1 {name=l49 lab=vdd}
+T {drives fb or the cell before} 940 180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 0 {name=MN11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 350 0 1 {name=l50 lab=vss}
+C {lab_pin.sym} 920 320 0 1 {name=l51 lab=vss}
+T {half of MP7, trip near mid-rail} 940 300 0 0 0.15 0.15 {}
+N 920 230 920 290 {lab=mod_out}
+N 920 260 1080 260 {lab=mod_out}
+C {lab_pin.sym} 1080 260 0 1 {name=l52 lab=mod_out}
+C {sg13g2_pr/cap_cpara.sym} 1000 320 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1000 350 0 1 {name=l53 lab=vss}
+N 1000 260 1000 290 {lab=mod_out}
+T {C1 to C7 are estimated wire loads.} -20 520 0 0 0.2 0.2 {}
+C {lab_wire.sym} 240 -340 0 0 {name=l54 lab=count_next}
+C {lab_wire.sym} 140 -250 0 0 {name=l55 lab=swallow}
+C {lab_wire.sym} 520 -340 0 0 {name=l56 lab=count_eval}
+C {lab_wire.sym} 400 -220 0 0 {name=l57 lab=foot}
+C {lab_wire.sym} 240 260 0 0 {name=l58 lab=modulus_next}
+C {lab_wire.sym} 20 350 0 0 {name=l59 lab=modulus_stack}
+C {lab_wire.sym} 520 260 0 0 {name=l60 lab=modulus_eval}
+C {lab_wire.sym} 820 260 0 0 {name=l61 lab=mod_n}

@@ -9,415 +9,447 @@ T {pfd.sch    Tri-state phase detector with lock samples} 160 -120 0 0 0.5 0.5 {
 L 4 140 -60 2380 -60 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=ref}
 C {ipin.sym} -200 40 0 0 {name=p2 lab=fb}
-C {opin.sym} -200 80 0 0 {name=p3 lab=up}
-C {opin.sym} -200 120 0 0 {name=p4 lab=up_b}
-C {opin.sym} -200 160 0 0 {name=p5 lab=dn}
-C {opin.sym} -200 200 0 0 {name=p6 lab=dn_b}
-C {opin.sym} -200 240 0 0 {name=p7 lab=dirty_ref}
-C {opin.sym} -200 280 0 0 {name=p8 lab=dirty_fb}
-C {iopin.sym} -200 320 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -200 360 0 0 {name=p10 lab=vss}
-T {Phase flip-flops and reset} 140 80 0 0 0.4 0.4 {}
+C {ipin.sym} -200 80 0 0 {name=p3 lab=rst}
+C {opin.sym} -200 120 0 0 {name=p4 lab=up}
+C {opin.sym} -200 160 0 0 {name=p5 lab=up_b}
+C {opin.sym} -200 200 0 0 {name=p6 lab=dn}
+C {opin.sym} -200 240 0 0 {name=p7 lab=dn_b}
+C {opin.sym} -200 280 0 0 {name=p8 lab=dirty_ref}
+C {opin.sym} -200 320 0 0 {name=p9 lab=dirty_fb}
+C {iopin.sym} -200 360 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -200 400 0 0 {name=p11 lab=vss}
 L 4 140 125 2280 125 {}
-T {UP flip-flop, set by ref} 80 265 0 0 0.2 0.2 {}
-T {DN flip-flop, set by fb} 640 265 0 0 0.2 0.2 {}
-T {both set, reset} 1200 265 0 0 0.2 0.2 {}
-T {80 ps, with XRN about 150 ps so that both flip-flops are set before reset} 1760 265 0 0 0.2 0.2 {}
-T {wire estimate} 180 515 0 0 0.2 0.2 {}
-T {wire estimate} 740 515 0 0 0.2 0.2 {}
-T {wire estimate} 1300 515 0 0 0.2 0.2 {}
-T {wire estimate} 1860 515 0 0 0.2 0.2 {}
-T {Complementary switch drivers} 140 600 0 0 0.4 0.4 {}
-L 4 140 645 2280 645 {}
-T {first inversion for up} 80 785 0 0 0.2 0.2 {}
-T {drives the pump switch} 640 785 0 0 0.2 0.2 {}
-T {pass gate in place of XUI, matches its delay} 1300 775 0 0 0.2 0.2 {}
-T {PMOS half of the pass gate} 1860 775 0 0 0.2 0.2 {}
-T {drives the pump switch} 80 1045 0 0 0.2 0.2 {}
-T {first inversion for dn} 640 1045 0 0 0.2 0.2 {}
-T {drives the pump switch} 1200 1045 0 0 0.2 0.2 {}
-T {pass gate in place of XDI} 1860 1035 0 0 0.2 0.2 {}
-T {PMOS half of the pass gate} 180 1295 0 0 0.2 0.2 {}
-T {drives the pump switch} 640 1305 0 0 0.2 0.2 {}
-T {wire estimate} 1300 1295 0 0 0.2 0.2 {}
-T {wire estimate} 1860 1295 0 0 0.2 0.2 {}
-T {wire estimate} 180 1555 0 0 0.2 0.2 {}
-T {wire estimate} 740 1555 0 0 0.2 0.2 {}
-T {Lock samples, UP or DN after each edge} 140 1640 0 0 0.4 0.4 {}
-L 4 140 1685 2280 1685 {}
-T {ref sample, ramp delay and TSPC flip-flop} 140 1860 0 0 0.3 0.3 {}
-T {recharges the ramp within 0.5 ns at slow} 80 2025 0 0 0.2 0.2 {}
-T {minimum size, discharges the ramp in about 1 ns} 640 2025 0 0 0.2 0.2 {}
-T {wire estimate} 1200 2025 0 0 0.2 0.2 {}
-T {gate area is the ramp load, tracks the reset path} 80 2285 0 0 0.2 0.2 {}
-T {gate area is the ramp load, tracks the reset path} 640 2285 0 0 0.2 0.2 {}
-T {wire estimate} 1200 2285 0 0 0.2 0.2 {}
-T {NOR input, three PMOS in series} 80 2545 0 0 0.2 0.2 {}
-T {NOR input, three PMOS in series} 640 2545 0 0 0.2 0.2 {}
-T {open while the sample clock is low} 1200 2545 0 0 0.2 0.2 {}
-T {small, light load on the reset path} 80 2805 0 0 0.2 0.2 {}
-T {small, light load on the reset path} 640 2805 0 0 0.2 0.2 {}
-T {wire estimate} 1200 2805 0 0 0.2 0.2 {}
-T {precharge while the clock is low} 80 3065 0 0 0.2 0.2 {}
-T {wide, so the precharged node falls fast} 640 3065 0 0 0.2 0.2 {}
-T {wide, so the precharged node falls fast} 1200 3065 0 0 0.2 0.2 {}
-T {wire estimate} 1760 3065 0 0 0.2 0.2 {}
-T {output stage pull-up} 80 3325 0 0 0.2 0.2 {}
-T {narrow, shortens the evaluation glitch} 640 3325 0 0 0.2 0.2 {}
-T {narrow, shortens the evaluation glitch} 1200 3325 0 0 0.2 0.2 {}
-T {wire estimate} 1760 3325 0 0 0.2 0.2 {}
-T {drives one logic input} 80 3585 0 0 0.2 0.2 {}
-T {drives one logic input} 640 3585 0 0 0.2 0.2 {}
-T {weak keeper, holds the low clock phase} 1200 3585 0 0 0.2 0.2 {}
-T {weak keeper, holds the low clock phase} 1760 3585 0 0 0.2 0.2 {}
-T {wire estimate} 80 3845 0 0 0.2 0.2 {}
-T {fb sample, ramp delay and TSPC flip-flop} 140 3940 0 0 0.3 0.3 {}
-T {recharges the ramp within 0.5 ns at slow} 80 4105 0 0 0.2 0.2 {}
-T {minimum size, discharges the ramp in about 1 ns} 640 4105 0 0 0.2 0.2 {}
-T {wire estimate} 1200 4105 0 0 0.2 0.2 {}
-T {gate area is the ramp load, tracks the reset path} 80 4365 0 0 0.2 0.2 {}
-T {gate area is the ramp load, tracks the reset path} 640 4365 0 0 0.2 0.2 {}
-T {wire estimate} 1200 4365 0 0 0.2 0.2 {}
-T {NOR input, three PMOS in series} 80 4625 0 0 0.2 0.2 {}
-T {NOR input, three PMOS in series} 640 4625 0 0 0.2 0.2 {}
-T {open while the sample clock is low} 1200 4625 0 0 0.2 0.2 {}
-T {small, light load on the reset path} 80 4885 0 0 0.2 0.2 {}
-T {small, light load on the reset path} 640 4885 0 0 0.2 0.2 {}
-T {wire estimate} 1200 4885 0 0 0.2 0.2 {}
-T {precharge while the clock is low} 80 5145 0 0 0.2 0.2 {}
-T {wide, so the precharged node falls fast} 640 5145 0 0 0.2 0.2 {}
-T {wide, so the precharged node falls fast} 1200 5145 0 0 0.2 0.2 {}
-T {wire estimate} 1760 5145 0 0 0.2 0.2 {}
-T {output stage pull-up} 80 5405 0 0 0.2 0.2 {}
-T {narrow, shortens the evaluation glitch} 640 5405 0 0 0.2 0.2 {}
-T {narrow, shortens the evaluation glitch} 1200 5405 0 0 0.2 0.2 {}
-T {wire estimate} 1760 5405 0 0 0.2 0.2 {}
-T {drives one logic input} 80 5665 0 0 0.2 0.2 {}
-T {drives one logic input} 640 5665 0 0 0.2 0.2 {}
-T {weak keeper, holds the low clock phase} 1200 5665 0 0 0.2 0.2 {}
-T {weak keeper, holds the low clock phase} 1760 5665 0 0 0.2 0.2 {}
-T {wire estimate} 80 5925 0 0 0.2 0.2 {}
-T {Output wires} 140 6020 0 0 0.3 0.3 {}
-T {wire to the pump} 80 6185 0 0 0.2 0.2 {}
-T {wire to the pump} 640 6185 0 0 0.2 0.2 {}
-T {wire to the pump} 1200 6185 0 0 0.2 0.2 {}
-T {wire to the pump} 1760 6185 0 0 0.2 0.2 {}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 200 200 0 0 {name=XFU VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 110 180 0 0 {name=l1 lab=ref}
-C {lab_pin.sym} 110 200 0 0 {name=l2 lab=vdd}
-C {lab_pin.sym} 110 220 0 0 {name=l3 lab=rst_b}
-C {lab_pin.sym} 290 180 0 0 {name=l4 lab=qu}
-C {lab_pin.sym} 290 200 0 0 {name=l5 lab=qu_n}
-C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 760 200 0 0 {name=XFD VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 670 180 0 0 {name=l6 lab=fb}
-C {lab_pin.sym} 670 200 0 0 {name=l7 lab=vdd}
-C {lab_pin.sym} 670 220 0 0 {name=l8 lab=rst_b}
-C {lab_pin.sym} 850 180 0 0 {name=l9 lab=qd}
-C {lab_pin.sym} 850 200 0 0 {name=l10 lab=qd_n}
-C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1320 200 0 0 {name=XRN VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1260 180 0 0 {name=l11 lab=qu}
-C {lab_pin.sym} 1260 220 0 0 {name=l12 lab=qd}
-C {lab_pin.sym} 1380 200 0 0 {name=l13 lab=rst_n}
-C {sg13g2_stdcells/sg13g2_buf_1.sym} 1880 200 0 0 {name=XRD VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1840 200 0 0 {name=l14 lab=rst_n}
-C {lab_pin.sym} 1920 200 0 0 {name=l15 lab=rst_b}
-C {sg13g2_pr/cap_cpara.sym} 200 460 0 0 {name=CW1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 200 430 0 0 {name=l16 lab=qu}
-C {lab_pin.sym} 200 490 0 0 {name=l17 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 460 0 0 {name=CW2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 760 430 0 0 {name=l18 lab=qd}
-C {lab_pin.sym} 760 490 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 460 0 0 {name=CW3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1320 430 0 0 {name=l20 lab=rst_n}
-C {lab_pin.sym} 1320 490 0 0 {name=l21 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 460 0 0 {name=CW4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1880 430 0 0 {name=l22 lab=rst_b}
-C {lab_pin.sym} 1880 490 0 0 {name=l23 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 200 720 0 0 {name=XUI VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 160 720 0 0 {name=l24 lab=qu}
-C {lab_pin.sym} 240 720 0 0 {name=l25 lab=up_n}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 760 720 0 0 {name=XUO VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 720 720 0 0 {name=l26 lab=up_n}
-C {lab_pin.sym} 800 720 0 0 {name=l27 lab=up}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 720 0 0 {name=MUT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 690 0 0 {name=l28 lab=qu}
-C {lab_pin.sym} 1300 720 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 1340 750 0 0 {name=l30 lab=up_t}
-C {lab_pin.sym} 1340 720 0 0 {name=l31 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 720 0 0 {name=MUT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1900 750 0 0 {name=l32 lab=qu}
-C {lab_pin.sym} 1860 720 0 0 {name=l33 lab=vss}
-C {lab_pin.sym} 1900 690 0 0 {name=l34 lab=up_t}
-C {lab_pin.sym} 1900 720 0 0 {name=l35 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 200 980 0 0 {name=XUB VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 160 980 0 0 {name=l36 lab=up_t}
-C {lab_pin.sym} 240 980 0 0 {name=l37 lab=up_b}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 760 980 0 0 {name=XDI VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 720 980 0 0 {name=l38 lab=qd}
-C {lab_pin.sym} 800 980 0 0 {name=l39 lab=dn_n}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 1320 980 0 0 {name=XDO VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1280 980 0 0 {name=l40 lab=dn_n}
-C {lab_pin.sym} 1360 980 0 0 {name=l41 lab=dn}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 980 0 0 {name=MDT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 950 0 0 {name=l42 lab=qd}
-C {lab_pin.sym} 1860 980 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} 1900 1010 0 0 {name=l44 lab=dn_t}
-C {lab_pin.sym} 1900 980 0 0 {name=l45 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1240 0 0 {name=MDT2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1270 0 0 {name=l46 lab=qd}
-C {lab_pin.sym} 180 1240 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 220 1210 0 0 {name=l48 lab=dn_t}
-C {lab_pin.sym} 220 1240 0 0 {name=l49 lab=vdd}
-C {sg13g2_stdcells/sg13g2_inv_4.sym} 760 1240 0 0 {name=XDB VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 720 1240 0 0 {name=l50 lab=dn_t}
-C {lab_pin.sym} 800 1240 0 0 {name=l51 lab=dn_b}
-C {sg13g2_pr/cap_cpara.sym} 1320 1240 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1320 1210 0 0 {name=l52 lab=up_n}
-C {lab_pin.sym} 1320 1270 0 0 {name=l53 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 1240 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1880 1210 0 0 {name=l54 lab=up_t}
-C {lab_pin.sym} 1880 1270 0 0 {name=l55 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 1500 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 1470 0 0 {name=l56 lab=dn_n}
-C {lab_pin.sym} 200 1530 0 0 {name=l57 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 1500 0 0 {name=CW8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 760 1470 0 0 {name=l58 lab=dn_t}
-C {lab_pin.sym} 760 1530 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 1960 0 0 {name=MRDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 1930 0 0 {name=l1001 lab=vdd}
-C {lab_pin.sym} 180 1960 0 0 {name=l1002 lab=ref}
-C {lab_pin.sym} 220 1990 0 0 {name=l1003 lab=ref_ramp}
-C {lab_pin.sym} 220 1960 0 0 {name=l1004 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 1960 0 0 {name=MRDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 1930 0 0 {name=l1005 lab=ref_ramp}
-C {lab_pin.sym} 740 1960 0 0 {name=l1006 lab=ref}
-C {lab_pin.sym} 780 1990 0 0 {name=l1007 lab=vss}
-C {lab_pin.sym} 780 1960 0 0 {name=l1008 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 1960 0 0 {name=CW21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 1930 0 0 {name=l1009 lab=ref_ramp}
-C {lab_pin.sym} 1320 1990 0 0 {name=l1010 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2220 0 0 {name=MRSP l=1u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2190 0 0 {name=l1011 lab=vdd}
-C {lab_pin.sym} 180 2220 0 0 {name=l1012 lab=ref_ramp}
-C {lab_pin.sym} 220 2250 0 0 {name=l1013 lab=ref_sample}
-C {lab_pin.sym} 220 2220 0 0 {name=l1014 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 2220 0 0 {name=MRSN l=1u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 2190 0 0 {name=l1015 lab=ref_sample}
-C {lab_pin.sym} 740 2220 0 0 {name=l1016 lab=ref_ramp}
-C {lab_pin.sym} 780 2250 0 0 {name=l1017 lab=vss}
-C {lab_pin.sym} 780 2220 0 0 {name=l1018 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 2220 0 0 {name=CW22 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1320 2190 0 0 {name=l1019 lab=ref_sample}
-C {lab_pin.sym} 1320 2250 0 0 {name=l1020 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 2480 0 0 {name=MR1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2450 0 0 {name=l1021 lab=vdd}
-C {lab_pin.sym} 180 2480 0 0 {name=l1022 lab=qu}
-C {lab_pin.sym} 220 2510 0 0 {name=l1023 lab=ref_a}
-C {lab_pin.sym} 220 2480 0 0 {name=l1024 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 2480 0 0 {name=MR2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 2450 0 0 {name=l1025 lab=ref_a}
-C {lab_pin.sym} 740 2480 0 0 {name=l1026 lab=qd}
-C {lab_pin.sym} 780 2510 0 0 {name=l1027 lab=ref_a2}
-C {lab_pin.sym} 780 2480 0 0 {name=l1028 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 2480 0 0 {name=MR3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 2450 0 0 {name=l1029 lab=ref_a2}
-C {lab_pin.sym} 1300 2480 0 0 {name=l1030 lab=ref_sample}
-C {lab_pin.sym} 1340 2510 0 0 {name=l1031 lab=ref_x}
-C {lab_pin.sym} 1340 2480 0 0 {name=l1032 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 2740 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 2710 0 0 {name=l1033 lab=ref_x}
-C {lab_pin.sym} 180 2740 0 0 {name=l1034 lab=qu}
-C {lab_pin.sym} 220 2770 0 0 {name=l1035 lab=vss}
-C {lab_pin.sym} 220 2740 0 0 {name=l1036 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 2740 0 0 {name=MR5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 2710 0 0 {name=l1037 lab=ref_x}
-C {lab_pin.sym} 740 2740 0 0 {name=l1038 lab=qd}
-C {lab_pin.sym} 780 2770 0 0 {name=l1039 lab=vss}
-C {lab_pin.sym} 780 2740 0 0 {name=l1040 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 2740 0 0 {name=CW23 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1320 2710 0 0 {name=l1041 lab=ref_x}
-C {lab_pin.sym} 1320 2770 0 0 {name=l1042 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3000 0 0 {name=MR6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 2970 0 0 {name=l1043 lab=vdd}
-C {lab_pin.sym} 180 3000 0 0 {name=l1044 lab=ref_sample}
-C {lab_pin.sym} 220 3030 0 0 {name=l1045 lab=ref_y}
-C {lab_pin.sym} 220 3000 0 0 {name=l1046 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 3000 0 0 {name=MR7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 2970 0 0 {name=l1047 lab=ref_y}
-C {lab_pin.sym} 740 3000 0 0 {name=l1048 lab=ref_x}
-C {lab_pin.sym} 780 3030 0 0 {name=l1049 lab=ref_b}
-C {lab_pin.sym} 780 3000 0 0 {name=l1050 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 3000 0 0 {name=MR8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 2970 0 0 {name=l1051 lab=ref_b}
-C {lab_pin.sym} 1300 3000 0 0 {name=l1052 lab=ref_sample}
-C {lab_pin.sym} 1340 3030 0 0 {name=l1053 lab=vss}
-C {lab_pin.sym} 1340 3000 0 0 {name=l1054 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 3000 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1880 2970 0 0 {name=l1055 lab=ref_y}
-C {lab_pin.sym} 1880 3030 0 0 {name=l1056 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3260 0 0 {name=MR9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3230 0 0 {name=l1057 lab=vdd}
-C {lab_pin.sym} 180 3260 0 0 {name=l1058 lab=ref_y}
-C {lab_pin.sym} 220 3290 0 0 {name=l1059 lab=dirty_ref_n}
-C {lab_pin.sym} 220 3260 0 0 {name=l1060 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 3260 0 0 {name=MR10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 3230 0 0 {name=l1061 lab=dirty_ref_n}
-C {lab_pin.sym} 740 3260 0 0 {name=l1062 lab=ref_sample}
-C {lab_pin.sym} 780 3290 0 0 {name=l1063 lab=ref_c}
-C {lab_pin.sym} 780 3260 0 0 {name=l1064 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 3260 0 0 {name=MR11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 3230 0 0 {name=l1065 lab=ref_c}
-C {lab_pin.sym} 1300 3260 0 0 {name=l1066 lab=ref_y}
-C {lab_pin.sym} 1340 3290 0 0 {name=l1067 lab=vss}
-C {lab_pin.sym} 1340 3260 0 0 {name=l1068 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 3260 0 0 {name=CW25 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1880 3230 0 0 {name=l1069 lab=dirty_ref_n}
-C {lab_pin.sym} 1880 3290 0 0 {name=l1070 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 3520 0 0 {name=MROP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 3490 0 0 {name=l1071 lab=vdd}
-C {lab_pin.sym} 180 3520 0 0 {name=l1072 lab=dirty_ref_n}
-C {lab_pin.sym} 220 3550 0 0 {name=l1073 lab=dirty_ref}
-C {lab_pin.sym} 220 3520 0 0 {name=l1074 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 3520 0 0 {name=MRON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 3490 0 0 {name=l1075 lab=dirty_ref}
-C {lab_pin.sym} 740 3520 0 0 {name=l1076 lab=dirty_ref_n}
-C {lab_pin.sym} 780 3550 0 0 {name=l1077 lab=vss}
-C {lab_pin.sym} 780 3520 0 0 {name=l1078 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 3520 0 0 {name=MRKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 3490 0 0 {name=l1079 lab=vdd}
-C {lab_pin.sym} 1300 3520 0 0 {name=l1080 lab=dirty_ref}
-C {lab_pin.sym} 1340 3550 0 0 {name=l1081 lab=dirty_ref_n}
-C {lab_pin.sym} 1340 3520 0 0 {name=l1082 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 3520 0 0 {name=MRKN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 3490 0 0 {name=l1083 lab=dirty_ref_n}
-C {lab_pin.sym} 1860 3520 0 0 {name=l1084 lab=dirty_ref}
-C {lab_pin.sym} 1900 3550 0 0 {name=l1085 lab=vss}
-C {lab_pin.sym} 1900 3520 0 0 {name=l1086 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 3780 0 0 {name=CW26 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 3750 0 0 {name=l1087 lab=dirty_ref}
-C {lab_pin.sym} 200 3810 0 0 {name=l1088 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 4040 0 0 {name=MFDP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4010 0 0 {name=l1089 lab=vdd}
-C {lab_pin.sym} 180 4040 0 0 {name=l1090 lab=fb}
-C {lab_pin.sym} 220 4070 0 0 {name=l1091 lab=fb_ramp}
-C {lab_pin.sym} 220 4040 0 0 {name=l1092 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 4040 0 0 {name=MFDN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 4010 0 0 {name=l1093 lab=fb_ramp}
-C {lab_pin.sym} 740 4040 0 0 {name=l1094 lab=fb}
-C {lab_pin.sym} 780 4070 0 0 {name=l1095 lab=vss}
-C {lab_pin.sym} 780 4040 0 0 {name=l1096 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 4040 0 0 {name=CW27 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1320 4010 0 0 {name=l1097 lab=fb_ramp}
-C {lab_pin.sym} 1320 4070 0 0 {name=l1098 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 4300 0 0 {name=MFSP l=1u w=5.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4270 0 0 {name=l1099 lab=vdd}
-C {lab_pin.sym} 180 4300 0 0 {name=l1100 lab=fb_ramp}
-C {lab_pin.sym} 220 4330 0 0 {name=l1101 lab=fb_sample}
-C {lab_pin.sym} 220 4300 0 0 {name=l1102 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 4300 0 0 {name=MFSN l=1u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 4270 0 0 {name=l1103 lab=fb_sample}
-C {lab_pin.sym} 740 4300 0 0 {name=l1104 lab=fb_ramp}
-C {lab_pin.sym} 780 4330 0 0 {name=l1105 lab=vss}
-C {lab_pin.sym} 780 4300 0 0 {name=l1106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 4300 0 0 {name=CW28 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1320 4270 0 0 {name=l1107 lab=fb_sample}
-C {lab_pin.sym} 1320 4330 0 0 {name=l1108 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 4560 0 0 {name=MF1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 4530 0 0 {name=l1109 lab=vdd}
-C {lab_pin.sym} 180 4560 0 0 {name=l1110 lab=qu}
-C {lab_pin.sym} 220 4590 0 0 {name=l1111 lab=fb_a}
-C {lab_pin.sym} 220 4560 0 0 {name=l1112 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 4560 0 0 {name=MF2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 780 4530 0 0 {name=l1113 lab=fb_a}
-C {lab_pin.sym} 740 4560 0 0 {name=l1114 lab=qd}
-C {lab_pin.sym} 780 4590 0 0 {name=l1115 lab=fb_a2}
-C {lab_pin.sym} 780 4560 0 0 {name=l1116 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 4560 0 0 {name=MF3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 4530 0 0 {name=l1117 lab=fb_a2}
-C {lab_pin.sym} 1300 4560 0 0 {name=l1118 lab=fb_sample}
-C {lab_pin.sym} 1340 4590 0 0 {name=l1119 lab=fb_x}
-C {lab_pin.sym} 1340 4560 0 0 {name=l1120 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 4820 0 0 {name=MF4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 220 4790 0 0 {name=l1121 lab=fb_x}
-C {lab_pin.sym} 180 4820 0 0 {name=l1122 lab=qu}
-C {lab_pin.sym} 220 4850 0 0 {name=l1123 lab=vss}
-C {lab_pin.sym} 220 4820 0 0 {name=l1124 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 4820 0 0 {name=MF5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 4790 0 0 {name=l1125 lab=fb_x}
-C {lab_pin.sym} 740 4820 0 0 {name=l1126 lab=qd}
-C {lab_pin.sym} 780 4850 0 0 {name=l1127 lab=vss}
-C {lab_pin.sym} 780 4820 0 0 {name=l1128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 4820 0 0 {name=CW29 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1320 4790 0 0 {name=l1129 lab=fb_x}
-C {lab_pin.sym} 1320 4850 0 0 {name=l1130 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 5080 0 0 {name=MF6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5050 0 0 {name=l1131 lab=vdd}
-C {lab_pin.sym} 180 5080 0 0 {name=l1132 lab=fb_sample}
-C {lab_pin.sym} 220 5110 0 0 {name=l1133 lab=fb_y}
-C {lab_pin.sym} 220 5080 0 0 {name=l1134 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 5080 0 0 {name=MF7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 5050 0 0 {name=l1135 lab=fb_y}
-C {lab_pin.sym} 740 5080 0 0 {name=l1136 lab=fb_x}
-C {lab_pin.sym} 780 5110 0 0 {name=l1137 lab=fb_b}
-C {lab_pin.sym} 780 5080 0 0 {name=l1138 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 5080 0 0 {name=MF8 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 5050 0 0 {name=l1139 lab=fb_b}
-C {lab_pin.sym} 1300 5080 0 0 {name=l1140 lab=fb_sample}
-C {lab_pin.sym} 1340 5110 0 0 {name=l1141 lab=vss}
-C {lab_pin.sym} 1340 5080 0 0 {name=l1142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 5080 0 0 {name=CW30 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1880 5050 0 0 {name=l1143 lab=fb_y}
-C {lab_pin.sym} 1880 5110 0 0 {name=l1144 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 5340 0 0 {name=MF9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5310 0 0 {name=l1145 lab=vdd}
-C {lab_pin.sym} 180 5340 0 0 {name=l1146 lab=fb_y}
-C {lab_pin.sym} 220 5370 0 0 {name=l1147 lab=dirty_fb_n}
-C {lab_pin.sym} 220 5340 0 0 {name=l1148 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 5340 0 0 {name=MF10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 5310 0 0 {name=l1149 lab=dirty_fb_n}
-C {lab_pin.sym} 740 5340 0 0 {name=l1150 lab=fb_sample}
-C {lab_pin.sym} 780 5370 0 0 {name=l1151 lab=fb_c}
-C {lab_pin.sym} 780 5340 0 0 {name=l1152 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 5340 0 0 {name=MF11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1340 5310 0 0 {name=l1153 lab=fb_c}
-C {lab_pin.sym} 1300 5340 0 0 {name=l1154 lab=fb_y}
-C {lab_pin.sym} 1340 5370 0 0 {name=l1155 lab=vss}
-C {lab_pin.sym} 1340 5340 0 0 {name=l1156 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 5340 0 0 {name=CW31 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1880 5310 0 0 {name=l1157 lab=dirty_fb_n}
-C {lab_pin.sym} 1880 5370 0 0 {name=l1158 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 5600 0 0 {name=MFOP l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 220 5570 0 0 {name=l1159 lab=vdd}
-C {lab_pin.sym} 180 5600 0 0 {name=l1160 lab=dirty_fb_n}
-C {lab_pin.sym} 220 5630 0 0 {name=l1161 lab=dirty_fb}
-C {lab_pin.sym} 220 5600 0 0 {name=l1162 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 5600 0 0 {name=MFON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 780 5570 0 0 {name=l1163 lab=dirty_fb}
-C {lab_pin.sym} 740 5600 0 0 {name=l1164 lab=dirty_fb_n}
-C {lab_pin.sym} 780 5630 0 0 {name=l1165 lab=vss}
-C {lab_pin.sym} 780 5600 0 0 {name=l1166 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 5600 0 0 {name=MFKP l=1u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1340 5570 0 0 {name=l1167 lab=vdd}
-C {lab_pin.sym} 1300 5600 0 0 {name=l1168 lab=dirty_fb}
-C {lab_pin.sym} 1340 5630 0 0 {name=l1169 lab=dirty_fb_n}
-C {lab_pin.sym} 1340 5600 0 0 {name=l1170 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 5600 0 0 {name=MFKN l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1900 5570 0 0 {name=l1171 lab=dirty_fb_n}
-C {lab_pin.sym} 1860 5600 0 0 {name=l1172 lab=dirty_fb}
-C {lab_pin.sym} 1900 5630 0 0 {name=l1173 lab=vss}
-C {lab_pin.sym} 1900 5600 0 0 {name=l1174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 5860 0 0 {name=CW32 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 5830 0 0 {name=l1175 lab=dirty_fb}
-C {lab_pin.sym} 200 5890 0 0 {name=l1176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 6120 0 0 {name=CW16 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 200 6090 0 0 {name=l99 lab=up}
-C {lab_pin.sym} 200 6150 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 6120 0 0 {name=CW17 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 760 6090 0 0 {name=l101 lab=up_b}
-C {lab_pin.sym} 760 6150 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1320 6120 0 0 {name=CW18 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1320 6090 0 0 {name=l103 lab=dn}
-C {lab_pin.sym} 1320 6150 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1880 6120 0 0 {name=CW19 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 1880 6090 0 0 {name=l105 lab=dn_b}
-C {lab_pin.sym} 1880 6150 0 0 {name=l106 lab=vss}
+L 4 140 745 2280 745 {}
+L 4 140 1245 2280 1245 {}
+L 4 140 1825 2280 1825 {}
+T {Phase flip-flops and reset} 140 80 0 0 0.4 0.4 {}
+T {off while rst is high} 240 215 0 0 0.2 0.2 {}
+T {narrow, loses to reset} 240 335 0 0 0.2 0.2 {}
+T {clears within the reset} 240 455 0 0 0.2 0.2 {}
+T {holds clear in rst} 460 455 0 0 0.2 0.2 {}
+T {sets the clear edge} 720 215 0 0 0.2 0.2 {}
+T {sets up_n in 40 ps} 720 335 0 0 0.2 0.2 {}
+T {same as MUE} 720 455 0 0 0.2 0.2 {}
+T {UP flip-flop, set by ref, up_n active low} 200 600 0 0 0.25 0.25 {}
+T {up_n floats high while ref is low, and its load holds it for the half period.} 200 640 0 0 0.2 0.2 {}
+T {sets the pulse width} 1080 215 0 0 0.2 0.2 {}
+T {sets the pulse width} 1080 335 0 0 0.2 0.2 {}
+T {light load on up_n} 1080 455 0 0 0.2 0.2 {}
+T {light load on dn_n} 1240 455 0 0 0.2 0.2 {}
+T {reset = both flip-flops set} 1040 600 0 0 0.25 0.25 {}
+T {off while rst is high} 1600 215 0 0 0.2 0.2 {}
+T {narrow, loses to reset} 1600 335 0 0 0.2 0.2 {}
+T {clears within the reset} 1600 455 0 0 0.2 0.2 {}
+T {holds clear in rst} 1820 455 0 0 0.2 0.2 {}
+T {sets the clear edge} 2080 215 0 0 0.2 0.2 {}
+T {sets dn_n in 40 ps} 2080 335 0 0 0.2 0.2 {}
+T {same as MDE} 2080 455 0 0 0.2 0.2 {}
+T {DN flip-flop, set by fb, dn_n active low} 1560 600 0 0 0.25 0.25 {}
+T {Complementary switch drivers} 140 700 0 0 0.4 0.4 {}
+T {RU delays up by one stage, so up and up_b cross together.} 120 1120 0 0 0.2 0.2 {}
+T {dummy switch, 50 fF} 440 855 0 0 0.2 0.2 {}
+T {dummy switch} 440 975 0 0 0.2 0.2 {}
+T {fast, fan-out 3} 760 855 0 0 0.2 0.2 {}
+T {fast, fan-out 3} 760 975 0 0 0.2 0.2 {}
+T {output switch, 50 fF} 1000 855 0 0 0.2 0.2 {}
+T {output switch} 1000 975 0 0 0.2 0.2 {}
+T {RD delays dn by one stage, so dn and dn_b cross together.} 1220 1120 0 0 0.2 0.2 {}
+T {output switch, 30 fF} 1540 855 0 0 0.2 0.2 {}
+T {output switch} 1540 975 0 0 0.2 0.2 {}
+T {fast, fan-out 3} 1860 855 0 0 0.2 0.2 {}
+T {fast, fan-out 3} 1860 975 0 0 0.2 0.2 {}
+T {dummy switch, 30 fF} 2100 855 0 0 0.2 0.2 {}
+T {dummy switch} 2100 975 0 0 0.2 0.2 {}
+T {Lock samples, UP or DN still high after the minimum pulse} 140 1200 0 0 0.4 0.4 {}
+T {weak, sets the delay} 240 1315 0 0 0.2 0.2 {}
+T {resets the ramp} 240 1435 0 0 0.2 0.2 {}
+T {long, loads the ramp} 480 1315 0 0 0.2 0.2 {}
+T {long, loads the ramp} 480 1435 0 0 0.2 0.2 {}
+T {sets, beats the clear} 740 1315 0 0 0.2 0.2 {}
+T {clears after ref} 740 1435 0 0 0.2 0.2 {}
+T {ends the clear at reset} 740 1555 0 0 0.2 0.2 {}
+T {ref sample, set when UP outlasts the ramp} 200 1680 0 0 0.25 0.25 {}
+T {The flags hold on their own load and are not defined while rst is high. They are valid from the first edge after release.} 200 1720 0 0 0.2 0.2 {}
+T {weak, sets the delay} 1340 1315 0 0 0.2 0.2 {}
+T {resets the ramp} 1340 1435 0 0 0.2 0.2 {}
+T {long, loads the ramp} 1580 1315 0 0 0.2 0.2 {}
+T {long, loads the ramp} 1580 1435 0 0 0.2 0.2 {}
+T {sets, beats the clear} 1840 1315 0 0 0.2 0.2 {}
+T {clears after fb} 1840 1435 0 0 0.2 0.2 {}
+T {ends the clear at reset} 1840 1555 0 0 0.2 0.2 {}
+T {fb sample, set when DN outlasts the ramp} 1300 1680 0 0 0.25 0.25 {}
+T {Wire estimates} 140 1780 0 0 0.4 0.4 {}
+T {wire estimate} 180 1965 0 0 0.2 0.2 {}
+T {wire estimate} 340 1965 0 0 0.2 0.2 {}
+T {wire estimate} 500 1965 0 0 0.2 0.2 {}
+T {wire estimate} 660 1965 0 0 0.2 0.2 {}
+T {wire estimate} 820 1965 0 0 0.2 0.2 {}
+T {wire estimate} 980 1965 0 0 0.2 0.2 {}
+T {wire estimate} 1140 1965 0 0 0.2 0.2 {}
+T {wire estimate} 1300 1965 0 0 0.2 0.2 {}
+T {wire estimate} 1460 1965 0 0 0.2 0.2 {}
+T {wire estimate} 1620 1965 0 0 0.2 0.2 {}
+T {wire estimate} 1780 1965 0 0 0.2 0.2 {}
+T {wire estimate} 1940 1965 0 0 0.2 0.2 {}
+T {wire estimate} 2100 1965 0 0 0.2 0.2 {}
+T {wire estimate} 180 2165 0 0 0.2 0.2 {}
+T {wire estimate} 340 2165 0 0 0.2 0.2 {}
+T {wire estimate} 500 2165 0 0 0.2 0.2 {}
+T {wire estimate} 660 2165 0 0 0.2 0.2 {}
+T {The four wires to the pump are 15 fF each, and the two pairs run side by side.} 200 2260 0 0 0.25 0.25 {}
+N 220 290 220 350 {}
+N 220 410 220 440 {}
+N 220 440 220 470 {}
+N 220 440 440 440 {}
+N 440 440 440 470 {}
+N 440 440 540 440 {}
+N 540 260 540 440 {}
+N 540 440 540 500 {}
+N 540 260 660 260 {}
+N 540 500 660 500 {}
+N 700 290 700 320 {}
+N 700 320 700 350 {}
+N 700 410 700 470 {}
+N 700 320 800 320 {}
+N 1060 290 1060 350 {}
+N 1060 410 1060 440 {}
+N 1060 440 1060 470 {}
+N 1060 440 1220 440 {}
+N 1220 440 1220 470 {}
+N 1220 440 1300 440 {}
+N 1580 290 1580 350 {}
+N 1580 410 1580 440 {}
+N 1580 440 1580 470 {}
+N 1580 440 1800 440 {}
+N 1800 440 1800 470 {}
+N 1800 440 1900 440 {}
+N 1900 260 1900 440 {}
+N 1900 440 1900 500 {}
+N 1900 260 2020 260 {}
+N 1900 500 2020 500 {}
+N 2060 290 2060 320 {}
+N 2060 320 2060 350 {}
+N 2060 410 2060 470 {}
+N 2060 320 2160 320 {}
+N 120 820 200 820 {}
+N 200 820 200 830 {}
+N 380 900 340 900 {}
+N 380 1020 340 1020 {}
+N 340 900 340 960 {}
+N 340 960 340 1020 {}
+N 420 930 420 960 {}
+N 420 960 420 990 {}
+N 200 890 200 960 {}
+N 200 960 340 960 {}
+N 420 960 500 960 {}
+N 700 900 660 900 {}
+N 700 1020 660 1020 {}
+N 660 900 660 960 {}
+N 660 960 660 1020 {}
+N 740 930 740 960 {}
+N 740 960 740 990 {}
+N 620 960 660 960 {}
+N 940 900 900 900 {}
+N 940 1020 900 1020 {}
+N 900 900 900 960 {}
+N 900 960 900 1020 {}
+N 980 930 980 960 {}
+N 980 960 980 990 {}
+N 740 960 900 960 {}
+N 980 960 1060 960 {}
+N 1220 820 1300 820 {}
+N 1300 820 1300 830 {}
+N 1480 900 1440 900 {}
+N 1480 1020 1440 1020 {}
+N 1440 900 1440 960 {}
+N 1440 960 1440 1020 {}
+N 1520 930 1520 960 {}
+N 1520 960 1520 990 {}
+N 1300 890 1300 960 {}
+N 1300 960 1440 960 {}
+N 1520 960 1600 960 {}
+N 1800 900 1760 900 {}
+N 1800 1020 1760 1020 {}
+N 1760 900 1760 960 {}
+N 1760 960 1760 1020 {}
+N 1840 930 1840 960 {}
+N 1840 960 1840 990 {}
+N 1720 960 1760 960 {}
+N 2040 900 2000 900 {}
+N 2040 1020 2000 1020 {}
+N 2000 900 2000 960 {}
+N 2000 960 2000 1020 {}
+N 2080 930 2080 960 {}
+N 2080 960 2080 990 {}
+N 1840 960 2000 960 {}
+N 2080 960 2160 960 {}
+N 180 1360 140 1360 {}
+N 180 1480 140 1480 {}
+N 140 1360 140 1420 {}
+N 140 1420 140 1480 {}
+N 220 1390 220 1420 {}
+N 220 1420 220 1450 {}
+N 100 1420 140 1420 {}
+N 420 1360 380 1360 {}
+N 420 1480 380 1480 {}
+N 380 1360 380 1420 {}
+N 380 1420 380 1480 {}
+N 460 1390 460 1420 {}
+N 460 1420 460 1450 {}
+N 220 1420 380 1420 {}
+N 460 1420 620 1420 {}
+N 620 1420 620 1360 {}
+N 620 1360 680 1360 {}
+N 720 1390 720 1420 {}
+N 720 1420 720 1450 {}
+N 720 1510 720 1570 {}
+N 720 1420 840 1420 {}
+N 1280 1360 1240 1360 {}
+N 1280 1480 1240 1480 {}
+N 1240 1360 1240 1420 {}
+N 1240 1420 1240 1480 {}
+N 1320 1390 1320 1420 {}
+N 1320 1420 1320 1450 {}
+N 1200 1420 1240 1420 {}
+N 1520 1360 1480 1360 {}
+N 1520 1480 1480 1480 {}
+N 1480 1360 1480 1420 {}
+N 1480 1420 1480 1480 {}
+N 1560 1390 1560 1420 {}
+N 1560 1420 1560 1450 {}
+N 1320 1420 1480 1420 {}
+N 1560 1420 1720 1420 {}
+N 1720 1420 1720 1360 {}
+N 1720 1360 1780 1360 {}
+N 1820 1390 1820 1420 {}
+N 1820 1420 1820 1450 {}
+N 1820 1510 1820 1570 {}
+N 1820 1420 1940 1420 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=MUR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 380 0 0 {name=MUC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MUN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 500 0 0 {name=MUK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 680 260 0 0 {name=MUP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 380 0 0 {name=MUE l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 680 500 0 0 {name=MUF l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 260 0 0 {name=MRP1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 380 0 0 {name=MRP2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 500 0 0 {name=MRN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MRN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MDR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 380 0 0 {name=MDC l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 500 0 0 {name=MDN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1780 500 0 0 {name=MDK l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 260 0 0 {name=MDP l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 380 0 0 {name=MDE l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 500 0 0 {name=MDF l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 200 860 0 0 {name=RU w=0.5e-6 l=2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=MUOP l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MUON l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 900 0 0 {name=MUIP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1020 0 0 {name=MUIN l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 900 0 0 {name=MUBP l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1020 0 0 {name=MUBN l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1300 860 0 0 {name=RD w=0.5e-6 l=2.5e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 900 0 0 {name=MDOP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 1020 0 0 {name=MDON l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 900 0 0 {name=MDIP l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1020 0 0 {name=MDIN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2060 900 0 0 {name=MDBP l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2060 1020 0 0 {name=MDBN l=0.13u w=3.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1360 0 0 {name=MSTP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1480 0 0 {name=MSTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 440 1360 0 0 {name=MSQP l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 440 1480 0 0 {name=MSQN l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1360 0 0 {name=MSS l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1480 0 0 {name=MSC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1600 0 0 {name=MSH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1360 0 0 {name=MFTP l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1480 0 0 {name=MFTN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1360 0 0 {name=MFQP l=0.5u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 1480 0 0 {name=MFQN l=0.5u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1360 0 0 {name=MFS l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1480 0 0 {name=MFC l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1600 0 0 {name=MFH l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 1920 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 360 1920 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 1920 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 1920 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 840 1920 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1000 1920 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1160 1920 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1320 1920 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1480 1920 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1640 1920 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1800 1920 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 1960 1920 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2120 1920 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 200 2120 0 0 {name=CW14 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 360 2120 0 0 {name=CW15 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 520 2120 0 0 {name=CW16 model=cparasitic C=15f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 680 2120 0 0 {name=CW17 model=cparasitic C=15f spiceprefix=X}
+C {lab_pin.sym} 220 260 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 180 260 0 0 {name=l2 lab=rst}
+C {lab_pin.sym} 220 230 0 0 {name=l3 lab=vdd}
+C {lab_pin.sym} 220 380 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} 180 380 0 0 {name=l5 lab=ref}
+C {lab_pin.sym} 220 500 0 0 {name=l6 lab=vss}
+C {lab_pin.sym} 180 500 0 0 {name=l7 lab=reset}
+C {lab_pin.sym} 220 530 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 440 500 0 0 {name=l9 lab=vss}
+C {lab_pin.sym} 400 500 0 0 {name=l10 lab=rst}
+C {lab_pin.sym} 440 530 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 220 320 0 0 {name=l12 lab=up_mid1}
+C {lab_pin.sym} 540 440 0 0 {name=l13 lab=up_pre}
+C {lab_pin.sym} 700 260 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 700 230 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 700 380 0 0 {name=l16 lab=vss}
+C {lab_pin.sym} 660 380 0 0 {name=l17 lab=ref}
+C {lab_pin.sym} 700 500 0 0 {name=l18 lab=vss}
+C {lab_pin.sym} 700 530 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 700 440 0 0 {name=l20 lab=up_mid3}
+C {lab_pin.sym} 800 320 0 0 {name=l21 lab=up_n}
+C {lab_pin.sym} 1060 260 0 0 {name=l22 lab=vdd}
+C {lab_pin.sym} 1020 260 0 0 {name=l23 lab=up_n}
+C {lab_pin.sym} 1060 230 0 0 {name=l24 lab=vdd}
+C {lab_pin.sym} 1060 380 0 0 {name=l25 lab=vdd}
+C {lab_pin.sym} 1020 380 0 0 {name=l26 lab=dn_n}
+C {lab_pin.sym} 1060 500 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1020 500 0 0 {name=l28 lab=up_n}
+C {lab_pin.sym} 1060 530 0 0 {name=l29 lab=vss}
+C {lab_pin.sym} 1220 500 0 0 {name=l30 lab=vss}
+C {lab_pin.sym} 1180 500 0 0 {name=l31 lab=dn_n}
+C {lab_pin.sym} 1220 530 0 0 {name=l32 lab=vss}
+C {lab_pin.sym} 1060 320 0 0 {name=l33 lab=reset_mid}
+C {lab_pin.sym} 1300 440 0 0 {name=l34 lab=reset}
+C {lab_pin.sym} 1580 260 0 0 {name=l35 lab=vdd}
+C {lab_pin.sym} 1540 260 0 0 {name=l36 lab=rst}
+C {lab_pin.sym} 1580 230 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1580 380 0 0 {name=l38 lab=vdd}
+C {lab_pin.sym} 1540 380 0 0 {name=l39 lab=fb}
+C {lab_pin.sym} 1580 500 0 0 {name=l40 lab=vss}
+C {lab_pin.sym} 1540 500 0 0 {name=l41 lab=reset}
+C {lab_pin.sym} 1580 530 0 0 {name=l42 lab=vss}
+C {lab_pin.sym} 1800 500 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1760 500 0 0 {name=l44 lab=rst}
+C {lab_pin.sym} 1800 530 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 1580 320 0 0 {name=l46 lab=dn_mid1}
+C {lab_pin.sym} 1900 440 0 0 {name=l47 lab=dn_pre}
+C {lab_pin.sym} 2060 260 0 0 {name=l48 lab=vdd}
+C {lab_pin.sym} 2060 230 0 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 2060 380 0 0 {name=l50 lab=vss}
+C {lab_pin.sym} 2020 380 0 0 {name=l51 lab=fb}
+C {lab_pin.sym} 2060 500 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 2060 530 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 2060 440 0 0 {name=l54 lab=dn_mid3}
+C {lab_pin.sym} 2160 320 0 0 {name=l55 lab=dn_n}
+C {lab_pin.sym} 120 820 0 0 {name=l56 lab=up_n}
+C {lab_pin.sym} 420 900 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 420 870 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 420 1020 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 420 1050 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 200 960 0 0 {name=l61 lab=up_delay}
+C {lab_pin.sym} 500 960 0 0 {name=l62 lab=up}
+C {lab_pin.sym} 740 900 0 0 {name=l63 lab=vdd}
+C {lab_pin.sym} 740 870 0 0 {name=l64 lab=vdd}
+C {lab_pin.sym} 740 1020 0 0 {name=l65 lab=vss}
+C {lab_pin.sym} 740 1050 0 0 {name=l66 lab=vss}
+C {lab_pin.sym} 620 960 0 0 {name=l67 lab=up_n}
+C {lab_pin.sym} 980 900 0 0 {name=l68 lab=vdd}
+C {lab_pin.sym} 980 870 0 0 {name=l69 lab=vdd}
+C {lab_pin.sym} 980 1020 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 980 1050 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 740 960 0 0 {name=l72 lab=up_copy}
+C {lab_pin.sym} 1060 960 0 0 {name=l73 lab=up_b}
+C {lab_pin.sym} 1220 820 0 0 {name=l74 lab=dn_n}
+C {lab_pin.sym} 1520 900 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 1520 870 0 0 {name=l76 lab=vdd}
+C {lab_pin.sym} 1520 1020 0 0 {name=l77 lab=vss}
+C {lab_pin.sym} 1520 1050 0 0 {name=l78 lab=vss}
+C {lab_pin.sym} 1300 960 0 0 {name=l79 lab=dn_delay}
+C {lab_pin.sym} 1600 960 0 0 {name=l80 lab=dn}
+C {lab_pin.sym} 1840 900 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 1840 870 0 0 {name=l82 lab=vdd}
+C {lab_pin.sym} 1840 1020 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 1840 1050 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 1720 960 0 0 {name=l85 lab=dn_n}
+C {lab_pin.sym} 2080 900 0 0 {name=l86 lab=vdd}
+C {lab_pin.sym} 2080 870 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 2080 1020 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 2080 1050 0 0 {name=l89 lab=vss}
+C {lab_pin.sym} 1840 960 0 0 {name=l90 lab=dn_copy}
+C {lab_pin.sym} 2160 960 0 0 {name=l91 lab=dn_b}
+C {lab_pin.sym} 220 1360 0 0 {name=l92 lab=vdd}
+C {lab_pin.sym} 220 1330 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 220 1480 0 0 {name=l94 lab=vss}
+C {lab_pin.sym} 220 1510 0 0 {name=l95 lab=vss}
+C {lab_pin.sym} 100 1420 0 0 {name=l96 lab=up_n}
+C {lab_pin.sym} 460 1360 0 0 {name=l97 lab=vdd}
+C {lab_pin.sym} 460 1330 0 0 {name=l98 lab=vdd}
+C {lab_pin.sym} 460 1480 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 460 1510 0 0 {name=l100 lab=vss}
+C {lab_pin.sym} 220 1420 0 0 {name=l101 lab=up_ramp}
+C {lab_pin.sym} 720 1360 0 0 {name=l102 lab=vdd}
+C {lab_pin.sym} 720 1330 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 720 1480 0 0 {name=l104 lab=vss}
+C {lab_pin.sym} 680 1480 0 0 {name=l105 lab=ref}
+C {lab_pin.sym} 720 1600 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 680 1600 0 0 {name=l107 lab=up_pre}
+C {lab_pin.sym} 720 1630 0 0 {name=l108 lab=vss}
+C {lab_pin.sym} 620 1420 0 0 {name=l109 lab=up_timed}
+C {lab_pin.sym} 720 1540 0 0 {name=l110 lab=up_mid4}
+C {lab_pin.sym} 840 1420 0 0 {name=l111 lab=dirty_ref}
+C {lab_pin.sym} 1320 1360 0 0 {name=l112 lab=vdd}
+C {lab_pin.sym} 1320 1330 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 1320 1480 0 0 {name=l114 lab=vss}
+C {lab_pin.sym} 1320 1510 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 1200 1420 0 0 {name=l116 lab=dn_n}
+C {lab_pin.sym} 1560 1360 0 0 {name=l117 lab=vdd}
+C {lab_pin.sym} 1560 1330 0 0 {name=l118 lab=vdd}
+C {lab_pin.sym} 1560 1480 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 1560 1510 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 1320 1420 0 0 {name=l121 lab=dn_ramp}
+C {lab_pin.sym} 1820 1360 0 0 {name=l122 lab=vdd}
+C {lab_pin.sym} 1820 1330 0 0 {name=l123 lab=vdd}
+C {lab_pin.sym} 1820 1480 0 0 {name=l124 lab=vss}
+C {lab_pin.sym} 1780 1480 0 0 {name=l125 lab=fb}
+C {lab_pin.sym} 1820 1600 0 0 {name=l126 lab=vss}
+C {lab_pin.sym} 1780 1600 0 0 {name=l127 lab=dn_pre}
+C {lab_pin.sym} 1820 1630 0 0 {name=l128 lab=vss}
+C {lab_pin.sym} 1720 1420 0 0 {name=l129 lab=dn_timed}
+C {lab_pin.sym} 1820 1540 0 0 {name=l130 lab=dn_mid4}
+C {lab_pin.sym} 1940 1420 0 0 {name=l131 lab=dirty_fb}
+C {lab_pin.sym} 200 1890 0 0 {name=l132 lab=up_pre}
+C {lab_pin.sym} 200 1950 0 0 {name=l133 lab=vss}
+C {lab_pin.sym} 360 1890 0 0 {name=l134 lab=up_n}
+C {lab_pin.sym} 360 1950 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 520 1890 0 0 {name=l136 lab=reset}
+C {lab_pin.sym} 520 1950 0 0 {name=l137 lab=vss}
+C {lab_pin.sym} 680 1890 0 0 {name=l138 lab=dn_pre}
+C {lab_pin.sym} 680 1950 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 840 1890 0 0 {name=l140 lab=dn_n}
+C {lab_pin.sym} 840 1950 0 0 {name=l141 lab=vss}
+C {lab_pin.sym} 1000 1890 0 0 {name=l142 lab=up_copy}
+C {lab_pin.sym} 1000 1950 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 1160 1890 0 0 {name=l144 lab=dn_copy}
+C {lab_pin.sym} 1160 1950 0 0 {name=l145 lab=vss}
+C {lab_pin.sym} 1320 1890 0 0 {name=l146 lab=up_ramp}
+C {lab_pin.sym} 1320 1950 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 1480 1890 0 0 {name=l148 lab=dn_ramp}
+C {lab_pin.sym} 1480 1950 0 0 {name=l149 lab=vss}
+C {lab_pin.sym} 1640 1890 0 0 {name=l150 lab=up_timed}
+C {lab_pin.sym} 1640 1950 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1800 1890 0 0 {name=l152 lab=dn_timed}
+C {lab_pin.sym} 1800 1950 0 0 {name=l153 lab=vss}
+C {lab_pin.sym} 1960 1890 0 0 {name=l154 lab=dirty_ref}
+C {lab_pin.sym} 1960 1950 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 2120 1890 0 0 {name=l156 lab=dirty_fb}
+C {lab_pin.sym} 2120 1950 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 200 2090 0 0 {name=l158 lab=up}
+C {lab_pin.sym} 200 2150 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 360 2090 0 0 {name=l160 lab=up_b}
+C {lab_pin.sym} 360 2150 0 0 {name=l161 lab=vss}
+C {lab_pin.sym} 520 2090 0 0 {name=l162 lab=dn}
+C {lab_pin.sym} 520 2150 0 0 {name=l163 lab=vss}
+C {lab_pin.sym} 680 2090 0 0 {name=l164 lab=dn_b}
+C {lab_pin.sym} 680 2150 0 0 {name=l165 lab=vss}

@@ -1,6 +1,6 @@
 bypass block testbench
 * ------------------------------------------------------------------------------
-* bypass.sp    Shunt attenuation and swing of the bypass stage
+* bypass.sp    Isolation, load and swing of the bypass stage
 * ------------------------------------------------------------------------------
 
 .include tt.inc
@@ -33,28 +33,29 @@ cadcn   outn    0   200f
 set num_threads=1
 
 * ---------------------------------------------------------------- doubled mode, stage off
+* The input figure is the drive left at the stage against the open source.
 tran 0.5p 4n 2n
 let vin   = v(inp) - v(inn)
-let vbase = v(xbypass.basep) - v(xbypass.basen)
 let vout  = v(bp) - v(bn)
 let input = (maximum(vin) - minimum(vin))/2
-let base  = (maximum(vbase) - minimum(vbase))/2
+let load  = 20*log10(input/0.4)
 let leak  = 1000*(maximum(vout) - minimum(vout))/2
-let shunt = 20*log10(base/input)
 let ioff  = -1000*mean(i(vvcc))
-let vlow  = mean(v(xbypass.vlow))
-echo "shunt_db = $&shunt"
+echo "input_load_db = $&load"
 echo "off_out_mv = $&leak"
 echo "i_vcc_doubled_ma = $&ioff"
-echo "shunt_gate_v = $&vlow"
 
 * ---------------------------------------------------------------- bypass mode
 alterparam modeon = 0
 reset
 tran 0.5p 4n 2n
+let vin   = v(inp) - v(inn)
 let vout  = v(bp) - v(bn)
+let input = (maximum(vin) - minimum(vin))/2
+let load  = 20*log10(input/0.4)
 let swing = 1000*(maximum(vout) - minimum(vout))/2
 let ion   = -1000*mean(i(vvcc))
+echo "input_load_bypass_db = $&load"
 echo "out_swing_mv = $&swing"
 echo "i_vcc_bypass_ma = $&ion"
 .endc

@@ -17,15 +17,20 @@ XMbias vbt vbt 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 m=1
 * ------------------------------------------------------------------ controls
 Vset vset 0 dc 0.45 ac 1
 Rset vset vtune 1k
-Vb0 b0 0 {vdd}
-Vb1 b1 0 {vdd}
-Vb2 b2 0 {vdd}
-Vb3 b3 0 {vdd}
-Vb4 b4 0 0
+Vb0  b0  0 {vdd}
+Vb1  b1  0 {vdd}
+Vb2  b2  0 {vdd}
+Vb3  b3  0 {vdd}
+Vb4  b4  0 0
+Vb0n b0n 0 0
+Vb1n b1n 0 0
+Vb2n b2n 0 0
+Vb3n b3n 0 0
+Vb4n b4n 0 {vdd}
 
 * ------------------------------------------------------------------ tank and loads
 XL lp ln vcco 0 coil q=10
-XV lp ln vtune b0 b1 b2 b3 b4 vbt vcco vdd 0 vco
+XV lp ln vtune b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vbt vcco vdd 0 vco
 XB1 lp ln divp divn vbt vccb 0 vcobuf
 XB2 lp ln dblp dbln vbt vccb 0 vcobuf
 Cdivp divp 0 40f

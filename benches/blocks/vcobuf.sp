@@ -16,17 +16,34 @@ XMbias vbt vbt 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 m=1
 
 * ------------------------------------------------------------------ controls
 Vset vtune 0 dc 0.45
-Vb0 b0 0 {vdd}
-Vb1 b1 0 {vdd}
-Vb2 b2 0 {vdd}
-Vb3 b3 0 {vdd}
-Vb4 b4 0 0
+
+* band 15, each bit and its complement from register outputs of about 2 kOhm
+Vb0  d0  0 {vdd}
+Vb1  d1  0 {vdd}
+Vb2  d2  0 {vdd}
+Vb3  d3  0 {vdd}
+Vb4  d4  0 0
+Vb0n dn0 0 0
+Vb1n dn1 0 0
+Vb2n dn2 0 0
+Vb3n dn3 0 0
+Vb4n dn4 0 {vdd}
+Rb0  d0  b0  2k
+Rb1  d1  b1  2k
+Rb2  d2  b2  2k
+Rb3  d3  b3  2k
+Rb4  d4  b4  2k
+Rb0n dn0 b0n 2k
+Rb1n dn1 b1n 2k
+Rb2n dn2 b2n 2k
+Rb3n dn3 b3n 2k
+Rb4n dn4 b4n 2k
 
 * ------------------------------------------------------------------ loaded oscillator
 * The first buffer drives the divider clock input, the second the doubler
 * follower and the bypass stage. Each is stood in by 40 fF a side.
 XL1 lp ln vcco 0 coil q=10
-XV1 lp ln vtune b0 b1 b2 b3 b4 vbt vcco vdd 0 vco
+XV1 lp ln vtune b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vbt vcco vdd 0 vco
 XB1 lp ln divp divn vbt vccb 0 vcobuf
 XB2 lp ln dblp dbln vbt vccb 0 vcobuf
 Cdivp divp 0 40f
@@ -36,7 +53,7 @@ Cdbln dbln 0 40f
 
 * ------------------------------------------------------------------ bare oscillator
 XL2 bp bn vcco 0 coil q=10
-XV2 bp bn vtune b0 b1 b2 b3 b4 vbt vcco vdd 0 vco
+XV2 bp bn vtune b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vbt vcco vdd 0 vco
 
 .ic v(lp)={vcc+0.02} v(ln)={vcc-0.02} v(bp)={vcc+0.02} v(bn)={vcc-0.02}
 

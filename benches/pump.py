@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# pump.py    Phase path in lock, reference spur and preset release
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from windoubler import core, measure, spicerun, tune  # noqa: E402
+
+BAND = 16
+SPAN = 0.08
+STEP = "10p"
+PERIOD = core.REFERENCE_PERIOD
+FIRST = 20e-9
+SETTLE = 100e-9
+SPUR_PERIODS = 20
+SKEW = 200e-12
+RELEASE = 60e-9
+AFTER_RELEASE = 20e-9
+DOUBLING_DB = 6.02
+
+VECTORS = ["v(vtune)", "v(cpout)", "v(ref)", "v(fb)"]
+
+
+# ---------------------------------------------------------------- deck
+# Reference and feedback come from kit inverters. The oscillator cell, running
+# on its coil, loads vtune with its varactor as in the core.
+
+def deck(title, includes, vstart, skew, release, stop, name):
+    lines = [f"* {title}"] + [f".include {path}" for path in includes] + [
+        ".include spice/core.sp", ".include benches/controls.inc", f".param band = {BAND}",
+        ".param mode = 1", "",
+        "vcc   vcc    0 {vcc}", "vdd   vdd    0 {vdd}",
+        f"vrefin refin 0 pulse({{vdd}} 0 {FIRST:.4e} 40p 40p {PERIOD / 2 - 40e-12:.4e} {PERIOD:.4e})",
+        f"vfbin  fbin  0 pulse({{vdd}} 0 {FIRST + skew:.4e} 40p 40p {PERIOD / 2 - 40e-12:.4e} {PERIOD:.4e})",
+        "xrefdrv ref refin vdd 0 sg13g2_inv_2",
+        "xfbdrv  fb  fbin  vdd 0 sg13g2_inv_2",
+        "vrst  pfd_rst 0 0",
+        core.release("pre", "preset", release), "",
+        "xbias  vbt iref_cp vpreset vcc vdd 0 bias",
+        "xphase ref fb pfd_rst preset iref_cp vpreset cpout vtune dirty_ref dirty_fb vdd 0 phase",
+        "xcoil  lp ln vcc 0 coil q=10",
+        "xvco   lp ln vtune b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n vbt vcc vdd 0 vco",
+        core.filter_start(vstart, path=""),
+        core.control(VECTORS, [f"tran {STEP} {stop:.6e} 0 {STEP}",
+                               f"wrdata {name}.txt " + " ".join(VECTORS)])]
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- figures
+
+def ripple_amplitude(time, vtune, start, periods, frequency):
+    """Peak amplitude of the reference tone on vtune after removing the drift."""
+    stop = start + periods / frequency
+    grid = np.linspace(start, stop, 64 * periods, endpoint=False)
+    values = np.interp(grid, time, vtune)
+    values = values - np.polyval(np.polyfit(grid, values, 1), grid)
+    tone = np.exp(-2j * math.pi * frequency * grid)
+    return float(2 * abs(np.mean(values * tone)))
+
+
+def spur_dbc(amplitude, kvco, frequency):
+    """Narrow-band FM sideband of a tone of this amplitude on vtune, in dBc."""
+    beta = kvco * amplitude / frequency
+    if beta <= 0:
+        raise measure.MeasureError("no reference tone on vtune")
+    return 20 * math.log10(beta / 2)
+
+
+def main():
+    run_dir, includes, env = spicerun.environment()
+    extra = spicerun.kit_cells(run_dir, includes[1],
+                               [spicerun.ROOT / "spice" / "fbdiv.sp", "xinv a b vdd 0 sg13g2_inv_2"])
+    if extra:
+        includes.append(extra)
+
+    # oscillator gain at vpreset, band 16
+    first = tune.measure_runs(run_dir, env, includes, [(BAND, 0.45)])
+    (_, vpreset), = first.values()
+    points = [(BAND, vpreset - SPAN), (BAND, vpreset + SPAN)]
+    found = tune.measure_runs(run_dir, env, includes, points)
+    kvco = (found[points[1]][0] - found[points[0]][0]) / (2 * SPAN)
+
+    # lock, a lead and a lag, and a preset release with the pump running
+    stop = SETTLE + SPUR_PERIODS * PERIOD + FIRST
+    runs = {"lock": (0.0, FIRST - 2e-9, stop),
+            "lead": (SKEW, FIRST - 2e-9, FIRST + 10 * PERIOD),
+            "lag": (-SKEW, FIRST - 2e-9, FIRST + 10 * PERIOD),
+            "release": (0.0, RELEASE, RELEASE + AFTER_RELEASE + 1e-9)}
+    decks = {}
+    for name, (skew, release, end) in runs.items():
+        decks[name] = deck(f"pump, {name}", includes, vpreset, skew, release, end, name)
+    spicerun.run(run_dir, env, decks)
+    data = {name: measure.read_wrdata(run_dir / f"{name}.txt", VECTORS) for name in runs}
+
+    lock = data["lock"]
+    amplitude = ripple_amplitude(lock["time"], lock["v(vtune)"], SETTLE + FIRST,
+                                 SPUR_PERIODS, 1 / PERIOD)
+    spur = spur_dbc(amplitude, kvco, 1 / PERIOD) + DOUBLING_DB
+
+    def final(name):
+        return float(data[name]["v(vtune)"][-1])
+
+    sign_ok = int(final("lead") > final("lag") and final("lead") > vpreset > final("lag"))
+    release = data["release"]
+    before = float(np.interp(RELEASE - 1e-9, release["time"], release["v(vtune)"]))
+    after = float(np.interp(RELEASE + AFTER_RELEASE, release["time"], release["v(vtune)"]))
+    seconds, points_run = spicerun.cpu((run_dir / "lock.log").read_text())
+
+    print(f"ref_spur_dbc = {spur:.2f}")
+    print(f"ripple_uv = {amplitude * 1e6:.3f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"sign_ok = {sign_ok}")
+    print(f"lead_mv = {(final('lead') - vpreset) * 1e3:.3f}")
+    print(f"lag_mv = {(final('lag') - vpreset) * 1e3:.3f}")
+    print(f"release_step_mv = {abs(after - before) * 1e3:.3f}")
+    print(f"ms_per_point = {1e3 * seconds / points_run:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spicerun.RunError) as error:
+        print(f"pump: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -13,3 +13,5 @@ The amplifier's NMOS half was a five-transistor stage, whose output cannot fall 
 The NMOS half has a folded output through two PMOS mirrors and an NMOS mirror (MB3, MB4, MB11 to MB14), so its output swings from about 0.1 V to 1.1 V whatever the common mode. The loop then closed from 0.25 V to 0.95 V at tt.
 
 At the slow corner (vdd 1.14 V, 125 C) the same limits returned at both ends, with 4.5% at 0.9 V and 5.0% at 0.3 V. The PMOS half got the same folded output (MB15 to MB18), the NMOS pair was narrowed to 2 um so that its tail sits lower, and its PMOS diodes were widened to 8 um so that the pair keeps 0.2 V across it at 0.9 V. The mismatch at the slow corner is now 0.49% at 0.9 V and -0.19% at 0.3 V.
+
+The replica amplifier was removed when the pump was redrawn with cascoded sinks (see cp-sink-output-conductance.md).

@@ -18,3 +18,5 @@ reference cycle pumped the UP pulse's charge with little DN to balance it.
 The product is unaffected, because start-up and band search hold the pump in preset for about
 5 us. The loop and cycles benches start the hold capacitor at its settled value (0.60 V at tt)
 with an `.ic`, in the same way as the filter capacitors.
+
+The sink gate hold capacitor was removed when the pump was redrawn with cascoded sinks, so no .ic is needed for it (see cp-sink-output-conductance.md).

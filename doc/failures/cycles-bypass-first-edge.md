@@ -13,6 +13,5 @@ about 150 ps later.
 
 ## Fix
 
-Not made yet. The bench needs a first run in each mode. The doubled-mode runs start at +79 ps
-and -121 ps as they should. The row this bench judges for sign (correction_sign) is pending for
-another cause.
+Each mode now has its own first run (`windoubler/cycles.py`), and the preset phase error of
+each run is judged against a run of the same mode with no preset error.

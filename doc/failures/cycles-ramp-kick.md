@@ -16,3 +16,9 @@ about 26 MHz higher in the whole core than in the vco bench, which is not yet ex
 
 The pump stays in preset for 40 ns, so vtune returns to vpreset (0.45 V) before the first
 reference edge, and the benches use band 16. The band difference is listed in the pending list.
+
+Every whole-core deck now starts from an operating point at full supply instead of a supply
+ramp. The tank is held 50 mV apart and the divider's latches are set in that operating point, so
+the oscillator runs from the first step and vtune starts where the filter's initial conditions
+put it. The band and lock voltage of each corner come from oscillator runs of the same deck
+(`windoubler/tune.py`), which put band 15 at 5.00 GHz near vpreset at tt.

@@ -20,3 +20,11 @@ fcount was rebuilt from its own static toggle stages (133 MOSFETs), the doubler'
 reduced (80), and the PFD's lock samples were rebuilt (130 in all), which brings the core to about
 750. That is not enough: the loop bench runs outside CI (`make lock`) and the lock rows stay
 pending until the count and the run length come down further.
+
+The core was then redrawn cell by cell against a budget of 300 MOSFETs: the PFD of its own
+flip-flops (44), a lean pump (17), fcount as a five-bit gated prescaler (40), the E-TSPC div23
+(18 each), the oscillator's bank driven by the logic's true and complement bits (16), and the
+doubler's offset DACs as resistor ladders (34). The core holds 272 MOSFETs. The decks also start
+from an operating point at full supply, which saves the 30 to 50 ns of bias and oscillator
+start-up that the supply ramp cost, and the loop starts from a 50 ps phase step at the lock
+voltage found at the deck's own step, so it settles within about 1 us.

@@ -17,3 +17,6 @@ before the loop started.
 
 The reference now starts 100 ps ahead of the first feedback edge, so no feedback edge reaches
 the PFD before the first reference edge.
+
+The settling run of `benches/loop.py` has since replaced `benches/blocks/loop_va.sp`; it starts from a
+fitted lock voltage with the PFD held in reset until just before the first reference edge.

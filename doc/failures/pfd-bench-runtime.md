@@ -11,3 +11,5 @@ The 1 ps step forced 1 ps as the maximum step, and the kit flip-flops and delay 
 ## 3. Fix
 
 The bench uses a 10 ps step and a 9.5 ns run, measuring the second reference edge. The eight offsets run in about 80 s, and the pulse widths at zero offset differ by less than 1 ps from a run with a 2 ps step.
+
+The compact phase detector replaced the kit flip-flops, and the bench now runs a 5 ps step at three corners.

@@ -11,3 +11,5 @@ Removing the or2 took its gate load off qu and qd, which made the reset path abo
 ## 3. Fix
 
 The NOR of qu and qd was moved into the input stage of each sample flip-flop (three PMOS in series and two NMOS in parallel). The load on qu and qd is again a few gates of similar size, and the pulses read 535 ps and 532 ps.
+
+The compact phase detector replaced the kit flip-flops and this sample gate.

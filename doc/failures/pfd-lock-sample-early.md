@@ -11,3 +11,5 @@ The kit flip-flop takes about 0.22 ns from clock to Q and about 0.23 ns from res
 ## 3. Fix
 
 A third dlygate4sd3 gives 1.11 ns of sample delay and 171 ps of margin at lock. A feedback lead of 0.3 ns still reads dirty_fb = 1, and a lead of 1 ns reads dirty_fb = 1 and dirty_ref = 0.
+
+The compact phase detector replaced the kit flip-flops and these delay cells, and its sample times the UP pulse itself (see pfd-sample-ramp-tail.md).

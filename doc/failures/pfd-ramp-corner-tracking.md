@@ -19,3 +19,5 @@ The long-channel device is limited by mobility, which falls faster with temperat
 ## 3. Fix
 
 The ramp load is now the gate of the inverter that squares it (5.4/1 µm PMOS and 3.3/1 µm NMOS), and the cap_cmim is gone. The recharge PMOS is 2 µm wide and brings the ramp to 90 % of vdd within 0.46 ns at slow. The sample delay now scales by 1.45 at slow and 0.75 at fast, against 1.42 and 0.71 for the reset path, and the lock sample is clean at every corner.
+
+This ramp was replaced by one that times the UP pulse itself (see pfd-sample-ramp-tail.md).

@@ -11,3 +11,5 @@ The sample clock comes from a single inverter on a linear ramp, so its edge take
 ## 3. Fix
 
 The sample delay was lengthened to about 1.1 ns at mid-rail. The bench takes the lock margin at the latch node (ref_x) and prints the dirty flags for every offset, which show where a phase error starts to read dirty.
+
+The TSPC sample flip-flop was replaced by a ramp that times the UP pulse itself (see pfd-sample-ramp-tail.md).
