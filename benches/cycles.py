@@ -14,11 +14,7 @@ TARGET = 20 * 250e6
 
 
 def main():
-    run_dir, includes, env = spicerun.environment()
-    extra = spicerun.kit_cells(run_dir, includes[1],
-                               [spicerun.ROOT / "spice" / "fbdiv.sp", core.reference(0.0)])
-    if extra:
-        includes.append(extra)
+    run_dir, includes, env = core.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     vcc = float(os.environ["SIGNOFF_VCC"])
 

@@ -31,15 +31,9 @@ def deck(includes, mode, vectors, name):
 
 
 def main():
-    run_dir, includes, env = spicerun.environment()
-    extra = spicerun.kit_cells(run_dir, includes[1],
-                               [spicerun.ROOT / "spice" / "fbdiv.sp", core.reference(0.0)])
-    if extra:
-        includes.append(extra)
+    run_dir, includes, env = core.environment()
 
-    texts = [path.read_text() for path in includes[1:]]
-    texts += [(spicerun.ROOT / "spice" / name).read_text() for name in ("core.sp", "fbdiv.sp")]
-    cells = devices.subcircuits(texts)
+    cells = core.subcircuits(includes)
     nets = ["0" if port == "vss" else port for port in core.PORTS]
     found = devices.lv_devices(cells, "core", "xcore", nets, set(CELLS))
     missing = [cell for cell in CELLS if cell not in {owner for owner, _ in found.values()}]

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import core, cycles, measure, spicerun, tune  # noqa: E402
+from windoubler import core, cycles, devices, measure, spicerun, tune  # noqa: E402
 
 TARGET = 20 * 250e6
 PHASE_STEP = 50e-12
@@ -22,6 +22,18 @@ START_WINDOW = 20e-9
 VECTORS = ["v(ref)", "v(xcore.fb)", "v(xcore.xosc.lp)", "v(xcore.xosc.ln)",
            "v(xcore.vtune)", "i(vcc)", "i(vdd)"]
 SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(lp)", "v(ln)", "v(vtune)"]
+
+
+# ---------------------------------------------------------------- lock figures
+
+def lock_figures(data, loop_path, tank_path, start, vdd):
+    """Lock figures from the reference, feedback and tank waveforms of a closed-loop run."""
+    time = data["time"]
+    ref = measure.crossings(time, data["v(ref)"], vdd / 2)
+    fb = measure.crossings(time, data[f"v({loop_path}fb)"], vdd / 2)
+    osc = measure.crossings(time, data[f"v({tank_path}lp)"] - data[f"v({tank_path}ln)"], 0.0)
+    ref = ref[ref >= start - core.REFERENCE_PERIOD / 4]
+    return measure.lock_check(ref, fb, osc, ratio=20, window=WINDOW, tolerance=TOLERANCE), osc
 
 
 # ---------------------------------------------------------------- whole transistor deck
@@ -57,12 +69,7 @@ def run_whole(run_dir, env, includes, lock, vdd):
         ["wrdata loop.txt " + " ".join(VECTORS)])})
 
     data = measure.read_wrdata(run_dir / "loop.txt", VECTORS)
-    time = data["time"]
-    ref = measure.crossings(time, data["v(ref)"], vdd / 2)
-    fb = measure.crossings(time, data["v(xcore.fb)"], vdd / 2)
-    osc = measure.crossings(time, data["v(xcore.xosc.lp)"] - data["v(xcore.xosc.ln)"], 0.0)
-    ref = ref[ref >= start - core.REFERENCE_PERIOD / 4]
-    result = measure.lock_check(ref, fb, osc, ratio=20, window=WINDOW, tolerance=TOLERANCE)
+    result, osc = lock_figures(data, "xcore.", "xcore.xosc.", start, vdd)
 
     # free-running frequency before the loop acts
     early = osc[(osc >= start - START_WINDOW) & (osc < start)]
@@ -78,7 +85,36 @@ def run_whole(run_dir, env, includes, lock, vdd):
 # Verilog-A oscillator and XSPICE divider fitted at the corner, around the
 # transistor bias, PFD, pump and filter.
 
-def settling_deck(title, includes, lock, fit, first_edge, release, stop, finish):
+def oscillator_model(lock, fit, f0):
+    return (f".model vco_fit vco_va f0={f0:.6e} kvco={lock.kvco:.6e} v0={lock.vlock:.5f} "
+            f"ctune={fit.ctune:.4e}")
+
+
+def model_frequency(run_dir, env, lock, fit):
+    """f0 of the Verilog-A oscillator that gives the target at vlock at the deck's step.
+
+    The oscillator, integrated at 6.25 ps, reads about 0.3% slower than its
+    parameter, as the transistor one does, so its f0 is scaled by one short run.
+    """
+    stop = 12e-9
+    text = "\n".join([
+        "* oscillator model at the deck's step", "vcc vcc 0 1.5", f"vtune vtune 0 {lock.vlock:.5f}",
+        "nvco lp ln vtune vcc 0 vco_fit", oscillator_model(lock, fit, TARGET),
+        ".control", f"pre_osdi {spicerun.ROOT / 'build' / 'osdi' / 'vco_va.osdi'}",
+        "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+        f"tran {core.STEP:.4e} {stop:.4e} 0 {core.STEP:.4e}",
+        "wrdata model.txt v(lp) v(ln)", ".endc", ".end", ""])
+    spicerun.run(run_dir, env, {"model": text})
+    data = measure.read_wrdata(run_dir / "model.txt", ["v(lp)", "v(ln)"])
+    edges = measure.crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0)
+    edges = edges[edges >= 2e-9]
+    if edges.size < 20:
+        raise measure.MeasureError(f"{edges.size} edges of the oscillator model")
+    measured = (edges.size - 1) / (edges[-1] - edges[0])
+    return TARGET * TARGET / measured
+
+
+def settling_deck(title, includes, lock, fit, f0, first_edge, release, stop, finish):
     lines = [f"* {title}"] + [f".include {path}" for path in includes] + [
         ".include spice/core.sp", ".include spice/behav/fbdiv_va.sp", "",
         "vcc   vcc    0 {vcc}", "vdd   vdd    0 {vdd}", "vhalf vhalf  0 {vdd/2}",
@@ -87,36 +123,34 @@ def settling_deck(title, includes, lock, fit, first_edge, release, stop, finish)
         "xbias vbt iref_cp vpreset vcc vdd 0 bias",
         "xphase ref fb pfd_rst preset iref_cp vpreset cpout vtune dirty_ref dirty_fb vdd 0 phase",
         "nvco  lp ln vtune vcc 0 vco_fit",
-        f".model vco_fit vco_va f0={TARGET:.6e} kvco={lock.kvco:.6e} v0={lock.vlock:.5f} "
-        f"ctune={fit.ctune:.4e}",
+        oscillator_model(lock, fit, f0),
         f"xdiv  lp ln fb vdd 0 fbdiv_va delay={max(fit.delay, 1e-12):.4e} ratio=20 fnom={TARGET:.4e}",
         core.filter_start(lock.vlock, path=""),
         ".control", f"pre_osdi {spicerun.ROOT / 'build' / 'osdi' / 'vco_va.osdi'}", "set num_threads=1", "set wr_singlescale",
-        "set wr_vecnames", "save " + " ".join(SETTLE_VECTORS + ["v(vhalf)"]),
+        "set wr_vecnames", "set numdgt=12", "save " + " ".join(SETTLE_VECTORS + ["v(vhalf)"]),
         f"tran {core.STEP:.4e} {stop:.6e} 0 {core.STEP:.4e}", *finish,
         "rusage trantime tranpoints", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def run_settling(run_dir, env, includes, lock, fit, vdd):
+    f0 = model_frequency(run_dir, env, lock, fit)
     find = ["let tfb = 0", f"meas tran tfb when v(fb)=v(vhalf) rise=1 td={FIND_AFTER:.3e}"]
     first = first_feedback(run_dir, env, "settle_first", settling_deck(
-        "settling run, first feedback edge", includes, lock, fit, 1.0, 1.0,
+        "settling run, first feedback edge", includes, lock, fit, f0, 1.0, 1.0,
         FIND_AFTER + 6e-9, find))
 
     start = first - PHASE_STEP
     stop = start + LOOP_CYCLES * core.REFERENCE_PERIOD
     spicerun.run(run_dir, env, {"settle": settling_deck(
-        "settling run from a phase step", includes, lock, fit, start, start - RELEASE_BEFORE,
+        "settling run from a phase step", includes, lock, fit, f0, start, start - RELEASE_BEFORE,
         stop, ["wrdata settle.txt " + " ".join(SETTLE_VECTORS)])})
 
     data = measure.read_wrdata(run_dir / "settle.txt", SETTLE_VECTORS)
-    time = data["time"]
-    ref = measure.crossings(time, data["v(ref)"], vdd / 2)
-    fb = measure.crossings(time, data["v(fb)"], vdd / 2)
-    osc = measure.crossings(time, data["v(lp)"] - data["v(ln)"], 0.0)
-    ref = ref[ref >= start - core.REFERENCE_PERIOD / 4]
-    return measure.lock_check(ref, fb, osc, ratio=20, window=WINDOW, tolerance=TOLERANCE)
+    result, _ = lock_figures(data, "", "", start, vdd)
+    result["cpu"] = spicerun.cpu((run_dir / "settle.log").read_text(errors="replace"))
+    result["f0"] = f0
+    return result
 
 
 # ---------------------------------------------------------------- bench
@@ -130,13 +164,11 @@ def print_lock(prefix, result):
 
 
 def main():
-    run_dir, includes, env = spicerun.environment()
-    extra = spicerun.kit_cells(run_dir, includes[1],
-                               [spicerun.ROOT / "spice" / "fbdiv.sp", core.reference(0.0)])
-    if extra:
-        includes.append(extra)
+    run_dir, includes, env = core.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
+
+    print(f"mosfets = {devices.mosfet_count(core.subcircuits(includes), 'core')}")
 
     # band and lock voltage from oscillator runs at the deck's own step
     lock = tune.find_lock(run_dir, env, includes, TARGET)
@@ -166,6 +198,10 @@ def main():
     print(f"divider_delay_ps = {fit.delay * 1e12:.1f}")
     settled = run_settling(run_dir, env, includes, lock, fit, vdd)
     print_lock("settle_", settled)
+    print(f"model_f0_ghz = {settled['f0'] / 1e9:.5f}")
+    seconds, points = settled["cpu"]
+    print(f"settle_points = {points}")
+    print(f"settle_ms_per_point = {1e3 * seconds / points:.2f}")
 
     _, results = cycles.run_mode(run_dir, env, includes, lock.band, lock.vpreset, 1, vdd,
                                  float(os.environ["SIGNOFF_VCC"]))

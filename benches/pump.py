@@ -3,8 +3,6 @@
 # pump.py    Phase path in lock, reference spur and preset release
 # ------------------------------------------------------------------------------
 
-import math
-import os
 import sys
 from pathlib import Path
 
@@ -53,32 +51,8 @@ def deck(title, includes, vstart, skew, release, stop, name):
     return "\n".join(lines)
 
 
-# ---------------------------------------------------------------- figures
-
-def ripple_amplitude(time, vtune, start, periods, frequency):
-    """Peak amplitude of the reference tone on vtune after removing the drift."""
-    stop = start + periods / frequency
-    grid = np.linspace(start, stop, 64 * periods, endpoint=False)
-    values = np.interp(grid, time, vtune)
-    values = values - np.polyval(np.polyfit(grid, values, 1), grid)
-    tone = np.exp(-2j * math.pi * frequency * grid)
-    return float(2 * abs(np.mean(values * tone)))
-
-
-def spur_dbc(amplitude, kvco, frequency):
-    """Narrow-band FM sideband of a tone of this amplitude on vtune, in dBc."""
-    beta = kvco * amplitude / frequency
-    if beta <= 0:
-        raise measure.MeasureError("no reference tone on vtune")
-    return 20 * math.log10(beta / 2)
-
-
 def main():
-    run_dir, includes, env = spicerun.environment()
-    extra = spicerun.kit_cells(run_dir, includes[1],
-                               [spicerun.ROOT / "spice" / "fbdiv.sp", "xinv a b vdd 0 sg13g2_inv_2"])
-    if extra:
-        includes.append(extra)
+    run_dir, includes, env = core.environment()
 
     # oscillator gain at vpreset, band 16
     first = tune.measure_runs(run_dir, env, includes, [(BAND, 0.45)])
@@ -100,9 +74,9 @@ def main():
     data = {name: measure.read_wrdata(run_dir / f"{name}.txt", VECTORS) for name in runs}
 
     lock = data["lock"]
-    amplitude = ripple_amplitude(lock["time"], lock["v(vtune)"], SETTLE + FIRST,
-                                 SPUR_PERIODS, 1 / PERIOD)
-    spur = spur_dbc(amplitude, kvco, 1 / PERIOD) + DOUBLING_DB
+    amplitude = measure.tone_amplitude(lock["time"], lock["v(vtune)"], SETTLE + FIRST,
+                                       SPUR_PERIODS, 1 / PERIOD)
+    spur = measure.fm_sideband_dbc(amplitude, kvco, 1 / PERIOD) + DOUBLING_DB
 
     def final(name):
         return float(data[name]["v(vtune)"][-1])

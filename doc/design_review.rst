@@ -180,13 +180,13 @@ outcome.
        loop crossed at 1.4 to 1.7 MHz with 42 to 45 deg of margin.
      - serious
      - Filter redesigned against the measured tuning-node admittance. With 200 uA no passive
-       filter reaches 60 deg at 2 MHz, so the pump runs at 600 uA (R1 3.40 kohm, C1 124.6 pF,
-       C2 1.00 pF, R3 1.21 kohm, C3 0.76 pF). The lag of the varactor gates behind vtune
-       (bias-tap ladder of the oscillator) was found on the way and costs 9 to 11 deg.
+       filter reaches 60 deg at 2 MHz, so the pump runs at 600 uA (R1 2.98 kohm, C1 128.7 pF,
+       C2 1.33 pF, R3 895 ohm, C3 0.65 pF). The varactor gates lagged vtune by 6 to 12 deg at
+       2 MHz through their bias-tap ladder, which cost 9 to 11 deg; the ladder is now stiffer and
+       the lag at most 1.8 deg.
      - ``benches/blocks/lpf.sp`` loads vtune with the vco netlist and ``benches/lpf_loop.py``
-       prints fc and margin at every corner (about 49 deg at nominal Kvco with the gate lag).
-       The margin is *open*: the bias-tap lag is listed in ``signoff/pending``, and the model
-       bench, which carries the rows, is *planned*.
+       prints fc 1.57 to 2.44 MHz and at least 58.2 deg over Kvco +-15% at tt, slow and fast
+       (schematic, linear loop). The rows themselves come from the model bench, *planned*.
    * - F2
      - Releasing the pump's preset switched the source mirror's gate and drew about 170 mV out
        of the filter, the same in every run, which decided the ten-cycle sign check.

@@ -10,6 +10,8 @@ import subprocess
 import numpy as np
 import pytest
 
+from windoubler import measure
+
 from windoubler.measure import (
     MeasureError, average_power, crossings, cycle_counts, frequency,
     lock_check, phase_errors, read_wrdata, spur_dbc,
@@ -481,3 +483,47 @@ def test_behavioural_divider(tmp_path):
     assert cycle_counts(osc, fb) == [20] * (fb.size - 1)
     before = osc[np.searchsorted(osc, fb) - 1]
     assert np.allclose(fb[1:] - before[1:], 80 * PS, rtol=0, atol=0.2 * PS)
+
+
+# ---------------------------------------------------------------- reference tone on vtune
+
+def tone(amplitude, drift=0.0, frequency=250e6, phase=0.3):
+    t = np.linspace(0, 200e-9, 20001)
+    return t, 0.45 + drift * t + amplitude * np.sin(2 * np.pi * frequency * t + phase)
+
+
+def test_tone_amplitude_known_sine():
+    t, v = tone(1e-3)
+    assert measure.tone_amplitude(t, v, 100e-9, 20, 250e6) == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_tone_amplitude_drift_removed():
+    t, v = tone(1e-3, drift=2e4)
+    assert measure.tone_amplitude(t, v, 100e-9, 20, 250e6) == pytest.approx(1e-3, rel=1e-2)
+
+
+def test_tone_amplitude_other_frequency_rejected():
+    t, v = tone(1e-3, frequency=500e6)
+    assert measure.tone_amplitude(t, v, 100e-9, 20, 250e6) < 1e-5
+
+
+def test_tone_amplitude_window_outside_fails():
+    t, v = tone(1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.tone_amplitude(t, v, 150e-9, 20, 250e6)
+
+
+def test_sideband_of_a_set_spur():
+    # 1 mV at 150 MHz/V and 250 MHz is beta 6e-4, a sideband at -70.46 dBc
+    assert measure.fm_sideband_dbc(1e-3, 150e6, 250e6) == pytest.approx(-70.46, abs=0.01)
+
+
+def test_sideband_doubles_with_amplitude():
+    low = measure.fm_sideband_dbc(1e-3, 150e6, 250e6)
+    high = measure.fm_sideband_dbc(2e-3, 150e6, 250e6)
+    assert high - low == pytest.approx(6.02, abs=0.01)
+
+
+def test_sideband_without_tone_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.fm_sideband_dbc(0.0, 150e6, 250e6)

@@ -2,6 +2,8 @@
 # core.py    Whole-core deck text for command benches
 # ------------------------------------------------------------------------------
 
+from windoubler import devices, spicerun
+
 STEP = 6.25e-12
 REFERENCE_PERIOD = 4e-9
 KICK = 0.025
@@ -30,6 +32,25 @@ def instance():
         line += " " + net
     lines.append(line + " core")
     return "\n".join(lines)
+
+
+# ---------------------------------------------------------------- run set-up
+
+def environment():
+    """Run folder, includes with the kit cells that the levels above use, environment."""
+    run_dir, includes, env = spicerun.environment()
+    extra = spicerun.kit_cells(run_dir, includes[1],
+                               [spicerun.ROOT / "spice" / "fbdiv.sp", reference(0.0)])
+    if extra:
+        includes.append(extra)
+    return run_dir, includes, env
+
+
+def subcircuits(includes):
+    """Every subcircuit of the netlists and of the levels above."""
+    texts = [path.read_text() for path in includes[1:]]
+    texts += [(spicerun.ROOT / "spice" / name).read_text() for name in ("core.sp", "fbdiv.sp")]
+    return devices.subcircuits(texts)
 
 
 # ---------------------------------------------------------------- deck pieces
@@ -97,6 +118,7 @@ def filter_start(vtune, path="xcore."):
 
 def control(save, runs):
     lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+             "set numdgt=12",
              "save " + " ".join(save)]
     lines += runs
     lines += ["rusage trantime tranpoints", ".endc", ".end", ""]

@@ -10,6 +10,7 @@ import numpy as np
 from windoubler import measure
 
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
+PSP = MOSFETS + ("sg13_hv_nmos", "sg13_hv_pmos")
 
 
 def subcircuits(texts):
@@ -66,6 +67,20 @@ def lv_devices(cells, top, path, nets, targets, owner=None):
             found.update(lv_devices(cells, cell, f"{path}.{fields[0]}",
                                     [vector(net) for net in connections], targets, owner))
     return found
+
+
+def mosfet_count(cells, top):
+    """PSP MOSFET instances below top, every level expanded."""
+    if top not in cells:
+        raise measure.MeasureError(f"no subcircuit {top}")
+    total = 0
+    for fields in cells[top][1]:
+        cell, _ = _instance_cell(fields)
+        if cell in PSP:
+            total += 1
+        elif cell in cells:
+            total += mosfet_count(cells, cell)
+    return total
 
 
 def peak_by_cell(data, devices):

@@ -412,3 +412,30 @@ def spur_dbc(t, v, f_carrier, f_spur, start, periods):
     if spur == 0.0:
         return -math.inf
     return 20.0 * math.log10(spur / carrier)
+
+
+def tone_amplitude(t, v, start, periods, frequency):
+    """Peak amplitude of one tone over whole periods, after removing a linear drift."""
+    t, v = _waveform(t, v)
+    periods = int(periods)
+    if periods < 1 or frequency <= 0:
+        raise MeasureError("at least one period of a positive frequency is needed")
+    stop = start + periods / frequency
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"the window {start:.4g} to {stop:.4g} s is outside the waveform")
+    grid = np.linspace(start, stop, 64 * periods, endpoint=False)
+    values = np.interp(grid, t, v)
+    values = values - np.polyval(np.polyfit(grid, values, 1), grid)
+    tone = np.exp(-2j * math.pi * frequency * grid)
+    return float(2 * abs(np.mean(values * tone)))
+
+
+def fm_sideband_dbc(amplitude, kvco, frequency):
+    """Narrow-band FM sideband of a tone of this amplitude on the tuning node.
+
+    kvco is in Hz/V; the sideband is beta/2 with beta = kvco * amplitude / frequency.
+    """
+    beta = kvco * amplitude / frequency
+    if not beta > 0:
+        raise MeasureError("no tone on the tuning node, or no tuning gain")
+    return 20 * math.log10(beta / 2)
