@@ -12,6 +12,7 @@ STOP = 12e-9
 WINDOW_START = 4e-9
 BITS = 5
 SPAN = 0.08
+REFINE = 0.03
 
 VECTORS = ["v(xosc.lp)", "v(xosc.ln)", "v(vpreset)", "v(fb)", "i(vtune)"]
 
@@ -144,7 +145,12 @@ def find_lock(run_dir, env, includes, target, vpreset_guess=0.45, mode=1, with_v
     side = measure_runs(run_dir, env, includes, [(band, level) for level in levels], mode)
     volts = [levels[0], vpreset, levels[1]]
     freqs = [side[(band, levels[0])][0], f_preset, side[(band, levels[1])][0]]
-    vlock, kvco = lock_voltage(volts, freqs, target, vpreset)
+    vlock, _ = lock_voltage(volts, freqs, target, vpreset)
+
+    # refined about the first estimate, which may lie outside the first three points
+    volts = [vlock - REFINE, vlock, vlock + REFINE]
+    near = measure_runs(run_dir, env, includes, [(band, level) for level in volts], mode)
+    vlock, kvco = lock_voltage(volts, [near[(band, level)][0] for level in volts], target, vlock)
     return Lock(band=band, vpreset=vpreset, vlock=vlock, f_preset=f_preset, kvco=kvco)
 
 
