@@ -167,6 +167,9 @@ def main():
     run_dir, includes, env = core.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     corner = os.environ["SIGNOFF_CORNER"]
+    whole = corner == "tt" or os.environ.get("LOOP_WHOLE_DECK") == "1"
+    if whole:
+        spicerun.NICENESS = 0
 
     print(f"mosfets = {devices.mosfet_count(core.subcircuits(includes), 'core')}")
 
@@ -178,7 +181,7 @@ def main():
     print(f"kvco_mhz_per_v = {lock.kvco / 1e6:.1f}")
 
     # The whole deck at slow and fast is a longer run outside CI (make lock-corners).
-    if corner == "tt" or os.environ.get("LOOP_WHOLE_DECK") == "1":
+    if whole:
         result = run_whole(run_dir, env, includes, lock, vdd)
         seconds, points = result["cpu"]
         print("run = whole transistor deck")

@@ -138,26 +138,28 @@ A second reading of the plan found the cases below. They are kept with their out
      - serious
      - The PFD has a second sample flip-flop, clocked about 0.5 ns after each feedback edge.
        The logic counts a cycle dirty if either sample is high.
-     - PFD block bench (``benches/blocks/pfd.sp``) reads ``dirty_fb`` for a 1 ns lead. The
-       logic-bench case with feedback 3% fast is *planned* with the logic.
+     - PFD block bench (``benches/blocks/pfd.sp``) reads ``dirty_fb`` for feedback 0.3 ns and
+       1 ns early at tt, slow and fast. The logic-bench case with feedback 3% fast is *planned*
+       with the logic.
    * - S2
      - The offset calibration cannot see the XOR's own input offsets, because the XOR's
        average does not move while the other input toggles.
      - serious
-     - The doubler has ``hold_i`` and ``hold_q``, which hold one limiter static so that each
-       path is calibrated from the XOR output with the XOR's offset included.
-     - Doubler block bench with ``hold_i`` asserted. The calibration sequence is *planned* with
-       the logic and the doubler bench.
+     - The doubler has ``hold_i`` and ``hold_q``, which hold one limiter static, at the
+       polarity that the held path's top offset bit selects, so that each path is calibrated
+       from the XOR output with the XOR's offset included.
+     - Doubler block bench: the held level reverses with the polarity bit at tt, slow and fast.
+       The calibration sequence is *planned* with the logic and the doubler bench.
    * - S3
      - The 8-code pass-difference rule rejects comparator offsets above 2 mV that the two
        passes cancel, and two offset codes in one 8-bit register leave too little range.
      - serious
      - Offset DAC of 6 bits a path, range sized for 4 sigma of comparator and limiter offset.
        Each offset code gets its own register, and the pass rule follows the DAC range.
-     - The doubler block bench prints the DAC step and range: 0.142 deg a step, +-16.1 mV (I)
-       and +-13.5 mV (Q) at the limiter input, short of the 19 mV that 4 sigma asks. The range
-       is *open* and listed in ``signoff/pending``. Register map and search rule are *planned*
-       with the logic.
+     - The doubler block bench prints the DAC step and range: 0.117 and 0.125 deg a step,
+       +-13.2 mV (I) and +-10.9 mV (Q) at the limiter input at tt, short of the 19 mV that
+       4 sigma asks. The range is *open* and listed in ``signoff/pending``. Register map and
+       search rule are *planned* with the logic.
 
 3. Review of the first loop
 ===========================

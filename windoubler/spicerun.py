@@ -10,6 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+# Runs start at a lower priority than the whole transistor deck, which sets the
+# length of the sign-off run; the loop bench at tt sets this to 0.
+NICENESS = 10
+
 
 class RunError(Exception):
     """A simulation that did not run to its end."""
@@ -56,7 +60,8 @@ def run(run_dir, env, decks):
         path = run_dir / f"{name}.sp"
         path.write_text(text)
         log = open(run_dir / f"{name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=run_dir, env=env,
+        command = ["nice", "-n", str(NICENESS), "ngspice", "-b", path.name]
+        process = subprocess.Popen(command, cwd=run_dir, env=env,
                                    stdout=log, stderr=subprocess.STDOUT)
         started[name] = (process, log)
     failures = []

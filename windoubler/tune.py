@@ -157,15 +157,18 @@ def find_lock(run_dir, env, includes, target, vpreset_guess=0.45, mode=1, with_v
 def fit_at_lock(run_dir, env, includes, lock, vdd, mode=1):
     """Frequency, tuning-node capacitance and divider delay at the lock voltage.
 
-    The capacitance is the charge that a 10 mV step on vtune draws over 25 ns.
-    The delay is taken from the oscillator's last rising crossing before each
-    feedback edge, so it is known only modulo one oscillator period, which is
-    0.3 degrees of phase at 2 MHz.
+    The capacitance is the charge that a 10 mV step on vtune draws over 25 ns,
+    less that of the same run without the step, which cancels the tank's own
+    slow currents into vtune. The delay is taken from the oscillator's last
+    rising crossing before each feedback edge, so it is known only modulo one
+    oscillator period, which is 0.3 degrees of phase at 2 MHz.
     """
-    name = "fit"
-    spicerun.run(run_dir, env, {name: deck(includes, lock.band, lock.vlock, mode,
-                                            STEP_SIZE, STEP_STOP).replace("osc.txt", f"{name}.txt")})
-    data = measure.read_wrdata(run_dir / f"{name}.txt", VECTORS)
+    decks = {"fit": deck(includes, lock.band, lock.vlock, mode, 0.0, STEP_STOP),
+             "fit_step": deck(includes, lock.band, lock.vlock, mode, STEP_SIZE, STEP_STOP)}
+    spicerun.run(run_dir, env, {name: text.replace("osc.txt", f"{name}.txt")
+                                for name, text in decks.items()})
+    data = measure.read_wrdata(run_dir / "fit.txt", VECTORS)
+    stepped = measure.read_wrdata(run_dir / "fit_step.txt", VECTORS)
     time = data["time"]
     edges = measure.crossings(time, data["v(xosc.lp)"] - data["v(xosc.ln)"], 0.0)
     before = edges[(edges >= WINDOW_START) & (edges < STEP_AT)]
@@ -173,18 +176,17 @@ def fit_at_lock(run_dir, env, includes, lock, vdd, mode=1):
         raise measure.MeasureError(f"{before.size} oscillator edges before the tuning step")
     frequency = (before.size - 1) / (before[-1] - before[0])
 
-    current = -data["i(vtune)"]
-    base = float(np.mean(current[(time >= STEP_AT - 8e-9) & (time < STEP_AT)]))
-    after = time >= STEP_AT
-    charge = np.trapezoid(current[after] - base, time[after])
-    ctune = charge / STEP_SIZE
+    grid = np.linspace(STEP_AT, STEP_STOP, 20001)
+    current = (np.interp(grid, time, data["i(vtune)"])
+               - np.interp(grid, stepped["time"], stepped["i(vtune)"]))
+    ctune = np.trapezoid(current, grid) / STEP_SIZE
     if not 0.1e-12 < ctune < 50e-12:
         raise measure.MeasureError(f"tuning-node capacitance {ctune * 1e12:.2f} pF is not credible")
 
     fb = measure.crossings(time, data["v(fb)"], vdd / 2)
-    fb = fb[(fb >= WINDOW_START) & (fb < STEP_AT)]
+    fb = fb[(fb >= WINDOW_START) & (fb < STEP_STOP)]
     if fb.size < 2:
-        raise measure.MeasureError(f"{fb.size} feedback edges before the tuning step")
+        raise measure.MeasureError(f"{fb.size} feedback edges in the fit run")
     previous = edges[np.searchsorted(edges, fb) - 1]
     delay = float(np.mean(fb - previous))
     return Fit(frequency=frequency, ctune=ctune, delay=delay)
