@@ -184,7 +184,8 @@ def main():
     if whole:
         result = run_whole(run_dir, env, includes, lock, vdd)
         seconds, points = result["cpu"]
-        print("run = whole transistor deck")
+        print("loop: run from the whole transistor deck", file=sys.stderr)
+        print("whole_deck = 1")
         print_lock("", result)
         print(f"f_start_ghz = {result['f_start'] / 1e9:.5f}")
         print(f"f_target_ghz = {TARGET / 1e9:.5f}")
@@ -211,7 +212,8 @@ def main():
     counts = [count for result in results.values() for count in result["counts"]]
     count = cycles.worst_count(counts)
     sign_ok = cycles.correction_ok(results["zero"], results["lead"], results["lag"])
-    print("run = settling run and ten transistor cycles")
+    print("loop: run from the settling run and ten transistor cycles", file=sys.stderr)
+    print("whole_deck = 0")
     print(f"cycles_count = {count}")
     print(f"cycles_sign_ok = {sign_ok}")
     print(f"locked = {int(settled['locked'] == 1 and count == 20 and sign_ok == 1)}")

@@ -195,9 +195,11 @@ outcome.
      - serious
      - The pump's source and sink run through preset, steered into the dummy, and preset
        drives one switch between out and vpreset. The PFD has its own reset input.
-     - ``pump`` bench: project rows ``pump_release_step`` (at most 5 mV) and ``pump_sign``.
+     - ``pump`` bench: project rows ``pump_release_step`` (at most 5 mV; 1.5 to 2.9 mV) and
+       ``pump_sign``, with the planted fault of swapped pump inputs aimed at the latter.
        ``cycles`` releases the preset 32 ns before the first counted edge with the reference
-       running, and judges the sign from vtune against a run with no preset error.
+       running, and judges the sign from vtune against a run with no preset error; the row
+       ``correction_sign`` is met at tt, slow and fast.
    * - F3
      - Bias start-up devices of sg13_lv sat across vcc, up to 1.575 V at fast.
      - serious
@@ -242,8 +244,9 @@ loop. Its findings are kept below.
      - The core holds at most 300 MOSFETs, the whole deck runs at tt within 180,000 points and
        starts from its operating point at full supply, and slow and fast take the settling run
        and ten transistor cycles.
-     - ``loop`` bench prints its run, points, CPU seconds and ms a point; ``.ci/run`` prints
-       every bench's wall time.
+     - ``loop`` bench prints its run, MOSFET count, points, CPU seconds and ms a point, and
+       ``.ci/run`` prints every bench's wall time. Covered: the core holds 272 MOSFETs, and the
+       whole deck at tt locked in a clean-clone ``.ci/run`` of 88 minutes (177,507 points).
    * - G2
      - Band steps of 28 to 33 MHz leave 2.95 steps of varactor range, and a 0.5 us count in the
        neighbour check can leave 0.85 step.
@@ -258,7 +261,7 @@ loop. Its findings are kept below.
      - Band and lock voltage of every transistor deck come from oscillator runs at the deck's
        own 6.25 ps step, at that corner.
      - ``loop`` bench prints ``f_start_ghz`` (the oscillator over 20 ns before the first
-       reference edge) beside ``f_target_ghz``.
+       reference edge) beside ``f_target_ghz``: 5.00033 against 5.00000 GHz at tt.
    * - G4
      - The swap sits after the level shift, so the level shift's offset stays.
      - serious
