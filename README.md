@@ -110,8 +110,8 @@ The following table gives the figures of the whole deck at tt (`loop` bench of t
 | cycle slips                              | 0                    |
 | vtune at the end                         | 0.471 V              |
 
-The static error of about -27 ps comes from the pump's net charge at zero phase error (its
-switch charge and the dummy's offset), which the loop cancels with a phase offset. The lock
+The static error of about -27 ps agrees with the pump's net charge at zero phase error in the cp
+block bench (-17.7 fC a cycle at 0.45 V, which 600 uA cancels in 29.5 ps). The lock
 transient is plotted in `doc/img/lock_transient.png` from the same run.
 
 The whole deck takes over 30 minutes a corner, so at slow and fast the bench prints `locked`
