@@ -139,6 +139,9 @@ tuning-node capacitance, since mended (`doc/failures/loop-tuning-capacitance-bas
 | ten transistor cycles: count, sign       | 20, 1         | 20, 1         |
 | locked                                   | 1             | 1             |
 
+The committed bench, run again at slow with `signoff sim`, gave the same band and locked = 1,
+with a tuning-node capacitance of 4.33 pF from the mended fit and a drift of 1.51 ps.
+
 The whole transistor deck at slow and fast (`make lock-corners`) was run once outside CI. At
 slow it did not meet the criterion: no slip and 20 cycles in every feedback period, but a drift
 of 2.15 ps over the last 100 cycles against 2 ps, with a static error of -66.9 ps (177,784
