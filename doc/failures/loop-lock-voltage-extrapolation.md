@@ -14,5 +14,5 @@ so its root and its slope there were both wrong.
 ## Fix
 
 The lock voltage is refined once with three more runs at the first answer and 0.03 V either
-side, and the root and gain are taken from that fit: 0.560 V and 159 MHz/V at fast. The whole
-deck at fast recorded in the README for the first estimate started from 0.592 V.
+side, and the root and gain are taken from that fit: 0.560 V and 159 MHz/V at fast. A whole-deck
+run at fast that had started from 0.592 V was stopped before its end and gave no result.
