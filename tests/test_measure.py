@@ -527,3 +527,101 @@ def test_sideband_doubles_with_amplitude():
 def test_sideband_without_tone_fails():
     with pytest.raises(measure.MeasureError):
         measure.fm_sideband_dbc(0.0, 150e6, 250e6)
+
+
+# ------------------------------------------------------------------------------
+# Duty cycle
+# ------------------------------------------------------------------------------
+
+def clock(duty, period=100 * PS, cycles=30, edge=4 * PS, delay=13 * PS):
+    """Trapezoidal clock with 50% crossings a set duty apart."""
+    times, levels = [0.0], [0.0]
+    for k in range(cycles):
+        rise = delay + k * period
+        fall = rise + duty * period
+        times += [rise - edge / 2, rise + edge / 2, fall - edge / 2, fall + edge / 2]
+        levels += [0.0, 1.0, 1.0, 0.0]
+    return np.array(times), np.array(levels)
+
+
+@pytest.mark.parametrize("duty", [0.37, 0.5, 0.62])
+def test_duty_cycle_set(duty):
+    t, v = clock(duty)
+    assert measure.duty_cycle(t, v, 0.5) == pytest.approx(duty, abs=1e-9)
+
+
+def test_duty_cycle_inverted_clock():
+    t, v = clock(0.37)
+    assert measure.duty_cycle(t, 1.0 - v, 0.5) == pytest.approx(0.63, abs=1e-9)
+
+
+def test_duty_cycle_level_matters():
+    t, v = clock(0.4, edge=20 * PS)
+    low, high = measure.duty_cycle(t, v, 0.25), measure.duty_cycle(t, v, 0.75)
+    assert low == pytest.approx(0.4 + 0.1, abs=1e-9)
+    assert high == pytest.approx(0.4 - 0.1, abs=1e-9)
+
+
+def test_duty_cycle_needs_two_periods():
+    t, v = clock(0.4, cycles=1)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(t, v, 0.5)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(t, np.zeros_like(t), 0.5)
+    with pytest.raises(MeasureError):
+        measure.duty_cycle(t[:-3], v, 0.5)
+
+
+# ------------------------------------------------------------------------------
+# Subharmonic of the doubler's XOR
+# ------------------------------------------------------------------------------
+# Each path is a 5 GHz sine with a set offset at its limiter, so its crossings
+# move by asin(offset / amplitude) either way. For small shifts the 5 GHz
+# component of the XOR, relative to its 10 GHz carrier, is the root sum of
+# squares of the two shifts in radians.
+
+F_OSC = 5e9
+AMPLITUDE = 0.125
+
+
+def xor_output(offset_i, offset_q, cycles=42, step=0.05 * PS, gain=40.0):
+    t = np.arange(0.0, cycles / F_OSC, step)
+    phase = 2 * np.pi * F_OSC * t
+    path_i = np.tanh(gain * (np.sin(phase) + offset_i / AMPLITUDE))
+    path_q = np.tanh(gain * (np.sin(phase - np.pi / 2) + offset_q / AMPLITUDE))
+    return t, -path_i * path_q
+
+
+def rss_dbc(offset_i, offset_q):
+    shift_i = math.asin(offset_i / AMPLITUDE)
+    shift_q = math.asin(offset_q / AMPLITUDE)
+    return 20 * math.log10(math.hypot(shift_i, shift_q))
+
+
+@pytest.mark.parametrize("offset_i, offset_q", [(1.5e-3, 0.0), (0.0, 1.5e-3),
+                                                (1.5e-3, 1.5e-3), (1.1e-3, -0.65e-3),
+                                                (-0.65e-3, 1.1e-3)])
+def test_subharmonic_root_sum_of_squares(offset_i, offset_q):
+    t, v = xor_output(offset_i, offset_q)
+    measured = spur_dbc(t, v, 2 * F_OSC, F_OSC, 1 / F_OSC, 80)
+    assert measured == pytest.approx(rss_dbc(offset_i, offset_q), abs=0.15)
+
+
+def test_subharmonic_paths_do_not_add_linearly():
+    t, v = xor_output(1.1e-3, 0.65e-3)
+    measured = spur_dbc(t, v, 2 * F_OSC, F_OSC, 1 / F_OSC, 80)
+    linear = 20 * math.log10(math.asin(1.1e-3 / AMPLITUDE) + math.asin(0.65e-3 / AMPLITUDE))
+    assert measured < linear - 1.5
+
+
+def test_subharmonic_both_paths_three_db_above_one():
+    one = spur_dbc(*xor_output(1.5e-3, 0.0), 2 * F_OSC, F_OSC, 1 / F_OSC, 80)
+    both = spur_dbc(*xor_output(1.5e-3, 1.5e-3), 2 * F_OSC, F_OSC, 1 / F_OSC, 80)
+    assert both - one == pytest.approx(3.01, abs=0.1)
+
+
+def test_subharmonic_shift_for_the_binding_row():
+    # 0.7 deg in each path is the -35 dBc budget of the doubler
+    offset = AMPLITUDE * math.sin(math.radians(0.7))
+    measured = spur_dbc(*xor_output(offset, offset), 2 * F_OSC, F_OSC, 1 / F_OSC, 80)
+    assert measured == pytest.approx(-35.25, abs=0.15)

@@ -215,6 +215,20 @@ def frequency(t, v, level=0.0, skip=0.0):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def duty_cycle(t, v, level=0.0):
+    """Fraction of time above level over the whole periods between the first and last rising crossing."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if rises.size < 2:
+        raise MeasureError(f"{rises.size} rising crossings, 2 needed")
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    if falls.size != rises.size - 1:
+        raise MeasureError(f"{falls.size} falling crossings in {rises.size - 1} periods")
+    if np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
+        raise MeasureError("falling crossings do not alternate with rising ones")
+    return float(np.sum(falls - rises[:-1]) / (rises[-1] - rises[0]))
+
+
 def cycle_counts(osc_edges, fb_edges):
     """Oscillator rising edges in each feedback period [fb_k, fb_k+1)."""
     osc_edges = _edges(osc_edges, "oscillator edges")
@@ -399,7 +413,7 @@ def spur_dbc(t, v, f_carrier, f_spur, start, periods):
         raise MeasureError("spur and carrier fall on the same frequency")
 
     # uniform resampling
-    per_period = max(64, 8 * int(math.ceil(f_spur / f_carrier)))
+    per_period = max(1024, 8 * int(math.ceil(f_spur / f_carrier)))
     count = periods * per_period
     grid = start + length * np.arange(count) / count
     samples = np.interp(grid, t, v)
