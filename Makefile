@@ -13,10 +13,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VAMODELS := $(basename $(notdir $(wildcard va/*.va)))
 OSDI     := $(VAMODELS:%=build/osdi/%.osdi)
 
-.PHONY: all netlists osdi venv test lock lock-corners clean
+.PHONY: all netlists osdi rtl venv test lock lock-corners clean
 .SECONDARY:
 
-all: netlists osdi
+all: netlists osdi rtl
 
 # ---------------------------------------------------------------- netlists
 # xschem writes one flat subcircuit per leaf cell.
@@ -35,6 +35,18 @@ osdi: $(OSDI)
 build/osdi/%.osdi: va/%.va
 	@mkdir -p $(@D)
 	openvaf -o $@ $<
+
+# ---------------------------------------------------------------- logic
+# Icarus and Yosys both read the RTL; Yosys must find no problem in it.
+
+RTL := $(wildcard rtl/*.sv)
+
+rtl: build/logic/yosys.log
+
+build/logic/yosys.log: $(RTL)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o build/logic/windoubler_logic.vvp -s windoubler_logic $(RTL)
+	TMPDIR=/tmp yosys -q -l $@ -p "read_slang $(RTL); synth -top windoubler_logic; check -assert; stat"
 
 # ---------------------------------------------------------------- python environment
 

@@ -1,0 +1,439 @@
+.. ------------------------------------------------------------------------------
+.. logic.rst    Control logic datasheet
+.. ------------------------------------------------------------------------------
+
+=============
+Control logic
+=============
+
+1. Design
+=========
+
+The logic is synthesisable SystemVerilog in ``rtl/``, with ``windoubler_logic`` as its top. It
+runs on ``clk_cfg``, the reference divided by two in a flip-flop of the logic itself (125 MHz
+nominal, 122 to 128 MHz over the reference range). Every register is clocked by ``clk_cfg``
+except the reference watchdog, which runs on the feedback clock. ``rst_n`` clears every
+register asynchronously and is released through two flip-flops on ``clk_cfg``, so every output
+is known during reset whether the reference runs or not.
+
+The logic is split into one module a file, as listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - File
+     - Contents
+   * - ``windoubler_logic.sv``
+     - clock divider, reset release, heartbeat for the watchdog, output gating
+   * - ``sequencer.sv``
+     - start-up, calibration and relock sequence, error and status flags
+   * - ``band_search.sv``
+     - successive approximation on the bank and neighbour check
+   * - ``frequency_count.sv``
+     - FCOUNT gate, clear and readout
+   * - ``calibration_search.sv``
+     - two-pass searches of the offset DACs and the quadrature trim, comparator timing
+   * - ``lock_detector.sv``
+     - phase lock from the PFD's lock samples
+   * - ``watchdog.sv``
+     - reference loss detector in the feedback domain
+   * - ``registers.sv``
+     - register map and read multiplexer
+   * - ``synchroniser.sv``
+     - two-flop synchroniser
+
+2. Ports
+========
+
+The ports of ``windoubler_logic`` are listed in the following table. The reference port is
+named ``ref``, which is a keyword of SystemVerilog, so it is declared as the escaped
+identifier ``\ref``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Dir
+     - Function
+   * - ``ref``
+     - in
+     - reference clock, divided by two to ``clk_cfg``
+   * - ``rst_n``
+     - in
+     - reset, asserted asynchronously, released on ``clk_cfg``
+   * - ``fb``
+     - in
+     - feedback clock, clocks the watchdog
+   * - ``dirty_ref``, ``dirty_fb``
+     - in
+     - PFD lock samples, high in a dirty cycle
+   * - ``fc_q[4:0]``
+     - in
+     - FCOUNT prescaler state; bit 4 is counted through a synchroniser, the whole word is
+       read while the prescaler is stopped
+   * - ``dc_dec``
+     - in
+     - duty comparator decision, high when the XOR output averages high with ``dc_swap`` low
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - register write port, sampled on the rising edge of ``clk_cfg``
+   * - ``reg_rdata[7:0]``
+     - out
+     - register read data, decoded from ``reg_addr`` without a clock
+   * - ``clk_cfg``
+     - out
+     - logic clock
+   * - ``locked``
+     - out
+     - phase lock
+   * - ``band[4:0]``, ``band_n[4:0]``
+     - out
+     - bank code and its complement
+   * - ``trim[4:0]``
+     - out
+     - quadrature trim code
+   * - ``offset_i[5:0]``, ``offset_q[5:0]``
+     - out
+     - limiter offset codes; bit 5 of a held path carries its held polarity
+   * - ``hold_i``, ``hold_i_b``, ``hold_q``, ``hold_q_b``
+     - out
+     - hold one limiter static, with complements
+   * - ``mode``, ``mode_b``
+     - out
+     - 1 for the doubled 10 GHz output, 0 for the 5 GHz bypass, with complement
+   * - ``preset``, ``pfd_rst``
+     - out
+     - vtune held at vpreset, PFD held in reset
+   * - ``p[1:0]``
+     - out
+     - MMD setting, division 4 + P
+   * - ``fc_en``, ``fc_clr``
+     - out
+     - FCOUNT enable and clear
+   * - ``dc_clk``, ``dc_swap``
+     - out
+     - comparator clock (decides while low) and input swap
+
+Every output comes from a flip-flop, its complement or a small gate of flip-flops. ``locked``,
+``preset`` and ``pfd_rst`` are gated by the watchdog, and the held bit 5 of an offset code is
+selected by its hold flip-flop.
+
+3. Start-up sequence
+====================
+
+The sequencer steps through the states of the following table. The state number is read at
+register 0x7, and the times are at 125 MHz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 16 58
+
+   * - State
+     - Name
+     - Time
+     - Action
+   * - 0
+     - reset
+     - 1 clock
+     - ``preset`` and ``pfd_rst`` high
+   * - 1
+     - bias wait
+     - 1.02 us
+     - 128 clocks for bias and start-up
+   * - 2
+     - band search
+     - 9.3 us
+     - vtune held at vpreset, successive approximation and neighbour check (section 4)
+   * - 3
+     - loop settling
+     - 6.1 us
+     - ``preset`` and ``pfd_rst`` released; in doubled mode the Q and then the I offset
+       calibration run alongside (4.0 us)
+   * - 4
+     - quadrature trim
+     - 1.7 us
+     - doubled mode only
+   * - 5
+     - lock
+     - until lost
+     - ``ready`` set while ``locked``
+
+The logic therefore reaches state 5 about 18.2 us after reset is released (18.7 us with a
+244 MHz reference), and ``locked`` is set 2.06 us after the loop is released if the loop has
+settled by then. ``ready`` is set in state 5 while ``locked`` is high. A write of the mode bit to doubled mode in states 3 to 5 leaves
+the loop running, clears ``ready`` and runs the offset calibrations and the trim again. A write
+to bypass mode ends a calibration in progress and goes on to state 5 without clearing
+``ready``. An override bit skips its search and leaves the code as written in its register.
+
+If ``locked`` falls in states 3 to 5 and ``auto_relock`` is set, the sequence restarts from the
+band search. With ``auto_relock`` clear it stays in state 5 with ``ready`` low until lock
+returns. The self-clearing ``restart`` bit starts again from state 0 and clears the error bits
+and ``ref_lost``.
+
+4. Frequency count and band search
+==================================
+
+Each count clears the prescaler, counts the 1.25 GHz node for a gate of G logic clocks and
+reads the prescaler once it has stopped. The timing is given in the following table, in logic
+clocks from the edge at which the search sets the bank code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Event
+     - Clock
+   * - bank code changes
+     - 0
+   * - ``fc_clr`` high
+     - 1 to 3
+   * - ``fc_en`` high
+     - 4 to 4 + G
+   * - ``fc_q`` read by the search, next code set
+     - 9 + G
+
+The count is 32 times the number of falling edges of the synchronised ``fc_q[4]`` plus
+``fc_q``. At lock the node gives 2 (4 + P) counts a logic clock, so the target is
+2 (4 + P) G (640 and 2560 at P = 1) whatever the reference frequency.
+
+The search holds ``preset`` and ``pfd_rst`` high. A higher code adds capacitance and lowers the
+frequency, so the successive approximation starts from code 16 and keeps a trial bit whose
+count over G = 64 is above the target. The chosen code and its two neighbours are then counted
+over G = 256 (2 MHz of oscillator a count), and the code closest to the target is kept. If the
+kept code is 0 and still counts below the target, or 31 and still counts above it,
+``band_error`` is set and the code stays at that end of the bank.
+
+5. Doubler calibrations
+=======================
+
+The offset calibration of the Q path holds the I limiter static (``hold_i``), with
+``offset_i[5]`` as its polarity, and runs a successive approximation on ``offset_q`` from
+code 32. A higher offset code at polarity 1 lowers the XOR average, so the first pass runs at
+polarity 1 and keeps a trial bit when ``dc_dec`` is high. The second runs at polarity 0 with
+the decision inverted. The I path follows with ``hold_q`` and ``offset_q[5]``. The calibrated
+Q code is kept in its register while its bit 5 carries the polarity.
+
+The quadrature trim runs the same search on ``trim`` from code 16. A higher trim code raises
+the XOR average, so the first pass keeps a trial bit when ``dc_dec`` is low, and the second
+runs with ``dc_swap`` high and the decision inverted.
+
+A pass that ends on a rail (0 or 63 for the offsets, 0 or 31 for the trim), or two passes that
+differ by more than the limit of section 8, set ``offset_error`` or ``trim_error`` and leave the
+mid code (32 or 16). Otherwise the mean of the two codes, rounded up, is kept.
+
+Each decision takes 21 logic clocks, as shown in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Event
+     - Clock
+   * - code, hold, polarity and swap set
+     - 0
+   * - ``dc_clk`` low
+     - 16 to 18
+   * - ``dc_dec`` read through two flip-flops
+     - 21
+
+``dc_clk`` rests high, which holds the comparator in reset, and ``dc_dec`` must hold its
+decision while ``dc_clk`` is high again. The code stands for 128 ns before the comparator
+decides. The comparator's average has poles of about 6 ns (49 kohm with 100 fF) and 8 ns at tt
+(5 kohm and the follower with 1 pF), about 11 ns at slow with the swap switches. Their tail after
+128 ns is about 5 uV of a 250 mV step, well under the 0.19 mV of one offset code.
+
+The two directions are those of the doubler block benches at tt (schematic). The averaged XOR
+output fell from +5.7 mV at I code 16 to -9.5 mV at code 48 with Q held at polarity 1, and rose
+from -36 mV at trim code 0 to +36 mV at code 31. A cell with the opposite sense must invert
+its code at the DAC, or the search runs to a rail.
+
+6. Lock detection
+=================
+
+The OR of ``dirty_ref`` and ``dirty_fb`` passes through two flip-flops on ``clk_cfg``, so a
+sample is dirty if either is high. The detector runs only while ``pfd_rst`` is low. It sets
+``locked`` after 256 clean samples in a row. In lock it keeps the ages of the last three dirty
+samples and clears ``locked`` when a fourth falls within 16 samples of them. In a test of the
+detector alone, four dirty samples 5 apart cleared ``locked``, while four 6 apart and three 5
+apart left it set.
+
+7. Reference watchdog
+=====================
+
+The logic toggles a heartbeat flip-flop on every ``clk_cfg`` edge. The watchdog passes it
+through two flip-flops on ``fb`` and counts feedback cycles without a toggle. After 15 such
+cycles it sets ``starved``, which is at most 18 feedback cycles after the last toggle (72 ns
+at 250 MHz, 83 ns at 217 MHz, the lowest feedback frequency of the band search at P = 1). ``starved`` clears ``locked`` and the ``ready`` status bit,
+raises ``preset`` and ``pfd_rst`` and sets ``ref_lost`` at the outputs, without waiting for
+``clk_cfg``. When the reference returns, ``starved`` stays set for seven more heartbeat
+toggles, so that the logic has synchronised it and raised its own ``preset`` before the
+watchdog lets go. The sequence then restarts from the band search. ``ref_lost`` stays set until
+``restart`` is written or ``rst_n`` is asserted.
+
+8. Pass-difference limits
+=========================
+
+The two offset passes differ by twice the offset after the XOR, because that offset keeps its
+sign while the held polarity reverses the path's own error. The offset after the XOR has two
+parts. The level shift's pair has 3.4 mV at 1 sigma. The comparator's PMOS input pair
+(W/L = 4 um / 0.3 um) has 2.8 mV from the kit's threshold mismatch (2.2 mV um a device) and
+2.1 mV from its current-factor mismatch (3.3 % um a device) at an overdrive of 0.1 V, so
+3.5 mV. Together they give 4.9 mV at 1 sigma.
+
+One offset code moves the path's duty by about 0.14 deg of the 5 GHz period, which is 0.039 %.
+The comparator sees 1.65 to 1.70 mV for 0.34 % of duty at the smallest CML swing, so one offset
+code gives 0.19 mV. The limit is therefore 2 x 4 x 4.9 mV / 0.19 mV, or 202 codes. The held-path
+reading of the doubler block bench (15.3 mV over 32 codes, section 5) gives 0.48 mV a code and
+82 codes. Either way two passes of a 6-bit code, which cannot differ by more than 63, stay
+within the limit, so the difference rule cannot fail and an offset calibration is rejected only
+on a rail. The limit is set at 202 codes.
+
+Note that the offset after the XOR alone moves each pass 10 to 25 codes a sigma from its
+balance code. A part with more than 1.2 to 3 sigma of it ends one of its passes on a rail and
+gets ``offset_error``, before the limiter's own offset is counted.
+
+The trim passes differ by twice the comparator's offset, because the swap reverses the XOR's
+sign ahead of the comparator but not the comparator's own offset. One trim code gives 1.65 mV
+at the comparator (the slowest figure of the comparator bench), so the limit is
+2 x 4 x 3.5 mV / 1.65 mV, or 17 codes. The level shift sits ahead of the swap, so its offset
+is not cancelled. It stays in the trim result as about 2 codes (1.2 deg) at 1 sigma.
+
+9. Register map
+===============
+
+The registers are listed in the following table. Writes take effect on the rising edge of
+``clk_cfg`` while ``reg_we`` is high, and ``reg_rdata`` follows ``reg_addr`` without a clock.
+Addresses 0x8 to 0xF read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 10 12 54
+
+   * - Address
+     - Name
+     - Access
+     - Reset
+     - Contents
+   * - 0x0
+     - ctrl
+     - read, write
+     - 0x05
+     - control bits
+   * - 0x1
+     - band
+     - read, write
+     - 16
+     - bank code, written as override or read as found
+   * - 0x2
+     - trim
+     - read, write
+     - 16
+     - trim code, written as override or read as found
+   * - 0x3
+     - offset_i
+     - read, write
+     - 32
+     - I offset code, written as override or read as found
+   * - 0x4
+     - mmd
+     - read, write
+     - 1
+     - P[1:0] in bits 1 and 0
+   * - 0x5
+     - status
+     - read
+     - 0
+     - status bits
+   * - 0x6
+     - offset_q
+     - read, write
+     - 32
+     - Q offset code, written as override or read as found
+   * - 0x7
+     - state
+     - read
+     - 0
+     - sequencer state in bits 2 to 0
+
+The bits of ctrl are given in the following table. A write sets every bit at once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 10 58
+
+   * - Bit
+     - Name
+     - Reset
+     - Function
+   * - 0
+     - mode
+     - 1
+     - 1 doubled 10 GHz, 0 bypass 5 GHz
+   * - 1
+     - restart
+     - 0
+     - 1 restarts the sequence from state 0; clears itself and reads 0
+   * - 2
+     - auto_relock
+     - 1
+     - restart from the band search on a loss of lock
+   * - 3
+     - band_override
+     - 0
+     - use the band register, skip the band search
+   * - 4
+     - trim_override
+     - 0
+     - use the trim register, skip the trim
+   * - 5
+     - offset_override
+     - 0
+     - use both offset registers, skip the offset calibrations
+
+The bits of status are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 22 68
+
+   * - Bit
+     - Name
+     - Set when
+   * - 0
+     - locked
+     - phase lock, cleared at once by the watchdog
+   * - 1
+     - ready
+     - sequence through, doubler calibrated in doubled mode, and locked
+   * - 2
+     - band_error
+     - target beyond an end of the bank
+   * - 3
+     - trim_error
+     - trim pass on a rail or passes more than 17 codes apart
+   * - 4
+     - offset_error
+     - an offset pass on a rail
+   * - 5
+     - ref_lost
+     - the watchdog found the reference stopped
+
+A search or calibration that is running owns its code register. Its updates take priority over
+a write from the port, and a code written during a search can be overwritten.
+
+10. Verification
+================
+
+``benches/logic/reset_tb.sv`` asserts ``rst_n`` at time zero with the reference stopped and
+checks every output bit, including ``reg_rdata`` at all 16 addresses, for x or z. It releases
+reset with the reference still stopped and the feedback running, starts the reference for
+3 us, and asserts reset again during the band search. The checks at the five moments printed 0
+unknown output bits. ``python -m windoubler.reset_test BUILD`` compiles the bench with every
+file of ``rtl/`` in Icarus and prints ``reset_unknowns``. A copy of the logic with one flip-flop
+left out of the reset reads 2 unknown bits in ``tests/test_reset_test.py``.
+
+Synthesis with Yosys (``read_slang``, ``synth -top windoubler_logic``, ``check -assert``) gives
+1330 generic cells, 188 of them flip-flops, with no warning from the reader or the check. Mapped
+to the kit's typical library it takes about 18,500 um2 of cells, half of it flip-flops.
