@@ -8,32 +8,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import core, cycles, devices, measure, spicerun, tune  # noqa: E402
+from windoubler import blocks, core, cycles, devices, measure, model, spicerun, tune  # noqa: E402
+from windoubler.settle import (FIND_AFTER, LOOP_CYCLES, PHASE_STEP, RELEASE_BEFORE,  # noqa: E402
+                               TARGET, edges, first_feedback, lock_figures, run_settling)
 
-TARGET = 20 * 250e6
-PHASE_STEP = 50e-12
-FIND_AFTER = 8e-9
-RELEASE_BEFORE = 1.5e-9
-LOOP_CYCLES = 270
-WINDOW = 100
-TOLERANCE = 2e-12
 START_WINDOW = 20e-9
 
 VECTORS = ["v(ref)", "v(xcore.fb)", "v(xcore.xosc.lp)", "v(xcore.xosc.ln)",
            "v(xcore.vtune)", "i(vcc)", "i(vdd)"]
-SETTLE_VECTORS = ["v(ref)", "v(fb)", "v(lp)", "v(ln)", "v(vtune)"]
-
-
-# ---------------------------------------------------------------- lock figures
-
-def lock_figures(data, loop_path, tank_path, start, vdd):
-    """Lock figures from the reference, feedback and tank waveforms of a closed-loop run."""
-    time = data["time"]
-    ref = measure.crossings(time, data["v(ref)"], vdd / 2)
-    fb = measure.crossings(time, data[f"v({loop_path}fb)"], vdd / 2)
-    osc = measure.crossings(time, data[f"v({tank_path}lp)"] - data[f"v({tank_path}ln)"], 0.0)
-    ref = ref[ref >= start - core.REFERENCE_PERIOD / 4]
-    return measure.lock_check(ref, fb, osc, ratio=20, window=WINDOW, tolerance=TOLERANCE), osc
 
 
 # ---------------------------------------------------------------- whole transistor deck
@@ -52,11 +34,6 @@ def whole_deck(title, includes, lock, mode, first_edge, release, stop, finish):
     return "\n".join(lines)
 
 
-def first_feedback(run_dir, env, name, text):
-    spicerun.run(run_dir, env, {name: text})
-    return spicerun.measured((run_dir / f"{name}.log").read_text(), "tfb")
-
-
 def run_whole(run_dir, env, includes, lock, vdd):
     find = ["let tfb = 0", f"meas tran tfb when v(xcore.fb)=v(vhalf) rise=1 td={FIND_AFTER:.3e}"]
     first = first_feedback(run_dir, env, "first", whole_deck(
@@ -70,6 +47,7 @@ def run_whole(run_dir, env, includes, lock, vdd):
 
     data = measure.read_wrdata(run_dir / "loop.txt", VECTORS)
     result, osc = lock_figures(data, "xcore.", "xcore.xosc.", start, vdd)
+    result["ref"], result["fb"], _ = edges(data, "xcore.", "xcore.xosc.", start, vdd)
 
     # free-running frequency before the loop acts
     early = osc[(osc >= start - START_WINDOW) & (osc < start)]
@@ -78,78 +56,6 @@ def run_whole(run_dir, env, includes, lock, vdd):
     result["f_start"] = (early.size - 1) / (early[-1] - early[0])
     result["vtune_final"] = float(data["v(xcore.vtune)"][-1])
     result["cpu"] = spicerun.cpu((run_dir / "loop.log").read_text(errors="replace"))
-    return result
-
-
-# ---------------------------------------------------------------- settling run
-# Verilog-A oscillator and XSPICE divider fitted at the corner, around the
-# transistor bias, PFD, pump and filter.
-
-def oscillator_model(lock, fit, f0):
-    return (f".model vco_fit vco_va f0={f0:.6e} kvco={lock.kvco:.6e} v0={lock.vlock:.5f} "
-            f"ctune={fit.ctune:.4e}")
-
-
-def model_frequency(run_dir, env, lock, fit):
-    """f0 of the Verilog-A oscillator that gives the target at vlock at the deck's step.
-
-    The oscillator, integrated at 6.25 ps, reads about 0.3% slower than its
-    parameter, as the transistor one does, so its f0 is scaled by one short run.
-    """
-    stop = 12e-9
-    text = "\n".join([
-        "* oscillator model at the deck's step", "vcc vcc 0 1.5", f"vtune vtune 0 {lock.vlock:.5f}",
-        "nvco lp ln vtune vcc 0 vco_fit", oscillator_model(lock, fit, TARGET),
-        ".control", f"pre_osdi {spicerun.ROOT / 'build' / 'osdi' / 'vco_va.osdi'}",
-        "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        f"tran {core.STEP:.4e} {stop:.4e} 0 {core.STEP:.4e}",
-        "wrdata model.txt v(lp) v(ln)", ".endc", ".end", ""])
-    spicerun.run(run_dir, env, {"model": text})
-    data = measure.read_wrdata(run_dir / "model.txt", ["v(lp)", "v(ln)"])
-    edges = measure.crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0)
-    edges = edges[edges >= 2e-9]
-    if edges.size < 20:
-        raise measure.MeasureError(f"{edges.size} edges of the oscillator model")
-    measured = (edges.size - 1) / (edges[-1] - edges[0])
-    return TARGET * TARGET / measured
-
-
-def settling_deck(title, includes, lock, fit, f0, first_edge, release, stop, finish):
-    lines = [f"* {title}"] + [f".include {path}" for path in includes] + [
-        ".include spice/core.sp", ".include spice/behav/fbdiv_va.sp", "",
-        "vcc   vcc    0 {vcc}", "vdd   vdd    0 {vdd}", "vhalf vhalf  0 {vdd/2}",
-        core.reference(first_edge), "vpre  preset 0 0",
-        core.release("rst", "pfd_rst", release), "",
-        "xbias vbt iref_cp vpreset vcc vdd 0 bias",
-        "xphase ref fb pfd_rst preset iref_cp vpreset cpout vtune dirty_ref dirty_fb vdd 0 phase",
-        "nvco  lp ln vtune vcc 0 vco_fit",
-        oscillator_model(lock, fit, f0),
-        f"xdiv  lp ln fb vdd 0 fbdiv_va delay={max(fit.delay, 1e-12):.4e} ratio=20 fnom={TARGET:.4e}",
-        core.filter_start(lock.vlock, path=""),
-        ".control", f"pre_osdi {spicerun.ROOT / 'build' / 'osdi' / 'vco_va.osdi'}", "set num_threads=1", "set wr_singlescale",
-        "set wr_vecnames", "set numdgt=12", "save " + " ".join(SETTLE_VECTORS + ["v(vhalf)"]),
-        f"tran {core.STEP:.4e} {stop:.6e} 0 {core.STEP:.4e}", *finish,
-        "rusage trantime tranpoints", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def run_settling(run_dir, env, includes, lock, fit, vdd):
-    f0 = model_frequency(run_dir, env, lock, fit)
-    find = ["let tfb = 0", f"meas tran tfb when v(fb)=v(vhalf) rise=1 td={FIND_AFTER:.3e}"]
-    first = first_feedback(run_dir, env, "settle_first", settling_deck(
-        "settling run, first feedback edge", includes, lock, fit, f0, 1.0, 1.0,
-        FIND_AFTER + 6e-9, find))
-
-    start = first - PHASE_STEP
-    stop = start + LOOP_CYCLES * core.REFERENCE_PERIOD
-    spicerun.run(run_dir, env, {"settle": settling_deck(
-        "settling run from a phase step", includes, lock, fit, f0, start, start - RELEASE_BEFORE,
-        stop, ["wrdata settle.txt " + " ".join(SETTLE_VECTORS)])})
-
-    data = measure.read_wrdata(run_dir / "settle.txt", SETTLE_VECTORS)
-    result, _ = lock_figures(data, "", "", start, vdd)
-    result["cpu"] = spicerun.cpu((run_dir / "settle.log").read_text(errors="replace"))
-    result["f0"] = f0
     return result
 
 
@@ -193,6 +99,18 @@ def main():
         print(f"points = {points}")
         print(f"cpu_s = {seconds:.0f}")
         print(f"ms_per_point = {1e3 * seconds / points:.2f}")
+
+        # the model from the same step, with parameters from block runs
+        found = blocks.collect(run_dir, env, includes, vdd, float(os.environ["SIGNOFF_TEMP"]),
+                               lock=lock)
+        error, run, own, settled = model.compare_step(result["ref"], result["fb"],
+                                                      found.params, lock.band)
+        print("loop: step_error_pct from the whole transistor deck against the model, each "
+              "response about its own settled phase error", file=sys.stderr)
+        print(f"step_first_error_ps = {run[0] * 1e12:.2f}")
+        print(f"step_settled_error_ps = {settled[0] * 1e12:.3f}")
+        print(f"model_static_error_ps = {settled[1] * 1e12:.3f}")
+        print(f"step_error_pct = {error:.2f}")
         return
 
     # settling run and ten transistor cycles
@@ -222,6 +140,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (measure.MeasureError, spicerun.RunError) as error:
+    except (measure.MeasureError, spicerun.RunError, model.ModelError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)

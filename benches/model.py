@@ -1,0 +1,220 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py    Model parameters, loop figures and settling comparison
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from windoubler import blocks, core, cosim, measure, model, noise, settle, spicerun  # noqa: E402
+
+TARGET = blocks.FREF * blocks.NDIV
+TEMP_LOW = -40.0
+TEMP_HIGH = 125.0
+SETTLE_TIME = 8e-6
+RAMP_TIME = 20e-6
+TRACE_STEP = 1e-3
+REFERENCES = (244e6, 250e6, 256e6)
+FREQ = np.logspace(4, 9, 1501)
+
+
+# ---------------------------------------------------------------- band search
+# As the logic does it: successive approximation at vpreset, then the closest
+# of the result and its two neighbours.
+
+def band_search(params, temp_c):
+    code = 0
+    for bit in reversed(range(model.BITS)):
+        trial = code | (1 << bit)
+        if params.frequency(trial, params.vpreset, temp_c) > TARGET:
+            code = trial
+    candidates = [band for band in (code - 1, code, code + 1) if 0 <= band < model.BANDS]
+    return min(candidates, key=lambda band: abs(params.frequency(band, params.vpreset, temp_c)
+                                                - TARGET))
+
+
+# ---------------------------------------------------------------- temperature swing
+
+def swing(params, start_temp, end_temp):
+    """(vtune, temp) along a lock at start_temp, a ramp to end_temp and back.
+
+    The band is chosen at start_temp with vtune held at vpreset, and the loop
+    is then released from vpreset. vtune is read at every reference cycle
+    and kept in 1 mV bins, each with the coldest and hottest temperature at
+    which it was reached.
+    """
+    band = band_search(params, start_temp)
+    loop = model.Loop(params, band, params.vpreset, temp_c=start_temp)
+    period = 1.0 / params.fref
+    bins = {}
+    legs = [(SETTLE_TIME, start_temp, start_temp), (RAMP_TIME, start_temp, end_temp),
+            (RAMP_TIME, end_temp, start_temp)]
+    now = 0.0
+    for length, first, last in legs:
+        steps = int(round(length / period))
+        for k in range(steps):
+            loop.temp_c = first + (last - first) * (k + 1) / steps
+            now += period
+            loop.run_until(now)
+            key = round(loop.vtune / TRACE_STEP)
+            low, high = bins.get(key, (loop.temp_c, loop.temp_c))
+            bins[key] = (min(low, loop.temp_c), max(high, loop.temp_c))
+    trace = [(key * TRACE_STEP, temp) for key, temps in sorted(bins.items())
+             for temp in sorted(set(temps))]
+    return band, trace
+
+
+def loop_spread(params, band, trace):
+    """Unity-gain frequency, margin and -3 dB point at each point of the trace."""
+    figures = []
+    for vtune, temp in trace:
+        gain = model.open_loop(FREQ, params, vtune, band=band, temp_c=temp)
+        figures.append(model.loop_figures(FREQ, gain))
+    return np.array(figures)
+
+
+# ---------------------------------------------------------------- bench
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write-params", type=Path, help="write the corner's Params as JSON")
+    parser.add_argument("--loop-only", action="store_true",
+                        help="stop after the loop figures: no settling run, lock time or jitter")
+    args = parser.parse_args()
+
+    run_dir, includes, env = core.environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    corner = os.environ["SIGNOFF_CORNER"]
+
+    # parameters from block runs
+    found = blocks.collect(run_dir, env, includes, vdd, temp)
+    params = found.params
+    print(f"model: parameters from oscillator, PFD, pump, filter and divider runs at {corner}",
+          file=sys.stderr)
+    print(f"model: bands measured {found.bands_measured}, the others from a fit of 1/f^2 "
+          f"on the bank bits", file=sys.stderr)
+    print(f"band = {found.lock.band}")
+    print(f"vpreset = {params.vpreset:.4f}")
+    print(f"vlock = {found.lock.vlock:.4f}")
+    print(f"kvco_mhz_per_v = {found.lock.kvco / 1e6:.1f}")
+    print(f"bank_fit_error_mhz = {found.bank_residual / 1e6:.2f}")
+    print(f"bank_low_ghz = {min(params.bank_hz) / 1e9:.4f}")
+    print(f"bank_high_ghz = {max(params.bank_hz) / 1e9:.4f}")
+    print(f"drift_ppm_per_k = {params.drift_ppm_per_k:.2f}")
+    print(f"icp_up_ua = {params.icp_up * 1e6:.1f}")
+    print(f"icp_dn_ua = {params.icp_dn * 1e6:.1f}")
+    print(f"min_pulse_ps = {params.min_pulse_s * 1e12:.1f}")
+    print(f"sample_delay_ps = {params.sample_delay_s * 1e12:.1f}")
+    print(f"pfd_static_ps = {found.runs['phase']['static_s'] * 1e12:.2f}")
+    print(f"r1_ohm = {params.r1:.1f}")
+    print(f"c1_pf = {params.c1 * 1e12:.2f}")
+    print(f"c2_pf = {params.c2 * 1e12:.3f}")
+    print(f"r3_ohm = {params.r3:.1f}")
+    print(f"c3_pf = {params.c3 * 1e12:.3f}")
+    print(f"ctune_pf = {params.ctune * 1e12:.3f}")
+    print(f"divider_delay_ps = {params.divider_delay_s * 1e12:.1f}")
+    if args.write_params:
+        command = (f"python3 benches/model.py --write-params {args.write_params} "
+                   f"(corner {corner}, block runs through the sign-off header and netlist)")
+        params.save(args.write_params, command)
+
+    # bandwidth and margin over calibration and a full temperature swing
+    traces = [swing(params, TEMP_LOW, TEMP_HIGH), swing(params, TEMP_HIGH, TEMP_LOW)]
+    spread = np.vstack([loop_spread(params, band, trace) for band, trace in traces])
+    volts = [vtune for _, trace in traces for vtune, _ in trace]
+    print("model: bw, pm and f3db from the model's open loop at every vtune of a lock at "
+          f"{TEMP_LOW:g} C, a ramp to {TEMP_HIGH:g} C and back, and the reverse", file=sys.stderr)
+    print(f"bands_swing = {traces[0][0]}")
+    print(f"bands_swing_hot = {traces[1][0]}")
+    print(f"vtune_swing_min = {min(volts):.4f}")
+    print(f"vtune_swing_max = {max(volts):.4f}")
+    print(f"bw_min_mhz = {spread[:, 0].min() / 1e6:.3f}")
+    print(f"bw_max_mhz = {spread[:, 0].max() / 1e6:.3f}")
+    print(f"pm_min_deg = {spread[:, 1].min():.2f}")
+    print(f"f3db_min_mhz = {spread[:, 2].min() / 1e6:.3f}")
+    print(f"f3db_max_mhz = {spread[:, 2].max() / 1e6:.3f}")
+    at_lock = model.loop_figures(FREQ, model.open_loop(FREQ, params, found.lock.vlock))
+    print(f"bw_lock_mhz = {at_lock[0] / 1e6:.3f}")
+    print(f"pm_lock_deg = {at_lock[1]:.2f}")
+    print(f"f3db_mhz = {at_lock[2] / 1e6:.3f}")
+
+    if args.loop_only:
+        print("model: settling run, lock time and jitter left out (--loop-only)", file=sys.stderr)
+        return
+
+    # The settling run, the lock-time runs and the noise runs are independent,
+    # so they run side by side; the settling run alone sets the bench's length.
+    with ThreadPoolExecutor(3) as pool:
+        settling = pool.submit(settling_figures, run_dir, env, includes, found, vdd)
+        locking = pool.submit(lock_figures, run_dir, params)
+        jitter = pool.submit(noise.jitter_estimates, run_dir, env, includes, found.lock,
+                             lambda freq: model.open_loop(freq, params, found.lock.vlock),
+                             vdd, ctune=params.ctune)
+        settled, same, phase, error, run, static = settling.result()
+        lock_s = locking.result()
+        estimates = jitter.result()
+
+    seconds, points = settled["cpu"]
+    print("model: settle_* from the settling run (Verilog-A oscillator, XSPICE divider, "
+          "transistor bias, PFD, pump and filter); settle_error_pct against the model with "
+          "PFD and pump figures taken with the divider's output stage", file=sys.stderr)
+    print(f"settle_locked = {settled['locked']}")
+    print(f"settle_static_error_ps = {settled['static_error_s'] * 1e12:.3f}")
+    print(f"settle_drift_ps = {settled['drift_s'] * 1e12:.3f}")
+    print(f"settle_us = {settled['settle_s'] * 1e6:.4f}")
+    print(f"settle_step_ps = {run[0] * 1e12:.2f}")
+    print(f"settle_icp_up_ua = {same.icp_up * 1e6:.1f}")
+    print(f"settle_icp_dn_ua = {same.icp_dn * 1e6:.1f}")
+    print(f"settle_pfd_static_ps = {phase['static_s'] * 1e12:.2f}")
+    print(f"model_static_error_ps = {static[1] * 1e12:.3f}")
+    print(f"settle_error_pct = {error:.2f}")
+    print(f"settle_points = {points}")
+    print(f"ms_per_point = {1e3 * seconds / points:.2f}")
+
+    print("model: lock_us from the logic (Icarus, cocotb) around the model, worst of "
+          f"{', '.join(f'{fref / 1e6:g}' for fref in REFERENCES)} MHz", file=sys.stderr)
+    print(f"lock_us = {lock_s[1] * 1e6:.3f}")
+    print(f"lock_bypass_us = {lock_s[0] * 1e6:.3f}")
+
+    print("model: jitter_ps is an estimate from .noise runs and the oscillator's impulse "
+          "sensitivity, with the model's open loop", file=sys.stderr)
+    print(f"jitter_ps = {estimates['jitter_ps']:.4f}")
+    print(f"jitter_bypass_ps = {estimates['jitter_bypass_ps']:.4f}")
+
+
+# ---------------------------------------------------------------- settling and lock time
+
+def settling_figures(run_dir, env, includes, found, vdd):
+    """Settling run from a phase step, and the model from the same step.
+
+    The settling run's feedback comes from the behavioural divider's sharp
+    edge, which moves the PFD's static error by about 9 ps at tt, so the
+    model of that run takes its PFD and pump figures with the same driver.
+    """
+    settled = settle.run_settling(run_dir, env, includes, found.lock, found.fit, vdd)
+    same, phase = blocks.with_driver(run_dir, env, includes, found, vdd, "behavioural")
+    error, run, _, static = model.compare_step(settled["ref"], settled["fb"], same,
+                                               found.lock.band)
+    return settled, same, phase, error, run, static
+
+
+def lock_figures(run_dir, params):
+    """Worst lock time of each mode over the references, logic around the model."""
+    return {mode: max(cosim.lock_time(params, fref, mode, run_dir=run_dir)
+                      for fref in REFERENCES) for mode in (1, 0)}
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasureError, spicerun.RunError, model.ModelError, cosim.CosimError,
+            noise.NoiseError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
