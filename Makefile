@@ -13,7 +13,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VAMODELS := $(basename $(notdir $(wildcard va/*.va)))
 OSDI     := $(VAMODELS:%=build/osdi/%.osdi)
 
-.PHONY: all netlists osdi rtl venv test lock lock-corners clean
+.PHONY: all netlists osdi rtl venv test lock lock-corners noise clean
 .SECONDARY:
 
 all: netlists osdi rtl
@@ -88,6 +88,16 @@ lock-corners: all venv
 	    --corner $$corner --out build/signoff/lock-$$corner > build/lock-$$corner.log 2>&1 & \
 	done; wait
 	@grep -h "^loop" build/lock-slow.log build/lock-fast.log
+
+# noise budget at tt with the model's loop, from the header and cells of a sign-off run
+# folder at tt (make lock leaves one)
+NOISE_RUN ?= $(call LOOP_RUN,tt)
+
+noise: all venv
+	PDK=ihp-sg13g2 $(PYTHON) -m windoubler.noise --run-dir build/noise/tt \
+	  --header $(NOISE_RUN)/header.spice --netlist $(NOISE_RUN)/cells.spice \
+	  --params tests/cases/model_params_tt.json
+	$(PYTHON) benches/noise_plot.py build/noise/tt doc/img/phase_noise.png
 
 clean:
 	rm -rf build

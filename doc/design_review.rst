@@ -12,7 +12,9 @@ Design review record
 The plan was reviewed twice before circuits were drawn, by reading and hand calculation. Each
 finding below is kept with its severity, the fix taken into the design and the test or run that
 covers it. A status of *planned* names the part of the work that will carry the test; such a
-test is not built yet and its row stands in ``signoff/pending``.
+test is not built yet and its row stands in ``signoff/pending``. The logic-bench cases named
+below run the SystemVerilog logic in Icarus under cocotb around the edge-by-edge model
+(``benches/logic.py``, model figures at the committed tt, slow and fast parameter sets).
 
 .. list-table::
    :header-rows: 1
@@ -28,28 +30,35 @@ test is not built yet and its row stands in ``signoff/pending``.
        search ended outside the varactor's reach in up to half of all starts.
      - serious
      - FCOUNT counts the 1.25 GHz node (625 counts in 0.5 us), then a three-band neighbour check.
-     - Logic bench over 244 to 256 MHz and 20 counter phases. *Planned* with the logic.
-       The fcount cell and its block bench (``benches/blocks/fcount.sp``) exist.
+     - Logic-bench case ``band_sweep``: 244 to 256 MHz in 0.25 MHz steps with 20 counter
+       start phases, final band error at most 0.6 step (worst 0.517 step on the tt bank). The
+       sweep stops when the band search ends, so the part of the test that asks for lock in
+       every case is not run (listed).
    * - R2
      - Lock declared on edge counts within a 19.5 MHz window, so an open loop 7 MHz off read
        locked.
      - serious
      - Lock judged by phase from the PFD's lock-sample flip-flops.
-     - Logic bench cases (open loop, clamped vtune). *Planned* with the logic. The ``loop``
-       bench judges lock by phase error from the transistor waveforms, not by a flag.
+     - Logic-bench cases ``loop_open`` (3.6 MHz off, locked never rose in 30 us),
+       ``vtune_clamped`` (locked fell in 0.40 us) and ``lock_flag_agrees``. The ``loop``
+       bench and the model bench's lock time judge lock by phase error, not by a flag.
    * - R3
      - Kvco budgeted over too narrow a vtune range, so f_c fell to 1.33 MHz after a
        temperature swing.
      - serious
      - Varactor slices with staggered bias cover residual, preset spread and drift.
      - ``vco`` bench prints Kvco at five tuning voltages (schematic, every corner). The model
-       case with a temperature ramp is *planned* with the model.
+       bench picks the band at -40 C, ramps the model to 125 C and back (and the reverse), and
+       prints ``bw_min_mhz``, ``bw_max_mhz`` and ``pm_min_deg`` over every vtune reached, at
+       every corner (rows ``bandwidth_min``, ``bandwidth_max``, ``phase_margin``).
    * - R4
      - Bandwidth undefined, and the open-loop and closed-loop figures fell either side of the
        row.
      - serious
      - The rows use the open-loop unity-gain frequency.
-     - pytest on an analytic type-II loop. *Planned* with the model.
+     - ``tests/test_model.py``: an analytic type-II loop with a known crossover and -3 dB
+       point, and a swapped definition that the test must catch. The model bench prints
+       ``f3db_mhz`` beside the bandwidth.
    * - R5
      - XOR output reached the 1.2 V comparator at 1.43 V, and 10 GHz ripple beat with the
        comparator clock.
@@ -62,7 +71,9 @@ test is not built yet and its row stands in ``signoff/pending``.
      - A stopped reference froze the logic with locked high while vtune ran to a rail.
      - serious
      - Watchdog in the feedback domain clears locked, sets ref_lost and engages the preset.
-     - Logic bench case and Icarus reset test. *Planned* with the logic.
+     - Logic-bench case ``reference_stopped`` (locked fell in 73 ns, ref_lost set, relock in
+       11.4 us) and the Icarus reset test, which resets with no reference running and checks
+       every output bit (row ``logic_reset``).
    * - R7
      - Off bank switches biased at vdd saw 1.32 to 1.42 V.
      - serious
@@ -79,6 +90,8 @@ test is not built yet and its row stands in ``signoff/pending``.
      - serious
      - Unit-instance limiter pairs with an offset DAC each, calibrated by the comparator.
      - Doubler bench at 5 seeds (row ``subharmonic``). *Planned* with the drawn doubler.
+       ``tests/test_measure.py`` checks the root-sum-of-squares subharmonic of the XOR with
+       set offsets on both inputs, and ``tests/test_cosim.py`` the doubler model's.
    * - R10
      - The whole transistor loop and the trim search overran CI's time.
      - serious
@@ -91,7 +104,7 @@ test is not built yet and its row stands in ``signoff/pending``.
      - ready stayed high during recalibration after a mode change.
      - minor
      - ready drops during any recalibration.
-     - *Planned* with the logic.
+     - Logic-bench case ``mode_change``: ready dropped, returned in 5.8 us, locked held.
    * - M2
      - The flow was timed at 125 MHz, not 128 MHz.
      - minor
@@ -139,8 +152,9 @@ A second reading of the plan found the cases below. They are kept with their out
      - The PFD has a second sample flip-flop, clocked about 0.5 ns after each feedback edge.
        The logic counts a cycle dirty if either sample is high.
      - PFD block bench (``benches/blocks/pfd.sp``) reads ``dirty_fb`` for feedback 0.3 ns and
-       1 ns early at tt, slow and fast. The logic-bench case with feedback 3% fast is *planned*
-       with the logic.
+       1 ns early at tt, slow and fast. Logic-bench case ``feedback_fast``: a reference step
+       from 251.5 to 244 MHz leaves the feedback 3% fast; lock dropped and the sequence
+       recovered in 10.7 us.
    * - S2
      - The offset calibration cannot see the XOR's own input offsets, because the XOR's
        average does not move while the other input toggles.
@@ -149,7 +163,9 @@ A second reading of the plan found the cases below. They are kept with their out
        polarity that the held path's top offset bit selects, so that each path is calibrated
        from the XOR output with the XOR's offset included.
      - Doubler block bench: the held level reverses with the polarity bit at tt, slow and fast.
-       The calibration sequence is *planned* with the logic and the doubler bench.
+       The logic runs each offset calibration at both polarities and keeps the mean
+       (logic-bench case ``offsets_seeded``: -56 dBc from the residuals). The doubler bench
+       with the calibration searches is *planned* with the drawn doubler.
    * - S3
      - The 8-code pass-difference rule rejects comparator offsets above 2 mV that the two
        passes cancel, and two offset codes in one 8-bit register leave too little range.
@@ -158,8 +174,10 @@ A second reading of the plan found the cases below. They are kept with their out
        Each offset code gets its own register, and the pass rule follows the DAC range.
      - The doubler block bench prints the DAC step and range: 0.117 and 0.125 deg a step,
        +-13.2 mV (I) and +-10.9 mV (Q) at the limiter input at tt, short of the 19 mV that
-       4 sigma asks. The range is *open* and listed in ``signoff/pending``. Register map and
-       search rule are *planned* with the logic.
+       4 sigma asks. The range is *open* and listed in ``signoff/pending``. Each offset code
+       has its own register (0x3, 0x6). At 4 sigma of level-shift and comparator offset the
+       passes end on a rail and offset_error is set (logic-bench case ``offsets_4sigma``), so
+       the DAC range stays open.
 
 3. Review of the first loop
 ===========================
@@ -188,7 +206,9 @@ outcome.
        the lag at most 1.8 deg.
      - ``benches/blocks/lpf.sp`` loads vtune with the vco netlist and ``benches/lpf_loop.py``
        prints fc 1.57 to 2.44 MHz and at least 58.2 deg over Kvco +-15% at tt, slow and fast
-       (schematic, linear loop). The rows themselves come from the model bench, *planned*.
+       (schematic, linear loop). The model bench takes the tuning-node admittance from an AC
+       run of the vco at each corner and prints bandwidth and margin over every tuning voltage
+       reached (rows ``bandwidth_min``, ``bandwidth_max``, ``phase_margin``).
    * - F2
      - Releasing the pump's preset switched the source mirror's gate and drew about 170 mV out
        of the filter, the same in every run, which decided the ten-cycle sign check.
@@ -253,7 +273,8 @@ loop. Its findings are kept below.
      - serious
      - Neighbour check counted over 2 us; range stated in band steps at both band ends.
      - ``vco`` bench prints the drift from -40 to 125 C and the range in band steps. The
-       logic-bench case of R1 is *planned* with the logic.
+       logic counts the neighbour check over 256 logic clocks (2 us); logic-bench case
+       ``band_sweep`` (see R1).
    * - G3
      - The loop deck's 5 ps step reads the oscillator 10 MHz slow, so a start at the model's
        lock voltage is a frequency error.
@@ -266,9 +287,11 @@ loop. Its findings are kept below.
      - The swap sits after the level shift, so the level shift's offset stays.
      - serious
      - Each path is calibrated through the XOR with the other held static at each polarity.
-     - Doubler bench at 5 seeds. *Planned* with the logic and the drawn doubler.
+     - Doubler bench at 5 seeds, *planned* with the drawn doubler. The logic's two-polarity
+       search and mean are in the logic bench (see S2), and ``tests/test_cosim.py`` checks
+       that the mean cancels a set offset after the XOR.
    * - G5
      - The status register needed 9 bits, and the offset codes had no override.
      - serious
      - Sequencer state at 0x7, offset_override in ctrl.
-     - Logic bench reads every register. *Planned* with the logic.
+     - Logic-bench case ``registers``: every register read after reset and in each state.
