@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 from windoubler import cosim  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+CALIBRATION_CASES = ("offsets_seeded", "trim_seeded", "offsets_4sigma", "trim_out_of_range")
 MODULE = "logic_cases"
 CORNERS = ("tt", "slow", "fast")
 
@@ -109,7 +110,11 @@ def main():
     cpu = time.process_time() - started + children.children_user + children.children_system
     print(f"cpu time {cpu:.0f} s, banks {', '.join(banks)}", file=sys.stderr)
 
+    calibration = sum(not record["passed"] for record in records
+                      if record["case"] in CALIBRATION_CASES)
+    calibration += sum(line.split(":")[0] in CALIBRATION_CASES for line in broken)
     print(f"failures = {failures + len(broken)}")
+    print(f"calibration_failures = {calibration}")
     print(f"cases = {len(records)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")

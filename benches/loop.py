@@ -5,6 +5,7 @@
 
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -88,7 +89,13 @@ def main():
 
     # The whole deck at slow and fast is a longer run outside CI (make lock-corners).
     if whole:
-        result = run_whole(run_dir, env, includes, lock, vdd)
+        # The model's parameters come from block runs that need nothing of the
+        # whole deck, so they run beside it.
+        with ThreadPoolExecutor(1) as pool:
+            collecting = pool.submit(blocks.collect, run_dir, env, includes, vdd,
+                                     float(os.environ["SIGNOFF_TEMP"]), lock=lock)
+            result = run_whole(run_dir, env, includes, lock, vdd)
+            found = collecting.result()
         seconds, points = result["cpu"]
         print("loop: run from the whole transistor deck", file=sys.stderr)
         print("whole_deck = 1")
@@ -101,8 +108,6 @@ def main():
         print(f"ms_per_point = {1e3 * seconds / points:.2f}")
 
         # the model from the same step, with parameters from block runs
-        found = blocks.collect(run_dir, env, includes, vdd, float(os.environ["SIGNOFF_TEMP"]),
-                               lock=lock)
         error, run, own, settled = model.compare_step(result["ref"], result["fb"],
                                                       found.params, lock.band)
         print("loop: step_error_pct from the whole transistor deck against the model, each "
