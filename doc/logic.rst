@@ -282,13 +282,13 @@ parts. The level shift's pair has 3.4 mV at 1 sigma. The comparator's PMOS input
 2.1 mV from its current-factor mismatch (3.3 % um a device) at an overdrive of 0.1 V, so
 3.5 mV. Together they give 4.9 mV at 1 sigma.
 
-One offset code moves the path's duty by about 0.14 deg of the 5 GHz period, which is 0.039 %.
-The comparator sees 1.65 to 1.70 mV for 0.34 % of duty at the smallest CML swing, so one offset
-code gives 0.19 mV. The limit is therefore 2 x 4 x 4.9 mV / 0.19 mV, or 202 codes. The held-path
-reading of the doubler block bench (15.3 mV over 32 codes, section 5) gives 0.48 mV a code and
-82 codes. Either way two passes of a 6-bit code, which cannot differ by more than 63, stay
-within the limit, so the difference rule cannot fail and an offset calibration is rejected only
-on a rail. The limit is set at 202 codes.
+One offset code moves each crossing of the path by about 0.14 deg of the 5 GHz period, so the
+path's duty by 0.078 %. The comparator sees 1.65 to 1.70 mV for 0.34 % of duty at the smallest
+CML swing, so one offset code gives 0.38 mV, and the limit is 2 x 4 x 4.9 mV / 0.38 mV, or 103
+codes. The held-path reading of the doubler block bench (15.3 mV over 32 codes, section 5) gives
+0.48 mV a code and 82 codes. The RTL holds 202 codes, which has the same effect, because two
+passes of a 6-bit code cannot differ by more than 63 codes. The difference rule therefore
+cannot fail, and an offset calibration is rejected only on a rail.
 
 Note that the offset after the XOR alone moves each pass 10 to 25 codes a sigma from its
 balance code. A part with more than 1.2 to 3 sigma of it ends one of its passes on a rail and
@@ -437,3 +437,60 @@ left out of the reset reads 2 unknown bits in ``tests/test_reset_test.py``.
 Synthesis with Yosys (``read_slang``, ``synth -top windoubler_logic``, ``check -assert``) gives
 1330 generic cells, 188 of them flip-flops, with no warning from the reader or the check. Mapped
 to the kit's typical library it takes about 18,500 um2 of cells, half of it flip-flops.
+
+The logic bench (``benches/logic.py``) runs the logic in Icarus under cocotb around the
+edge-by-edge model of the loop (``windoubler/model.py``) and a model of the doubler and its
+comparator (``windoubler/doubler_model.py``), with the parameter sets that the model bench
+wrote at tt, slow and fast (``tests/cases/model_params_*.json``). The following table gives its
+cases and their results in the sign-off run recorded in the README (model, not transistors).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 64
+
+   * - Case
+     - Result
+     - Figure
+   * - band_below_bank, band_above_bank
+     - pass
+     - target below code 31 and above code 0: band 31 and band 0, band_error set
+   * - band_sweep (tt, slow, fast banks)
+     - pass
+     - 244 to 256 MHz in 0.25 MHz steps with 20 counter start phases, 980 searches a bank,
+       worst final band error 0.517, 0.505 and 0.542 step
+   * - registers
+     - pass
+     - every register read after reset and in states 1 to 5
+   * - lock_flag_agrees
+     - fail
+     - the flag rose 2.56 us after the phase error entered the clean window, against 2.30 us
+   * - offsets_seeded, trim_seeded
+     - pass
+     - subharmonic -56.0 dBc from the residual duty errors, trim 15 against 15.3 expected
+   * - offsets_4sigma
+     - pass
+     - null codes beyond 0 to 63, offset_error set, mid codes kept
+   * - trim_out_of_range
+     - pass
+     - 12 deg of quadrature error, trim_error set, code 16 kept
+   * - loop_open
+     - pass
+     - pump off, 3.6 MHz off, locked never rose in 30 us
+   * - mode_change
+     - pass
+     - bypass to doubled mode while locked, ready back in 5.79 us, locked held
+   * - vtune_clamped
+     - pass
+     - 3 MHz left with vtune held, locked fell in 0.40 us
+   * - feedback_fast
+     - pass
+     - reference from 251.5 to 244 MHz, lock dropped, recovered in 10.70 us
+   * - reference_stopped
+     - pass
+     - 5 us without reference, locked fell in 73 ns, ref_lost set, relock in 11.39 us
+   * - reset_while_locked
+     - pass
+     - relock in 11.44 us
+
+The bench prints ``failures`` (every case and every case that could not run),
+``calibration_failures`` (the four calibration cases) and ``cases``.
