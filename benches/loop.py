@@ -10,10 +10,14 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from windoubler import blocks, core, cycles, devices, measure, model, spicerun, tune  # noqa: E402
-from windoubler.settle import (FIND_AFTER, LOOP_CYCLES, PHASE_STEP, RELEASE_BEFORE,  # noqa: E402
-                               TARGET, edges, first_feedback, lock_figures, run_settling)
+from windoubler.settle import (FIND_AFTER, PHASE_STEP, RELEASE_BEFORE, TARGET,  # noqa: E402
+                               edges, first_feedback, lock_figures, run_settling)
 
 START_WINDOW = 20e-9
+
+# The whole deck settles within 100 cycles of the step at tt, so 220 cycles
+# leave the lock check's last 100 well after it; the settling run keeps its own.
+WHOLE_DECK_CYCLES = 220
 
 VECTORS = ["v(ref)", "v(xcore.fb)", "v(xcore.xosc.lp)", "v(xcore.xosc.ln)",
            "v(xcore.vtune)", "i(vcc)", "i(vdd)"]
@@ -41,7 +45,7 @@ def run_whole(run_dir, env, includes, lock, vdd):
         "whole loop, first feedback edge", includes, lock, 1, 1.0, 1.0, FIND_AFTER + 6e-9, find))
 
     start = first - PHASE_STEP
-    stop = start + LOOP_CYCLES * core.REFERENCE_PERIOD
+    stop = start + WHOLE_DECK_CYCLES * core.REFERENCE_PERIOD
     spicerun.run(run_dir, env, {"loop": whole_deck(
         "whole loop from a phase step", includes, lock, 1, start, start - RELEASE_BEFORE, stop,
         ["wrdata loop.txt " + " ".join(VECTORS)])})
