@@ -202,21 +202,24 @@ priority, so that the whole deck, which sets the length of the run, keeps a core
 
 ## 4. Tools
 
-The project needs the kit's tools on the PATH (ngspice, xschem, OpenVAF), Python 3 with the
-packages of `requirements.txt`, and `signoff`, the sign-off command of this workplace. Only a
+The project needs the kit's tools on the PATH (ngspice, xschem, OpenVAF, Icarus Verilog and
+Yosys), Python 3 with the packages of `requirements.txt` (cocotb among them), and `signoff`, the
+sign-off command of this workplace. Only a
 `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`, the one list of what is not met or not built yet.
 
 ## 5. Use
 
-Two commands do all the set-up and running. Both make the Python environment in `.venv` from
-`requirements.txt` first.
+The following commands do all the set-up and running. Each makes the Python environment in
+`.venv` from `requirements.txt` first where it needs one.
 
 | Command             | What it does                                                                 |
 |---------------------|------------------------------------------------------------------------------|
-| `make test`         | netlists, models and the pytest suite that `.ci/run` calls                   |
+| `make test`         | netlists, models, the logic's Icarus and Yosys check, and the pytest suite that `.ci/run` calls |
+| `make rtl`          | the logic read by Icarus and synthesised by Yosys with `check -assert`       |
 | `make lock`         | the loop bench at tt (whole transistor deck) and the lock transient plot     |
 | `make lock-corners` | the whole transistor deck at slow and fast, side by side, outside CI         |
+| `make noise`        | the noise budget at tt with the model's loop, and its phase-noise plot       |
 
 `.ci/run` builds everything from source, runs `make test`, then `signoff run` on every
 configuration in `signoff/`, and prints the wall time of each bench run. `make block-NAME` runs
@@ -232,8 +235,9 @@ The repository is laid out as follows.
 | `xschem/`     | leaf cells                                                        |
 | `spice/`      | coil model, feedback divider, analog core, behavioural divider    |
 | `va/`         | Verilog-A oscillator for the settling run                         |
-| `benches/`    | sign-off benches, their scripts, block benches                    |
-| `windoubler/` | measurements, deck pieces and ngspice runs (product code)         |
-| `tests/`      | pytest suite, planted faults                                      |
+| `rtl/`        | control logic in SystemVerilog                                    |
+| `benches/`    | sign-off benches, their scripts, block benches, logic testbenches |
+| `windoubler/` | measurements, deck pieces, ngspice runs, the model, its noise budget and cocotb harness (product code) |
+| `tests/`      | pytest suite, planted faults, model parameter sets (`tests/cases/`) |
 | `signoff/`    | sign-off configuration, locked limits, pending list               |
-| `doc/`        | design review record, design failures, plots                      |
+| `doc/`        | design review record, logic datasheet, design failures, plots     |
