@@ -17,4 +17,10 @@ examined.
 ## Fix
 
 None yet. The loop bench at slow in CI carries lock from the settling run and ten transistor
-cycles, which met it. The whole deck at fast has no result yet.
+cycles, which met it.
+
+The whole deck at fast was started once more outside CI (`LOOP_WHOLE_DECK=1 signoff sim
+signoff/pll.toml loop --corner fast`), with a clean-clone `.ci/run` beside it for its last
+20 minutes. The bench's limit of 100 minutes stopped it at 1.044 us of its 1.09 us, so it has
+no result either. The whole deck now stops 220 cycles after the step instead of 270, which cuts
+its points by about 18%.
