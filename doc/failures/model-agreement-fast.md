@@ -13,6 +13,6 @@ The settling run starts with the reference 50 ps ahead of the first feedback edg
 | Attempt | Change | Figure at fast |
 |---|---|---|
 | 1 | absolute phase errors, model with the PFD and pump figures taken with the behavioural divider's edge | 21.13% (signoff sim, model bench) |
-| 2 | each response taken about its own settled error, so that the static offset is left out (the committed comparison) | about 32%, estimated from the same settling run with the tt-driver parameter set of tests/cases/model_params_fast.json |
+| 2 | each response taken about its own settled error, so that the static offset is left out (the committed comparison) | 33.24% (clean-clone `.ci/run`, model bench at fast; tt 13.81%, slow 7.15%) |
 
 The row stays in signoff/pending. A larger step at the PFD (the reference inverter's delay added to the step) would make the comparison meaningful at fast, but it changes the settling run that carries lock_corners at slow and fast, where the drift already sits at 1.5 to 1.7 ps of the 2 ps criterion, so it was not made here.
