@@ -97,9 +97,10 @@ below run the SystemVerilog logic in Icarus under cocotb around the edge-by-edge
      - serious
      - Per-bench CPU budget, loop started at its lock voltage, one calibration decision per
        run.
-     - The vco, pump, cycles and loop benches print ``ms_per_point``, the loop bench also its
-       MOSFET count and time points, and the README records them; CI prints each bench's
-       wall time. See G1 for the whole transistor loop.
+     - The vco, pump, cycles, loop and model benches print ``ms_per_point``, the loop bench
+       also its MOSFET count and time points, and the README records them; CI prints each
+       bench's wall time. See G1 for the whole transistor loop. The model bench takes about
+       37 CPU-minutes a corner against the 15 of the plan (listed).
    * - M1
      - ready stayed high during recalibration after a mode change.
      - minor
@@ -265,8 +266,12 @@ loop. Its findings are kept below.
        starts from its operating point at full supply, and slow and fast take the settling run
        and ten transistor cycles.
      - ``loop`` bench prints its run, MOSFET count, points, CPU seconds and ms a point, and
-       ``.ci/run`` prints every bench's wall time. Covered: the core holds 272 MOSFETs, and the
-       whole deck at tt locked in a clean-clone ``.ci/run`` of 88 minutes (177,507 points).
+       ``.ci/run`` prints every bench's wall time. The core holds 272 MOSFETs, and the whole
+       deck at tt locked in both clean-clone ``.ci/run``\ s recorded in the README (177,507
+       points). With the model bench, the logic bench and their faults added, the second run
+       took about 110 minutes, over the 100 allowed, so the whole deck now stops 220 cycles
+       after the step (144,910 points, the same lock figures within 0.5 ps). *Open* until a
+       clean-clone run shows the time.
    * - G2
      - Band steps of 28 to 33 MHz leave 2.95 steps of varactor range, and a 0.5 us count in the
        neighbour check can leave 0.85 step.

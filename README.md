@@ -7,8 +7,10 @@ CML XOR double the oscillator to 10 GHz. A mode bit selects a 5 GHz bypass path 
 half-rate mode.
 
 Every analog block exists as transistors on the kit, and the whole transistor loop locks at tt
-in the sign-off run. The core holds 272 PSP MOSFETs. The logic, the model, the doubler layout
-and the corner crossings are still to come (see `signoff/pending`).
+in the sign-off run. The core holds 272 PSP MOSFETs. The control logic is synthesisable
+SystemVerilog, and an edge-by-edge model of the loop, fitted to block runs at each corner, gives
+the loop's bandwidth, margin, lock time and a jitter estimate. The doubler's layout, the logic's
+flow, the corner crossings and the datasheet are still to come (see `signoff/pending`).
 
 ## 1. Block diagram
 
@@ -36,47 +38,73 @@ band search.
 ## 2. Results
 
 Every figure below is from the schematic netlists (with estimated wire loads), not from an
-extracted layout, and none is from the model, which is not built yet. Each names the run that
-made it.
+extracted layout. Figures of the model bench and the logic bench come from the model with
+parameters taken from schematic runs, and say so. Each names the run that made it.
 
-The sign-off figures are from the clean-clone `.ci/run` named below (`signoff run
-signoff/pll.toml`); the block figures are from the block benches.
+The sign-off figures are from two clean-clone `.ci/run`s of 20 December 2026 (`signoff run
+signoff/pll.toml`, empty HOME, 8 cores). Run B, of commit 5b53cf3 with the logic and the model,
+gives every figure below unless a figure names run A, the run before the logic and the model
+were added, of the same circuits. The block figures are from the block benches.
 
 ### 2.1 Sign-off rows
 
-The following table gives every row that a bench of this configuration measures, at each corner
-(schematic). Rows of the model, the logic, its flow and the drawn doubler have no bench yet and
-stand in `signoff/pending`.
+The following table gives every row of this configuration at each corner, from run B
+(schematic; model rows from the model). Rows of the
+logic's flow and the drawn doubler have no bench yet, and they and every missed row stand in
+`signoff/pending`.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| osc_low | vco.f_low_ghz | 4.491 | 4.289 | 4.719 | at most 4.88 GHz |
-| osc_high | vco.f_high_ghz | 5.667 | 5.440 | 5.920 | at least 5.12 GHz |
-| band_overlap | vco.overlap_min_pct | 71.60 | 71.40 | 72.50 | at least 30 % of a band |
+| osc_low | vco.f_low_ghz | 4.491 | 4.2894 | 4.7193 | at most 4.88 GHz |
+| osc_high | vco.f_high_ghz | 5.6666 | 5.4396 | 5.9201 | at least 5.12 GHz |
+| band_overlap | vco.overlap_min_pct | 71.6 | 71.4 | 72.5 | at least 30 % of a band |
+| subharmonic | doubler.subharmonic_dbc | - | - | - | at most -35 dBc |
+| subharmonic_stretch | doubler.subharmonic_dbc | - | - | - | at most -45 dBc (stretch) |
 | ref_spur | pump.ref_spur_dbc | -74.17 | -66.56 | -74.35 | at most -38 dBc |
+| jitter | model.jitter_ps | 0.1843 | 0.2196 | 0.1617 | at most 1.5 ps rms |
+| jitter_stretch | model.jitter_ps | 0.1843 | 0.2196 | 0.1617 | at most 1.0 ps rms (stretch) |
+| jitter_bypass | model.jitter_bypass_ps | 0.1838 | 0.2187 | 0.161 | at most 1.5 ps rms |
+| bandwidth_min | model.bw_min_mhz | 2.196 | 2.312 | 2.09 | at least 1.5 MHz |
+| bandwidth_max | model.bw_max_mhz | 2.386 | 2.474 | 2.113 | at most 2.5 MHz |
+| phase_margin | model.pm_min_deg | 60.04 | 60.6 | 60.39 | at least 55 deg |
+| lock_time | model.lock_us | 18.66 | 18.66 | 18.66 | at most 30 us |
+| lock_time_bypass | model.lock_bypass_us | 16.914 | 16.914 | 16.914 | at most 30 us |
+| settle_lock | model.settle_locked | 1 | 1 | 1 | at least 1 |
+| model_agreement | model.settle_error_pct | 13.81 | 7.15 | 33.24 | at most 20 % of the step |
 | lock_typical | loop.locked | 1 | - | - | at least 1 at tt |
 | lock_corners | loop.locked | 1 | 1 | 1 | at least 1 |
-| count | cycles.count | 20 | 20 | 20 | exactly 20 |
-| correction_sign | cycles.sign_ok | 1 | 1 | 1 | at least 1 |
-| power | cycles.power_mw | 31.10 | (25.64) | (38.12) | at most 34.5 mW at tt |
-| power_bypass | cycles.power_bypass_mw | 24.41 | (19.98) | (30.13) | at most 34.5 mW at tt |
-| vco_device_voltage | vco.vmax_lv | 1.233 | 1.200 | 1.292 | at most 1.32 V |
-| outbuf_leakage | outbuf.leak_dbc | -91.74 | -87.59 | -97.00 | at most -55 dBc |
-| dutycmp_device_voltage | dutycmp.vmax_lv | 1.223 | 1.165 | 1.285 | at most 1.32 V |
+| model_vs_transistors | loop.step_error_pct | 7.43 | - | - | at most 20 % of the step |
+| count | cycles.count | (20) | (20) | 20 | exactly 20 |
+| correction_sign | cycles.sign_ok | (1) | (1) | 1 | at least 1 |
+| power | cycles.power_mw | (31.10) | - | 38.12 | at most 34.5 mW at tt |
+| power_bypass | cycles.power_bypass_mw | (24.41) | - | 30.13 | at most 34.5 mW at tt |
+| logic_bench | logic.failures | 1 | - | - | at most 0 at tt |
+| logic_cases | logic.cases | 17 | - | - | at least 8 at tt |
+| logic_reset | logic.reset_unknowns | 0 | - | - | at most 0 at tt |
+| flow_violations | flow.route_violations | - | - | - | at most 0 at tt |
+| flow_setup | flow.setup_slack_ns | - | - | - | at least 0 ns at tt |
+| flow_hold | flow.hold_slack_ns | - | - | - | at least 0 ns at tt |
+| logic_power | flow.power_mw | - | - | - | at most 1.5 mW at tt |
+| vco_device_voltage | vco.vmax_lv | 1.233 | 1.2 | 1.292 | at most 1.32 V |
+| outbuf_leakage | outbuf.leak_dbc | -91.7433 | -87.5896 | -97.0018 | at most -55 dBc |
+| dutycmp_device_voltage | dutycmp.vmax_lv | 1.22294 | 1.16474 | 1.28479 | at most 1.32 V |
 | dutycmp_decision | dutycmp.decisions_ok | 1 | 1 | 1 | at least 1 |
-| bias_device_voltage | devices.vmax_bias | 1.200 | 1.140 | 1.260 | at most 1.32 V |
-| vcobuf_device_voltage | devices.vmax_vcobuf | 0.991 | 0.981 | 1.033 | at most 1.32 V |
-| div2_device_voltage | devices.vmax_div2 | 1.090 | 1.028 | 1.143 | at most 1.32 V |
-| cml2cmos_device_voltage | devices.vmax_cml2cmos | 1.242 | 1.172 | 1.305 | at most 1.32 V |
-| doubler_device_voltage | devices.vmax_doubler | 1.220 | 1.160 | 1.278 | at most 1.32 V |
-| bypass_device_voltage | devices.vmax_bypass | 1.202 | 1.142 | 1.262 | at most 1.32 V |
-| outbuf_device_voltage | devices.vmax_outbuf | 1.203 | 1.142 | 1.263 | at most 1.32 V |
+| bias_device_voltage | devices.vmax_bias | 1.2 | 1.14 | 1.26 | at most 1.32 V |
+| vcobuf_device_voltage | devices.vmax_vcobuf | 0.9908 | 0.9814 | 1.0326 | at most 1.32 V |
+| div2_device_voltage | devices.vmax_div2 | 1.0901 | 1.0277 | 1.1431 | at most 1.32 V |
+| cml2cmos_device_voltage | devices.vmax_cml2cmos | 1.2417 | 1.1721 | 1.3048 | at most 1.32 V |
+| doubler_device_voltage | devices.vmax_doubler | 1.2199 | 1.1601 | 1.2777 | at most 1.32 V |
+| bypass_device_voltage | devices.vmax_bypass | 1.2019 | 1.1419 | 1.2618 | at most 1.32 V |
+| outbuf_device_voltage | devices.vmax_outbuf | 1.2027 | 1.1423 | 1.2629 | at most 1.32 V |
 | pump_sign | pump.sign_ok | 1 | 1 | 1 | at least 1 |
 | pump_release_step | pump.release_step_mv | 1.543 | 1.812 | 2.926 | at most 5 mV |
+| logic_calibration | logic.calibration_failures | 0 | - | - | at most 0 at tt |
 
-The power rows bind at tt only, so the slow and fast figures, read from the same runs, are in
-brackets. The fast figure of lock_corners is from the bench as committed (see section 2.2). The
-pump's reference spur is -74 dBc at tt with 335 uV of 250 MHz on vtune. The project rows
+In that run the cycles bench reached its time limit of 40 minutes at tt and slow, with more
+benches beside it than before, and printed nothing there (its limit is now 60 minutes). The
+figures in brackets are from run A, of the same circuits and the same bench, which also gave 25.64 and 19.98 mW at slow. The power rows bind at tt only. The
+step comparison model_vs_transistors is printed at tt only, where the whole deck runs (listed
+for slow and fast). The pump's reference spur is -74 dBc at tt with 335 uV of 250 MHz on vtune. The project rows
 after `power_bypass` hold design review findings R5, R7, R8, F2 and F3. The outbuf bench also
 gives 363, 354 and 367 mV peak differential at 10 GHz into 200 fF per side (tt, slow, fast),
 and the vco bench a drift of -23 to -26 ppm/K from -40 to 125 C at tt, which the varactor covers
@@ -95,20 +123,29 @@ the feedback by 50 ps. Lock is judged by the criterion of Architecture §6: no c
 oscillator cycles in every feedback period, and a drift of the phase error below 2 ps over the
 last 100 reference cycles.
 
-The following table gives the figures of the whole deck at tt (`loop` bench of the clean-clone
-`.ci/run` of 20 December 2026, schematic).
+The following table gives the figures of the whole deck at tt (`loop` bench of run B,
+schematic). That run stopped the deck 270 reference cycles after
+the step. The committed bench stops it after 220, to shorten the run; the deck is deterministic,
+so its figures are those of the same waveform cut at 220 cycles and judged by the same code,
+given in the second column.
 
-| Figure                                   | tt                   |
-|------------------------------------------|----------------------|
-| band, vpreset, lock voltage              | 15, 0.450 V, 0.469 V |
-| Kvco at the lock voltage                 | 143.7 MHz/V          |
-| oscillator over 20 ns before the loop acts | 5.00033 GHz, against 5.00000 GHz |
-| locked                                   | 1                    |
-| static phase error                       | -27.4 ps             |
-| drift of the phase error, last 100 cycles | 0.64 ps             |
-| settled within 2 ps of the static error  | 0.372 us after the step |
-| cycle slips                              | 0                    |
-| vtune at the end                         | 0.471 V              |
+| Figure                                   | 270 cycles (run)     | 220 cycles (same run, cut) |
+|------------------------------------------|----------------------|----------------------------|
+| band, vpreset, lock voltage              | 15, 0.450 V, 0.469 V | same                       |
+| Kvco at the lock voltage                 | 143.7 MHz/V          | same                       |
+| oscillator over 20 ns before the loop acts | 5.00033 GHz, against 5.00000 GHz | same       |
+| locked                                   | 1                    | 1                          |
+| static phase error                       | -27.4 ps             | -27.9 ps                   |
+| drift of the phase error, last 100 cycles | 0.64 ps             | 1.13 ps                    |
+| settled within 2 ps of the static error  | 0.372 us after the step | same                    |
+| cycle slips                              | 0                    | 0                          |
+| model against the deck (step_error_pct)  | 7.43 %               | 5.94 %                     |
+| time points                              | 177,507              | 144,910                    |
+
+The model's settled error is -10.5 ps against the deck's -27.4 ps, so the step comparison takes
+each response about its own settled error (section 2.3); the step reaches the PFD as 29.8 ps,
+57 ps from the deck's settled error, because the reference's inverter delays the reference edge
+(listed).
 
 The static error of about -27 ps agrees with the pump's net charge at zero phase error in the cp
 block bench (-17.7 fC a cycle at 0.45 V, which 600 uA cancels in 29.5 ps). The lock
@@ -124,32 +161,80 @@ when the settling run locks, every feedback period holds 20 oscillator cycles, a
 correction has the right sign. The bench prints which run made its figures (`whole_deck` is 1
 for the whole transistor deck, 0 for the settling run and ten transistor cycles).
 
-The following table gives the loop bench at slow and fast. The slow figures are from the same
-`.ci/run`; the fast figures are from `signoff sim signoff/pll.toml loop --corner fast` of the
-committed bench, because in that `.ci/run` the fit run at fast stopped on a negative
-tuning-node capacitance, since mended (`doc/failures/loop-tuning-capacitance-baseline.md`).
+The following table gives the loop bench at slow and fast from the same `.ci/run`.
 
 | Figure                                   | slow          | fast          |
 |------------------------------------------|---------------|---------------|
 | band, vpreset, lock voltage              | 9, 0.457 V, 0.522 V | 23, 0.443 V, 0.560 V |
 | Kvco at the lock voltage                 | 174.3 MHz/V   | 159.1 MHz/V   |
-| tuning-node capacitance, divider delay   | 4.43 pF, 41 ps | 5.04 pF, 182 ps |
-| settling run: locked, drift              | 1, 1.65 ps    | 1, 0.58 ps    |
-| settling run: static error, settled in   | -26.7 ps, 0.62 us | 10.5 ps, 0.43 us |
+| tuning-node capacitance, divider delay   | 4.33 pF, 37 ps | 5.04 pF, 182 ps |
+| settling run: locked, drift              | 1, 1.51 ps    | 1, 0.58 ps    |
+| settling run: static error, settled in   | -26.8 ps, 0.58 us | 10.5 ps, 0.43 us |
 | ten transistor cycles: count, sign       | 20, 1         | 20, 1         |
 | locked                                   | 1             | 1             |
-
-The committed bench, run again at slow with `signoff sim`, gave the same band and locked = 1,
-with a tuning-node capacitance of 4.33 pF from the mended fit and a drift of 1.51 ps.
 
 The whole transistor deck at slow and fast (`make lock-corners`) was run once outside CI. At
 slow it did not meet the criterion: no slip and 20 cycles in every feedback period, but a drift
 of 2.15 ps over the last 100 cycles against 2 ps, with a static error of -66.9 ps (177,784
 points, 24.8 ms a point with other runs beside it). It started from the lock voltage of the
-first, unrefined estimate, which at slow equals the refined one within 1 mV. The run at fast was
-stopped before its end to leave the cores to CI, so the whole deck at fast has no result yet.
+first, unrefined estimate, which at slow equals the refined one within 1 mV. At fast the deck
+was run twice outside CI, once stopped by hand to leave the cores to CI and once stopped by the
+bench's 100-minute limit at 1.044 us of its 1.09 us (with a `.ci/run` beside it), so the whole
+deck at fast has no result yet.
 
-### 2.3 Blocks
+### 2.3 Model
+
+The model (`windoubler/model.py`) steps the loop from edge to edge. Between events it solves the
+filter's state equations exactly for the pump's current and integrates the oscillator's phase
+over the tuning curve; divider edges fall where the phase completes 20 cycles, plus the
+divider's delay. Its parameters come from block runs that the model bench (`benches/model.py`)
+makes at each corner through the sign-off header and netlist: the bank and tuning curve from
+oscillator runs at the deck's step, the drift from runs at -40 and 125 C, the pump's charge per
+phase error and the PFD's minimum pulse from the phase subckt, the filter's values from the
+netlist, the tuning-node admittance from an AC run of the vco, and the divider's delay. The
+following table gives the model bench at each corner (run B, model with schematic
+parameters; jitter is an estimate).
+
+| Figure                                         | tt            | slow          | fast          |
+|------------------------------------------------|---------------|---------------|---------------|
+| band, lock voltage, Kvco                       | 15, 0.469 V, 143.7 MHz/V | 9, 0.522 V, 174.3 MHz/V | 23, 0.560 V, 159.1 MHz/V |
+| pump gain UP / DN near lock                    | 751 / 641 uA  | 623 / 548 uA  | 880 / 726 uA  |
+| vtune over calibration at -40 C and a swing to 125 C and back | 0.198 to 0.562 V | 0.361 to 0.538 V | 0.311 to 0.482 V |
+| bandwidth (open-loop unity gain), least / greatest | 2.196 / 2.386 MHz | 2.312 / 2.474 MHz | 2.090 / 2.113 MHz |
+| phase margin, least                            | 60.0 deg      | 60.6 deg      | 60.4 deg      |
+| closed-loop -3 dB point at the lock voltage    | 3.51 MHz      | 3.72 MHz      | 3.16 MHz      |
+| settling run: locked, static error             | 1, +0.50 ps   | 1, -26.8 ps   | 1, +10.5 ps   |
+| model against the settling run                 | 13.8 %        | 7.2 %         | 33.2 %        |
+| lock time from reset, doubled / bypass         | 18.66 / 16.91 us | 18.66 / 16.91 us | 18.66 / 16.91 us |
+| jitter, 10 kHz to 100 MHz, doubled / bypass (estimate) | 0.184 / 0.184 ps | 0.220 / 0.219 ps | 0.162 / 0.161 ps |
+
+The step comparison takes each response about its own settled phase error, so that a static
+offset of pump and PFD is not counted as loop dynamics; both settled errors are printed. At fast
+the settling run's step reaches the PFD as 30 ps against a settled error of +10.5 ps, a response
+of only 20 ps, and the model misses the specification's 20% there (listed in
+`signoff/pending`). The lock time comes from the logic running in Icarus under cocotb around the
+model, at 244, 250 and 256 MHz, and is judged by the model's phase error (within 10 ps of its
+settled value for 100 reference cycles) and by the sequence having finished its calibrations,
+whichever is later. The sequence, not the loop, sets it, so it is the same at every corner. The
+jitter estimate applies the model's loop to the pump's and the filter's .noise, the crystal
+reference's profile, the oscillator's impulse sensitivity from 20 charge kicks with the tank's
+device noise, and the additive noise of the output stages; the divider's edge jitter is a
+stated 50 fs. At tt the pump gives 130 fs and the oscillator 121 fs of it. The phase noise by
+source is plotted in `doc/img/phase_noise.png` (a run of the same budget at tt with a linear
+type-II loop of the drawn filter values, before the model's loop was wired in).
+
+### 2.4 Logic
+
+The logic (`rtl/`, described in `doc/logic.rst`) holds the start-up sequencer, the band search
+with its neighbour check, the two offset calibrations and the quadrature trim, lock detection by
+phase, the reference watchdog and the registers. Yosys synthesises it to 1,330 generic cells, 188
+of them flip-flops. The Icarus reset test reads no unknown output bit after reset, with or
+without the reference running. The logic bench (`benches/logic.py`) runs 17 cases around the
+model, listed in `doc/logic.rst`, and 16 pass in run B. The case that
+misses, lock_flag_agrees, finds the locked flag 2.56 us after the model's phase error entered
+the lock samples' clean window, against 2.30 us (listed).
+
+### 2.5 Blocks
 
 The following table gives the main figures of each block bench at tt (schematic, `make
 block-NAME` or the block bench run by hand at each corner).
@@ -183,22 +268,24 @@ time point with one run alone and more with eight runs side by side. The core ho
 (`python3 ../shared/tools/mosfet_count.py` and the loop bench's `mosfets`). The following table
 gives the figures of the sign-off run named in section 2.
 
-| Bench or run                      | ms a point, tt | Time points           | Wall time in `.ci/run`, tt / slow / fast |
+| Bench or run                      | ms a point, tt | Time points           | Wall time in run B, tt / slow / fast     |
 |-----------------------------------|----------------|-----------------------|------------------------------------------|
-| loop, whole deck at tt            | 24.3           | 177,507               | 4,916 s with its band search             |
-| loop, settling run at slow        | 4.7            | 187,726               | 2,274 s with ten transistor cycles       |
-| cycles (eight whole-core runs)    | 34.9           | about 15,000 a run    | 1,795 / 1,727 / 2,159 s                  |
-| pump                              | 12.5           | about 12,000 a run    | 422 / 387 / 601 s                        |
-| vco                               | 3.4            | about 110,000         | 590 / 614 / 625 s                        |
-| devices                           |                | 2,400 a run           | 131 / 121 / 156 s                        |
-| dutycmp, outbuf                   |                |                       | 86 to 113 s                              |
+| loop, whole deck at tt            | 24.7           | 177,507               | 4,793 s with its band search and model runs |
+| loop, settling run at slow, fast  | 7.0, 6.1       | 188,339, 187,758      | 3,258 / 3,546 s with ten transistor cycles |
+| model (block runs, settling run, lock time, noise) | 7.3 (settling run) | 187,092 (settling run) | 2,865 / 2,937 / 3,139 s |
+| cycles (eight whole-core runs)    | 34.4 (fast)    | about 15,000 a run    | stopped at 2,400 / 2,400 s, 2,125 s      |
+| pump                              |                | about 12,000 a run    | 582 / 508 / 888 s                        |
+| vco                               |                | about 110,000         | 345 / 381 / 392 s                        |
+| devices                           |                | 2,400 a run           | 160 / 156 / 179 s                        |
+| logic (no corner)                 |                |                       | 451 s                                    |
 
-These figures are from the clean-clone `.ci/run` of 20 December 2026 on 8 cores, with up to
-16 runs side by side and up to three runs of the loop bench outside CI beside it, which is why
-the whole deck took 24 ms a point against about 15 ms alone. That `.ci/run` took 88 minutes,
-of which 82 for the benches and 5.5 for the planted fault, which reruns the short pump bench at
-every corner. Every run of the command benches other than the whole deck starts at a lower
-priority, so that the whole deck, which sets the length of the run, keeps a core.
+Run B took about 110 minutes on 8 cores, with up to about 20 runs side by side in its first
+hour: 88 minutes to the end of the benches, which the whole deck at tt sets, and about 20
+minutes for the planted faults, of which the filter fault reruns the model bench at every
+corner. That is over the 100 minutes allowed, so the whole deck now stops 220 cycles after the
+step (144,910 points, about 18% fewer), which has not yet been through a whole `.ci/run`. Every
+run of the command benches other than the whole deck starts at a lower priority, so that the
+whole deck keeps a core; it ran at 24.7 ms a point against about 15 ms alone.
 
 ## 4. Tools
 
