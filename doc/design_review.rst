@@ -269,9 +269,10 @@ loop. Its findings are kept below.
        ``.ci/run`` prints every bench's wall time. The core holds 272 MOSFETs, and the whole
        deck at tt locked in both clean-clone ``.ci/run``\ s recorded in the README (177,507
        points). With the model bench, the logic bench and their faults added, the second run
-       took about 110 minutes, over the 100 allowed, so the whole deck now stops 220 cycles
-       after the step (144,910 points, the same lock figures within 0.5 ps). *Open* until a
-       clean-clone run shows the time.
+       took about 130 minutes, over the 100 allowed, so the whole deck now stops 220 cycles
+       after the step (144,910 points, the same lock figures within 0.5 ps), and the filter
+       fault reruns the model bench at tt alone. *Open* until a clean-clone run shows the
+       time.
    * - G2
      - Band steps of 28 to 33 MHz leave 2.95 steps of varactor range, and a 0.5 us count in the
        neighbour check can leave 0.85 step.

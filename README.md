@@ -279,11 +279,14 @@ gives the figures of the sign-off run named in section 2.
 | devices                           |                | 2,400 a run           | 160 / 156 / 179 s                        |
 | logic (no corner)                 |                |                       | 451 s                                    |
 
-Run B took about 110 minutes on 8 cores, with up to about 20 runs side by side in its first
-hour: 88 minutes to the end of the benches, which the whole deck at tt sets, and about 20
-minutes for the planted faults, of which the filter fault reruns the model bench at every
-corner. That is over the 100 minutes allowed, so the whole deck now stops 220 cycles after the
-step (144,910 points, about 18% fewer), which has not yet been through a whole `.ci/run`. Every
+Run B took about 130 minutes on 8 cores, with up to about 20 runs side by side in its first
+hour: 88 minutes to the end of the benches, which the whole deck at tt sets, and about 40
+minutes for the planted faults, because the filter fault reran the model bench at all three
+corners, two at a time. That is over the 100 minutes allowed. The whole deck therefore now stops
+220 cycles after the step (144,910 points, about 18% fewer), and the filter fault is aimed at a
+project row that holds the least bandwidth at tt alone (bandwidth_typical; the locked
+bandwidth_min still holds every corner), so that it reruns the model bench once. Neither change
+has been through a whole `.ci/run` yet. Every
 run of the command benches other than the whole deck starts at a lower priority, so that the
 whole deck keeps a core; it ran at 24.7 ms a point against about 15 ms alone.
 
