@@ -151,7 +151,7 @@ def test_pump_off_leaves_phase_drifting():
 
 
 def test_pump_mismatch_gives_static_offset():
-    # Both pumps run for the minimum pulse and DN for the lead as well, so
+    # Both pumps run for the minimum pulse and DN for the phase error as well, so
     # the loop settles where Idn * e = -(Iup - Idn) * w, at -20 ps for 10%
     # more UP.
     p = params(icp_up=660e-6)

@@ -9,7 +9,7 @@ import pytest
 from windoubler import reset_test
 from windoubler.reset_test import ResetTestError, parse
 
-FINISH = "/work/benches/logic/reset_tb.sv:139: $finish called at 5570087 (1ps)"
+FINISH = "benches/logic/reset_tb.sv:139: $finish called at 5570087 (1ps)"
 
 
 def output(unknown_lines=(), checks="checks = 5 of 5", total=None, finish=True):
