@@ -18,155 +18,213 @@ C {ipin.sym} 630 -260 0 0 {name=p8 lab=vbt}
 C {iopin.sym} 720 -260 0 0 {name=p9 lab=vcc}
 C {iopin.sym} 810 -260 0 0 {name=p10 lab=vdd}
 C {iopin.sym} 900 -260 0 0 {name=p11 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 0 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=outn}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=dp}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=taild}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {6 mA switched, 1.5 mA a unit} 40 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 260 0 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=outp}
-C {lab_pin.sym} 240 0 0 0 {name=l6 lab=dn}
-C {lab_pin.sym} 280 30 0 0 {name=l7 lab=taild}
-C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {6 mA switched, 1.5 mA a unit} 300 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 520 0 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=outn}
-C {lab_pin.sym} 500 0 0 0 {name=l10 lab=bp}
-C {lab_pin.sym} 540 30 0 0 {name=l11 lab=tailb}
-C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {6 mA switched, 1.5 mA a unit} 560 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 780 0 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 800 -30 0 0 {name=l13 lab=outp}
-C {lab_pin.sym} 760 0 0 0 {name=l14 lab=bn}
-C {lab_pin.sym} 800 30 0 0 {name=l15 lab=tailb}
-C {lab_pin.sym} 800 0 0 0 {name=l16 lab=vss}
-T {6 mA switched, 1.5 mA a unit} 820 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1040 0 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1060 -30 0 0 {name=l17 lab=outp}
-C {lab_pin.sym} 1020 0 0 0 {name=l18 lab=dp}
-C {lab_pin.sym} 1060 30 0 0 {name=l19 lab=dp}
-C {lab_pin.sym} 1060 0 0 0 {name=l20 lab=vss}
-T {copies Q1 base-collector capacitance} 1080 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1300 0 0 0 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1320 -30 0 0 {name=l21 lab=outn}
-C {lab_pin.sym} 1280 0 0 0 {name=l22 lab=dn}
-C {lab_pin.sym} 1320 30 0 0 {name=l23 lab=dn}
-C {lab_pin.sym} 1320 0 0 0 {name=l24 lab=vss}
-T {copies Q2 base-collector capacitance} 1340 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1560 0 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1580 -30 0 0 {name=l25 lab=outp}
-C {lab_pin.sym} 1540 0 0 0 {name=l26 lab=bp}
-C {lab_pin.sym} 1580 30 0 0 {name=l27 lab=bp}
-C {lab_pin.sym} 1580 0 0 0 {name=l28 lab=vss}
-T {copies Q3 base-collector capacitance} 1600 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 1820 0 0 0 {name=Q8 model=npn13G2 spiceprefix=X Nx=4}
-C {lab_pin.sym} 1840 -30 0 0 {name=l29 lab=outn}
-C {lab_pin.sym} 1800 0 0 0 {name=l30 lab=bn}
-C {lab_pin.sym} 1840 30 0 0 {name=l31 lab=bn}
-C {lab_pin.sym} 1840 0 0 0 {name=l32 lab=vss}
-T {copies Q4 base-collector capacitance} 1860 40 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=R1 w=10e-6 l=2.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 0 190 0 0 {name=l33 lab=vcc}
-C {lab_pin.sym} 0 250 0 0 {name=l34 lab=outp}
-T {69 ohm, 0.41 V at 6 mA, pole 10 GHz with 230 fF} 40 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 260 220 0 0 {name=R2 w=10e-6 l=2.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 260 190 0 0 {name=l35 lab=vcc}
-C {lab_pin.sym} 260 250 0 0 {name=l36 lab=outn}
-T {69 ohm, 0.41 V at 6 mA, pole 10 GHz with 230 fF} 300 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 220 0 0 {name=M1 l=0.3u w=5u ng=2 m=60 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 540 190 0 0 {name=l37 lab=taild}
-C {lab_pin.sym} 500 220 0 0 {name=l38 lab=gated}
-C {lab_pin.sym} 540 250 0 0 {name=l39 lab=vss}
-C {lab_pin.sym} 540 220 0 0 {name=l40 lab=vss}
-T {6 mA tail, sixty units} 560 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 220 0 0 {name=M2 l=0.3u w=5u ng=2 m=60 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 800 190 0 0 {name=l41 lab=tailb}
-C {lab_pin.sym} 760 220 0 0 {name=l42 lab=gateb}
-C {lab_pin.sym} 800 250 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 800 220 0 0 {name=l44 lab=vss}
-T {6 mA tail, sixty units} 820 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 220 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 190 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 1020 220 0 0 {name=l46 lab=mode}
-C {lab_pin.sym} 1060 250 0 0 {name=l47 lab=mode_b}
-C {lab_pin.sym} 1060 220 0 0 {name=l48 lab=vdd}
-T {mode inverter} 1080 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 220 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 190 0 0 {name=l49 lab=mode_b}
-C {lab_pin.sym} 1280 220 0 0 {name=l50 lab=mode}
-C {lab_pin.sym} 1320 250 0 0 {name=l51 lab=vss}
-C {lab_pin.sym} 1320 220 0 0 {name=l52 lab=vss}
-T {mode inverter} 1340 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 220 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 190 0 0 {name=l53 lab=vbt}
-C {lab_pin.sym} 1540 220 0 0 {name=l54 lab=mode}
-C {lab_pin.sym} 1580 250 0 0 {name=l55 lab=gated}
-C {lab_pin.sym} 1580 220 0 0 {name=l56 lab=vss}
-T {vbt to the doubled tail} 1600 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 220 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1840 190 0 0 {name=l57 lab=vbt}
-C {lab_pin.sym} 1800 220 0 0 {name=l58 lab=mode_b}
-C {lab_pin.sym} 1840 250 0 0 {name=l59 lab=gated}
-C {lab_pin.sym} 1840 220 0 0 {name=l60 lab=vdd}
-T {vbt to the doubled tail} 1860 260 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 0 {name=l61 lab=gated}
-C {lab_pin.sym} -20 440 0 0 {name=l62 lab=mode_b}
-C {lab_pin.sym} 20 470 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 20 440 0 0 {name=l64 lab=vss}
-T {doubled tail off in bypass} 40 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 440 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 410 0 0 {name=l65 lab=vbt}
-C {lab_pin.sym} 240 440 0 0 {name=l66 lab=mode_b}
-C {lab_pin.sym} 280 470 0 0 {name=l67 lab=gateb}
-C {lab_pin.sym} 280 440 0 0 {name=l68 lab=vss}
-T {vbt to the bypass tail} 300 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 440 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 540 410 0 0 {name=l69 lab=vbt}
-C {lab_pin.sym} 500 440 0 0 {name=l70 lab=mode}
-C {lab_pin.sym} 540 470 0 0 {name=l71 lab=gateb}
-C {lab_pin.sym} 540 440 0 0 {name=l72 lab=vdd}
-T {vbt to the bypass tail} 560 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 780 440 0 0 {name=C9 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 780 410 0 0 {name=l73 lab=vbt}
-C {lab_pin.sym} 780 470 0 0 {name=l74 lab=vss}
-T {1 pF, shunts the tail ripple that the gates couple onto the shared vbt line} 820 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 440 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 0 {name=l75 lab=gateb}
-C {lab_pin.sym} 1020 440 0 0 {name=l76 lab=mode}
-C {lab_pin.sym} 1060 470 0 0 {name=l77 lab=vss}
-C {lab_pin.sym} 1060 440 0 0 {name=l78 lab=vss}
-T {bypass tail off in doubled mode} 1080 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 440 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 410 0 0 {name=l79 lab=outp}
-C {lab_pin.sym} 1300 470 0 0 {name=l80 lab=vss}
-T {wire to the pad side} 1340 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1560 440 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1560 410 0 0 {name=l81 lab=outn}
-C {lab_pin.sym} 1560 470 0 0 {name=l82 lab=vss}
-T {wire to the pad side} 1600 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1820 440 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1820 410 0 0 {name=l83 lab=taild}
-C {lab_pin.sym} 1820 470 0 0 {name=l84 lab=vss}
-T {wire} 1860 480 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 660 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 630 0 0 {name=l85 lab=tailb}
-C {lab_pin.sym} 0 690 0 0 {name=l86 lab=vss}
-T {wire} 40 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 260 660 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 260 630 0 0 {name=l87 lab=dp}
-C {lab_pin.sym} 260 690 0 0 {name=l88 lab=vss}
-T {wire} 300 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 660 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 520 630 0 0 {name=l89 lab=dn}
-C {lab_pin.sym} 520 690 0 0 {name=l90 lab=vss}
-T {wire} 560 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 780 660 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 630 0 0 {name=l91 lab=bp}
-C {lab_pin.sym} 780 690 0 0 {name=l92 lab=vss}
-T {wire} 820 700 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 660 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 630 0 0 {name=l93 lab=bn}
-C {lab_pin.sym} 1040 690 0 0 {name=l94 lab=vss}
-T {wire} 1080 700 0 0 0.15 0.15 {}
+T {Output mux} -60 -160 0 0 0.3 0.3 {}
+C {sg13g2_pr/npn13G2.sym} 200 150 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 220 150 0 1 {name=l1 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 340 150 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 360 150 0 1 {name=l2 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 640 150 0 1 {name=Q2 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 620 150 0 0 {name=l3 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 780 150 0 1 {name=Q6 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 760 150 0 0 {name=l4 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 140 240 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 140 270 0 1 {name=l5 lab=vss}
+C {lab_pin.sym} 80 150 0 0 {name=l6 lab=dp}
+N 80 150 140 150 {lab=dp}
+N 140 150 180 150 {lab=dp}
+N 140 150 140 210 {lab=dp}
+N 140 210 220 210 {lab=dp}
+N 220 210 300 210 {lab=dp}
+N 300 210 300 150 {lab=dp}
+N 300 150 320 150 {lab=dp}
+N 220 180 220 210 {lab=dp}
+C {sg13g2_pr/cap_cpara.sym} 840 240 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 840 270 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 900 150 0 1 {name=l8 lab=dn}
+N 900 150 840 150 {lab=dn}
+N 840 150 800 150 {lab=dn}
+N 840 150 840 210 {lab=dn}
+N 840 210 760 210 {lab=dn}
+N 760 210 680 210 {lab=dn}
+N 680 210 680 150 {lab=dn}
+N 680 150 660 150 {lab=dn}
+N 760 180 760 210 {lab=dn}
+N 220 120 220 50 {lab=outp}
+N 360 120 360 10 {lab=outn}
+N 620 120 620 50 {lab=outp}
+N 760 120 760 10 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 470 290 0 0 {name=M1 l=0.3u w=5u ng=2 m=60 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 450 290 0 0 {name=l9 lab=gated}
+C {lab_pin.sym} 490 320 0 1 {name=l10 lab=vss}
+C {lab_pin.sym} 490 290 0 1 {name=l11 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 570 260 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 570 290 0 1 {name=l12 lab=vss}
+N 360 180 490 180 {lab=taild}
+N 490 180 620 180 {lab=taild}
+N 490 180 490 230 {lab=taild}
+N 490 230 490 260 {lab=taild}
+N 490 230 570 230 {lab=taild}
+C {lab_wire.sym} 490 230 0 0 {name=l13 lab=taild}
+T {6 mA switched, 1.5 mA a unit} 380 130 0 0 0.15 0.15 {}
+T {Nx=4 like Q1, copies its base-collector capacitance} 230 225 0 0 0.15 0.15 {}
+T {Nx=4 like Q2, copies its base-collector capacitance} 600 225 0 0 0.15 0.15 {}
+T {6 mA tail, sixty 0.1 mA units} 300 310 0 0 0.15 0.15 {}
+T {5 fF wire estimate} 590 250 0 0 0.15 0.15 {}
+T {3 fF wire estimate} 160 250 0 0 0.15 0.15 {}
+T {as Q1} 560 130 0 0 0.15 0.15 {}
+T {as C5} 860 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 1100 150 0 0 {name=Q7 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1120 150 0 1 {name=l14 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1240 150 0 0 {name=Q3 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1260 150 0 1 {name=l15 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1540 150 0 1 {name=Q4 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1520 150 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/npn13G2.sym} 1680 150 0 1 {name=Q8 model=npn13G2 spiceprefix=X Nx=4}
+C {lab_pin.sym} 1660 150 0 0 {name=l17 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 240 0 0 {name=C7 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1040 270 0 1 {name=l18 lab=vss}
+C {lab_pin.sym} 980 150 0 0 {name=l19 lab=bp}
+N 980 150 1040 150 {lab=bp}
+N 1040 150 1080 150 {lab=bp}
+N 1040 150 1040 210 {lab=bp}
+N 1040 210 1120 210 {lab=bp}
+N 1120 210 1200 210 {lab=bp}
+N 1200 210 1200 150 {lab=bp}
+N 1200 150 1220 150 {lab=bp}
+N 1120 180 1120 210 {lab=bp}
+C {sg13g2_pr/cap_cpara.sym} 1740 240 0 0 {name=C8 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 1740 270 0 1 {name=l20 lab=vss}
+C {lab_pin.sym} 1800 150 0 1 {name=l21 lab=bn}
+N 1800 150 1740 150 {lab=bn}
+N 1740 150 1700 150 {lab=bn}
+N 1740 150 1740 210 {lab=bn}
+N 1740 210 1660 210 {lab=bn}
+N 1660 210 1580 210 {lab=bn}
+N 1580 210 1580 150 {lab=bn}
+N 1580 150 1560 150 {lab=bn}
+N 1660 180 1660 210 {lab=bn}
+N 1120 120 1120 50 {lab=outp}
+N 1260 120 1260 10 {lab=outn}
+N 1520 120 1520 50 {lab=outp}
+N 1660 120 1660 10 {lab=outn}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1370 290 0 0 {name=M2 l=0.3u w=5u ng=2 m=60 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1350 290 0 0 {name=l22 lab=gateb}
+C {lab_pin.sym} 1390 320 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 1390 290 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1470 260 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1470 290 0 1 {name=l25 lab=vss}
+N 1260 180 1390 180 {lab=tailb}
+N 1390 180 1520 180 {lab=tailb}
+N 1390 180 1390 230 {lab=tailb}
+N 1390 230 1390 260 {lab=tailb}
+N 1390 230 1470 230 {lab=tailb}
+C {lab_wire.sym} 1390 230 0 0 {name=l26 lab=tailb}
+T {as Q1} 1280 130 0 0 0.15 0.15 {}
+T {Nx=4 like Q3, copies its base-collector capacitance} 1130 225 0 0 0.15 0.15 {}
+T {Nx=4 like Q4, copies its base-collector capacitance} 1500 225 0 0 0.15 0.15 {}
+T {as M1} 1200 310 0 0 0.15 0.15 {}
+T {as C3} 1490 250 0 0 0.15 0.15 {}
+T {as C5} 1060 250 0 0 0.15 0.15 {}
+T {as Q1} 1460 130 0 0 0.15 0.15 {}
+T {as C5} 1760 250 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 80 -50 0 0 {name=R2 w=10e-6 l=2.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 80 -80 0 1 {name=l27 lab=vcc}
+T {as R1} 100 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 0 40 0 0 {name=C2 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 70 0 1 {name=l28 lab=vss}
+T {as C1} 20 30 0 0 0.15 0.15 {}
+C {lab_pin.sym} -60 10 0 0 {name=l29 lab=outn}
+N -60 10 0 10 {lab=outn}
+N 0 10 80 10 {lab=outn}
+N 80 10 360 10 {lab=outn}
+N 360 10 760 10 {lab=outn}
+N 760 10 1260 10 {lab=outn}
+N 1260 10 1660 10 {lab=outn}
+N 80 -20 80 10 {lab=outn}
+C {sg13g2_pr/rppd.sym} 1860 -50 0 0 {name=R1 w=10e-6 l=2.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1860 -80 0 1 {name=l30 lab=vcc}
+T {69 ohm, 0.41 V at 6 mA, pole 10 GHz with 230 fF} 1880 -60 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cpara.sym} 1940 80 0 0 {name=C1 model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1940 110 0 1 {name=l31 lab=vss}
+T {10 fF wire to the pad side} 1960 70 0 0 0.15 0.15 {}
+N 220 50 620 50 {lab=outp}
+N 620 50 1120 50 {lab=outp}
+N 1120 50 1520 50 {lab=outp}
+N 1520 50 1860 50 {lab=outp}
+N 1860 50 1940 50 {lab=outp}
+N 1940 50 2020 50 {lab=outp}
+N 1860 -20 1860 50 {lab=outp}
+C {lab_pin.sym} 2020 50 0 1 {name=l32 lab=outp}
+T {Mode select and tail gates} -60 410 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 510 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 480 0 1 {name=l33 lab=vdd}
+C {lab_pin.sym} 220 510 0 1 {name=l34 lab=vdd}
+T {static inverter, P twice the N} 240 490 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 630 0 0 {name=M4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 660 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 220 630 0 1 {name=l36 lab=vss}
+T {half of M3} 240 610 0 0 0.15 0.15 {}
+C {lab_pin.sym} 80 570 0 0 {name=l37 lab=mode}
+N 80 570 140 570 {lab=mode}
+N 140 570 140 510 {lab=mode}
+N 140 510 180 510 {lab=mode}
+N 140 570 140 630 {lab=mode}
+N 140 630 180 630 {lab=mode}
+N 220 540 220 570 {lab=mode_b}
+N 220 570 220 600 {lab=mode_b}
+N 220 570 340 570 {lab=mode_b}
+C {lab_pin.sym} 340 570 0 1 {name=l38 lab=mode_b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 570 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 570 0 0 {name=l39 lab=mode}
+C {lab_pin.sym} 620 570 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 570 0 1 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 570 0 1 {name=l41 lab=mode_b}
+C {lab_pin.sym} 880 570 0 0 {name=l42 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 690 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 960 690 0 0 {name=l43 lab=mode_b}
+C {lab_pin.sym} 1000 720 0 1 {name=l44 lab=vss}
+C {lab_pin.sym} 1000 690 0 1 {name=l45 lab=vss}
+C {lab_pin.sym} 560 510 0 0 {name=l46 lab=vbt}
+N 560 510 620 510 {lab=vbt}
+N 620 510 880 510 {lab=vbt}
+N 880 510 880 540 {lab=vbt}
+N 620 540 620 510 {lab=vbt}
+N 620 600 620 630 {lab=gated}
+N 620 630 880 630 {lab=gated}
+N 880 630 1000 630 {lab=gated}
+N 1000 630 1080 630 {lab=gated}
+N 880 600 880 630 {lab=gated}
+N 1000 630 1000 660 {lab=gated}
+C {lab_pin.sym} 1080 630 0 1 {name=l47 lab=gated}
+T {vbt to the doubled tail, no DC current} 640 550 0 0 0.15 0.15 {}
+T {P half of the gate, as wide as M5} 940 540 0 0 0.15 0.15 {}
+T {doubled tail off in bypass, no DC current} 1020 670 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 570 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 570 0 0 {name=l48 lab=mode_b}
+C {lab_pin.sym} 1320 570 0 1 {name=l49 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 570 0 1 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 570 0 1 {name=l50 lab=mode}
+C {lab_pin.sym} 1580 570 0 0 {name=l51 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 690 0 0 {name=M10 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1660 690 0 0 {name=l52 lab=mode}
+C {lab_pin.sym} 1700 720 0 1 {name=l53 lab=vss}
+C {lab_pin.sym} 1700 690 0 1 {name=l54 lab=vss}
+C {lab_pin.sym} 1260 510 0 0 {name=l55 lab=vbt}
+N 1260 510 1320 510 {lab=vbt}
+N 1320 510 1580 510 {lab=vbt}
+N 1580 510 1580 540 {lab=vbt}
+N 1320 540 1320 510 {lab=vbt}
+N 1320 600 1320 630 {lab=gateb}
+N 1320 630 1580 630 {lab=gateb}
+N 1580 630 1700 630 {lab=gateb}
+N 1700 630 1780 630 {lab=gateb}
+N 1580 600 1580 630 {lab=gateb}
+N 1700 630 1700 660 {lab=gateb}
+C {lab_pin.sym} 1780 630 0 1 {name=l56 lab=gateb}
+T {as M5, vbt to the bypass tail} 1340 550 0 0 0.15 0.15 {}
+T {as M6} 1640 540 0 0 0.15 0.15 {}
+T {bypass tail off in doubled mode} 1720 670 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1980 570 0 0 {name=C9 model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1980 540 0 0 {name=l57 lab=vbt}
+C {lab_pin.sym} 1980 600 0 1 {name=l58 lab=vss}
+T {1 pF, shunts the tail ripple the gates couple onto vbt} 2000 560 0 0 0.15 0.15 {}
