@@ -246,7 +246,7 @@ block-NAME` or the block bench run by hand at each corner).
 | lpf      | 0       | none                          | R1 2.98 kohm, C1 128.7 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
 | bias     | 19      | 0.22 mA vdd, 0.01 mA vcc      | vbt 0.514 V, 99.9 uA into the pump, vpreset 0.450 V; settles in 33 ns after a 3 ns ramp |
 | vco      | 16      | 3.0 mA vcc, 0.30 mA vdd       | 4.491 to 5.667 GHz over the bank; Kvco 154 MHz/V at 0.45 V; varactor gates lag vtune by at most 1.3 deg at 2 MHz |
-| vcobuf   | 3       | 1.0 mA vcc each               | 331 mV per side into 40 fF                                      |
+| vcobuf   | 3       | 1.0 mA vcc each               | 331 mV per side into 40 fF; tail at least 0.21 V at slow, -40 C and 1.425 V |
 | div2     | 6       | 0.95 mA vcc each              | divides at 5 and 6 GHz, 360 mV peak differential                |
 | cml2cmos | 10      | 0.10 to 0.13 mA vdd           | duty 49.1 to 50.7% from 1.075 to 1.5 GHz                        |
 | div23    | 18      | 0.27 to 0.30 mA vdd, the pair | MMD divides by 16 to 28 at 5 GHz and by 28 at 6 GHz at every corner |
