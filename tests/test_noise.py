@@ -262,3 +262,159 @@ def test_wideband_jitter_of_a_flat_density():
     density = np.full(2, 3e-9)
     jitter = noise.wideband_jitter(noise_freq, density, 2e10, 10e9, gain=2.0)
     assert jitter == pytest.approx(3e-9 * math.sqrt(95e9) / 4e10, rel=1e-9)
+
+
+# ---------------------------------------------------------------- feedback divider edges
+
+def ramps(time, edges, low, high, width):
+    """A level that toggles with a linear ramp of width centred on each edge, starting low."""
+    points_t, points_v, level = [time[0]], [low], low
+    for edge in edges:
+        other = high if level == low else low
+        points_t += [edge - width / 2, edge + width / 2]
+        points_v += [level, other]
+        level = other
+    points_t.append(time[-1])
+    points_v.append(level)
+    return np.interp(time, points_t, points_v)
+
+
+def test_edge_jitter_of_a_flat_density():
+    noise_freq = np.array([1e6, 1e11])
+    density = np.full(2, 10e-9)
+    expected = 10e-9 * math.sqrt(1e11) / 1e10
+    assert noise.edge_jitter(noise_freq, density, 1e10, 125e6) == pytest.approx(expected)
+    assert expected == pytest.approx(316.2e-15, rel=1e-3)
+    assert noise.edge_jitter(noise_freq, density, -2e10, 125e6) == pytest.approx(expected / 2)
+
+
+def test_edge_jitter_leaves_out_the_rise_below_low():
+    noise_freq = np.logspace(6, 11, 51)
+    flat = np.full(noise_freq.size, 10e-9)
+    rising = np.where(noise_freq < 125e6, 10e-9 * np.sqrt(125e6 / noise_freq), 10e-9)
+    assert noise.edge_jitter(noise_freq, rising, 1e10, 125e6) == pytest.approx(
+        noise.edge_jitter(noise_freq, flat, 1e10, 125e6), rel=1e-6)
+
+
+def test_edge_jitter_rejects_garbled_input():
+    noise_freq = np.array([1e6, 1e11])
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(noise_freq, np.array([10e-9, math.nan]), 1e10, 125e6)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(noise_freq[:1], np.array([10e-9]), 1e10, 125e6)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(noise_freq, np.full(2, 10e-9), 0.0, 125e6)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_jitter(noise_freq, np.full(2, 10e-9), 1e10, 1e3)
+
+
+def test_slew_at_a_ramp():
+    time = np.linspace(0, 1e-9, 201)
+    assert noise.slew_at(time, 3e9 * time - 0.2, 0.4e-9) == pytest.approx(3e9)
+    with pytest.raises(noise.NoiseError):
+        noise.slew_at(time, 3e9 * time, 2e-9)
+
+
+def made_up_chain():
+    """First stage a 2 GHz sine, second toggling 40 ps after it, fb rising 60 ps after that."""
+    time = np.arange(0, 4e-9, 0.25e-12)
+    first = 0.3 * np.sin(2 * math.pi * 2e9 * time)
+    first_edges = np.arange(1, 16) * 0.25e-9
+    second = ramps(time, first_edges + 40e-12, -0.2, 0.2, 40e-12)
+    fb_edges = np.arange(1, 16) * 0.25e-9 + 100e-12
+    fb = ramps(time, fb_edges, 0.0, 1.2, 30e-12)
+    return time, [first, second, fb], [0.0, 0.0, 0.6], fb_edges
+
+
+def test_chain_instants_follow_the_chain_back():
+    time, signals, levels, fb_edges = made_up_chain()
+    instants, slews = noise.chain_instants(time, signals, levels)
+    last_rise = fb_edges[-1]
+    assert instants == pytest.approx([last_rise - 100e-12, last_rise - 60e-12, last_rise],
+                                     abs=0.3e-12)
+    assert slews[2] == pytest.approx(1.2 / 30e-12, rel=1e-6)
+    assert abs(slews[1]) == pytest.approx(0.4 / 40e-12, rel=1e-6)
+    assert abs(slews[0]) == pytest.approx(0.3 * 2 * math.pi * 2e9, rel=1e-3)
+    # the sine falls at odd multiples of 250 ps, where the second stage rises
+    assert slews[0] < 0 < slews[1]
+
+
+def test_chain_instants_need_the_whole_chain():
+    time, signals, levels, _ = made_up_chain()
+    quiet = [signals[0], np.full(time.size, -0.2), signals[2]]
+    with pytest.raises(noise.NoiseError):
+        noise.chain_instants(time, quiet, levels)
+    with pytest.raises(noise.NoiseError):
+        noise.chain_instants(time, signals, levels[:2])
+    with pytest.raises(noise.NoiseError):
+        noise.chain_instants(time, signals[:2] + [np.zeros(time.size)], levels)
+
+
+def test_root_sum_square():
+    assert noise.root_sum_square([3e-15, 4e-15]) == pytest.approx(5e-15)
+    assert noise.root_sum_square([4e-15, 3e-15]) == pytest.approx(5e-15)
+    for bad in ([], [1e-15, math.nan], [-1e-15]):
+        with pytest.raises(noise.NoiseError):
+            noise.root_sum_square(bad)
+
+
+def divider_record(path, body):
+    vectors = ["v(ref)", "v(lp)", "v(ln)"] + [f"v({node})" for node in divider_test_nodes()]
+    path.write_text(" time " + " ".join(vectors) + "\n" + body)
+    return vectors
+
+
+def divider_test_nodes():
+    return sorted({node for _, outputs, quiet in noise.DIVIDER_EDGES
+                   for node in outputs + quiet})
+
+
+def test_divider_stages_reject_a_garbled_transient(tmp_path):
+    vectors = divider_record(tmp_path / "div_tran.txt", "0 " + "0.5 " * 3 + "abc\n")
+    with pytest.raises(MeasureError):
+        noise.divider_stages(tmp_path, {}, [], 1, divider_test_nodes(), 125e6)
+    rows = "".join(f"{k * 1e-12:.3e} " + " ".join(["0.5"] * len(vectors)) + "\n"
+                   for k in range(10))
+    divider_record(tmp_path / "div_tran.txt", rows)
+    with pytest.raises(noise.NoiseError):
+        noise.divider_stages(tmp_path, {}, [], 1, divider_test_nodes(), 125e6)
+    assert not (tmp_path / "div_noise.sp").exists()
+
+
+def test_divider_noise_deck_quiets_the_stage_before():
+    nodes = divider_test_nodes()
+    held = {stage: {name: 0.5 for name in ["lp", "ln", "ref"] + nodes}
+            for stage, _, _ in noise.DIVIDER_EDGES}
+    deck = noise.divider_noise_deck([], 1, nodes, held)
+    lines = deck.splitlines()
+    quiet = nodes.index("xfbdiv.half_p")
+    grounded = lines.index(f"alter cq{quiet} = 1")
+    run = next(k for k in range(grounded, len(lines)) if lines[k].startswith("noise "))
+    assert lines[run].startswith("noise v(xfbdiv.quarter_p,xfbdiv.quarter_n) ")
+    assert lines[run + 2] == "wrdata div_div2_2g5hz.txt onoise_spectrum"
+    assert lines[run + 3] == f"alter cq{quiet} = 1e-21"
+    with pytest.raises(noise.NoiseError):
+        noise.divider_noise_deck([], 1, [node for node in nodes if node != "fdp"], held)
+
+
+# ---------------------------------------------------------------- gated pump noise
+
+def test_gated_white_noise_counts_with_the_on_fraction():
+    noise_freq = np.array([1e3, 1e10])
+    psd = noise.gated_current_psd(np.array([1e4, 1e6]), noise_freq, np.full(2, 2e-11), 0.05)
+    assert psd == pytest.approx(0.05 * 4e-22)
+
+
+def test_gated_slow_noise_counts_with_the_square():
+    noise_freq = np.logspace(3, 10, 71)
+    density = np.where(noise_freq < 1e8, 4e-11, 1.6e-11)
+    psd = noise.gated_current_psd(np.array([1e6]), noise_freq, density, 0.05)
+    white = 1.6e-11 ** 2
+    assert psd[0] == pytest.approx(0.05 * white + 0.05 ** 2 * (4e-11 ** 2 - white))
+    assert psd[0] < 0.25 * 0.05 * 4e-11 ** 2
+    # a density below the white level is not slow excess
+    rising = 1e-12 * (noise_freq / 1e3) ** 0.2
+    low = noise.gated_current_psd(np.array([1e4]), noise_freq, rising, 0.95)
+    assert low[0] == pytest.approx(0.95 * (1e-12 * 10 ** 0.2) ** 2, rel=1e-6)
+    with pytest.raises(noise.NoiseError):
+        noise.gated_current_psd(np.array([1e6]), noise_freq, density, 1.5)

@@ -33,6 +33,9 @@ REFERENCE_FLOOR   = -160.0
 # taken, which gives the larger pump noise.
 PULSE = 0.2e-9
 
+# white level of the pump's noise, read far above the reference
+PUMP_WHITE_HZ = 1e9
+
 # impulse sensitivity run
 KICKS         = 20
 KICK_SPACING  = 7
@@ -52,9 +55,34 @@ SWEEP_HIGH    = 1e10
 ADDITIVE_LOW  = 1e6
 ADDITIVE_HIGH = 100e9
 
-# Stated estimate of the feedback divider's edge jitter at fb, white; no run
-# gives it yet.
-DIVIDER_JITTER = 50e-15
+# feedback divider edge runs
+DIVIDER_STOP   = 22e-9
+DIVIDER_WINDOW = 6e-9
+DIVIDER_HOLD   = 1e6
+DIVIDER_GROUND = 1.0
+
+# The fb rising edge is timed by one crossing in each stage of the chain below,
+# from the tank to fb, and every one of them counts because the MMD does not
+# retime the prescaler's edges. The second MMD cell, modulus1 and clock1 only
+# set the count before the clock edge, so their jitter does not reach fb.
+# Each edge's run holds the listed nodes still, so that the noise of the stage
+# before is not counted twice.
+DIVIDER_EDGES = (
+    # stage             edge node(s)                                 quiet nodes
+    ("vcobuf",          ("fdp", "fdn"),                              ()),
+    ("div2_5ghz",       ("xfbdiv.half_p", "xfbdiv.half_n"),          ("fdp", "fdn")),
+    ("div2_2g5hz",      ("xfbdiv.quarter_p", "xfbdiv.quarter_n"),    ("xfbdiv.half_p",
+                                                                      "xfbdiv.half_n")),
+    ("cml2cmos_first",  ("xfbdiv.xconvert.firstn",),                 ("xfbdiv.quarter_p",
+                                                                      "xfbdiv.quarter_n")),
+    ("cml2cmos_second", ("xfbdiv.xconvert.secondn",),                ("xfbdiv.xconvert.firstn",)),
+    ("cml2cmos_out",    ("xfbdiv.clock",),                           ("xfbdiv.xconvert.secondn",)),
+    ("div23_modulus",   ("xfbdiv.xcell0.mod_n",),                    ("xfbdiv.clock",)),
+    ("div23_out",       ("fb",),                                     ("xfbdiv.xcell0.mod_n",)),
+)
+DIVIDER_CELLS = (("xbufdiv", "vcobuf"), ("xfbdiv", "fbdiv"), ("xpfd", "pfd"))
+DIVIDER_PORTS = ["fdp", "fdn", "fb", "f1g25", "up", "up_b", "dn", "dn_b", "dirty_ref",
+                 "dirty_fb"]
 
 # default loop for trial runs without the model's parameters
 TRIAL_LOOP = {"icp": 600e-6, "r1": 2.98e3, "c1": 128.7e-12, "c2": 1.33e-12,
@@ -64,8 +92,9 @@ OSC_VECTORS = ["v(xosc.lp)", "v(xosc.ln)", "v(xosc.xvco.base1)", "v(xosc.xvco.ba
                "v(out_p)", "v(out_n)"]
 
 # how each source's figure is obtained
-BASIS = {"reference": "stated profile", "pump": "simulated, on-fraction stated",
-         "filter": "simulated", "oscillator": "simulated", "divider": "stated estimate",
+BASIS = {"reference": "stated profile", "pump": "simulated, pulse width stated",
+         "filter": "simulated", "oscillator": "simulated",
+         "divider": "simulated, .noise at each edge's instant",
          "doubler": "simulated", "outbuf": "simulated", "bypass": "simulated"}
 
 
@@ -324,11 +353,94 @@ def additive_timing_psd(noise_freq, noise_density, slope, edge_rate, gain=1.0):
     return (power[0] + 2 * float(np.sum(power))) / (gain * slope) ** 2
 
 
+def gated_current_psd(freq, noise_freq, noise_density, duty, white_hz=PUMP_WHITE_HZ):
+    """Low-frequency power density (A^2/Hz) of a noise current passed for duty of each period.
+
+    Up to the white level at white_hz the noise counts with duty. The
+    excess over it is slow against the pulse, so each pulse carries one
+    sample of it and it counts with duty squared.
+    """
+    noise_freq, density = _curve(noise_freq, noise_density, "pump noise")
+    if not 0 <= duty <= 1:
+        raise NoiseError(f"duty {duty!r} is outside 0 to 1")
+    power = log_interp(freq, noise_freq, density ** 2)
+    white = log_interp([white_hz], noise_freq, density ** 2)[0]
+    return duty * np.minimum(power, white) + duty ** 2 * np.maximum(power - white, 0.0)
+
+
 def wideband_jitter(noise_freq, noise_density, slope, edge_rate, gain=1.0):
     """Rms edge jitter from the noise above half the edge rate, for the budget's comparison."""
     noise_freq, density = _curve(noise_freq, noise_density, "stage noise")
     variance = integrate_density(noise_freq, density ** 2, edge_rate / 2, noise_freq[-1])
     return math.sqrt(variance) / (gain * slope)
+
+
+# ------------------------------------------------------------------------------
+# Feedback divider edges
+# ------------------------------------------------------------------------------
+
+def edge_jitter(noise_freq, noise_density, slew, low):
+    """Rms jitter of one edge, the node's noise voltage over its slew at the crossing.
+
+    The noise is integrated from low to the end of the sweep, and its level
+    at low stands in for everything below. The node's slow noise at the
+    frozen bias is set by its restoring conductance, which an edge of tens of
+    picoseconds never settles to, so the rise below low is left out, as for
+    the limiting chains.
+    """
+    noise_freq, density = _curve(noise_freq, noise_density, "edge noise")
+    if not (math.isfinite(slew) and slew != 0):
+        raise NoiseError(f"slew {slew!r} V/s is not a finite nonzero number")
+    if not noise_freq[0] <= low < noise_freq[-1]:
+        raise NoiseError(f"{low:g} Hz is outside the sweep's {noise_freq[0]:g} to "
+                         f"{noise_freq[-1]:g} Hz")
+    power = density ** 2
+    variance = (log_interp([low], noise_freq, power)[0] * low
+                + integrate_density(noise_freq, power, low, noise_freq[-1]))
+    return math.sqrt(variance) / abs(slew)
+
+
+def slew_at(time, signal, instant):
+    """Slope in V/s of the samples either side of instant."""
+    time, signal = measure._waveform(time, signal)
+    index = int(np.searchsorted(time, instant, side="right"))
+    if not 0 < index < time.size:
+        raise NoiseError(f"{instant:.4e} s is outside the record")
+    return float((signal[index] - signal[index - 1]) / (time[index] - time[index - 1]))
+
+
+def chain_instants(time, signals, levels):
+    """Crossing instants and slews of the edges that time the last rising edge of the chain.
+
+    signals and levels run from the first stage to fb. From a rising
+    crossing of the last signal back, each stage's edge is its last crossing,
+    either way, before the edge it causes. The latest rising edge whose whole
+    chain lies in the record is taken.
+    """
+    if len(signals) != len(levels) or not signals:
+        raise NoiseError(f"{len(signals)} signals for {len(levels)} levels")
+    found = [measure.crossings(time, signal, level, "both")
+             for signal, level in zip(signals, levels)]
+    ends = measure.crossings(time, signals[-1], levels[-1], "rise")
+    for end in ends[::-1]:
+        instants = [end]
+        for crossings in found[-2::-1]:
+            before = crossings[crossings < instants[0]]
+            if before.size == 0:
+                break
+            instants.insert(0, float(before[-1]))
+        else:
+            slews = [slew_at(time, signal, instant)
+                     for signal, instant in zip(signals, instants)]
+            return np.array(instants), np.array(slews)
+    raise NoiseError("no rising edge at the end of the chain with the whole chain before it")
+
+
+def root_sum_square(values):
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)) or np.any(values < 0):
+        raise NoiseError("stage jitters must be finite and not negative")
+    return float(np.sqrt(np.sum(values ** 2)))
 
 
 # ------------------------------------------------------------------------------
@@ -379,7 +491,8 @@ def oscillator_decks(includes, lock, frequency, charge=KICK_CHARGE):
             f"tran {core.STEP:.4e} {run_stop:.6e} 0 {core.STEP:.4e}",
             f"wrdata {name}.txt " + " ".join(vectors)])
 
-    return {"isf_plain": build(1, OSC_VECTORS, stop, "isf_plain", kick_source(times, 0.0)),
+    return {"isf_plain": build(1, OSC_VECTORS + ["v(fb)"], stop, "isf_plain",
+                               kick_source(times, 0.0)),
             "isf_positive": build(1, OSC_VECTORS, stop, "isf_positive",
                                   kick_source(times, current)),
             "isf_negative": build(1, OSC_VECTORS, stop, "isf_negative",
@@ -473,6 +586,113 @@ DOUBLED_OUTPUTS = {"add_limiter": "xdbl.lim_ip,xdbl.lim_in", "add_outbuf": "out_
 BYPASS_OUTPUTS = {"add_bypass": "out_p,out_n"}
 
 
+def _internal_nodes(cells, cell, path):
+    ports, lines = cells[cell]
+    nodes = set()
+    for fields in lines:
+        plain = [word for word in fields[1:] if "=" not in word]
+        child, nets = plain[-1], plain[:-1]
+        nodes |= {path + net for net in nets if net not in ports and net not in ("0", "gnd")}
+        if child in cells:
+            nodes |= _internal_nodes(cells, child, f"{path}{fields[0]}.")
+    return nodes
+
+
+def divider_nodes(includes):
+    """Nets and internal nodes of the divider's buffer, the divider and the PFD on fb."""
+    cells = core.subcircuits(includes)
+    nodes = list(DIVIDER_PORTS)
+    for instance, cell in DIVIDER_CELLS:
+        if cell not in cells:
+            raise NoiseError(f"no subcircuit {cell} in the netlists")
+        nodes += sorted(_internal_nodes(cells, cell, instance + "."))
+    return nodes
+
+
+def tank_drive(plain, window=DIVIDER_WINDOW):
+    """Common mode, differential amplitude and frequency of the tank over the plain run's end."""
+    time = plain["time"]
+    late = time >= time[-1] - window
+    difference = plain["v(xosc.lp)"] - plain["v(xosc.ln)"]
+    edges = measure.crossings(time[late], difference[late], 0.0)
+    if edges.size < 3:
+        raise NoiseError("too few tank edges at the end of the plain run")
+    frequency = (edges.size - 1) / (edges[-1] - edges[0])
+    middle = 0.5 * (plain["v(xosc.lp)"] + plain["v(xosc.ln)"])
+    amplitude = math.sqrt(2 * float(np.mean(difference[late] ** 2))) / 2
+    return float(np.mean(middle[late])), amplitude, frequency
+
+
+def divider_tran_deck(includes, band, drive, nodes):
+    """The divider with the PFD on fb, driven with the locked tank as a sine.
+
+    drive is the tank's common mode, amplitude per side and frequency. The
+    PFD's reference input follows fb through an ideal source, so that the PFD
+    resets every cycle and loads fb as it does in lock.
+    """
+    middle, amplitude, frequency = drive
+    lines = [_block_header("feedback divider from the locked tank", includes, band, 1),
+             "xbias vbt iref_cp vpreset vcc vdd 0 bias",
+             "xcp   0 vdd 0 vdd vdd iref_cp vpreset cpout vdd 0 cp",
+             f"vlp lp 0 sin({middle:.6f}  {amplitude:.6f} {frequency:.7e})",
+             f"vln ln 0 sin({middle:.6f} -{amplitude:.6f} {frequency:.7e})",
+             "xbufdiv lp ln fdp fdn vbt vcc 0 vcobuf",
+             "xfbdiv  fdp fdn fb f1g25 p0 p1 vbt vcc vdd 0 fbdiv",
+             "xpfd    ref fb rst up up_b dn dn_b dirty_ref dirty_fb vdd 0 pfd",
+             "eref    ref 0 fb 0 1",
+             "vrst    rst 0 0",
+             core.divider_start("xfbdiv.", "fb")]
+    vectors = ["v(ref)", "v(lp)", "v(ln)"] + [f"v({node})" for node in nodes]
+    return "\n".join(lines) + "\n" + core.control(vectors, [
+        f"tran {core.STEP:.4e} {DIVIDER_STOP:.6e} {DIVIDER_STOP - DIVIDER_WINDOW:.6e} "
+        f"{core.STEP:.4e}",
+        "wrdata div_tran.txt " + " ".join(vectors)])
+
+
+def divider_noise_deck(includes, band, nodes, held):
+    """Noise at each edge node, with the divider path held at that edge's instant.
+
+    held maps each stage of DIVIDER_EDGES to the voltages of lp, ln, ref and
+    every node at its instant. Each node hangs on its voltage through
+    DIVIDER_HOLD henry, which is open at every noise frequency, so the
+    operating point is that of the transient at the instant. A run's quiet
+    nodes go to ground through DIVIDER_GROUND farad.
+
+    The E-TSPC nodes are dynamic and have no switching point of their own in
+    DC. Held at the instant, mod_n shows the stationary noise of the device
+    that discharges it into the node's own conductance and capacitance. An
+    edge shorter than that time constant gathers less, so the figure is an
+    upper bound.
+    """
+    lines = [_block_header("feedback divider noise at its edges", includes, band, 1),
+             "xbias vbt iref_cp vpreset vcc vdd 0 bias",
+             "vlp lp 0 dc 0", "vln ln 0 dc 0", "vref ref 0 dc 0", "vrst rst 0 0",
+             "vnin nin 0 dc 0 ac 1",
+             "xbufdiv lp ln fdp fdn vbt vcc 0 vcobuf",
+             "xfbdiv  fdp fdn fb f1g25 p0 p1 vbt vcc vdd 0 fbdiv",
+             "xpfd    ref fb rst up up_b dn dn_b dirty_ref dirty_fb vdd 0 pfd"]
+    index = {node: k for k, node in enumerate(nodes)}
+    for k, node in enumerate(nodes):
+        lines += [f"vh{k} hold{k} 0 dc 0", f"lh{k} {node} hold{k} {DIVIDER_HOLD:g}"]
+    quiet = sorted({node for _, _, nodes_quiet in DIVIDER_EDGES for node in nodes_quiet})
+    for node in quiet:
+        if node not in index:
+            raise NoiseError(f"quiet node {node} is not a divider node")
+        lines.append(f"cq{index[node]} {node} 0 1e-21")
+
+    runs = []
+    for stage, outputs, stage_quiet in DIVIDER_EDGES:
+        values = held[stage]
+        runs += [f"alter vlp dc = {values['lp']:.6f}", f"alter vln dc = {values['ln']:.6f}",
+                 f"alter vref dc = {values['ref']:.6f}"]
+        runs += [f"alter vh{k} dc = {values[node]:.6f}" for k, node in enumerate(nodes)]
+        runs += [f"alter cq{index[node]} = {DIVIDER_GROUND:g}" for node in stage_quiet]
+        runs += _noise_runs("v(" + ",".join(outputs) + ")", "vnin", ADDITIVE_LOW,
+                            ADDITIVE_HIGH, f"div_{stage}")
+        runs += [f"alter cq{index[node]} = 1e-21" for node in stage_quiet]
+    return "\n".join(lines) + "\n" + _control(runs)
+
+
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
@@ -509,9 +729,49 @@ def _pump_current(run_dir, name):
     return spicerun.measured((run_dir / f"{name}.log").read_text(errors="replace"), "icp")
 
 
+def _signal(data, outputs):
+    names = [f"v({output})" for output in outputs]
+    if len(names) == 2:
+        return data[names[0]] - data[names[1]]
+    return data[names[0]]
+
+
+def divider_stages(run_dir, env, includes, band, nodes, low):
+    """Edge jitter at fb of each stage of DIVIDER_EDGES, from div_tran.txt and noise runs.
+
+    Returns stage -> figures, with the jitter in seconds.
+    """
+    vectors = ["v(ref)", "v(lp)", "v(ln)"] + [f"v({node})" for node in nodes]
+    data = measure.read_wrdata(run_dir / "div_tran.txt", vectors)
+    time = data["time"]
+    signals, levels = [], []
+    for _, outputs, _ in DIVIDER_EDGES:
+        signal = _signal(data, outputs)
+        signals.append(signal)
+        levels.append(0.0 if len(outputs) == 2
+                      else 0.5 * (float(np.min(signal)) + float(np.max(signal))))
+    instants, slews = chain_instants(time, signals, levels)
+
+    held = {}
+    for (stage, _, _), instant in zip(DIVIDER_EDGES, instants):
+        held[stage] = {name[2:-1]: float(np.interp(instant, time, data[name]))
+                       for name in vectors}
+        (run_dir / f"div_{stage}.txt").unlink(missing_ok=True)
+    _run(run_dir, env, {"div_noise": divider_noise_deck(includes, band, nodes, held)})
+
+    stages = {}
+    for (stage, _, _), instant, slew, level in zip(DIVIDER_EDGES, instants, slews, levels):
+        noise_freq, density = _spectrum(run_dir / f"div_{stage}.txt")
+        stages[stage] = {"jitter_s": edge_jitter(noise_freq, density, slew, low),
+                         "slew_v_per_s": float(slew), "instant_s": float(instant),
+                         "level_v": level,
+                         "density_at_low": float(log_interp([low], noise_freq, density)[0])}
+    return stages
+
+
 def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
                      reference_hz=REFERENCE_HZ, pulse=PULSE, ctune=TRIAL_LOOP["ctune"],
-                     icp=None, divider_jitter=DIVIDER_JITTER, charge=KICK_CHARGE):
+                     icp=None, divider_jitter=None, charge=KICK_CHARGE):
     """Jitter estimates of both modes and the phase noise of each source.
 
     lock is a tune.Lock, open_loop(freq) the loop's complex open-loop gain
@@ -519,7 +779,9 @@ def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
     pump current is measured unless icp is given. Returns jitter_ps (doubled
     mode at 2 * ndiv * reference_hz), jitter_bypass_ps, each source's
     contribution in fs for both modes, the phase-noise curves in dBc/Hz for
-    the plot and the figures they rest on. Every figure is an estimate.
+    the plot and the figures they rest on. Every figure is an estimate. The
+    divider's edge jitter at fb comes from its own runs unless divider_jitter
+    (seconds) is given.
     """
     run_dir = Path(run_dir)
     if not (vdd > 0 and ndiv >= 2 and reference_hz > 0 and 0 < pulse < 1 / reference_hz):
@@ -543,7 +805,7 @@ def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
     # oscillator runs, plain and with kicks of either sign
     decks, times = oscillator_decks(includes, lock, oscillator_hz, charge)
     _run(run_dir, env, decks)
-    plain = measure.read_wrdata(run_dir / "isf_plain.txt", OSC_VECTORS)
+    plain = measure.read_wrdata(run_dir / "isf_plain.txt", OSC_VECTORS + ["v(fb)"])
     plain_edges = _rising(plain, "v(xosc.lp)", "v(xosc.ln)")
     plain_edges = plain_edges[plain_edges > KICK_START / 2]
     period = float(np.median(np.diff(plain_edges)))
@@ -561,7 +823,13 @@ def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
 
     # small-signal runs
     vlock = lock.vlock
-    small = {
+    small = {}
+    if divider_jitter is None:
+        divider_path = divider_nodes(includes)
+        (run_dir / "div_tran.txt").unlink(missing_ok=True)
+        small["div_tran"] = divider_tran_deck(includes, lock.band, tank_drive(plain),
+                                              divider_path)
+    small |= {
         "tank": tank_deck(includes, lock, points),
         "pump_on": pump_deck(includes, vlock, True, True,
                              _noise_runs("v(sense)", "vhold", SWEEP_LOW, SWEEP_HIGH, "pump_on")),
@@ -587,11 +855,14 @@ def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
     curves5 = {"reference": reference_ssb(freq) * ndiv ** 2 * low2}
 
     # pump, both switches on for the pulse and off for the rest
+    # The mirror's noise below some 30 MHz is constant over each 0.2 ns pulse,
+    # so it counts with the on-fraction squared, and only the white floor with
+    # the on-fraction.
     on_freq, on_density = _spectrum(run_dir / "pump_on.txt")
     off_freq, off_density = _spectrum(run_dir / "pump_off.txt")
     duty = pulse * reference_hz
-    current = (duty * log_interp(freq, on_freq, on_density ** 2)
-               + (1 - duty) * log_interp(freq, off_freq, off_density ** 2))
+    current = (gated_current_psd(freq, on_freq, on_density, duty)
+               + gated_current_psd(freq, off_freq, off_density, 1 - duty))
     curves5["pump"] = current * (2 * math.pi / icp) ** 2 * ndiv ** 2 * low2 / 2
 
     # filter resistors through the oscillator's gain
@@ -608,7 +879,16 @@ def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
                           np.array([row[1] ** 2 for row in tank]), 1 / period)
     curves5["oscillator"] = free * high2
 
-    # divider edge jitter at fb, a stated estimate
+    # divider edge jitter at fb, white
+    divider, basis = {}, dict(BASIS)
+    if divider_jitter is None:
+        divider = divider_stages(run_dir, env, includes, lock.band, divider_path,
+                                 reference_hz / 2)
+        divider_jitter = root_sum_square(stage["jitter_s"] for stage in divider.values())
+    elif math.isfinite(divider_jitter) and divider_jitter >= 0:
+        basis["divider"] = "given"
+    else:
+        raise NoiseError(f"divider jitter {divider_jitter!r} s is not a number")
     divider_timing = 2 * divider_jitter ** 2 / reference_hz
     curves5["divider"] = (2 * math.pi * oscillator_hz) ** 2 * divider_timing * low2 / 2
 
@@ -657,7 +937,7 @@ def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
 
     return {
         "estimate": True,
-        "basis": dict(BASIS),
+        "basis": basis,
         "jitter_ps": jitter,
         "jitter_bypass_ps": jitter_bypass,
         "contributions_fs": parts,
@@ -670,6 +950,8 @@ def jitter_estimates(run_dir, env, includes, lock, open_loop, vdd, ndiv=NDIV,
                 "spread": spread},
         "icp_up": icp_up, "icp_down": icp_down, "icp": icp,
         "slopes_v_per_s": slopes,
+        "divider_fs": divider_jitter * 1e15,
+        "divider_stages": divider,
         "gains": gains,
         "period_s": period,
         "cpu_s": cpu,
@@ -733,7 +1015,8 @@ def main(argv=None):
     result["lock"] = {"band": lock.band, "vlock": lock.vlock, "kvco": lock.kvco}
     (run_dir / "noise.json").write_text(json.dumps(result, indent=1) + "\n")
 
-    print("noise: estimates from .noise runs and the impulse sensitivity, schematic",
+    print("noise: estimates from .noise runs and the impulse sensitivity, schematic; the "
+          "divider's edge jitter at fb from .noise at each edge's instant of its transient",
           file=sys.stderr)
     print(f"band = {lock.band}")
     print(f"vlock = {lock.vlock:.4f}")
@@ -749,6 +1032,9 @@ def main(argv=None):
         print(f"fs_bypass_{source} = {value:.2f}")
     for source, value in result["wideband_fs"].items():
         print(f"wideband_fs_{source} = {value:.2f}")
+    print(f"divider_at_fb_fs = {result['divider_fs']:.1f}")
+    for stage, figures in result["divider_stages"].items():
+        print(f"divider_at_fb_fs_{stage} = {figures['jitter_s'] * 1e15:.1f}")
     print(f"cpu_s = {result['cpu_s']:.0f}")
     return 0
 
