@@ -259,6 +259,37 @@ samples and clears ``locked`` when a fourth falls within 16 samples of them. In 
 detector alone, four dirty samples 5 apart cleared ``locked``, while four 6 apart and three 5
 apart left it set.
 
+The PFD holds each lock sample until its next one, and ``clk_cfg`` reads at each of its edges
+the sample of the reference cycle before. The detector therefore judges every second reference
+cycle, and 256 clean samples span 512 reference cycles (2.05 us at 250 MHz). The timing of the
+flag is given in the following table, in reference cycles from the fall of ``pfd_rst`` and
+from the last dirty cycle n. The later of the two sets the flag.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - Reference cycle
+   * - ``pfd_rst`` falls
+     - 0
+   * - first clean sample counted
+     - 2
+   * - ``locked`` set
+     - 512
+   * - dirty cycle
+     - n
+   * - its sample read by the first flip-flop
+     - n + 1
+   * - count cleared
+     - n + 5
+   * - ``locked`` set
+     - n + 517
+
+The logic bench allows 512 + 64 reference cycles (2.30 us at 250 MHz) from the later of the two
+instants. A phase error that drifts into the window while ``pfd_rst`` is high is not counted,
+because the detector is held cleared until ``pfd_rst`` falls.
+
 7. Reference watchdog
 =====================
 
@@ -441,8 +472,10 @@ to the kit's typical library it takes about 18,500 um2 of cells, half of it flip
 The logic bench (``benches/logic.py``) runs the logic in Icarus under cocotb around the
 edge-by-edge model of the loop (``windoubler/model.py``) and a model of the doubler and its
 comparator (``windoubler/doubler_model.py``), with the parameter sets that the model bench
-wrote at tt, slow and fast (``tests/cases/model_params_*.json``). The following table gives its
-cases and their results in the sign-off run recorded in the README (model, not transistors).
+wrote at tt, slow and fast (``tests/cases/model_params_*.json``). Every case starts from reset,
+and its result does not depend on the cases run before it. The following table gives the cases
+and their results in a run of the bench alone (``signoff sim signoff/pll.toml logic``, model,
+not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -457,13 +490,14 @@ cases and their results in the sign-off run recorded in the README (model, not t
    * - band_sweep (tt, slow, fast banks)
      - pass
      - 244 to 256 MHz in 0.25 MHz steps with 20 counter start phases, 980 searches a bank,
-       worst final band error 0.517, 0.505 and 0.542 step
+       worst final band error 0.517, 0.496 and 0.542 step
    * - registers
      - pass
      - every register read after reset and in states 1 to 5
    * - lock_flag_agrees
-     - fail
-     - the flag rose 2.56 us after the phase error entered the clean window, against 2.30 us
+     - pass
+     - the flag rose 2.05 us after the detector could first count a clean sample, against
+       2.30 us (section 6), and 1.26 us after the phase settled within 10 ps
    * - offsets_seeded, trim_seeded
      - pass
      - subharmonic -56.0 dBc from the residual duty errors, trim 15 against 15.3 expected

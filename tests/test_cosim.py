@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from windoubler import cosim, doubler_model
-from windoubler.cosim import CosimError, Prescaler, settle_time
+from windoubler.cosim import CosimError, Prescaler, clean_since, settle_time
 from windoubler.doubler_model import Average, Doubler, DoublerError, subharmonic_dbc
 
 MID = doubler_model.DAC_MID
@@ -271,6 +271,57 @@ def test_settle_time_of_an_unsettled_trace_fails():
 def test_settle_time_of_garbled_input_fails(times, errors):
     with pytest.raises(CosimError):
         settle_time(times, errors, REF_PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Clean window of the lock samples
+# ------------------------------------------------------------------------------
+
+WINDOW = 200e-12
+
+
+def entering_trace():
+    """Error falling through the window at edge 20, one dirty edge at 60."""
+    times = 1e-6 + REF_PERIOD * np.arange(200)
+    errors = np.where(np.arange(200) < 20, 500e-12, 50e-12)
+    errors[60] = -250e-12
+    return times, errors
+
+
+def test_clean_since_last_dirty_edge():
+    times, errors = entering_trace()
+    assert clean_since(times, errors, WINDOW, 0.0) == pytest.approx(times[60])
+
+
+def test_clean_since_waits_for_the_detector():
+    times, errors = entering_trace()
+    late = times[100] + 1e-9
+    assert clean_since(times, errors, WINDOW, late) == pytest.approx(late)
+    assert clean_since(times, errors, WINDOW, times[30]) == pytest.approx(times[60])
+
+
+def test_clean_since_follows_the_window_centre():
+    times, errors = entering_trace()
+    # centred at +100 ps, the -250 ps edge lies 350 ps out and the 500 ps ones 400 ps
+    assert clean_since(times, errors, WINDOW, 0.0, 100e-12) == pytest.approx(times[60])
+    # centred at -100 ps, only the 500 ps edges lie out
+    assert clean_since(times, errors, WINDOW, 0.0, -100e-12) == pytest.approx(times[19])
+    errors = np.full(200, 150e-12)
+    assert clean_since(times, errors, WINDOW, 0.0, -100e-12) == pytest.approx(times[-1])
+    assert clean_since(times, errors, WINDOW, 0.0, 100e-12) == pytest.approx(times[0])
+
+
+@pytest.mark.parametrize("times, errors, window, enabled", [
+    ([], [], WINDOW, 0.0),
+    ([0.0, 1.0], [0.0], WINDOW, 0.0),
+    ([0.0, 1.0], [0.0, float("nan")], WINDOW, 0.0),
+    ([1.0, 0.0], [0.0, 0.0], WINDOW, 0.0),
+    ([0.0, 1.0], [0.0, 0.0], 0.0, 0.0),
+    ([0.0, 1.0], [0.0, 0.0], WINDOW, float("nan")),
+])
+def test_clean_since_of_garbled_input_fails(times, errors, window, enabled):
+    with pytest.raises(CosimError):
+        clean_since(times, errors, window, enabled)
 
 
 # ------------------------------------------------------------------------------

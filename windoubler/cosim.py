@@ -91,6 +91,31 @@ def settle_time(times, errors, period, tolerance=LOCK_TOLERANCE, cycles=LOCK_CYC
     return float(times[first]), static
 
 
+def clean_since(times, errors, window, enabled, centre=0.0):
+    """Instant from which the lock detector can count clean samples.
+
+    A lock sample is dirty when the phase error lies more than window from
+    centre, the error at which both PFD outputs rise together. The answer is
+    the last reference edge with a dirty sample, or the first edge if there
+    is none, but never earlier than enabled, the fall of pfd_rst.
+    """
+    times = np.asarray(times, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if times.ndim != 1 or times.size == 0 or times.size != errors.size:
+        raise CosimError("times and errors must be non-empty vectors of one length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+        raise CosimError("times or errors hold NaN or infinite values")
+    if np.any(np.diff(times) <= 0):
+        raise CosimError("reference edges are not strictly increasing")
+    for name, value in (("window", window), ("enabled", enabled), ("centre", centre)):
+        if not math.isfinite(value):
+            raise CosimError(f"{name} {value!r} is not a finite number")
+    if window <= 0:
+        raise CosimError(f"clean window {window!r} is not positive")
+    dirty = times[np.abs(errors - centre) > window]
+    return max(float(dirty[-1] if dirty.size else times[0]), float(enabled))
+
+
 # ------------------------------------------------------------------------------
 # Prescaler
 # ------------------------------------------------------------------------------
@@ -133,6 +158,64 @@ async def _until(time):
     steps = int(round(time / PS)) - int(get_sim_time("step"))
     if steps > 0:
         await Timer(steps, unit="step")
+
+
+async def _after(time):
+    """Waits until the first step at or after time, and at least one step."""
+    steps = int(math.ceil(time / PS)) - int(get_sim_time("step"))
+    await Timer(max(steps, 1), unit="step")
+
+
+class PrescalerDriver:
+    """fc_q driven from the oscillator's 1.25 GHz edges.
+
+    The preset holds the frequency while fcount runs, so the edges of a gate
+    follow from its first one. A harness gives the oscillator frequency, the
+    edges in a span of simulator time and the first edge after a start.
+    """
+
+    def _oscillator_hz(self):
+        raise NotImplementedError
+
+    def _edges(self, start, stop):
+        raise NotImplementedError
+
+    async def _first_edge(self, start):
+        raise NotImplementedError
+
+    async def _prescaler(self):
+        dut = self.dut
+        while True:
+            await First(dut.fc_en.value_change, dut.fc_clr.value_change)
+            if dut.rst_n.value != 1:
+                self.prescaler.clear()
+                continue
+            enable = _value(dut.fc_en, "fc_en")
+            clear = _value(dut.fc_clr, "fc_clr")
+            delay = (PRESCALER_SYNC + self.prescaler_phase) * 4.0 / self._oscillator_hz()
+            await Timer(max(int(round(delay / PS)), 1), unit="step")
+            now = _now()
+            if clear:
+                self.prescaler.clear()
+            elif enable and self.prescaler.since is None:
+                self.prescaler.start(now)
+                self.tasks.append(cocotb.start_soon(self._count(now)))
+            elif not enable and self.prescaler.since is not None:
+                self.prescaler.stop(self._edges(self.prescaler.since, now))
+            if self.prescaler.since is None:
+                dut.fc_q.value = self.prescaler.state()
+
+    async def _count(self, start):
+        """Top-bit toggles at their times while the prescaler runs."""
+        period = 4.0 / self._oscillator_hz()
+        first = await self._first_edge(start)
+        base = self.prescaler.count
+        edges = 16 - base % 16
+        while self.prescaler.since == start:
+            await _after(first + (edges - 1) * period)
+            if self.prescaler.since == start:
+                self.dut.fc_q.value = (base + edges) % 32
+            edges += 16
 
 
 def _value(handle, name):
@@ -195,7 +278,7 @@ class Change:
     value: int
 
 
-class Harness(RegisterPort):
+class Harness(RegisterPort, PrescalerDriver):
     """The logic's loops closed around model.Loop and the doubler model."""
 
     def __init__(self, dut, params, doubler=None, fref=None, theta_s=0.0,
@@ -213,6 +296,7 @@ class Harness(RegisterPort):
         self.ref_times = []
         self.fb_times = []
         self.locked = []
+        self.pfd_rst = []
         self.release = None
         self.origin = 0.0
         self.horizon = 0.0
@@ -229,13 +313,19 @@ class Harness(RegisterPort):
         dut.fc_q.value = 0
         dut.reg_addr.value = STATUS
         dut.reg_wdata.value = 0
+
+        # The reset must reach the logic before the model first reads its controls,
+        # or the model starts from the band, preset and pfd_rst of the previous case.
+        await Timer(1, unit="step")
+
         # the model's time starts here, whatever ran before in the simulator
         self.origin = _now()
         self.tasks = [cocotb.start_soon(self._drive()),
                       cocotb.start_soon(self._prescaler()),
                       cocotb.start_soon(self._codes()),
                       cocotb.start_soon(self._comparator()),
-                      cocotb.start_soon(self._watch_locked())]
+                      cocotb.start_soon(self._watch("locked", self.locked)),
+                      cocotb.start_soon(self._watch("pfd_rst", self.pfd_rst))]
         await self.reference_edges(cycles)
         dut.rst_n.value = 1
         self.release = _now()
@@ -296,43 +386,19 @@ class Harness(RegisterPort):
             await _until(self.origin + end)
 
     # ------------------------------------------------------------ fcount
-    # The preset holds the frequency while fcount runs, so the 1.25 GHz edges
-    # of a gate follow from the first one, which is found from the model's
-    # edge count. The model is asked only a few times a gate, because each
-    # count reads its whole phase history.
+    # The first edge of a gate is found from the model's edge count. The model
+    # is asked only a few times a gate, because each count reads its whole
+    # phase history.
 
-    def _sync_delay(self):
-        return (PRESCALER_SYNC + self.prescaler_phase) * 4.0 / self.loop.frequency()
+    def _oscillator_hz(self):
+        return self.loop.frequency()
 
     def _edges(self, start, stop):
         """Model's 1.25 GHz edges in [start, stop) of simulator time."""
         stop = min(stop - self.origin, self.loop.time)
         return self.loop.cycles_1g25(start - self.origin, stop)
 
-    async def _prescaler(self):
-        dut = self.dut
-        while True:
-            await First(dut.fc_en.value_change, dut.fc_clr.value_change)
-            if dut.rst_n.value != 1:
-                self.prescaler.clear()
-                continue
-            enable = _value(dut.fc_en, "fc_en")
-            clear = _value(dut.fc_clr, "fc_clr")
-            await Timer(max(int(round(self._sync_delay() / PS)), 1), unit="step")
-            now = _now()
-            if clear:
-                self.prescaler.clear()
-            elif enable and self.prescaler.since is None:
-                self.prescaler.start(now)
-                self.tasks.append(cocotb.start_soon(self._count(now)))
-            elif not enable and self.prescaler.since is not None:
-                start = self.prescaler.since
-                self.prescaler.stop(self._edges(start, now))
-            if self.prescaler.since is None:
-                dut.fc_q.value = self.prescaler.state()
-
-    async def _count(self, start):
-        """Top-bit toggles at their times while the prescaler runs."""
+    async def _first_edge(self, start):
         period = 4.0 / self.loop.frequency()
         await _until(start + period + PS)
         low, high = 0.0, period
@@ -342,14 +408,7 @@ class Harness(RegisterPort):
                 high = middle
             else:
                 low = middle
-        first = start + high
-        base = self.prescaler.count
-        edges = 16 - base % 16
-        while self.prescaler.since == start:
-            await _until(first + (edges - 1) * period + PS)
-            if self.prescaler.since == start:
-                self.dut.fc_q.value = (base + edges) % 32
-            edges += 16
+        return start + high
 
     # ------------------------------------------------------------ duty comparator
 
@@ -383,12 +442,20 @@ class Harness(RegisterPort):
 
     # ------------------------------------------------------------ monitors
 
-    async def _watch_locked(self):
-        dut = self.dut
+    async def _watch(self, name, changes):
+        handle = getattr(self.dut, name)
         while True:
-            await dut.locked.value_change
-            if dut.rst_n.value == 1 or dut.locked.value.is_resolvable:
-                self.locked.append(Change(_now(), _value(dut.locked, "locked")))
+            await handle.value_change
+            if self.dut.rst_n.value == 1 or handle.value.is_resolvable:
+                changes.append(Change(_now(), _value(handle, name)))
+
+    def detector_enabled(self, before):
+        """Last fall of pfd_rst before a time, which starts the lock detector."""
+        released = [change.time for change in self.pfd_rst
+                    if change.value == 0 and change.time < before]
+        if not released:
+            raise CosimError(f"pfd_rst did not fall before {before * 1e6:.2f} us")
+        return released[-1]
 
     def phase_trace(self, start=0.0):
         """Reference edge times and phase errors from start on."""
@@ -412,7 +479,7 @@ class Harness(RegisterPort):
 # Band search alone
 # ------------------------------------------------------------------------------
 
-class SearchHarness(RegisterPort):
+class SearchHarness(RegisterPort, PrescalerDriver):
     """Band search with the preset held, the oscillator at its bank value.
 
     While the preset holds vtune, the model's oscillator runs at
@@ -446,10 +513,17 @@ class SearchHarness(RegisterPort):
     def phase(self, time):
         return self.mark_phase + self.frequency() * (time - self.mark_time)
 
-    def edges(self, start, stop):
+    def _oscillator_hz(self):
+        return self.frequency()
+
+    def _edges(self, start, stop):
         if stop <= start:
             return 0
         return int(math.ceil(self.phase(stop) / 4.0) - math.ceil(self.phase(start) / 4.0))
+
+    async def _first_edge(self, start):
+        first = math.ceil(self.phase(start) / 4.0)
+        return self.mark_time + (4.0 * first - self.mark_phase) / self.frequency()
 
     def _set_band(self, band, time):
         if self.band is not None:
@@ -476,7 +550,10 @@ class SearchHarness(RegisterPort):
                                period_high=self.period_ps // 2)
         self.ref_clock.start(start_high=False)
         await Timer(1, unit="step")
-        self._set_band(_value(dut.band, "band"), _now())
+
+        # the oscillator's phase counts from this start, whatever ran before
+        self.mark_time = _now()
+        self._set_band(_value(dut.band, "band"), self.mark_time)
         self.tasks = [cocotb.start_soon(self._follow_band()),
                       cocotb.start_soon(self._prescaler())]
         for _ in range(reset_cycles):
@@ -496,41 +573,6 @@ class SearchHarness(RegisterPort):
         while True:
             await self.dut.band.value_change
             self._set_band(_value(self.dut.band, "band"), _now())
-
-    async def _prescaler(self):
-        dut = self.dut
-        while True:
-            await First(dut.fc_en.value_change, dut.fc_clr.value_change)
-            if dut.rst_n.value != 1:
-                self.prescaler.clear()
-                continue
-            enable = _value(dut.fc_en, "fc_en")
-            clear = _value(dut.fc_clr, "fc_clr")
-            delay = (PRESCALER_SYNC + self.prescaler_phase) * 4.0 / self.frequency()
-            await Timer(max(int(round(delay / PS)), 1), unit="step")
-            now = _now()
-            if clear:
-                self.prescaler.clear()
-            elif enable and self.prescaler.since is None:
-                self.prescaler.start(now)
-                self.tasks.append(cocotb.start_soon(self._count(now)))
-            elif not enable and self.prescaler.since is not None:
-                self.prescaler.stop(self.edges(self.prescaler.since, now))
-            dut.fc_q.value = self.prescaler.state(
-                self.edges(self.prescaler.since, now) if self.prescaler.since is not None else 0)
-
-    async def _count(self, start):
-        """Top-bit toggles at their times while the prescaler runs."""
-        first = math.ceil(self.phase(start) / 4.0)
-        base = self.prescaler.count
-        edges = 16 - base % 16
-        while self.prescaler.since == start:
-            when = self.mark_time + (4.0 * (first + edges - 1) - self.mark_phase) / self.frequency()
-            await Timer(max(int(math.ceil(when / PS)) - int(get_sim_time("step")), 1),
-                        unit="step")
-            if self.prescaler.since == start:
-                self.dut.fc_q.value = (base + edges) % 32
-            edges += 16
 
     def band_error(self, band):
         """Distance of a band from the target in band steps, towards the target."""

@@ -13,7 +13,7 @@ from cocotb.triggers import FallingEdge, First, Timer
 from windoubler import doubler_model, model
 from windoubler.cosim import (
     BAND, CTRL, MMD, OFFSET_I, OFFSET_Q, STATE, STATUS, TRIM, CosimError, Harness,
-    SearchHarness, control_word, status_bits,
+    SearchHarness, clean_since, control_word, status_bits,
 )
 
 US = 1e-6
@@ -110,24 +110,21 @@ async def search_once(dut, params, fref, theta=0.0, prescaler=0.0):
     return harness, band, error
 
 
-@cocotb.test()
-async def band_below_bank(dut):
-    params = _params()
-    fref = 0.97 * params.bank_hz[31] / params.ndiv
-    _, band, error = await search_once(dut, params, fref)
-    record("band_below_bank", band == 31 and error == 1, f"band={band} band_error={error}",
-           f"reference {fref / 1e6:.2f} MHz, target {params.ndiv * fref / 1e9:.3f} GHz "
-           f"below code 31 at {params.bank_hz[31] / 1e9:.3f} GHz; expect 31 with band_error")
+# record, end code, reference over the end code's, side of the bank
+OFF_BANK = (("band_below_bank", 31, 0.97, "below"),
+            ("band_above_bank", 0, 1.03, "above"))
 
 
 @cocotb.test()
-async def band_above_bank(dut):
+async def band_off_bank(dut):
     params = _params()
-    fref = 1.03 * params.bank_hz[0] / params.ndiv
-    _, band, error = await search_once(dut, params, fref)
-    record("band_above_bank", band == 0 and error == 1, f"band={band} band_error={error}",
-           f"reference {fref / 1e6:.2f} MHz, target {params.ndiv * fref / 1e9:.3f} GHz "
-           f"above code 0 at {params.bank_hz[0] / 1e9:.3f} GHz; expect 0 with band_error")
+    for name, code, scale, side in OFF_BANK:
+        fref = scale * params.bank_hz[code] / params.ndiv
+        _, band, error = await search_once(dut, params, fref)
+        record(name, band == code and error == 1, f"band={band} band_error={error}",
+               f"reference {fref / 1e6:.2f} MHz, target {params.ndiv * fref / 1e9:.3f} GHz "
+               f"{side} code {code} at {params.bank_hz[code] / 1e9:.3f} GHz; expect {code} "
+               f"with band_error")
 
 
 # ------------------------------------------------------------------------------
@@ -247,12 +244,18 @@ async def acquisition(dut):
 
 
 def record_flag_agreement(harness, settled, static):
-    """The flag rises only after the phase error has stayed inside the clean window."""
+    """The flag rises only after the phase error has stayed inside the clean window.
+
+    The detector counts only once pfd_rst has fallen, so the bound runs from
+    the later of that fall and the last dirty sample (doc/logic.rst, section 6).
+    """
     params = harness.params
     window = params.sample_delay_s - params.min_pulse_s
+    centre = params.pfd_offset_s
     times, errors = harness.phase_trace(harness.release)
     lock_rises = rises(harness, harness.release)
     faults = []
+    counted = math.nan
     if not lock_rises:
         faults.append("locked never rose")
         rise = math.nan
@@ -261,23 +264,26 @@ def record_flag_agreement(harness, settled, static):
         before = (times < rise) & (times >= rise - 512 / harness.fref)
         if before.sum() < 400:
             faults.append(f"only {before.sum()} reference cycles before the flag")
-        elif (abs(errors[before]) > window).any():
-            worst = abs(errors[before]).max()
+        elif (abs(errors[before] - centre) > window).any():
+            worst = abs(errors[before] - centre).max()
             faults.append(f"flag rose with {worst * 1e12:.0f} ps of phase error inside the "
                           f"last 256 clocks, against the {window * 1e12:.0f} ps clean window")
-        inside = abs(errors) <= window
-        outside = times[~inside]
-        clean_from = outside[-1] if outside.size else times[0]
-        if rise - clean_from > (512 + 64) / harness.fref:
-            faults.append(f"flag rose {(rise - clean_from) * 1e6:.2f} us after the phase "
-                          f"error entered the clean window")
+        try:
+            enabled = harness.detector_enabled(rise)
+            counted = rise - clean_since(times, errors, window, enabled, centre)
+            if counted > (512 + 64) / harness.fref:
+                faults.append(f"flag rose {counted / US:.2f} us after the detector could "
+                              f"first count a clean sample")
+        except CosimError as error:
+            faults.append(str(error))
     late_falls = falls(harness, settled)
     if late_falls:
         faults.append(f"flag fell at {late_falls[0] / US:.2f} us with the phase settled")
     figure = f"flag_minus_phase_us={(rise - settled) / US:.2f}"
     record("lock_flag_agrees", not faults, figure,
            "; ".join(faults) or f"phase settled at {(settled - harness.release) / US:.2f} us "
-           f"({static * 1e12:.1f} ps static), flag at {(rise - harness.release) / US:.2f} us")
+           f"({static * 1e12:.1f} ps static), flag at {(rise - harness.release) / US:.2f} us, "
+           f"{counted / US:.2f} us after the detector could first count a clean sample")
 
 
 def record_offsets(name, harness, doubler, status):
