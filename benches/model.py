@@ -164,12 +164,15 @@ def main():
     seconds, points = settled["cpu"]
     print("model: settle_* from the settling run (Verilog-A oscillator, XSPICE divider, "
           "transistor bias, PFD, pump and filter); settle_error_pct against the model with "
-          "PFD and pump figures taken with the divider's output stage", file=sys.stderr)
+          "PFD and pump figures taken with the divider's output stage and the run's own "
+          "oscillator, started at the run's tuning offset", file=sys.stderr)
     print(f"settle_locked = {settled['locked']}")
     print(f"settle_static_error_ps = {settled['static_error_s'] * 1e12:.3f}")
     print(f"settle_drift_ps = {settled['drift_s'] * 1e12:.3f}")
     print(f"settle_us = {settled['settle_s'] * 1e6:.4f}")
     print(f"settle_step_ps = {run[0] * 1e12:.2f}")
+    print(f"settle_f_start_ghz = {settled['f_start'] / 1e9:.6f}")
+    print(f"settle_tuning_offset_mv = {settled['tuning_offset'] * 1e3:.3f}")
     print(f"settle_icp_up_ua = {same.icp_up * 1e6:.1f}")
     print(f"settle_icp_dn_ua = {same.icp_dn * 1e6:.1f}")
     print(f"settle_pfd_static_ps = {phase['static_s'] * 1e12:.2f}")
@@ -196,12 +199,15 @@ def settling_figures(run_dir, env, includes, found, vdd):
 
     The settling run's feedback comes from the behavioural divider's sharp
     edge, which moves the PFD's static error by about 9 ps at tt, so the
-    model of that run takes its PFD and pump figures with the same driver.
+    model of that run takes its PFD and pump figures with the same driver,
+    the run's own linear oscillator, and the run's tuning offset at the step.
     """
     settled = settle.run_settling(run_dir, env, includes, found.lock, found.fit, vdd)
     same, phase = blocks.with_driver(run_dir, env, includes, found, vdd, "behavioural")
+    same = settle.run_model(same, found.lock, found.fit)
     error, run, _, static = model.compare_step(settled["ref"], settled["fb"], same,
-                                               found.lock.band)
+                                               found.lock.band,
+                                               tuning_offset=settled["tuning_offset"])
     return settled, same, phase, error, run, static
 
 

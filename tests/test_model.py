@@ -9,7 +9,7 @@ from dataclasses import asdict, replace
 import numpy as np
 import pytest
 
-from windoubler import blocks, measure, model
+from windoubler import blocks, measure, model, settle, tune
 
 TARGET = 5e9
 PERIOD = 4e-9
@@ -236,6 +236,79 @@ def test_compare_step_needs_a_step():
         model.compare_step(ref[:5], fb[:5], p, 16)
     with pytest.raises(model.ModelError):
         model.compare_step(ref, ref + 0.2e-12, p, 16)
+
+
+def offset_run(vtune, theta):
+    loop = model.Loop(params(), 16, vtune, theta_s=theta)
+    return model.edge_times(loop.run_until(300.5 * PERIOD))
+
+
+def test_compare_step_takes_the_tuning_offset():
+    # 2 mV at 150 MHz/V is 60 ppm, 0.24 ps more feedback lead every cycle
+    ref, fb = offset_run(0.452, 20e-12)
+    errors = {offset: model.compare_step(ref, fb, params(), 16, tuning_offset=offset)[0]
+              for offset in (2e-3, 1e-3, 0.0, -2e-3)}
+    assert errors[2e-3] < 0.2
+    assert 5 < errors[1e-3] < errors[0.0] < errors[-2e-3]
+    assert errors[0.0] == pytest.approx(2 * errors[1e-3], rel=0.1)
+
+
+def test_compare_step_rejects_a_bad_tuning_offset():
+    ref, fb = offset_run(0.45, 20e-12)
+    for offset in (math.nan, math.inf, None, True):
+        with pytest.raises(model.ModelError):
+            model.compare_step(ref, fb, params(), 16, tuning_offset=offset)
+
+
+# ---------------------------------------------------------------- settling run's own oscillator
+
+def test_run_model_is_the_linear_oscillator():
+    lock = tune.Lock(band=16, vpreset=0.45, vlock=0.52, f_preset=4.99e9, kvco=200e6)
+    fit = tune.Fit(frequency=5e9, ctune=4e-12, delay=40e-12)
+    table = dict(ytune_hz=[1e4, 1e9], ytune_re=[1e-6, 1e-3], ytune_im=[1e-7, 1e-2])
+    cubic = params(tune_coeffs=[-4e7, 1e6, 130e6, 0.0], **table)
+    linear = settle.run_model(cubic, lock, fit)
+    assert linear.frequency(16, 0.52) == pytest.approx(settle.TARGET, abs=1.0)
+    assert linear.kvco(16, 0.30) == pytest.approx(200e6)
+    assert linear.kvco(16, 0.70) == pytest.approx(200e6)
+    assert linear.lock_voltage(16, settle.TARGET) == pytest.approx(0.52, abs=1e-6)
+    assert linear.tuning_admittance([1e6])[0] == pytest.approx(2j * math.pi * 1e6 * 4e-12)
+    assert linear.icp_up == cubic.icp_up and linear.r1 == cubic.r1
+    assert cubic.tuning_admittance([1e6])[0] != linear.tuning_admittance([1e6])[0]
+
+
+# ---------------------------------------------------------------- settling run's start
+
+def test_tuning_offset_from_a_known_settling():
+    time = np.linspace(0.0, 1.2e-6, 60001)
+    start = 10e-9
+    decay = np.where(time < start, 1.0, np.exp(-(time - start) / 100e-9))
+    ripple = 1e-3 * np.sin(2 * np.pi * 250e6 * time)
+    vtune = 0.5 + 2e-3 * decay + ripple
+    ref = start + PERIOD * np.arange(297)
+    assert settle.tuning_offset(time, vtune, start, ref) == pytest.approx(2e-3, abs=20e-6)
+    assert settle.tuning_offset(time, 1.0 - vtune, start, ref) == pytest.approx(-2e-3, abs=20e-6)
+
+
+def test_tuning_offset_fails_on_bad_input():
+    time = np.linspace(0.0, 1.2e-6, 6001)
+    vtune = np.full(time.size, 0.5)
+    ref = 10e-9 + PERIOD * np.arange(297)
+    with pytest.raises(measure.MeasureError):
+        settle.tuning_offset(time, vtune, 10e-9, ref[:50])
+    with pytest.raises(measure.MeasureError):
+        settle.tuning_offset(time, vtune, 2e-6, ref)
+    broken = vtune.copy()
+    broken[100] = math.nan
+    with pytest.raises(measure.MeasureError):
+        settle.tuning_offset(time, broken, 10e-9, ref)
+
+
+def test_start_frequency_and_too_few_edges():
+    osc = np.arange(0.0, 20e-9, 1 / 5.0003e9)
+    assert settle.start_frequency(osc, 12e-9) == pytest.approx(5.0003e9, rel=1e-9)
+    with pytest.raises(measure.MeasureError):
+        settle.start_frequency(osc, 4e-9)
 
 
 # ---------------------------------------------------------------- missing or garbled input

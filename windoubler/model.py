@@ -560,7 +560,7 @@ def phase_step(params, band, vtune, theta_s, cycles, temp_c=None):
     return nearest - ref
 
 
-def compare_step(ref_edges, fb_edges, params, band, temp_c=None):
+def compare_step(ref_edges, fb_edges, params, band, temp_c=None, tuning_offset=0.0):
     """Largest difference of the step response from the model's, in % of the step.
 
     The run's edges start at the step. Each response is taken about its own
@@ -568,7 +568,9 @@ def compare_step(ref_edges, fb_edges, params, band, temp_c=None):
     static error is an offset of the pump and PFD and no part of the loop's
     dynamics; the two settled errors are returned for the record. The step
     is the run's first phase error less its settled one, and the model
-    starts that far from its own settled error at its own lock voltage.
+    starts that far from its own settled error. Its filter starts at its own
+    lock voltage plus tuning_offset, the run's vtune at the step less its
+    settled vtune, so that both see the same frequency error as well.
     Returns the figure, both error sequences and both settled errors.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
@@ -588,6 +590,9 @@ def compare_step(ref_edges, fb_edges, params, band, temp_c=None):
         raise ModelError(f"the run starts {step * 1e12:.2f} ps from its settled error, "
                          "which is no step")
 
+    if isinstance(tuning_offset, bool) or not isinstance(tuning_offset, (int, float)) \
+            or not math.isfinite(tuning_offset):
+        raise ModelError(f"tuning offset {tuning_offset!r} is not a finite number")
     vtune = params.lock_voltage(band, params.fref * params.ndiv, temp_c)
     if vtune is None:
         raise ModelError(f"band {band} cannot reach the target frequency")
@@ -595,7 +600,8 @@ def compare_step(ref_edges, fb_edges, params, band, temp_c=None):
     # found by iteration: its first error less its own window mean is the step.
     settled_own = 0.0
     for _ in range(STATIC_ITERATIONS):
-        own = phase_step(params, band, vtune, settled_own + step, run.size, temp_c)
+        own = phase_step(params, band, vtune + tuning_offset, settled_own + step, run.size,
+                         temp_c)
         moved = float(np.mean(own[-STATIC_CYCLES:]))
         if abs(moved - settled_own) < 1e-15:
             break

@@ -2,6 +2,10 @@
 # settle.py    Settling run with fitted oscillator and divider
 # ------------------------------------------------------------------------------
 
+from dataclasses import replace
+
+import numpy as np
+
 from windoubler import core, measure, spicerun
 
 TARGET = 20 * 250e6
@@ -47,21 +51,19 @@ def oscillator_model(lock, fit, f0):
             f"ctune={fit.ctune:.4e}")
 
 
-def model_frequency(run_dir, env, lock, fit):
-    """f0 of the Verilog-A oscillator that gives the target at vlock at the deck's step.
+def model_frequency(run_dir, env, includes, lock, fit):
+    """f0 of the Verilog-A oscillator that gives the target at vlock in the settling deck.
 
     The oscillator, integrated at 6.25 ps, reads about 0.3% slower than its
-    parameter, as the transistor one does, so its f0 is scaled by one short run.
+    parameter, and the error shrinks where the transistor PFD, pump and the
+    divider's events cut the step. Alone on its source it ran 40 to 66 ppm
+    slower than in the loop, so the f0 is scaled by a short run of the
+    settling deck itself, with the PFD held in reset and no reference edge.
     """
-    stop = 12e-9
-    text = "\n".join([
-        "* oscillator model at the deck's step", "vcc vcc 0 1.5", f"vtune vtune 0 {lock.vlock:.5f}",
-        "nvco lp ln vtune vcc 0 vco_fit", oscillator_model(lock, fit, TARGET),
-        ".control", f"pre_osdi {spicerun.ROOT / 'build' / 'osdi' / 'vco_va.osdi'}",
-        "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-        f"tran {core.STEP:.4e} {stop:.4e} 0 {core.STEP:.4e}",
-        "wrdata model.txt v(lp) v(ln)", ".endc", ".end", ""])
-    spicerun.run(run_dir, env, {"model": text})
+    stop = FIND_AFTER + 6e-9
+    spicerun.run(run_dir, env, {"model": settling_deck(
+        "settling run, oscillator model at vlock", includes, lock, fit, TARGET, 1.0, 1.0, stop,
+        ["wrdata model.txt v(lp) v(ln)"])})
     data = measure.read_wrdata(run_dir / "model.txt", ["v(lp)", "v(ln)"])
     crossing = measure.crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0)
     crossing = crossing[crossing >= 2e-9]
@@ -93,8 +95,12 @@ def settling_deck(title, includes, lock, fit, f0, first_edge, release, stop, fin
 
 
 def run_settling(run_dir, env, includes, lock, fit, vdd):
-    """Lock figures of the settling run, with its edges under "ref" and "fb"."""
-    f0 = model_frequency(run_dir, env, lock, fit)
+    """Lock figures of the settling run, with its edges under "ref" and "fb".
+
+    The oscillator's frequency before the step and the tuning offset come
+    with them, so that the model can start from the same state.
+    """
+    f0 = model_frequency(run_dir, env, includes, lock, fit)
     find = ["let tfb = 0", f"meas tran tfb when v(fb)=v(vhalf) rise=1 td={FIND_AFTER:.3e}"]
     first = first_feedback(run_dir, env, "settle_first", settling_deck(
         "settling run, first feedback edge", includes, lock, fit, f0, 1.0, 1.0,
@@ -107,8 +113,44 @@ def run_settling(run_dir, env, includes, lock, fit, vdd):
         stop, ["wrdata settle.txt " + " ".join(SETTLE_VECTORS)])})
 
     data = measure.read_wrdata(run_dir / "settle.txt", SETTLE_VECTORS)
-    result, _ = lock_figures(data, "", "", start, vdd)
+    result, osc = lock_figures(data, "", "", start, vdd)
     result["ref"], result["fb"], _ = edges(data, "", "", start, vdd)
     result["cpu"] = spicerun.cpu((run_dir / "settle.log").read_text(errors="replace"))
     result["f0"] = f0
+
+    result["f_start"] = start_frequency(osc, start)
+    result["tuning_offset"] = tuning_offset(data["time"], data["v(vtune)"], start, result["ref"])
     return result
+
+
+def start_frequency(osc, start):
+    """Oscillator frequency from 2 ns to the step."""
+    early = osc[(osc >= 2e-9) & (osc < start)]
+    if early.size < 20:
+        raise measure.MeasureError(f"{early.size} oscillator edges before the step")
+    return (early.size - 1) / (early[-1] - early[0])
+
+
+def tuning_offset(time, vtune, start, ref):
+    """vtune at the step less its mean over the last WINDOW reference cycles."""
+    if len(ref) < WINDOW:
+        raise measure.MeasureError(f"{len(ref)} reference edges, {WINDOW} needed")
+    if not time[0] <= start <= time[-1]:
+        raise measure.MeasureError(f"the step at {start:g} s lies outside the run")
+    settled = measure.average_power(time, vtune, 1.0, ref[-WINDOW], time[-1])
+    return float(np.interp(start, time, vtune)) - settled
+
+
+# ---------------------------------------------------------------- model of the settling run
+
+def run_model(params, lock, fit):
+    """The corner's Params with the settling run's own oscillator in the lock band.
+
+    The Verilog-A oscillator is linear, with the lock search's gain at vlock,
+    and loads vtune with the fitted capacitance alone. The model's own curve
+    is a cubic over the band, whose slope at vlock can differ by a quarter.
+    """
+    bank = list(params.bank_hz)
+    bank[lock.band] = TARGET + lock.kvco * (params.vpreset - lock.vlock)
+    return replace(params, bank_hz=bank, tune_band=lock.band, tune_coeffs=[lock.kvco, 0.0],
+                   ctune=fit.ctune, ytune_hz=[], ytune_re=[], ytune_im=[])
