@@ -11,12 +11,13 @@ Control logic
 
 The logic is synthesisable SystemVerilog in ``rtl/``, with ``windoubler_logic`` as its top. It
 runs on ``clk_cfg``, the reference divided by two in a flip-flop of the logic itself (125 MHz
-nominal, 122 to 128 MHz over the reference range). Every register is clocked by ``clk_cfg``
-except the reference watchdog, which runs on the feedback clock. ``rst_n`` clears every
-register asynchronously and is released through two flip-flops on ``clk_cfg``, so every output
-is known during reset whether the reference runs or not.
+nominal, 122 to 128 MHz over the reference range). Every register is clocked by the rising
+edge of ``clk_cfg``, with two exceptions. The reference watchdog runs on the feedback clock,
+and one synchroniser of the lock detector runs on the falling edge of ``clk_cfg`` (section 6).
+``rst_n`` clears every register asynchronously and is released through two flip-flops on
+``clk_cfg``, so every output is known during reset whether the reference runs or not.
 
-The logic is split into one module a file, as listed in the following table.
+The logic is split into the files listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +42,7 @@ The logic is split into one module a file, as listed in the following table.
    * - ``registers.sv``
      - register map and read multiplexer
    * - ``synchroniser.sv``
-     - two-flop synchroniser
+     - two-flop synchronisers on the rising and the falling edge
 
 2. Ports
 ========
@@ -161,7 +162,7 @@ register 0x7, and the times are at 125 MHz.
      - ``ready`` set while ``locked``
 
 The logic therefore reaches state 5 about 18.2 us after reset is released (18.7 us with a
-244 MHz reference), and ``locked`` is set 2.06 us after the loop is released if the loop has
+244 MHz reference), and ``locked`` is set 1.04 us after the loop is released if the loop has
 settled by then. ``ready`` is set in state 5 while ``locked`` is high. A write of the mode bit to doubled mode in states 3 to 5 leaves
 the loop running, clears ``ready`` and runs the offset calibrations and the trim again. A write
 to bypass mode ends a calibration in progress and goes on to state 5 without clearing
@@ -252,43 +253,116 @@ its code at the DAC, or the search runs to a rail.
 6. Lock detection
 =================
 
-The OR of ``dirty_ref`` and ``dirty_fb`` passes through two flip-flops on ``clk_cfg``, so a
-sample is dirty if either is high. The detector runs only while ``pfd_rst`` is low. It sets
-``locked`` after 256 clean samples in a row. In lock it keeps the ages of the last three dirty
-samples and clears ``locked`` when a fourth falls within 16 samples of them. In a test of the
-detector alone, four dirty samples 5 apart cleared ``locked``, while four 6 apart and three 5
-apart left it set.
+The OR of ``dirty_ref`` and ``dirty_fb`` is read by two two-flop synchronisers, one on the
+rising and one on the falling edge of ``clk_cfg``. ``clk_cfg`` runs at half the reference rate,
+so each of its edges falls on a different reference edge, and the two synchronisers together
+read every reference cycle once. The PFD changes each sample about 0.4 ns after its own edge
+(the model's sample delay at tt). The divider flip-flop must move ``clk_cfg`` clearly earlier
+than that, so that the edge of ``clk_cfg`` at reference edge k + 1 reads the sample of cycle k.
+Both are timed from the same reference edge, and the alignment does not drift. At every rising edge the detector takes the
+pair of samples from the two synchronisers, the rising-edge one being the older. The path from
+the falling-edge synchroniser to the detector's state is half a ``clk_cfg`` period long.
 
-The PFD holds each lock sample until its next one, and ``clk_cfg`` reads at each of its edges
-the sample of the reference cycle before. The detector therefore judges every second reference
-cycle, and 256 clean samples span 512 reference cycles (2.05 us at 250 MHz). The timing of the
-flag is given in the following table, in reference cycles from the fall of ``pfd_rst`` and
-from the last dirty cycle n. The later of the two sets the flag.
+The detector runs only while ``pfd_rst`` is low, and waits two clocks after its fall so that its
+first pair holds the first two reference cycles after the release. Out of lock it counts clean
+cycles in a row and sets ``locked`` after 256. In lock it keeps the last 16 cycles and the number
+of dirty ones among them, judges each of the two new samples on the 16 cycles that end with it,
+and clears ``locked`` when 4 are dirty. The count then holds the clean cycles since the last
+dirty one, so the next lock again needs 256 clean cycles in a row. The registers are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - Register
+     - Bits
+     - Contents
+   * - ``rise_sync``, ``fall_sync``
+     - 2 + 2
+     - synchronisers on the rising and the falling edge of ``clk_cfg``
+   * - ``primed``
+     - 2
+     - delay of the start after the fall of ``pfd_rst``
+   * - ``history``
+     - 16
+     - the last 16 cycles judged, 1 for dirty
+   * - ``count``
+     - 8
+     - clean cycles in a row out of lock, dirty cycles in ``history`` in lock
+   * - ``locked``
+     - 1
+     - lock flag
+
+The timing of the flag is given in the following table, in reference edges from the fall of
+``pfd_rst`` and from the last dirty cycle n (the cycle after reference edge n). ``pfd_rst`` falls
+on a rising edge of ``clk_cfg``. A cycle is judged 4 edges after its own when it is the newer of
+its pair and 5 edges after when it is the older, and the later of the two events sets the flag.
 
 .. list-table::
    :header-rows: 1
    :widths: 60 40
 
    * - Event
-     - Reference cycle
+     - Reference edge
    * - ``pfd_rst`` falls
      - 0
-   * - first clean sample counted
-     - 2
-   * - ``locked`` set
-     - 512
-   * - dirty cycle
+   * - first cycle counted
+     - 1
+   * - first pair judged
+     - 6
+   * - ``locked`` set with every cycle clean
+     - 260
+   * - last dirty cycle
      - n
    * - its sample read by the first flip-flop
      - n + 1
-   * - count cleared
-     - n + 5
+   * - its sample judged
+     - n + 4 or n + 5
    * - ``locked`` set
-     - n + 517
+     - n + 260 or n + 261
 
-The logic bench allows 512 + 64 reference cycles (2.30 us at 250 MHz) from the later of the two
-instants. A phase error that drifts into the window while ``pfd_rst`` is high is not counted,
-because the detector is held cleared until ``pfd_rst`` falls.
+A fourth dirty cycle n in 16 clears ``locked`` at edge n + 4 or n + 5. At 250 MHz the flag rises
+1.04 us after the fall of ``pfd_rst`` when the phase has settled by then.
+
+The logic bench therefore allows 256 cycles, 4 edges of latency and 1 of alignment, or 261
+reference cycles, and 16 cycles of margin, which makes 277 reference cycles (1.11 us at
+250 MHz), from the later of the fall of ``pfd_rst`` and the last reference edge whose phase error
+lies outside the clean window. The margin covers a sample near the edge of the window, which
+the PFD model and the bench's phase-error criterion can judge differently. The bench also
+requires the phase error inside the window at reference edges R - 259 to R - 5 before the flag
+at edge R. These 255 cycles are judged clean in either alignment. A phase error that drifts into
+the window while ``pfd_rst`` is high is not counted, because the detector is held cleared until
+``pfd_rst`` falls.
+
+``tests/test_cosim.py`` runs the detector alone in Icarus, with the reference divided as in the
+top and each sample changed 300 ps (``dirty_ref``) or 600 ps (``dirty_fb``) after its edge. The
+flag times are checked against the rule written in reference cycles. The cases are listed in
+the following table, and all of them pass.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Case
+     - Result
+   * - 256 clean cycles, and 255 followed by a dirty one
+     - set at edge 260 and never set, with the 256th clean cycle at either place in its pair
+   * - every second cycle dirty, on either parity, from ``dirty_ref``, ``dirty_fb`` or both
+     - never set, and cleared when the fourth dirty cycle is judged
+   * - 3 dirty cycles in every 16, at each of 16 alignments
+     - held
+   * - 4 dirty cycles within 16, four spacings at each of 16 alignments
+     - cleared when the fourth is judged
+   * - 4 dirty cycles spanning 17
+     - held
+   * - ``pfd_rst`` high for two clocks
+     - cleared at the next clock, set again 260 edges after the fall
+   * - six seeded patterns of 6000 cycles
+     - every change of the flag at the edge the rule gives
+
+The earlier detector, with one synchroniser on the rising edge, left ``locked`` set with every
+second cycle dirty on one parity, and set it only after 512 reference cycles.
 
 7. Reference watchdog
 =====================
@@ -466,8 +540,10 @@ file of ``rtl/`` in Icarus and prints ``reset_unknowns``. A copy of the logic wi
 left out of the reset reads 2 unknown bits in ``tests/test_reset_test.py``.
 
 Synthesis with Yosys (``read_slang``, ``synth -top windoubler_logic``, ``check -assert``) gives
-1330 generic cells, 188 of them flip-flops, with no warning from the reader or the check. Mapped
-to the kit's typical library it takes about 18,500 um2 of cells, half of it flip-flops.
+1307 generic cells, 204 of them flip-flops, with no warning from the reader or the check. Mapped
+to the kit's typical library it takes about 19,100 um2 of cells, half of it flip-flops. The kit
+has no falling-edge flip-flop, so the two of the lock detector are mapped as rising-edge ones
+behind a clock inverter.
 
 The logic bench (``benches/logic.py``) runs the logic in Icarus under cocotb around the
 edge-by-edge model of the loop (``windoubler/model.py``) and a model of the doubler and its
@@ -496,8 +572,8 @@ not transistors).
      - every register read after reset and in states 1 to 5
    * - lock_flag_agrees
      - pass
-     - the flag rose 2.05 us after the detector could first count a clean sample, against
-       2.30 us (section 6), and 1.26 us after the phase settled within 10 ps
+     - the flag rose 1.04 us after the detector could first count a clean sample, against
+       1.11 us (section 6), and 0.25 us after the phase settled within 10 ps
    * - offsets_seeded, trim_seeded
      - pass
      - subharmonic -56.0 dBc from the residual duty errors, trim 15 against 15.3 expected
@@ -515,16 +591,16 @@ not transistors).
      - bypass to doubled mode while locked, ready back in 5.79 us, locked held
    * - vtune_clamped
      - pass
-     - 3 MHz left with vtune held, locked fell in 0.40 us
+     - 3 MHz left with vtune held, locked fell in 0.39 us
    * - feedback_fast
      - pass
-     - reference from 251.5 to 244 MHz, lock dropped, recovered in 10.70 us
+     - reference from 251.5 to 244 MHz, lock dropped, recovered in 10.39 us
    * - reference_stopped
      - pass
-     - 5 us without reference, locked fell in 73 ns, ref_lost set, relock in 11.39 us
+     - 5 us without reference, locked fell in 70 ns, ref_lost set, relock in 10.82 us
    * - reset_while_locked
      - pass
-     - relock in 11.44 us
+     - relock in 11.34 us
 
 The bench prints ``failures`` (every case and every case that could not run),
 ``calibration_failures`` (the four calibration cases) and ``cases``.

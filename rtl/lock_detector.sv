@@ -14,49 +14,63 @@ module lock_detector (
 );
 
     // ---------------------------------------------------------------- samples
-    // Both samples are flip-flop outputs of the PFD, so their OR is synchronised as one.
-    logic dirty;
+    // clk runs at half the reference rate, so its rising edge alone reads every second
+    // reference cycle. The falling-edge synchroniser reads the cycles in between, and
+    // each clk cycle brings two samples, of which the rising-edge one is the older.
+    logic dirty, older, newer;
 
-    synchroniser dirty_sync (.clk, .rst_n, .d(dirty_ref | dirty_fb), .q(dirty));
+    assign dirty = dirty_ref | dirty_fb;
 
-    // ---------------------------------------------------------------- history
-    // Out of lock, history counts clean samples in a row. In lock it holds the ages of the
-    // last three dirty samples, 15 standing for none in the window, so that a dirty sample
-    // with the third-last one at most 14 samples back makes 4 dirty in 16.
-    logic [11:0] history;
-    logic [3:0]  newest, middle, oldest;
+    synchroniser         rise_sync (.clk, .rst_n, .d(dirty), .q(older));
+    synchroniser_falling fall_sync (.clk, .rst_n, .d(dirty), .q(newer));
 
-    assign newest = history[3:0];
-    assign middle = history[7:4];
-    assign oldest = history[11:8];
+    // ---------------------------------------------------------------- start
+    // The count starts two clocks after enable, when the synchronisers first hold samples
+    // of reference cycles after the PFD's release.
+    logic [1:0] primed;
 
-    function automatic logic [3:0] older(input logic [3:0] age);
-        return age == 4'd15 ? age : age + 4'd1;
-    endfunction
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)       primed <= 2'b00;
+        else if (!enable) primed <= 2'b00;
+        else              primed <= {primed[0], 1'b1};
+
+    // ---------------------------------------------------------------- judgement
+    // Out of lock, count holds the clean cycles in a row. In lock, it holds the dirty cycles
+    // among the last 16 in history, and each new sample is judged on the 16 cycles ending
+    // with it.
+    logic [15:0] history;
+    logic [7:0]  count;
+    logic [7:0]  run;
+    logic        reached;
+    logic [2:0]  window_older, window_newer;
+
+    assign run          = newer ? 8'd0 : older ? 8'd1 : count + 8'd2;
+    assign reached      = !older && (count == 8'd255 || (count == 8'd254 && !newer));
+    assign window_older = count[2:0] + {2'b00, older} - {2'b00, history[15]};
+    assign window_newer = window_older + {2'b00, newer} - {2'b00, history[14]};
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            history <= 12'd0;
+            history <= 16'd0;
+            count   <= 8'd0;
             locked  <= 1'b0;
-        end else if (!enable) begin
-            history <= 12'd0;
+        end else if (!enable || !primed[1]) begin
+            history <= 16'd0;
+            count   <= 8'd0;
             locked  <= 1'b0;
-        end else if (!locked) begin
-            if (dirty) begin
-                history <= 12'd0;
-            end else if (history == 12'd255) begin
-                history <= 12'hfff;
-                locked  <= 1'b1;
-            end else begin
-                history <= history + 12'd1;
-            end
-        end else if (dirty && oldest != 4'd15) begin
-            history <= 12'd0;
-            locked  <= 1'b0;
-        end else if (dirty) begin
-            history <= {older(middle), older(newest), 4'd0};
         end else begin
-            history <= {older(oldest), older(middle), older(newest)};
+            history <= {history[13:0], older, newer};
+            if (!locked && reached) begin
+                count  <= {7'd0, newer};
+                locked <= 1'b1;
+            end else if (!locked) begin
+                count  <= run;
+            end else if (window_older >= 3'd4 || window_newer >= 3'd4) begin
+                count  <= {7'd0, !newer};
+                locked <= 1'b0;
+            end else begin
+                count  <= {5'd0, window_newer};
+            end
         end
 
 endmodule

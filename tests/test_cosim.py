@@ -3,6 +3,9 @@
 # ------------------------------------------------------------------------------
 
 import math
+import shutil
+import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -358,3 +361,237 @@ def test_results_read_pass_and_fail(tmp_path):
                     '<testcase name="a"/><testcase name="b"><failure/></testcase>'
                     '</testsuite></testsuites>')
     assert cosim.read_results(path) == {"a": True, "b": False}
+
+
+# ------------------------------------------------------------------------------
+# Lock detector alone in Icarus
+# ------------------------------------------------------------------------------
+
+ROOT = Path(__file__).resolve().parents[1]
+DETECTOR_SOURCES = [ROOT / "rtl" / "lock_detector.sv", ROOT / "rtl" / "synchroniser.sv"]
+
+# The testbench divides the reference as the top does, so clk rises at odd edges. Pattern
+# entry j is the sample of the reference cycle after edge START + 1 + j (bit 0 dirty_ref,
+# bit 1 dirty_fb), set 300 ps and 600 ps after that edge as the PFD would.
+DETECTOR_TB = """
+`timescale 1ps/1ps
+
+module lock_detector_tb;
+
+    localparam int PERIOD = 4000;
+    localparam int START  = 9;
+
+    logic       ref_clock = 1'b0;
+    logic       clk;
+    logic       rst_n;
+    logic       enable    = 1'b0;
+    logic       dirty_ref = 1'b0;
+    logic       dirty_fb  = 1'b0;
+    logic       locked;
+    logic       shown     = 1'b0;
+    logic [1:0] pattern [0:65535];
+    logic [1:0] sample;
+    int         length, pause, cycle = 0, index;
+
+    lock_detector dut (.clk, .rst_n, .enable, .dirty_ref, .dirty_fb, .locked);
+
+    always #(PERIOD / 2) ref_clock = ~ref_clock;
+
+    always_ff @(posedge ref_clock or negedge rst_n)
+        if (!rst_n) clk <= 1'b0;
+        else        clk <= ~clk;
+
+    initial begin
+        if (!$value$plusargs("length=%d", length)) $fatal(1, "no length given");
+        if (!$value$plusargs("pause=%d", pause)) pause = -10;
+        $readmemh("pattern.mem", pattern, 0, length - 1);
+        rst_n = 1'b0;
+        #(PERIOD / 4) rst_n = 1'b1;
+    end
+
+    always @(posedge ref_clock) begin
+        cycle = cycle + 1;
+        #1;
+        if (locked !== shown) begin
+            $display("edge %0d locked %b", cycle, locked);
+            shown = locked;
+        end
+        if (cycle == START || cycle == pause + 4) enable = 1'b1;
+        if (cycle == pause) enable = 1'b0;
+        index  = cycle - START - 1;
+        sample = index >= 0 && index < length ? pattern[index] : 2'b00;
+        #299 dirty_ref = sample[0];
+        #300 dirty_fb  = sample[1];
+        if (index == length + 16) begin
+            $display("end %0d", cycle);
+            $finish(0);
+        end
+    end
+
+endmodule
+"""
+
+START = 9
+LOCK_CYCLES = 256
+
+
+@pytest.fixture(scope="module")
+def detector(tmp_path_factory):
+    """Runs the compiled testbench on a pattern; returns [(edge, locked)]."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} not found")
+    folder = tmp_path_factory.mktemp("lock_detector")
+    (folder / "lock_detector_tb.sv").write_text(DETECTOR_TB)
+    build = subprocess.run(
+        ["iverilog", "-g2012", "-Wall", "-o", "tb.vvp", "-s", "lock_detector_tb",
+         "lock_detector_tb.sv", *map(str, DETECTOR_SOURCES)],
+        cwd=folder, capture_output=True, text=True, timeout=60)
+    if build.returncode != 0 or build.stderr.strip():
+        pytest.fail(f"iverilog: {build.stderr.strip()}")
+
+    def run(pattern, pause=None):
+        pattern = [int(value) for value in pattern]
+        (folder / "pattern.mem").write_text("".join(f"{value:x}\n" for value in pattern))
+        arguments = [f"+length={len(pattern)}"]
+        if pause is not None:
+            assert pause % 2 == 1, "enable must change on a rising edge of clk"
+            arguments.append(f"+pause={pause}")
+        result = subprocess.run(["vvp", "-n", "tb.vvp", *arguments], cwd=folder,
+                                capture_output=True, text=True, timeout=60)
+        return parse_detector(result.stdout, result.returncode, len(pattern))
+
+    return run
+
+
+def parse_detector(text, returncode, length):
+    if returncode != 0:
+        pytest.fail(f"vvp returned {returncode}: {text.strip()[-400:]}")
+    changes = []
+    last = None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "edge" and words[2] == "locked" \
+                and words[3] in ("0", "1"):
+            changes.append((int(words[1]), int(words[3])))
+        elif len(words) == 2 and words[0] == "end":
+            last = int(words[1])
+        else:
+            pytest.fail(f"unparsed testbench line: {line!r}")
+    if last != START + length + 17:
+        pytest.fail(f"testbench ended at edge {last}, not {START + length + 17}")
+    return changes
+
+
+def edge_of(index):
+    """Reference edge at which the detector acts on the sample of pattern entry index.
+
+    The pair of cycles ending at a rising edge of clk is acted on five edges after
+    its second cycle's sample is taken.
+    """
+    return START + index + (5 if index % 2 else 6)
+
+
+def rule(pattern):
+    """Architecture rule in reference cycles: 256 clean in a row set, 4 dirty in 16 clear."""
+    changes = []
+    locked = False
+    clean = 0
+    window = []
+    for index, value in enumerate(pattern):
+        dirty = value != 0
+        window = (window + [dirty])[-16:]
+        clean = 0 if dirty else clean + 1
+        if not locked and clean >= LOCK_CYCLES:
+            locked = True
+            changes.append((edge_of(index), 1))
+        elif locked and sum(window) >= 4:
+            locked = False
+            changes.append((edge_of(index), 0))
+    return changes
+
+
+def test_rule_model_known_answers():
+    assert rule([0] * 256) == [(START + 260, 1)]
+    assert rule([0] * 255) == []
+    locked = [0] * 256 + [1, 0, 0, 1, 1, 0, 1]
+    assert rule(locked) == [(START + 260, 1), (START + 262 + 5 + 1, 0)]
+
+
+def test_lock_after_256_clean_cycles(detector):
+    assert detector([0] * 256 + [0] * 8) == [(START + 260, 1)]
+    assert detector([0] * 255 + [1] + [0] * 8) == []
+
+
+@pytest.mark.parametrize("lead", [1, 2])
+def test_255_clean_cycles_do_not_lock(detector, lead):
+    # dirty, 255 clean, dirty, 256 clean: the 256th clean cycle is entry 256 + lead + 1
+    pattern = [1] * lead + [0] * 255 + [1] + [0] * 256 + [0] * 8
+    last_clean = lead + 255 + 256
+    assert detector(pattern) == [(edge_of(last_clean), 1)]
+    assert edge_of(last_clean) == START + 518
+
+
+@pytest.mark.parametrize("phase", [0, 1])
+@pytest.mark.parametrize("value", [1, 2, 3])
+def test_dirty_in_alternate_cycles_is_seen(detector, phase, value):
+    # one parity of reference cycles is dirty: the old detector read only the other one
+    alternate = [value if index % 2 == phase else 0 for index in range(600)]
+    assert detector(alternate) == []
+    settled = [0] * 300 + alternate
+    assert detector(settled) == [(START + 260, 1), (edge_of(300 + phase + 6), 0)]
+
+
+@pytest.mark.parametrize("align", range(16))
+def test_three_dirty_in_16_keep_lock(detector, align):
+    # every window of 16 holds exactly three dirty cycles, at every position
+    period = [0] * 16
+    for place in (align, (align + 1) % 16, (align + 9) % 16):
+        period[place] = 1
+    pattern = [0] * 300 + period * 20
+    assert detector(pattern) == [(START + 260, 1)]
+
+
+@pytest.mark.parametrize("align", range(16))
+@pytest.mark.parametrize("gaps", [(1, 1, 1), (5, 5, 5), (2, 7, 6), (13, 1, 1)])
+def test_four_dirty_in_16_drop_lock(detector, align, gaps):
+    places = [300 + align]
+    for gap in gaps:
+        places.append(places[-1] + gap)
+    pattern = [0] * (places[-1] + 40)
+    for place in places:
+        pattern[place] = 1 + place % 3 // 2
+    assert detector(pattern) == [(START + 260, 1), (edge_of(places[-1]), 0)]
+
+
+@pytest.mark.parametrize("align", range(16))
+def test_four_dirty_in_17_keep_lock(detector, align):
+    places = [300 + align + offset for offset in (0, 5, 10, 16)]
+    pattern = [0] * (places[-1] + 40)
+    for place in places:
+        pattern[place] = 1
+    assert detector(pattern) == [(START + 260, 1)]
+
+
+def test_relock_counts_from_the_last_dirty_cycle(detector):
+    pattern = [0] * 300 + [1, 1, 1, 1] + [0] * 255 + [1] + [0] * 300
+    assert detector(pattern) == [(START + 260, 1), (edge_of(303), 0),
+                                 (edge_of(304 + 255 + 256), 1)]
+
+
+def test_enable_low_clears_and_restarts(detector):
+    pause = START + 300
+    assert detector([0] * 700, pause=pause) == [(START + 260, 1), (pause + 2, 0),
+                                               (pause + 4 + 260, 1)]
+
+
+@pytest.mark.parametrize("seed", range(6))
+def test_random_patterns_follow_the_rule(detector, seed):
+    generator = np.random.default_rng(seed)
+    single = generator.random(6000) < 0.004
+    bursts = np.convolve(generator.random(6000) < 0.002, np.ones(5), mode="same") > 0
+    sparse = (generator.random(6000) < 0.25) & (np.arange(6000) % 1500 > 1200)
+    pattern = np.where(single | bursts | sparse, generator.integers(1, 4, 6000), 0)
+    expected = rule(list(pattern))
+    assert len(expected) >= 4
+    assert detector(pattern) == expected

@@ -32,6 +32,12 @@ SWEEP_STEP = 0.25e6
 SWEEP_PHASES = 20
 SWEEP_LIMIT = 0.6
 
+# lock flag timing in reference cycles (doc/logic.rst, section 6)
+LOCK_CYCLES = 256
+FLAG_LATENCY = 4
+FLAG_ALIGNMENT = 1
+FLAG_MARGIN = 16
+
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -261,17 +267,23 @@ def record_flag_agreement(harness, settled, static):
         rise = math.nan
     else:
         rise = lock_rises[0]
-        before = (times < rise) & (times >= rise - 512 / harness.fref)
-        if before.sum() < 400:
-            faults.append(f"only {before.sum()} reference cycles before the flag")
+        period = 1.0 / harness.fref
+        judged = LOCK_CYCLES - FLAG_ALIGNMENT
+        before = ((times > rise - (LOCK_CYCLES + FLAG_LATENCY - 0.5) * period)
+                  & (times < rise - (FLAG_LATENCY + FLAG_ALIGNMENT - 0.5) * period))
+        if before.sum() < judged:
+            faults.append(f"only {before.sum()} of the {judged} reference cycles judged "
+                          f"before the flag")
         elif (abs(errors[before] - centre) > window).any():
             worst = abs(errors[before] - centre).max()
             faults.append(f"flag rose with {worst * 1e12:.0f} ps of phase error inside the "
-                          f"last 256 clocks, against the {window * 1e12:.0f} ps clean window")
+                          f"{judged} reference cycles judged before it, against the "
+                          f"{window * 1e12:.0f} ps clean window")
         try:
             enabled = harness.detector_enabled(rise)
             counted = rise - clean_since(times, errors, window, enabled, centre)
-            if counted > (512 + 64) / harness.fref:
+            bound = LOCK_CYCLES + FLAG_LATENCY + FLAG_ALIGNMENT + FLAG_MARGIN
+            if counted > bound * period:
                 faults.append(f"flag rose {counted / US:.2f} us after the detector could "
                               f"first count a clean sample")
         except CosimError as error:
