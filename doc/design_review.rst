@@ -31,17 +31,22 @@ below run the SystemVerilog logic in Icarus under cocotb around the edge-by-edge
      - serious
      - FCOUNT counts the 1.25 GHz node (625 counts in 0.5 us), then a three-band neighbour check.
      - Logic-bench case ``band_sweep``: 244 to 256 MHz in 0.25 MHz steps with 20 counter
-       start phases, final band error at most 0.6 step (worst 0.517 step on the tt bank). The
-       sweep stops when the band search ends, so the part of the test that asks for lock in
-       every case is not run (listed).
+       start phases, final band error at most 0.6 step (worst 0.542 step, fast bank). In every
+       search the picked band's lock voltage must stay inside the varactor range at the
+       calibration temperature and after a swing to -40 and 125 C in the model (at least 77 mV
+       to spare). The loop itself is not run to lock in each search (listed).
    * - R2
      - Lock declared on edge counts within a 19.5 MHz window, so an open loop 7 MHz off read
        locked.
      - serious
-     - Lock judged by phase from the PFD's lock-sample flip-flops.
+     - Lock judged by phase from the PFD's lock-sample flip-flops, read in every reference
+       cycle through synchronisers on both edges of clk_cfg.
      - Logic-bench cases ``loop_open`` (3.6 MHz off, locked never rose in 30 us),
-       ``vtune_clamped`` (locked fell in 0.40 us) and ``lock_flag_agrees``. The ``loop``
-       bench and the model bench's lock time judge lock by phase error, not by a flag.
+       ``vtune_clamped`` (locked fell in 0.39 us) and ``lock_flag_agrees`` (flag 1.04 us after
+       the detector could first count, against 1.11 us). ``tests/test_cosim.py`` runs the
+       detector alone in Icarus against the rule in reference cycles (256 clean set it, 4 dirty
+       in 16 clear it, at every alignment with clk_cfg). The ``loop`` bench and the model
+       bench's lock time judge lock by phase error, not by a flag.
    * - R3
      - Kvco budgeted over too narrow a vtune range, so f_c fell to 1.33 MHz after a
        temperature swing.

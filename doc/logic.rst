@@ -566,7 +566,10 @@ not transistors).
    * - band_sweep (tt, slow, fast banks)
      - pass
      - 244 to 256 MHz in 0.25 MHz steps with 20 counter start phases, 980 searches a bank,
-       worst final band error 0.517, 0.496 and 0.542 step
+       worst final band error 0.517, 0.496 and 0.542 step. The lock voltage of every picked
+       band stays at least 154, 97 and 77 mV inside the varactor range at the calibration
+       temperature and after a swing to -40 and 125 C (the loop is not run to lock in each
+       search)
    * - registers
      - pass
      - every register read after reset and in states 1 to 5

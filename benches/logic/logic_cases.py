@@ -137,9 +137,26 @@ async def band_off_bank(dut):
 # Band search over the reference range (R1)
 # ------------------------------------------------------------------------------
 
+def lock_headroom(params, band, target):
+    """Least distance of the lock voltage from the varactor's ends over the temperature range.
+
+    The loop can lock in a band only while its lock voltage stays inside the
+    varactor's range, at the calibration temperature and after a swing to
+    either end of the range. None when it leaves the range.
+    """
+    least = math.inf
+    for temp in (params.temp_cal_c, -40.0, 125.0):
+        vlock = params.lock_voltage(band, target, temp)
+        if vlock is None:
+            return None
+        least = min(least, vlock - params.vtune_min, params.vtune_max - vlock)
+    return least
+
+
 async def sweep(dut, corner):
     params = _params(corner)
     worst, misses, runs = 0.0, [], 0
+    headroom, reaches = math.inf, {}
     steps = int(round((256e6 - 244e6) / SWEEP_STEP))
     for index in range(steps + 1):
         fref = 244e6 + index * SWEEP_STEP
@@ -148,15 +165,23 @@ async def sweep(dut, corner):
             prescaler = (phase * 0.618) % 1.0
             harness, band, error = await search_once(dut, params, fref, theta, prescaler)
             distance = harness.band_error(band)
+            if (band, fref) not in reaches:
+                reaches[band, fref] = lock_headroom(params, band, params.ndiv * fref)
+            reach = reaches[band, fref]
             runs += 1
             if abs(distance) > abs(worst):
                 worst = distance
-            if abs(distance) > SWEEP_LIMIT or error:
+            if reach is not None:
+                headroom = min(headroom, reach)
+            if abs(distance) > SWEEP_LIMIT or error or reach is None:
                 misses.append(f"{fref / 1e6:.2f} MHz phase {phase}: band {band}, "
-                              f"{distance:+.2f} step, band_error {error}")
-    detail = f"{runs} searches, worst {worst:+.3f} step"
+                              f"{distance:+.2f} step, band_error {error}, "
+                              f"lock voltage {'out of range' if reach is None else 'in range'}")
+    detail = (f"{runs} searches, worst {worst:+.3f} step, lock voltage at least "
+              f"{headroom * 1e3:.0f} mV inside the varactor range from -40 to 125 C")
     if misses:
-        detail += f"; {len(misses)} beyond {SWEEP_LIMIT} step, first: {misses[0]}"
+        detail += (f"; {len(misses)} missed (beyond {SWEEP_LIMIT} step, band_error or lock "
+                   f"voltage out of range), first: {misses[0]}")
     record(f"band_sweep_{corner}", not misses, f"worst_step={abs(worst):.3f}", detail)
 
 
