@@ -272,12 +272,12 @@ loop. Its findings are kept below.
        and ten transistor cycles.
      - ``loop`` bench prints its run, MOSFET count, points, CPU seconds and ms a point, and
        ``.ci/run`` prints every bench's wall time. The core holds 272 MOSFETs, and the whole
-       deck at tt locked in both clean-clone ``.ci/run``\ s recorded in the README (177,507
-       points). With the model bench, the logic bench and their faults added, the second run
-       took about 130 minutes, over the 100 allowed, so the whole deck now stops 220 cycles
-       after the step (144,910 points, the same lock figures within 0.5 ps), and the filter
-       fault reruns the model bench at tt alone. *Open* until a clean-clone run shows the
-       time.
+       deck at tt locked in every clean-clone ``.ci/run`` recorded in the README. The whole
+       deck now stops 220 cycles after the step (144,907 points in run C), and the filter
+       fault reruns the model bench at tt alone. Run C took 105 minutes with two whole-deck
+       runs outside CI beside it at the lowest priority; the workplace's CI ran the previous
+       commit in 5,555 s. *Open* until a clean-clone run without other load shows the time
+       under 100 minutes with margin.
    * - G2
      - Band steps of 28 to 33 MHz leave 2.95 steps of varactor range, and a 0.5 us count in the
        neighbour check can leave 0.85 step.

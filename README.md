@@ -41,14 +41,15 @@ Every figure below is from the schematic netlists (with estimated wire loads), n
 extracted layout. Figures of the model bench and the logic bench come from the model with
 parameters taken from schematic runs, and say so. Each names the run that made it.
 
-The sign-off figures are from two clean-clone `.ci/run`s of 20 December 2026 (`signoff run
-signoff/pll.toml`, empty HOME, 8 cores). Run B, of commit 5b53cf3 with the logic and the model,
-gives every figure below unless a figure names run A, the run before the logic and the model
-were added, of the same circuits. The block figures are from the block benches.
+The sign-off figures are from a clean-clone `.ci/run` of 21 December 2026 (run C, commit
+4b8cb0d, `signoff run signoff/pll.toml`, empty HOME, 8 cores), which ended SIGNOFF OPEN with every
+failure in `signoff/pending`. A figure that names run B comes from the clean-clone run of 20
+December (commit 5b53cf3), before the whole deck was cut to 220 cycles. The block figures are
+from the block benches.
 
 ### 2.1 Sign-off rows
 
-The following table gives every row of this configuration at each corner, from run B
+The following table gives every row of this configuration at each corner, from run C
 (schematic; model rows from the model). Rows of the
 logic's flow and the drawn doubler have no bench yet, and they and every missed row stand in
 `signoff/pending`.
@@ -61,24 +62,24 @@ logic's flow and the drawn doubler have no bench yet, and they and every missed 
 | subharmonic | doubler.subharmonic_dbc | - | - | - | at most -35 dBc |
 | subharmonic_stretch | doubler.subharmonic_dbc | - | - | - | at most -45 dBc (stretch) |
 | ref_spur | pump.ref_spur_dbc | -74.17 | -66.56 | -74.35 | at most -38 dBc |
-| jitter | model.jitter_ps | 0.1843 | 0.2196 | 0.1617 | at most 1.5 ps rms |
-| jitter_stretch | model.jitter_ps | 0.1843 | 0.2196 | 0.1617 | at most 1.0 ps rms (stretch) |
-| jitter_bypass | model.jitter_bypass_ps | 0.1838 | 0.2187 | 0.161 | at most 1.5 ps rms |
+| jitter | model.jitter_ps | 0.1541 | 0.2138 | 0.1282 | at most 1.5 ps rms |
+| jitter_stretch | model.jitter_ps | 0.1541 | 0.2138 | 0.1282 | at most 1.0 ps rms (stretch) |
+| jitter_bypass | model.jitter_bypass_ps | 0.1535 | 0.2128 | 0.1274 | at most 1.5 ps rms |
 | bandwidth_min | model.bw_min_mhz | 2.196 | 2.312 | 2.09 | at least 1.5 MHz |
 | bandwidth_max | model.bw_max_mhz | 2.386 | 2.474 | 2.113 | at most 2.5 MHz |
 | phase_margin | model.pm_min_deg | 60.04 | 60.6 | 60.39 | at least 55 deg |
 | lock_time | model.lock_us | 18.66 | 18.66 | 18.66 | at most 30 us |
 | lock_time_bypass | model.lock_bypass_us | 16.914 | 16.914 | 16.914 | at most 30 us |
 | settle_lock | model.settle_locked | 1 | 1 | 1 | at least 1 |
-| model_agreement | model.settle_error_pct | 13.81 | 7.15 | 33.24 | at most 20 % of the step |
+| model_agreement | model.settle_error_pct | 2.92 | 2.94 | 5.71 | at most 20 % of the step |
 | lock_typical | loop.locked | 1 | - | - | at least 1 at tt |
 | lock_corners | loop.locked | 1 | 1 | 1 | at least 1 |
-| model_vs_transistors | loop.step_error_pct | 7.43 | - | - | at most 20 % of the step |
-| count | cycles.count | (20) | (20) | 20 | exactly 20 |
-| correction_sign | cycles.sign_ok | (1) | (1) | 1 | at least 1 |
-| power | cycles.power_mw | (31.10) | - | 38.12 | at most 34.5 mW at tt |
-| power_bypass | cycles.power_bypass_mw | (24.41) | - | 30.13 | at most 34.5 mW at tt |
-| logic_bench | logic.failures | 1 | - | - | at most 0 at tt |
+| model_vs_transistors | loop.step_error_pct | 5.94 | - | - | at most 20 % of the step |
+| count | cycles.count | 20 | 20 | 20 | exactly 20 |
+| correction_sign | cycles.sign_ok | 1 | 1 | 1 | at least 1 |
+| power | cycles.power_mw | 31.103 | - | - | at most 34.5 mW at tt |
+| power_bypass | cycles.power_bypass_mw | 24.406 | - | - | at most 34.5 mW at tt |
+| logic_bench | logic.failures | 0 | - | - | at most 0 at tt |
 | logic_cases | logic.cases | 17 | - | - | at least 8 at tt |
 | logic_reset | logic.reset_unknowns | 0 | - | - | at most 0 at tt |
 | flow_violations | flow.route_violations | - | - | - | at most 0 at tt |
@@ -100,11 +101,9 @@ logic's flow and the drawn doubler have no bench yet, and they and every missed 
 | pump_release_step | pump.release_step_mv | 1.543 | 1.812 | 2.926 | at most 5 mV |
 | logic_calibration | logic.calibration_failures | 0 | - | - | at most 0 at tt |
 
-In that run the cycles bench reached its time limit of 40 minutes at tt and slow, with more
-benches beside it than before, and printed nothing there (its limit is now 60 minutes). The
-figures in brackets are from run A, of the same circuits and the same bench, which also gave 25.64 and 19.98 mW at slow. The power rows bind at tt only. The
-step comparison model_vs_transistors is printed at tt only, where the whole deck runs (listed
-for slow and fast). The pump's reference spur is -74 dBc at tt with 335 uV of 250 MHz on vtune. The project rows
+The power rows bind at tt only; the cycles bench also gives 38.12 mW (30.13 mW in bypass) at
+fast. The step comparison model_vs_transistors is printed at tt only, where the whole deck runs
+(listed for slow and fast). The pump's reference spur is -74 dBc at tt with 335 uV of 250 MHz on vtune. The project rows
 after `power_bypass` hold design review findings R5, R7, R8, F2 and F3. The outbuf bench also
 gives 363, 354 and 367 mV peak differential at 10 GHz into 200 fF per side (tt, slow, fast),
 and the vco bench a drift of -23 to -26 ppm/K from -40 to 125 C at tt, which the varactor covers
@@ -123,29 +122,27 @@ the feedback by 50 ps. Lock is judged by the criterion of Architecture §6: no c
 oscillator cycles in every feedback period, and a drift of the phase error below 2 ps over the
 last 100 reference cycles.
 
-The following table gives the figures of the whole deck at tt (`loop` bench of run B,
-schematic). That run stopped the deck 270 reference cycles after
-the step. The committed bench stops it after 220, to shorten the run; the deck is deterministic,
-so its figures are those of the same waveform cut at 220 cycles and judged by the same code,
-given in the second column.
+The following table gives the figures of the whole deck at tt from the `loop` bench of run C
+(schematic), which stops the deck 220 reference cycles after the step, beside those of run B,
+which stopped it after 270.
 
-| Figure                                   | 270 cycles (run)     | 220 cycles (same run, cut) |
-|------------------------------------------|----------------------|----------------------------|
-| band, vpreset, lock voltage              | 15, 0.450 V, 0.469 V | same                       |
-| Kvco at the lock voltage                 | 143.7 MHz/V          | same                       |
-| oscillator over 20 ns before the loop acts | 5.00033 GHz, against 5.00000 GHz | same       |
-| locked                                   | 1                    | 1                          |
-| static phase error                       | -27.4 ps             | -27.9 ps                   |
-| drift of the phase error, last 100 cycles | 0.64 ps             | 1.13 ps                    |
-| settled within 2 ps of the static error  | 0.372 us after the step | same                    |
-| cycle slips                              | 0                    | 0                          |
-| model against the deck (step_error_pct)  | 7.43 %               | 5.94 %                     |
-| time points                              | 177,507              | 144,910                    |
+| Figure                                     | run C, 220 cycles                | run B, 270 cycles     |
+|--------------------------------------------|----------------------------------|-----------------------|
+| band, vpreset, lock voltage                | 15, 0.450 V, 0.469 V             | same                  |
+| Kvco at the lock voltage                   | 143.7 MHz/V                      | same                  |
+| oscillator over 20 ns before the loop acts | 5.00033 GHz, against 5.00000 GHz | same                  |
+| locked                                     | 1                                | 1                     |
+| static phase error                         | -27.9 ps                         | -27.4 ps              |
+| drift of the phase error, last 100 cycles  | 1.13 ps                          | 0.64 ps               |
+| settled within 2 ps of the static error    | 0.332 us after the step          | 0.372 us              |
+| cycle slips                                | 0                                | 0                     |
+| model against the deck (step_error_pct)    | 5.94 %                           | 7.43 %                |
+| time points, ms a point                    | 144,907, 24.0 ms                 | 177,507, 24.7 ms      |
 
-The model's settled error is -10.5 ps against the deck's -27.4 ps, so the step comparison takes
+The model's settled error is -11.7 ps against the deck's -27.9 ps, so the step comparison takes
 each response about its own settled error (section 2.3); the step reaches the PFD as 29.8 ps,
-57 ps from the deck's settled error, because the reference's inverter delays the reference edge
-(listed).
+57.6 ps from the deck's settled error, because the reference's inverter delays the reference
+edge (listed).
 
 The static error of about -27 ps agrees with the pump's net charge at zero phase error in the cp
 block bench (-17.7 fC a cycle at 0.45 V, which 600 uA cancels in 29.5 ps). The lock
@@ -168,8 +165,8 @@ The following table gives the loop bench at slow and fast from the same `.ci/run
 | band, vpreset, lock voltage              | 9, 0.457 V, 0.522 V | 23, 0.443 V, 0.560 V |
 | Kvco at the lock voltage                 | 174.3 MHz/V   | 159.1 MHz/V   |
 | tuning-node capacitance, divider delay   | 4.33 pF, 37 ps | 5.04 pF, 182 ps |
-| settling run: locked, drift              | 1, 1.51 ps    | 1, 0.58 ps    |
-| settling run: static error, settled in   | -26.8 ps, 0.58 us | 10.5 ps, 0.43 us |
+| settling run: locked, drift              | 1, 1.10 ps    | 1, 0.63 ps    |
+| settling run: static error, settled in   | -26.2 ps, 0.49 us | 10.8 ps, 0.34 us |
 | ten transistor cycles: count, sign       | 20, 1         | 20, 1         |
 | locked                                   | 1             | 1             |
 
@@ -180,7 +177,9 @@ points, 24.8 ms a point with other runs beside it). It started from the lock vol
 first, unrefined estimate, which at slow equals the refined one within 1 mV. At fast the deck
 was run twice outside CI, once stopped by hand to leave the cores to CI and once stopped by the
 bench's 100-minute limit at 1.044 us of its 1.09 us (with a `.ci/run` beside it), so the whole
-deck at fast has no result yet.
+deck at fast has no result yet. A third attempt at both corners (220 cycles) was started beside
+run C at the lowest priority and was stopped by the bench's 110-minute limit at 0.45 us (slow)
+and 0.41 us (fast), so it gave no result either.
 
 ### 2.3 Model
 
@@ -192,7 +191,7 @@ makes at each corner through the sign-off header and netlist: the bank and tunin
 oscillator runs at the deck's step, the drift from runs at -40 and 125 C, the pump's charge per
 phase error and the PFD's minimum pulse from the phase subckt, the filter's values from the
 netlist, the tuning-node admittance from an AC run of the vco, and the divider's delay. The
-following table gives the model bench at each corner (run B, model with schematic
+following table gives the model bench at each corner (run C, model with schematic
 parameters; jitter is an estimate).
 
 | Figure                                         | tt            | slow          | fast          |
@@ -203,36 +202,45 @@ parameters; jitter is an estimate).
 | bandwidth (open-loop unity gain), least / greatest | 2.196 / 2.386 MHz | 2.312 / 2.474 MHz | 2.090 / 2.113 MHz |
 | phase margin, least                            | 60.0 deg      | 60.6 deg      | 60.4 deg      |
 | closed-loop -3 dB point at the lock voltage    | 3.51 MHz      | 3.72 MHz      | 3.16 MHz      |
-| settling run: locked, static error             | 1, +0.50 ps   | 1, -26.8 ps   | 1, +10.5 ps   |
-| model against the settling run                 | 13.8 %        | 7.2 %         | 33.2 %        |
+| settling run: locked, static error             | 1, +0.89 ps   | 1, -26.2 ps   | 1, +10.8 ps   |
+| model against the settling run                 | 2.9 %         | 2.9 %         | 5.7 %         |
 | lock time from reset, doubled / bypass         | 18.66 / 16.91 us | 18.66 / 16.91 us | 18.66 / 16.91 us |
-| jitter, 10 kHz to 100 MHz, doubled / bypass (estimate) | 0.184 / 0.184 ps | 0.220 / 0.219 ps | 0.162 / 0.161 ps |
+| jitter, 10 kHz to 100 MHz, doubled / bypass (estimate) | 0.154 / 0.154 ps | 0.214 / 0.213 ps | 0.128 / 0.127 ps |
 
 The step comparison takes each response about its own settled phase error, so that a static
-offset of pump and PFD is not counted as loop dynamics; both settled errors are printed. At fast
-the settling run's step reaches the PFD as 30 ps against a settled error of +10.5 ps, a response
-of only 20 ps, and the model misses the specification's 20% there (listed in
-`signoff/pending`). The lock time comes from the logic running in Icarus under cocotb around the
+offset of pump and PFD is not counted as loop dynamics; both settled errors are printed. The
+model of the settling run takes that run's own oscillator (the Verilog-A model, linear at the
+lock search's gain, loading vtune with the fitted capacitance) and starts at the run's measured
+tuning offset at the step, so that both answer the same phase step and no frequency step. The
+oscillator model's frequency is calibrated by a short run of the settling deck itself with the
+PFD held in reset. The bench's tuning curve is a cubic through ten oscillator runs, which
+smooths the ripple of the staggered varactor slices: at fast it gives 127 MHz/V at the lock
+voltage against 142 MHz/V from a local fit of the same runs, so the bandwidth at fast reads
+about 10% low (listed). The lock time comes from the logic running in Icarus under cocotb around the
 model, at 244, 250 and 256 MHz, and is judged by the model's phase error (within 10 ps of its
 settled value for 100 reference cycles) and by the sequence having finished its calibrations,
 whichever is later. The sequence, not the loop, sets it, so it is the same at every corner. The
 jitter estimate applies the model's loop to the pump's and the filter's .noise, the crystal
 reference's profile, the oscillator's impulse sensitivity from 20 charge kicks with the tank's
-device noise, and the additive noise of the output stages; the divider's edge jitter is a
-stated 50 fs. At tt the pump gives 130 fs and the oscillator 121 fs of it. The phase noise by
-source is plotted in `doc/img/phase_noise.png` (a run of the same budget at tt with a linear
-type-II loop of the drawn filter values, before the model's loop was wired in).
+device noise, and the additive noise of the output stages. The divider's edge jitter at fb comes
+from .noise runs at the instant of each edge that times fb, divided by that edge's slew in a
+transient of the divider (392 fs at fb at tt, 700 fs at slow and 241 fs at fast, estimates from
+runs of the noise budget alone). The pump's slow noise is counted at the square of its
+on-fraction and its wideband floor at the on-fraction. The phase noise by source is plotted in
+`doc/img/phase_noise.png` (a run of the noise budget alone at tt with the model's loop).
 
 ### 2.4 Logic
 
 The logic (`rtl/`, described in `doc/logic.rst`) holds the start-up sequencer, the band search
 with its neighbour check, the two offset calibrations and the quadrature trim, lock detection by
-phase, the reference watchdog and the registers. Yosys synthesises it to 1,330 generic cells, 188
-of them flip-flops. The Icarus reset test reads no unknown output bit after reset, with or
-without the reference running. The logic bench (`benches/logic.py`) runs 17 cases around the
-model, listed in `doc/logic.rst`, and 16 pass in run B. The case that
-misses, lock_flag_agrees, finds the locked flag 2.56 us after the model's phase error entered
-the lock samples' clean window, against 2.30 us (listed).
+phase, the reference watchdog and the registers. The lock detector reads the PFD's lock samples
+in every reference cycle, through synchronisers on both edges of the halved reference clock.
+Yosys synthesises the logic to 1,307 generic cells, 204 of them flip-flops. The Icarus reset
+test reads no unknown output bit after reset, with or without the reference running. The logic
+bench (`benches/logic.py`) runs 17 cases around the model, listed in `doc/logic.rst`, and
+all 17 pass in run C. The locked flag rises 1.04 us after the detector can first count a clean
+sample, against a bound of 1.11 us, and the band sweep finds every picked band's lock voltage at
+least 77 mV inside the varactor range from -40 to 125 C (model).
 
 ### 2.5 Blocks
 
@@ -268,27 +276,27 @@ time point with one run alone and more with eight runs side by side. The core ho
 (`python3 ../shared/tools/mosfet_count.py` and the loop bench's `mosfets`). The following table
 gives the figures of the sign-off run named in section 2.
 
-| Bench or run                      | ms a point, tt | Time points           | Wall time in run B, tt / slow / fast     |
+| Bench or run                      | ms a point, tt | Time points           | Wall time in run C, tt / slow / fast     |
 |-----------------------------------|----------------|-----------------------|------------------------------------------|
-| loop, whole deck at tt            | 24.7           | 177,507               | 4,793 s with its band search and model runs |
-| loop, settling run at slow, fast  | 7.0, 6.1       | 188,339, 187,758      | 3,258 / 3,546 s with ten transistor cycles |
-| model (block runs, settling run, lock time, noise) | 7.3 (settling run) | 187,092 (settling run) | 2,865 / 2,937 / 3,139 s |
-| cycles (eight whole-core runs)    | 34.4 (fast)    | about 15,000 a run    | stopped at 2,400 / 2,400 s, 2,125 s      |
-| pump                              |                | about 12,000 a run    | 582 / 508 / 888 s                        |
-| vco                               |                | about 110,000         | 345 / 381 / 392 s                        |
-| devices                           |                | 2,400 a run           | 160 / 156 / 179 s                        |
-| logic (no corner)                 |                |                       | 451 s                                    |
+| loop, whole deck at tt            | 24.0           | 144,907               | 3,845 s with its band search and model runs |
+| loop, settling run at slow, fast  | 6.8, 6.1       | 188,260, 187,782      | 3,214 / 3,534 s with ten transistor cycles |
+| model (block runs, settling run, lock time, noise) | 6.7 (settling run) | 187,228 (settling run) | 2,651 / 2,711 / 3,090 s |
+| cycles (eight whole-core runs)    | 57.8           | about 15,000 a run    | 2,532 / 2,602 / 2,295 s                  |
+| pump                              |                | about 12,000 a run    | 461 / 410 / 651 s                        |
+| vco                               |                | about 110,000         | 320 / 369 / 377 s                        |
+| devices                           |                | 2,400 a run           | 167 / 142 / 187 s                        |
+| logic (no corner)                 |                |                       | 448 s                                    |
 
-Run B took about 130 minutes on 8 cores, with up to about 20 runs side by side in its first
-hour: 88 minutes to the end of the benches, which the whole deck at tt sets, and about 40
-minutes for the planted faults, because the filter fault reran the model bench at all three
-corners, two at a time. That is over the 100 minutes allowed. The whole deck therefore now stops
-220 cycles after the step (144,910 points, about 18% fewer), and the filter fault is aimed at a
-project row that holds the least bandwidth at tt alone (bandwidth_typical; the locked
-bandwidth_min still holds every corner), so that it reruns the model bench once. Neither change
-has been through a whole `.ci/run` yet. Every
-run of the command benches other than the whole deck starts at a lower priority, so that the
-whole deck keeps a core; it ran at 24.7 ms a point against about 15 ms alone.
+Run C took 6,326 s (105 minutes) on 8 cores: 96 s of set-up, build and pytest, 4,947 s of
+benches and 1,282 s of planted faults. Two whole-deck runs outside CI (section 2.2) ran beside
+it for its first 80 minutes at the lowest priority, which the run's own count of about 20
+processes on 8 cores left some share. The sign-off command starts the benches in the order of
+the specification's rows, eight at a time, so the cycles bench at fast started only when the
+model bench at tt ended and finished 12 minutes after the whole deck. The benches' wall times
+add up to 8.5 hours, so with eight at a time the run is bound by its slots as much as by the
+whole deck, and the margin to 100 minutes is small. The run of the previous commit by the
+workplace's CI took 5,555 s. Every run of the command benches other than the whole deck starts at a
+lower priority, so that the whole deck keeps a core.
 
 ## 4. Tools
 

@@ -24,3 +24,8 @@ signoff/pll.toml loop --corner fast`), with a clean-clone `.ci/run` beside it fo
 20 minutes. The bench's limit of 100 minutes stopped it at 1.044 us of its 1.09 us, so it has
 no result either. The whole deck now stops 220 cycles after the step instead of 270, which cuts
 its points by about 18%.
+
+Both corners were started again at 220 cycles with `make lock-corners`, and ran for their first
+30 minutes alone and then beside a clean-clone `.ci/run` (run C) at the lowest priority. The
+bench's limit of 110 minutes stopped them at about 0.45 us (slow) and 0.41 us (fast) of about
+0.91 us, so neither has a result. They need a machine without other runs.
