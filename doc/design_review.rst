@@ -274,7 +274,8 @@ loop. Its findings are kept below.
        ``.ci/run`` prints every bench's wall time. The core holds 272 MOSFETs, and the whole
        deck at tt locked in every clean-clone ``.ci/run`` recorded in the README. The whole
        deck now stops 220 cycles after the step (144,907 points in run C), and the filter
-       fault reruns the model bench at tt alone. Run C took 105 minutes with two whole-deck
+       fault reruns only the model bench's block runs and loop figures at tt (the ``loopgain``
+       bench, added after run C, about 13 minutes). Run C took 105 minutes with two whole-deck
        runs outside CI beside it at the lowest priority; the workplace's CI ran the previous
        commit in 5,555 s. *Open* until a clean-clone run without other load shows the time
        under 100 minutes with margin.

@@ -100,8 +100,12 @@ logic's flow and the drawn doubler have no bench yet, and they and every missed 
 | pump_sign | pump.sign_ok | 1 | 1 | 1 | at least 1 |
 | pump_release_step | pump.release_step_mv | 1.543 | 1.812 | 2.926 | at most 5 mV |
 | logic_calibration | logic.calibration_failures | 0 | - | - | at most 0 at tt |
+| bandwidth_typical | loopgain.bw_min_mhz | 2.196 | - | - | at least 1.5 MHz at tt |
 
-The power rows bind at tt only; the cycles bench also gives 38.12 mW (30.13 mW in bypass) at
+The row bandwidth_typical is the target of the planted filter fault. In run C it read the
+model bench's figure; it now reads the `loopgain` bench, which makes the model bench's block
+runs and loop figures alone, so that the fault reruns a short bench, and which gave the same
+2.196 MHz at tt in a run of that bench alone (13.5 minutes). The power rows bind at tt only; the cycles bench also gives 38.12 mW (30.13 mW in bypass) at
 fast. The step comparison model_vs_transistors is printed at tt only, where the whole deck runs
 (listed for slow and fast). The pump's reference spur is -74 dBc at tt with 335 uV of 250 MHz on vtune. The project rows
 after `power_bypass` hold design review findings R5, R7, R8, F2 and F3. The outbuf bench also
@@ -286,9 +290,12 @@ gives the figures of the sign-off run named in section 2.
 | vco                               |                | about 110,000         | 320 / 369 / 377 s                        |
 | devices                           |                | 2,400 a run           | 167 / 142 / 187 s                        |
 | logic (no corner)                 |                |                       | 448 s                                    |
+| loopgain (tt only, after run C)   |                |                       | 809 s alone (`signoff sim`)              |
 
 Run C took 6,326 s (105 minutes) on 8 cores: 96 s of set-up, build and pytest, 4,947 s of
-benches and 1,282 s of planted faults. Two whole-deck runs outside CI (section 2.2) ran beside
+benches and 1,282 s of planted faults, of which the filter fault's rerun of the whole model bench took
+21 minutes (it now reruns the loopgain bench, which took 13 minutes under `signoff run --only
+faults`). Two whole-deck runs outside CI (section 2.2) ran beside
 it for its first 80 minutes at the lowest priority, which the run's own count of about 20
 processes on 8 cores left some share. The sign-off command starts the benches in the order of
 the specification's rows, eight at a time, so the cycles bench at fast started only when the
