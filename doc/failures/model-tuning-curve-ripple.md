@@ -17,8 +17,8 @@ frequency falls by about 0.5 MHz over 10 ns in the same way for every tuning vol
 differences between runs hold and the ripple is the varactor's, not the measurement's. A local
 quadratic through the runs within 70 mV of the lock voltage gives 142.0 MHz/V at fast (2.24 MHz
 of bandwidth at the lock voltage, against 2.03 MHz from the cubic) and 173.6 MHz/V at slow (2.43
-against 2.33 MHz). These figures are from the model bench's runs of run C's commit, worked by
-hand with the model's open loop.
+against 2.33 MHz). These figures come from the oscillator runs of a run of the model bench by
+hand on the same circuits, worked with the model's open loop.
 
 ## 3. Fix
 
