@@ -29,3 +29,7 @@ Both corners were started again at 220 cycles with `make lock-corners`, and ran 
 30 minutes alone and then beside a clean-clone `.ci/run` (run C) at the lowest priority. The
 bench's limit of 110 minutes stopped them at about 0.45 us (slow) and 0.41 us (fast) of about
 0.91 us, so neither has a result. They need a machine without other runs.
+
+A further start of both corners side by side with nothing else running advanced about 15 ns of
+simulated time a minute at slow and 12 ns a minute at fast, so each needs about 60 and 75
+minutes for its 0.91 us. It was stopped at 0.22 us and 0.15 us to free the machine.
