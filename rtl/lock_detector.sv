@@ -22,7 +22,7 @@ module lock_detector (
     assign dirty = dirty_ref | dirty_fb;
 
     synchroniser         rise_sync (.clk, .rst_n, .d(dirty), .q(older));
-    synchroniser_falling fall_sync (.clk, .rst_n, .d(dirty), .q(newer));
+    synchroniser         fall_sync (.clk(~clk), .rst_n, .d(dirty), .q(newer));
 
     // ---------------------------------------------------------------- start
     // The count starts two clocks after enable, when the synchronisers first hold samples

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// synchroniser.sv    Two-flop synchronisers for one bit
+// synchroniser.sv    Two-flop synchroniser for one bit
 // ------------------------------------------------------------------------------
 
 `timescale 1ps/1ps
@@ -14,30 +14,6 @@ module synchroniser (
     logic meta;
 
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) begin
-            meta <= 1'b0;
-            q    <= 1'b0;
-        end else begin
-            meta <= d;
-            q    <= meta;
-        end
-
-endmodule
-
-// ------------------------------------------------------------------------------
-// Falling-edge variant
-// ------------------------------------------------------------------------------
-
-module synchroniser_falling (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic d,
-    output logic q
-);
-
-    logic meta;
-
-    always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) begin
             meta <= 1'b0;
             q    <= 1'b0;

@@ -220,7 +220,8 @@ oscillator model's frequency is calibrated by a short run of the settling deck i
 PFD held in reset. The bench's tuning curve is a cubic through ten oscillator runs, which
 smooths the ripple of the staggered varactor slices: at fast it gives 127 MHz/V at the lock
 voltage against 142 MHz/V from a local fit of the same runs, so the bandwidth at fast reads
-about 10% low (listed). The lock time comes from the logic running in Icarus under cocotb around the
+about 10% low (model, worked by hand from the model bench's oscillator runs on the schematic;
+listed). The lock time comes from the logic running in Icarus under cocotb around the
 model, at 244, 250 and 256 MHz, and is judged by the model's phase error (within 10 ps of its
 settled value for 100 reference cycles) and by the sequence having finished its calibrations,
 whichever is later. The sequence, not the loop, sets it, so it is the same at every corner. The

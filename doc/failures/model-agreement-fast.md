@@ -12,7 +12,7 @@ The model of the settling run used the model's own tuning curve, a cubic over th
 
 The settling run also began 2.1 mV of vtune above the point where it settled (about 60 ppm of frequency), so it answered a frequency step as well as the phase step, and the model, started at its own lock voltage, did not. The cause is in doc/failures/model-settling-start-frequency.md.
 
-The pump's net charge against the skew at the PFD's inputs was run at fast for the record (behavioural feedback driver, 10 skews from -67 to +53 ps). Its slope rises smoothly from 617 uA on the lead side to 905 uA on the lag side, and is 880 to 905 uA where the run settles, against the model's 854 uA. That is 3 to 6%, a small part of the difference, and no dead zone shows.
+The pump's net charge against the skew at the PFD's inputs was run at fast (behavioural feedback driver, 10 skews from -67 to +53 ps). Its slope rises smoothly from 617 uA where the reference is early to 905 uA where it is late, and is 880 to 905 uA where the run settles, against the model's 854 uA. That is 3 to 6%, a small part of the difference, and no dead zone shows.
 
 ## 3. Fix
 
