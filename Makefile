@@ -13,6 +13,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 VAMODELS := $(basename $(notdir $(wildcard va/*.va)))
 OSDI     := $(VAMODELS:%=build/osdi/%.osdi)
 
+# numpy's OpenBLAS and OpenMP spin a thread per core unless told otherwise
+export OPENBLAS_NUM_THREADS := 1
+export OMP_NUM_THREADS      := 1
+
 .PHONY: all netlists osdi rtl venv test lock lock-corners noise clean
 .SECONDARY:
 

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# loop.py    Closed loop from preset codes and a phase error
+# loop.py    Closed loop on transistors, settling run and ten cycles
 # ------------------------------------------------------------------------------
 
 import os
@@ -11,13 +11,17 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from windoubler import blocks, core, cycles, devices, measure, model, spicerun, tune  # noqa: E402
 from windoubler.settle import (FIND_AFTER, PHASE_STEP, RELEASE_BEFORE, TARGET,  # noqa: E402
-                               edges, first_feedback, lock_figures, run_settling)
+                               edges, first_feedback, lock_figures, run_model, run_settling)
 
 START_WINDOW = 20e-9
 
 # The whole deck settles within 100 cycles of the step at tt, so 220 cycles
-# leave the lock check's last 100 well after it; the settling run keeps its own.
+# leave the lock check's last 100 well after it. At slow and fast the whole
+# deck in CI covers the first 80 cycles, for the step comparison alone, and
+# make lock-corners runs the full length.
 WHOLE_DECK_CYCLES = 220
+STEP_CYCLES = 80
+STEP_WINDOW = 20
 
 VECTORS = ["v(ref)", "v(xcore.fb)", "v(xcore.xosc.lp)", "v(xcore.xosc.ln)",
            "v(xcore.vtune)", "i(vcc)", "i(vdd)"]
@@ -39,20 +43,24 @@ def whole_deck(title, includes, lock, mode, first_edge, release, stop, finish):
     return "\n".join(lines)
 
 
-def run_whole(run_dir, env, includes, lock, vdd):
+def run_whole(run_dir, env, includes, lock, vdd, cycles_after, niceness):
     find = ["let tfb = 0", f"meas tran tfb when v(xcore.fb)=v(vhalf) rise=1 td={FIND_AFTER:.3e}"]
-    first = first_feedback(run_dir, env, "first", whole_deck(
-        "whole loop, first feedback edge", includes, lock, 1, 1.0, 1.0, FIND_AFTER + 6e-9, find))
+    spicerun.run(run_dir, env, {"first": whole_deck(
+        "whole loop, first feedback edge", includes, lock, 1, 1.0, 1.0, FIND_AFTER + 6e-9,
+        find)}, niceness)
+    first = spicerun.measured((run_dir / "first.log").read_text(), "tfb")
 
     start = first - PHASE_STEP
-    stop = start + WHOLE_DECK_CYCLES * core.REFERENCE_PERIOD
+    stop = start + cycles_after * core.REFERENCE_PERIOD
     spicerun.run(run_dir, env, {"loop": whole_deck(
         "whole loop from a phase step", includes, lock, 1, start, start - RELEASE_BEFORE, stop,
-        ["wrdata loop.txt " + " ".join(VECTORS)])})
+        ["wrdata loop.txt " + " ".join(VECTORS)])}, niceness)
 
     data = measure.read_wrdata(run_dir / "loop.txt", VECTORS)
-    result, osc = lock_figures(data, "xcore.", "xcore.xosc.", start, vdd)
-    result["ref"], result["fb"], _ = edges(data, "xcore.", "xcore.xosc.", start, vdd)
+    result = {}
+    if cycles_after >= WHOLE_DECK_CYCLES:
+        result, _ = lock_figures(data, "xcore.", "xcore.xosc.", start, vdd)
+    result["ref"], result["fb"], osc = edges(data, "xcore.", "xcore.xosc.", start, vdd)
 
     # free-running frequency before the loop acts
     early = osc[(osc >= start - START_WINDOW) & (osc < start)]
@@ -62,6 +70,29 @@ def run_whole(run_dir, env, includes, lock, vdd):
     result["vtune_final"] = float(data["v(xcore.vtune)"][-1])
     result["cpu"] = spicerun.cpu((run_dir / "loop.log").read_text(errors="replace"))
     return result
+
+
+# ---------------------------------------------------------------- settling run
+# The settling run's feedback comes from the behavioural divider's sharp edge,
+# which moves the PFD's static error by about 9 ps at tt, so the model of that
+# run takes its PFD and pump figures with the same driver, the run's own
+# linear oscillator, and the run's tuning offset at the step.
+
+def settling(run_dir, env, includes, found, vdd):
+    settled = run_settling(run_dir, env, includes, found.lock, found.fit, vdd)
+    same, phase = blocks.with_driver(run_dir, env, includes, found, vdd, "behavioural")
+    same = run_model(same, found.lock, found.fit)
+    error, run, _, static = model.compare_step(settled["ref"], settled["fb"], same,
+                                               found.lock.band,
+                                               tuning_offset=settled["tuning_offset"])
+    return settled, same, phase, error, run, static
+
+
+# ---------------------------------------------------------------- ten transistor cycles
+
+def ten_cycles(run_dir, env, includes, lock, vdd, vcc):
+    return {mode: cycles.run_mode(run_dir, env, includes, lock.band, lock.vpreset, mode, vdd,
+                                  vcc)[1] for mode in (1, 0)}
 
 
 # ---------------------------------------------------------------- bench
@@ -74,76 +105,127 @@ def print_lock(prefix, result):
     print(f"{prefix}slips = {result['slips']}")
 
 
+def print_settling(settled, same, phase, error, run, static):
+    seconds, points = settled["cpu"]
+    print("loop: settle_* from the settling run (Verilog-A oscillator, XSPICE divider, "
+          "transistor bias, PFD, pump and filter); settle_error_pct against the model with "
+          "PFD and pump figures taken with the divider's output stage and the run's own "
+          "oscillator, started at the run's tuning offset", file=sys.stderr)
+    print_lock("settle_", settled)
+    print(f"settle_step_ps = {run[0] * 1e12:.2f}")
+    print(f"settle_f_start_ghz = {settled['f_start'] / 1e9:.6f}")
+    print(f"settle_model_f0_ghz = {settled['f0'] / 1e9:.5f}")
+    print(f"settle_tuning_offset_mv = {settled['tuning_offset'] * 1e3:.3f}")
+    print(f"settle_icp_up_ua = {same.icp_up * 1e6:.1f}")
+    print(f"settle_icp_dn_ua = {same.icp_dn * 1e6:.1f}")
+    print(f"settle_pfd_static_ps = {phase['static_s'] * 1e12:.2f}")
+    print(f"settle_model_static_error_ps = {static[1] * 1e12:.3f}")
+    print(f"settle_error_pct = {error:.2f}")
+    print(f"settle_points = {points}")
+    print(f"settle_ms_per_point = {1e3 * seconds / points:.2f}")
+
+
+def print_cycles(runs):
+    counts = [count for results in runs.values() for result in results.values()
+              for count in result["counts"]]
+    sign_ok = min(cycles.correction_ok(runs[mode]["zero"], runs[mode]["lead"],
+                                       runs[mode]["lag"]) for mode in (1, 0))
+    count = cycles.worst_count(counts)
+    print("loop: count, sign_ok and power from ten reference cycles of the whole transistor "
+          "core in each mode, started from the preset with a lead, a lag and no phase error",
+          file=sys.stderr)
+    print(f"count = {count}")
+    print(f"sign_ok = {sign_ok}")
+    print(f"power_mw = {runs[1]['zero']['power'] * 1e3:.3f}")
+    print(f"power_bypass_mw = {runs[0]['zero']['power'] * 1e3:.3f}")
+    for mode, results in runs.items():
+        tag = "doubled" if mode else "bypass"
+        for preset in ("lead", "lag"):
+            gap = results[preset]["errors"] - results["zero"]["errors"][:results[preset]["errors"].size]
+            step = results[preset]["vtune"] - results["zero"]["vtune"]
+            print(f"gap_first_ps_{tag}_{preset} = {gap[0] * 1e12:.2f}")
+            print(f"gap_last_ps_{tag}_{preset} = {gap[-1] * 1e12:.2f}")
+            print(f"vtune_step_mv_{tag}_{preset} = {step[-1] * 1e3:.3f}")
+    return count, sign_ok
+
+
+def print_whole(result, found, lock, full):
+    seconds, points = result["cpu"]
+    print(f"loop: whole transistor deck, {'lock run' if full else 'step comparison'} of "
+          f"{WHOLE_DECK_CYCLES if full else STEP_CYCLES} reference cycles after the step",
+          file=sys.stderr)
+    if full:
+        print_lock("", result)
+    print(f"f_start_ghz = {result['f_start'] / 1e9:.5f}")
+    print(f"f_target_ghz = {TARGET / 1e9:.5f}")
+    print(f"vtune_final = {result['vtune_final']:.4f}")
+    print(f"points = {points}")
+    print(f"cpu_s = {seconds:.0f}")
+    print(f"ms_per_point = {1e3 * seconds / points:.2f}")
+
+    # The comparison takes each response about its own mean over the last
+    # cycles of the run, so at slow and fast, where the deck stops at 80
+    # cycles, the window is the last 20 of them.
+    window = model.STATIC_CYCLES if full else STEP_WINDOW
+    error, run, own, settled = model.compare_step(result["ref"], result["fb"], found.params,
+                                                  lock.band, window=window)
+    print(f"loop: step_error_pct from the whole transistor deck against the model over cycles "
+          f"1 to {run.size} after the step, each response about its mean over cycles "
+          f"{run.size - window + 1} to {run.size}", file=sys.stderr)
+    print(f"step_cycles = {run.size}")
+    print(f"step_window_cycles = {window}")
+    print(f"step_first_error_ps = {run[0] * 1e12:.2f}")
+    print(f"step_settled_error_ps = {settled[0] * 1e12:.3f}")
+    print(f"model_static_error_ps = {settled[1] * 1e12:.3f}")
+    print(f"step_error_pct = {error:.2f}")
+
+
 def main():
     run_dir, includes, env = core.environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    vcc = float(os.environ["SIGNOFF_VCC"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ["SIGNOFF_CORNER"]
-    whole = corner == "tt" or os.environ.get("LOOP_WHOLE_DECK") == "1"
-    if whole:
-        spicerun.NICENESS = 0
+
+    # The whole deck to lock is the run at tt (make lock-corners asks for it at
+    # slow and fast too). It and the lock search ahead of it run at full
+    # priority, because they set the length of the sign-off run.
+    full = corner == "tt" or os.environ.get("LOOP_WHOLE_DECK") == "1"
+    whole_niceness = 0 if corner == "tt" else spicerun.NICENESS
 
     print(f"mosfets = {devices.mosfet_count(core.subcircuits(includes), 'core')}")
 
     # band and lock voltage from oscillator runs at the deck's own step
-    lock = tune.find_lock(run_dir, env, includes, TARGET)
+    lock = tune.find_lock(run_dir, env, includes, TARGET, niceness=whole_niceness)
     print(f"band = {lock.band}")
     print(f"vpreset = {lock.vpreset:.4f}")
     print(f"vlock = {lock.vlock:.4f}")
     print(f"kvco_mhz_per_v = {lock.kvco / 1e6:.1f}")
 
-    # The whole deck at slow and fast is a longer run outside CI (make lock-corners).
-    if whole:
-        # The model's parameters come from block runs that need nothing of the
-        # whole deck, so they run beside it.
-        with ThreadPoolExecutor(1) as pool:
-            collecting = pool.submit(blocks.collect, run_dir, env, includes, vdd,
-                                     float(os.environ["SIGNOFF_TEMP"]), lock=lock)
-            result = run_whole(run_dir, env, includes, lock, vdd)
-            found = collecting.result()
-        seconds, points = result["cpu"]
-        print("loop: run from the whole transistor deck", file=sys.stderr)
-        print("whole_deck = 1")
-        print_lock("", result)
-        print(f"f_start_ghz = {result['f_start'] / 1e9:.5f}")
-        print(f"f_target_ghz = {TARGET / 1e9:.5f}")
-        print(f"vtune_final = {result['vtune_final']:.4f}")
-        print(f"points = {points}")
-        print(f"cpu_s = {seconds:.0f}")
-        print(f"ms_per_point = {1e3 * seconds / points:.2f}")
+    # The whole deck, the ten cycles of both modes and the block runs with the
+    # settling run after them need nothing of each other, so they run side by side.
+    with ThreadPoolExecutor(3) as pool:
+        whole = pool.submit(run_whole, run_dir, env, includes, lock, vdd,
+                            WHOLE_DECK_CYCLES if full else STEP_CYCLES, whole_niceness)
+        counted = pool.submit(ten_cycles, run_dir, env, includes, lock, vdd, vcc)
+        found = blocks.collect(run_dir, env, includes, vdd, temp, lock=lock)
+        print(f"f_fit_ghz = {found.fit.frequency / 1e9:.5f}")
+        print(f"ctune_pf = {found.fit.ctune * 1e12:.3f}")
+        print(f"divider_delay_ps = {found.fit.delay * 1e12:.1f}")
+        figures = settling(run_dir, env, includes, found, vdd)
+        print_settling(*figures)
+        count, sign_ok = print_cycles(counted.result())
+        result = whole.result()
 
-        # the model from the same step, with parameters from block runs
-        error, run, own, settled = model.compare_step(result["ref"], result["fb"],
-                                                      found.params, lock.band)
-        print("loop: step_error_pct from the whole transistor deck against the model, each "
-              "response about its own settled phase error", file=sys.stderr)
-        print(f"step_first_error_ps = {run[0] * 1e12:.2f}")
-        print(f"step_settled_error_ps = {settled[0] * 1e12:.3f}")
-        print(f"model_static_error_ps = {settled[1] * 1e12:.3f}")
-        print(f"step_error_pct = {error:.2f}")
+    print_whole(result, found, lock, full)
+    if full:
+        print("loop: locked from the whole transistor deck", file=sys.stderr)
+        print("whole_deck = 1")
         return
 
-    # settling run and ten transistor cycles
-    fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd)
-    print(f"f_fit_ghz = {fit.frequency / 1e9:.5f}")
-    print(f"ctune_pf = {fit.ctune * 1e12:.3f}")
-    print(f"divider_delay_ps = {fit.delay * 1e12:.1f}")
-    settled = run_settling(run_dir, env, includes, lock, fit, vdd)
-    print_lock("settle_", settled)
-    print(f"model_f0_ghz = {settled['f0'] / 1e9:.5f}")
-    seconds, points = settled["cpu"]
-    print(f"settle_points = {points}")
-    print(f"settle_ms_per_point = {1e3 * seconds / points:.2f}")
-
-    _, results = cycles.run_mode(run_dir, env, includes, lock.band, lock.vpreset, 1, vdd,
-                                 float(os.environ["SIGNOFF_VCC"]))
-    counts = [count for result in results.values() for count in result["counts"]]
-    count = cycles.worst_count(counts)
-    sign_ok = cycles.correction_ok(results["zero"], results["lead"], results["lag"])
-    print("loop: run from the settling run and ten transistor cycles", file=sys.stderr)
+    print("loop: locked from the settling run and ten transistor cycles", file=sys.stderr)
     print("whole_deck = 0")
-    print(f"cycles_count = {count}")
-    print(f"cycles_sign_ok = {sign_ok}")
-    print(f"locked = {int(settled['locked'] == 1 and count == 20 and sign_ok == 1)}")
+    print(f"locked = {int(figures[0]['locked'] == 1 and count == 20 and sign_ok == 1)}")
 
 
 if __name__ == "__main__":

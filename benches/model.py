@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# model.py    Model parameters, loop figures and settling comparison
+# model.py    Model parameters, loop figures, lock time and jitter
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -9,10 +9,10 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import blocks, core, cosim, measure, model, noise, settle, spicerun  # noqa: E402
+from windoubler import blocks, core, cosim, measure, model, noise, spicerun  # noqa: E402
+
+import numpy as np  # noqa: E402
 
 TARGET = blocks.FREF * blocks.NDIV
 TEMP_LOW = -40.0
@@ -85,7 +85,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--write-params", type=Path, help="write the corner's Params as JSON")
     parser.add_argument("--loop-only", action="store_true",
-                        help="stop after the loop figures: no settling run, lock time or jitter")
+                        help="stop after the loop figures: no lock time or jitter")
     args = parser.parse_args()
 
     run_dir, includes, env = core.environment()
@@ -146,40 +146,17 @@ def main():
     print(f"f3db_mhz = {at_lock[2] / 1e6:.3f}")
 
     if args.loop_only:
-        print("model: settling run, lock time and jitter left out (--loop-only)", file=sys.stderr)
+        print("model: lock time and jitter left out (--loop-only)", file=sys.stderr)
         return
 
-    # The settling run, the lock-time runs and the noise runs are independent,
-    # so they run side by side; the settling run alone sets the bench's length.
-    with ThreadPoolExecutor(3) as pool:
-        settling = pool.submit(settling_figures, run_dir, env, includes, found, vdd)
+    # The lock-time runs and the noise runs are independent, so they run side by side.
+    with ThreadPoolExecutor(2) as pool:
         locking = pool.submit(lock_figures, run_dir, params)
         jitter = pool.submit(noise.jitter_estimates, run_dir, env, includes, found.lock,
                              lambda freq: model.open_loop(freq, params, found.lock.vlock),
                              vdd, ctune=params.ctune)
-        settled, same, phase, error, run, static = settling.result()
         lock_s = locking.result()
         estimates = jitter.result()
-
-    seconds, points = settled["cpu"]
-    print("model: settle_* from the settling run (Verilog-A oscillator, XSPICE divider, "
-          "transistor bias, PFD, pump and filter); settle_error_pct against the model with "
-          "PFD and pump figures taken with the divider's output stage and the run's own "
-          "oscillator, started at the run's tuning offset", file=sys.stderr)
-    print(f"settle_locked = {settled['locked']}")
-    print(f"settle_static_error_ps = {settled['static_error_s'] * 1e12:.3f}")
-    print(f"settle_drift_ps = {settled['drift_s'] * 1e12:.3f}")
-    print(f"settle_us = {settled['settle_s'] * 1e6:.4f}")
-    print(f"settle_step_ps = {run[0] * 1e12:.2f}")
-    print(f"settle_f_start_ghz = {settled['f_start'] / 1e9:.6f}")
-    print(f"settle_tuning_offset_mv = {settled['tuning_offset'] * 1e3:.3f}")
-    print(f"settle_icp_up_ua = {same.icp_up * 1e6:.1f}")
-    print(f"settle_icp_dn_ua = {same.icp_dn * 1e6:.1f}")
-    print(f"settle_pfd_static_ps = {phase['static_s'] * 1e12:.2f}")
-    print(f"model_static_error_ps = {static[1] * 1e12:.3f}")
-    print(f"settle_error_pct = {error:.2f}")
-    print(f"settle_points = {points}")
-    print(f"ms_per_point = {1e3 * seconds / points:.2f}")
 
     print("model: lock_us from the logic (Icarus, cocotb) around the model, worst of "
           f"{', '.join(f'{fref / 1e6:g}' for fref in REFERENCES)} MHz", file=sys.stderr)
@@ -192,24 +169,7 @@ def main():
     print(f"jitter_bypass_ps = {estimates['jitter_bypass_ps']:.4f}")
 
 
-# ---------------------------------------------------------------- settling and lock time
-
-def settling_figures(run_dir, env, includes, found, vdd):
-    """Settling run from a phase step, and the model from the same step.
-
-    The settling run's feedback comes from the behavioural divider's sharp
-    edge, which moves the PFD's static error by about 9 ps at tt, so the
-    model of that run takes its PFD and pump figures with the same driver,
-    the run's own linear oscillator, and the run's tuning offset at the step.
-    """
-    settled = settle.run_settling(run_dir, env, includes, found.lock, found.fit, vdd)
-    same, phase = blocks.with_driver(run_dir, env, includes, found, vdd, "behavioural")
-    same = settle.run_model(same, found.lock, found.fit)
-    error, run, _, static = model.compare_step(settled["ref"], settled["fb"], same,
-                                               found.lock.band,
-                                               tuning_offset=settled["tuning_offset"])
-    return settled, same, phase, error, run, static
-
+# ---------------------------------------------------------------- lock time
 
 def lock_figures(run_dir, params):
     """Worst lock time of each mode over the references, logic around the model."""

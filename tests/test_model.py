@@ -238,6 +238,22 @@ def test_compare_step_needs_a_step():
         model.compare_step(ref, ref + 0.2e-12, p, 16)
 
 
+def test_compare_step_over_a_short_run():
+    # 80 cycles about the mean of the last 20, as the whole deck at slow and fast
+    p = params()
+    loop = model.Loop(p, 16, 0.45, theta_s=50e-12)
+    ref, fb = model.edge_times(loop.run_until(80.5 * PERIOD))
+    error, run, _, _ = model.compare_step(ref[:80], fb, p, 16, window=20)
+    assert run.size == 80
+    assert error < 0.1
+    late = fb.copy()
+    late[10:30] += 5e-12
+    error, _, _, _ = model.compare_step(ref[:80], late, p, 16, window=20)
+    assert error > 5
+    with pytest.raises(model.ModelError):
+        model.compare_step(ref[:30], fb, p, 16, window=20)
+
+
 def offset_run(vtune, theta):
     loop = model.Loop(params(), 16, vtune, theta_s=theta)
     return model.edge_times(loop.run_until(300.5 * PERIOD))

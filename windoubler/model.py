@@ -560,11 +560,12 @@ def phase_step(params, band, vtune, theta_s, cycles, temp_c=None):
     return nearest - ref
 
 
-def compare_step(ref_edges, fb_edges, params, band, temp_c=None, tuning_offset=0.0):
+def compare_step(ref_edges, fb_edges, params, band, temp_c=None, tuning_offset=0.0,
+                 window=STATIC_CYCLES):
     """Largest difference of the step response from the model's, in % of the step.
 
     The run's edges start at the step. Each response is taken about its own
-    settled phase error, the mean of its last STATIC_CYCLES cycles, because a
+    settled phase error, the mean of its last window cycles, because a
     static error is an offset of the pump and PFD and no part of the loop's
     dynamics; the two settled errors are returned for the record. The step
     is the run's first phase error less its settled one, and the model
@@ -575,7 +576,7 @@ def compare_step(ref_edges, fb_edges, params, band, temp_c=None, tuning_offset=0
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size < 2 * STATIC_CYCLES or fb_edges.size < 2 * STATIC_CYCLES:
+    if ref_edges.size < 2 * window or fb_edges.size < 2 * window:
         raise ModelError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges "
                          "are too few for a step response")
     period = 1.0 / params.fref
@@ -584,7 +585,7 @@ def compare_step(ref_edges, fb_edges, params, band, temp_c=None, tuning_offset=0
     run = np.where(ref_edges - below < above - ref_edges, below, above) - ref_edges
     if np.any(np.abs(run) > 0.5 * period):
         raise ModelError("a reference edge has no feedback edge within half a period")
-    settled_run = float(np.mean(run[-STATIC_CYCLES:]))
+    settled_run = float(np.mean(run[-window:]))
     step = float(run[0]) - settled_run
     if abs(step) < 1e-12:
         raise ModelError(f"the run starts {step * 1e12:.2f} ps from its settled error, "
@@ -602,7 +603,7 @@ def compare_step(ref_edges, fb_edges, params, band, temp_c=None, tuning_offset=0
     for _ in range(STATIC_ITERATIONS):
         own = phase_step(params, band, vtune + tuning_offset, settled_own + step, run.size,
                          temp_c)
-        moved = float(np.mean(own[-STATIC_CYCLES:]))
+        moved = float(np.mean(own[-window:]))
         if abs(moved - settled_own) < 1e-15:
             break
         settled_own = moved

@@ -53,14 +53,15 @@ def _check(name, status, log):
             raise RunError(f"{name}: {line.strip()} (see {log})")
 
 
-def run(run_dir, env, decks):
+def run(run_dir, env, decks, niceness=None):
     """Runs every deck of the dict name -> text side by side, one thread each."""
+    niceness = NICENESS if niceness is None else niceness
     started = {}
     for name, text in decks.items():
         path = run_dir / f"{name}.sp"
         path.write_text(text)
         log = open(run_dir / f"{name}.log", "w")
-        command = ["nice", "-n", str(NICENESS), "ngspice", "-b", path.name]
+        command = ["nice", "-n", str(niceness), "ngspice", "-b", path.name]
         process = subprocess.Popen(command, cwd=run_dir, env=env,
                                    stdout=log, stderr=subprocess.STDOUT)
         started[name] = (process, log)

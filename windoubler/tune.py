@@ -73,13 +73,13 @@ def _name(band, vtune):
     return f"osc_b{band:02d}_v{round(vtune * 1e4):05d}"
 
 
-def measure_runs(run_dir, env, includes, points, mode=1):
+def measure_runs(run_dir, env, includes, points, mode=1, niceness=None):
     """Frequency and vpreset of each (band, vtune) point, run side by side."""
     decks = {}
     for band, vtune in points:
         name = _name(band, vtune)
         decks[name] = deck(includes, band, vtune, mode).replace("osc.txt", f"{name}.txt")
-    spicerun.run(run_dir, env, decks)
+    spicerun.run(run_dir, env, decks, niceness)
     results = {}
     for band, vtune in points:
         data = measure.read_wrdata(run_dir / f"{_name(band, vtune)}.txt", VECTORS)
@@ -115,7 +115,8 @@ def lock_voltage(volts, freqs, target, near):
     return vlock, kvco
 
 
-def find_lock(run_dir, env, includes, target, vpreset_guess=0.45, mode=1, with_vlock=True):
+def find_lock(run_dir, env, includes, target, vpreset_guess=0.45, mode=1, with_vlock=True,
+              niceness=None):
     """Band by successive approximation at vpreset, then the lock voltage.
 
     The bank adds capacitance with each set bit, so a band that still runs
@@ -128,12 +129,13 @@ def find_lock(run_dir, env, includes, target, vpreset_guess=0.45, mode=1, with_v
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
         (frequency, vpreset), = measure_runs(run_dir, env, includes,
-                                            [(trial, vpreset)], mode).values()
+                                            [(trial, vpreset)], mode, niceness).values()
         if frequency > target:
             code = trial
 
     candidates = [band for band in (code - 1, code, code + 1) if 0 <= band < 2 ** BITS]
-    found = measure_runs(run_dir, env, includes, [(band, vpreset) for band in candidates], mode)
+    found = measure_runs(run_dir, env, includes, [(band, vpreset) for band in candidates],
+                         mode, niceness)
     band = min(candidates, key=lambda b: abs(found[(b, vpreset)][0] - target))
     f_preset = found[(band, vpreset)][0]
     if not with_vlock:
@@ -142,14 +144,16 @@ def find_lock(run_dir, env, includes, target, vpreset_guess=0.45, mode=1, with_v
 
     # lock voltage from a quadratic through three tuning voltages
     levels = [vpreset - SPAN, vpreset + SPAN]
-    side = measure_runs(run_dir, env, includes, [(band, level) for level in levels], mode)
+    side = measure_runs(run_dir, env, includes, [(band, level) for level in levels], mode,
+                        niceness)
     volts = [levels[0], vpreset, levels[1]]
     freqs = [side[(band, levels[0])][0], f_preset, side[(band, levels[1])][0]]
     vlock, _ = lock_voltage(volts, freqs, target, vpreset)
 
     # refined about the first estimate, which may lie outside the first three points
     volts = [vlock - REFINE, vlock, vlock + REFINE]
-    near = measure_runs(run_dir, env, includes, [(band, level) for level in volts], mode)
+    near = measure_runs(run_dir, env, includes, [(band, level) for level in volts], mode,
+                        niceness)
     vlock, kvco = lock_voltage(volts, [near[(band, level)][0] for level in volts], target, vlock)
     return Lock(band=band, vpreset=vpreset, vlock=vlock, f_preset=f_preset, kvco=kvco)
 
