@@ -122,6 +122,37 @@ foreach corner tt slow fast
       echo "dirty_fb_hold_min_v$suffix = $&fb_hold"
     end
 
+    * Every cycle is dirty at a 1 ns lead, yet its own edge clears each sample
+    * and the ramp sets it again only later. Between the two instants the
+    * sample reads clean, so the logic must not read it there.
+    if $lp = 1000
+      set edge_node = ref
+      set flag_node = dirty_ref
+    end
+    if $lp = -1000
+      set edge_node = fb
+      set flag_node = dirty_fb
+    end
+    if abs($lp) = 1000
+      let own_edge   = -1
+      let flag_clear = -1
+      let flag_set   = -1
+      meas tran own_edge when v($edge_node)=$&half rise=1 td=8.5n
+      if own_edge > 0
+        meas tran flag_clear when v($flag_node)=$&half fall=1 td=$&own_edge
+        meas tran flag_set   when v($flag_node)=$&half rise=1 td=$&own_edge
+      end
+      let clear_ps = (flag_clear - own_edge)*1e12
+      let set_ps   = (flag_set - own_edge)*1e12
+      if own_edge < 0 or flag_clear < 0 or flag_set < 0 or clear_ps >= set_ps or set_ps > 2000
+        echo "error: $flag_node is not cleared and set again after its edge ($corner)"
+        let count = $fails + 1
+        set fails = "$&count"
+      end
+      echo "{$flag_node}_clear_ps$suffix = $&clear_ps"
+      echo "{$flag_node}_set_ps$suffix = $&set_ps"
+    end
+
     * Timing inside the cell at lock. reset_up_ps and reset_dn_ps are the
     * internal pulses, and each sample margin is its ramp time-out less that
     * pulse, the phase error from which the sample reads dirty.
