@@ -6,6 +6,7 @@
 
 module lock_detector (
     input  logic clk,
+    input  logic reference,
     input  logic rst_n,
     input  logic enable,
     input  logic dirty_ref,
@@ -13,16 +14,28 @@ module lock_detector (
     output logic locked
 );
 
+    // ---------------------------------------------------------------- capture
+    // From about 0.06 to 0.65 ns after its own edge each PFD sample reads clean whatever
+    // the cycle did, so the samples are captured on the falling edge of the reference,
+    // half a period from either edge, and never on clk.
+    logic dirty, captured;
+
+    assign dirty = dirty_ref | dirty_fb;
+
+    always_ff @(negedge reference or negedge rst_n)
+        if (!rst_n) captured <= 1'b0;
+        else        captured <= dirty;
+
     // ---------------------------------------------------------------- samples
     // clk runs at half the reference rate, so its rising edge alone reads every second
     // reference cycle. The falling-edge synchroniser reads the cycles in between, and
     // each clk cycle brings two samples, of which the rising-edge one is the older.
-    logic dirty, older, newer;
+    // A capture near the threshold can go metastable, and the synchronisers give it
+    // half a reference period and two more stages to settle.
+    logic older, newer;
 
-    assign dirty = dirty_ref | dirty_fb;
-
-    synchroniser         rise_sync (.clk, .rst_n, .d(dirty), .q(older));
-    synchroniser         fall_sync (.clk(~clk), .rst_n, .d(dirty), .q(newer));
+    synchroniser         rise_sync (.clk, .rst_n, .d(captured), .q(older));
+    synchroniser         fall_sync (.clk(~clk), .rst_n, .d(captured), .q(newer));
 
     // ---------------------------------------------------------------- start
     // The count starts two clocks after enable, when the synchronisers first hold samples

@@ -161,7 +161,7 @@ module windoubler_logic (
 
     // ---------------------------------------------------------------- lock detector
     lock_detector lock_detect (
-        .clk, .rst_n(rst_sync_n), .enable(~pfd_rst_flop),
+        .clk, .reference(\ref ), .rst_n(rst_sync_n), .enable(~pfd_rst_flop),
         .dirty_ref, .dirty_fb, .locked(locked_flag)
     );
 

@@ -293,38 +293,50 @@ def entering_trace():
 
 def test_clean_since_last_dirty_edge():
     times, errors = entering_trace()
-    assert clean_since(times, errors, WINDOW, 0.0) == pytest.approx(times[60])
+    assert clean_since(times, errors, WINDOW, WINDOW, 0.0) == pytest.approx(times[60])
 
 
 def test_clean_since_waits_for_the_detector():
     times, errors = entering_trace()
     late = times[100] + 1e-9
-    assert clean_since(times, errors, WINDOW, late) == pytest.approx(late)
-    assert clean_since(times, errors, WINDOW, times[30]) == pytest.approx(times[60])
+    assert clean_since(times, errors, WINDOW, WINDOW, late) == pytest.approx(late)
+    assert clean_since(times, errors, WINDOW, WINDOW, times[30]) == pytest.approx(times[60])
 
 
 def test_clean_since_follows_the_window_centre():
     times, errors = entering_trace()
     # centred at +100 ps, the -250 ps edge lies 350 ps out and the 500 ps ones 400 ps
-    assert clean_since(times, errors, WINDOW, 0.0, 100e-12) == pytest.approx(times[60])
+    assert clean_since(times, errors, WINDOW, WINDOW, 0.0, 100e-12) == pytest.approx(times[60])
     # centred at -100 ps, only the 500 ps edges lie out
-    assert clean_since(times, errors, WINDOW, 0.0, -100e-12) == pytest.approx(times[19])
+    assert clean_since(times, errors, WINDOW, WINDOW, 0.0, -100e-12) == pytest.approx(times[19])
     errors = np.full(200, 150e-12)
-    assert clean_since(times, errors, WINDOW, 0.0, -100e-12) == pytest.approx(times[-1])
-    assert clean_since(times, errors, WINDOW, 0.0, 100e-12) == pytest.approx(times[0])
+    assert clean_since(times, errors, WINDOW, WINDOW, 0.0, -100e-12) == pytest.approx(times[-1])
+    assert clean_since(times, errors, WINDOW, WINDOW, 0.0, 100e-12) == pytest.approx(times[0])
 
 
-@pytest.mark.parametrize("times, errors, window, enabled", [
-    ([], [], WINDOW, 0.0),
-    ([0.0, 1.0], [0.0], WINDOW, 0.0),
-    ([0.0, 1.0], [0.0, float("nan")], WINDOW, 0.0),
-    ([1.0, 0.0], [0.0, 0.0], WINDOW, 0.0),
-    ([0.0, 1.0], [0.0, 0.0], 0.0, 0.0),
-    ([0.0, 1.0], [0.0, 0.0], WINDOW, float("nan")),
+def test_clean_since_takes_each_side_its_own_window():
+    times, errors = entering_trace()
+    # the -250 ps edge (feedback leading) is clean with 300 ps on that side alone
+    assert clean_since(times, errors, WINDOW, 300e-12, 0.0) == pytest.approx(times[19])
+    assert clean_since(times, errors, 300e-12, WINDOW, 0.0) == pytest.approx(times[60])
+    # swapped windows must not give the same answer
+    assert clean_since(times, errors, 300e-12, WINDOW, 0.0) != \
+        clean_since(times, errors, WINDOW, 300e-12, 0.0)
+
+
+@pytest.mark.parametrize("times, errors, window_ref, window_fb, enabled", [
+    ([], [], WINDOW, WINDOW, 0.0),
+    ([0.0, 1.0], [0.0], WINDOW, WINDOW, 0.0),
+    ([0.0, 1.0], [0.0, float("nan")], WINDOW, WINDOW, 0.0),
+    ([1.0, 0.0], [0.0, 0.0], WINDOW, WINDOW, 0.0),
+    ([0.0, 1.0], [0.0, 0.0], 0.0, WINDOW, 0.0),
+    ([0.0, 1.0], [0.0, 0.0], WINDOW, -WINDOW, 0.0),
+    ([0.0, 1.0], [0.0, 0.0], WINDOW, float("nan"), 0.0),
+    ([0.0, 1.0], [0.0, 0.0], WINDOW, WINDOW, float("nan")),
 ])
-def test_clean_since_of_garbled_input_fails(times, errors, window, enabled):
+def test_clean_since_of_garbled_input_fails(times, errors, window_ref, window_fb, enabled):
     with pytest.raises(CosimError):
-        clean_since(times, errors, window, enabled)
+        clean_since(times, errors, window_ref, window_fb, enabled)
 
 
 # ------------------------------------------------------------------------------
@@ -372,7 +384,9 @@ DETECTOR_SOURCES = [ROOT / "rtl" / "lock_detector.sv", ROOT / "rtl" / "synchroni
 
 # The testbench divides the reference as the top does, so clk rises at odd edges. Pattern
 # entry j is the sample of the reference cycle after edge START + 1 + j (bit 0 dirty_ref,
-# bit 1 dirty_fb), set 300 ps and 600 ps after that edge as the PFD would.
+# bit 1 dirty_fb). As in the PFD, both samples are cleared 63 ps after every edge, and a
+# dirty one is set again 648 ps (dirty_ref) or 607 ps (dirty_fb) after it. clk toggles one
+# clock-to-Q (100 to 500 ps) after the edge, and locked is read 560 ps after it.
 DETECTOR_TB = """
 `timescale 1ps/1ps
 
@@ -391,19 +405,21 @@ module lock_detector_tb;
     logic       shown     = 1'b0;
     logic [1:0] pattern [0:65535];
     logic [1:0] sample;
-    int         length, pause, cycle = 0, index;
+    int         length, pause, clock_to_q, cycle = 0, index;
 
-    lock_detector dut (.clk, .rst_n, .enable, .dirty_ref, .dirty_fb, .locked);
+    lock_detector dut (.clk, .reference(ref_clock), .rst_n, .enable, .dirty_ref, .dirty_fb,
+                       .locked);
 
     always #(PERIOD / 2) ref_clock = ~ref_clock;
 
-    always_ff @(posedge ref_clock or negedge rst_n)
+    always @(posedge ref_clock or negedge rst_n)
         if (!rst_n) clk <= 1'b0;
-        else        clk <= ~clk;
+        else        clk <= #(clock_to_q) ~clk;
 
     initial begin
         if (!$value$plusargs("length=%d", length)) $fatal(1, "no length given");
         if (!$value$plusargs("pause=%d", pause)) pause = -10;
+        if (!$value$plusargs("clock_to_q=%d", clock_to_q)) clock_to_q = 300;
         $readmemh("pattern.mem", pattern, 0, length - 1);
         rst_n = 1'b0;
         #(PERIOD / 4) rst_n = 1'b1;
@@ -411,7 +427,9 @@ module lock_detector_tb;
 
     always @(posedge ref_clock) begin
         cycle = cycle + 1;
-        #1;
+        #62 dirty_ref = 1'b0;
+            dirty_fb  = 1'b0;
+        #498;
         if (locked !== shown) begin
             $display("edge %0d locked %b", cycle, locked);
             shown = locked;
@@ -420,8 +438,8 @@ module lock_detector_tb;
         if (cycle == pause) enable = 1'b0;
         index  = cycle - START - 1;
         sample = index >= 0 && index < length ? pattern[index] : 2'b00;
-        #299 dirty_ref = sample[0];
-        #300 dirty_fb  = sample[1];
+        #47 dirty_fb  = sample[1];
+        #41 dirty_ref = sample[0];
         if (index == length + 16) begin
             $display("end %0d", cycle);
             $finish(0);
@@ -450,10 +468,10 @@ def detector(tmp_path_factory):
     if build.returncode != 0 or build.stderr.strip():
         pytest.fail(f"iverilog: {build.stderr.strip()}")
 
-    def run(pattern, pause=None):
+    def run(pattern, pause=None, clock_to_q=300):
         pattern = [int(value) for value in pattern]
         (folder / "pattern.mem").write_text("".join(f"{value:x}\n" for value in pattern))
-        arguments = [f"+length={len(pattern)}"]
+        arguments = [f"+length={len(pattern)}", f"+clock_to_q={clock_to_q}"]
         if pause is not None:
             assert pause % 2 == 1, "enable must change on a rising edge of clk"
             arguments.append(f"+pause={pause}")
@@ -530,6 +548,15 @@ def test_255_clean_cycles_do_not_lock(detector, lead):
     last_clean = lead + 255 + 256
     assert detector(pattern) == [(edge_of(last_clean), 1)]
     assert edge_of(last_clean) == START + 518
+
+
+@pytest.mark.parametrize("clock_to_q", [100, 500])
+@pytest.mark.parametrize("value", [1, 2])
+def test_every_cycle_dirty_never_locks(detector, clock_to_q, value):
+    # the samples read clean from 63 to 648 ps after every edge, where clk acts
+    assert detector([value] * 600, clock_to_q=clock_to_q) == []
+    assert detector([0] * 300 + [value] * 300, clock_to_q=clock_to_q) == \
+        [(START + 260, 1), (edge_of(303), 0)]
 
 
 @pytest.mark.parametrize("phase", [0, 1])
