@@ -24,7 +24,8 @@ def params(**changes):
     values = dict(fref=250e6, ndiv=20, bank_hz=bank, vpreset=0.45, tune_coeffs=[150e6, 0.0],
                   tune_band=16, vtune_min=0.1, vtune_max=0.9, drift_ppm_per_k=-25.0,
                   temp_cal_c=27.0, icp_up=600e-6, icp_dn=600e-6, min_pulse_s=200e-12,
-                  sample_delay_s=400e-12, r1=2980.0, c1=128.7e-12, c2=1.33e-12, r3=895.0,
+                  window_ref_s=200e-12, window_fb_s=200e-12, r1=2980.0, c1=128.7e-12,
+                  c2=1.33e-12, r3=895.0,
                   c3=0.65e-12, ctune=5e-12, divider_delay_s=40e-12)
     values.update(changes)
     return model.Params(**values)
@@ -128,6 +129,34 @@ def test_twenty_cycles_in_each_feedback_period():
     late = [t for t, kind, value in events if kind.startswith("dirty") and t > 100 * PERIOD]
     assert late and all(value == 0 for t, kind, value in events
                         if kind.startswith("dirty") and t > 100 * PERIOD)
+
+
+# ---------------------------------------------------------------- lock samples
+# With the pump off at the lock voltage the phase error holds, and each sample
+# is dirty only past its own side's window.
+
+def samples_at(theta, **changes):
+    windows = {"window_ref_s": 150e-12, "window_fb_s": 80e-12, **changes}
+    loop = model.Loop(params(**windows), 16, 0.45, theta_s=theta)
+    loop.pump_on = False
+    events = loop.run_until(40 * PERIOD)
+    late = [(kind, value) for t, kind, value in events
+            if kind.startswith("dirty") and t > 10 * PERIOD]
+    assert len(late) > 50
+    return {kind: {value for other, value in late if other == kind}
+            for kind in ("dirty_ref", "dirty_fb")}
+
+
+@pytest.mark.parametrize("theta, dirty_ref, dirty_fb", [
+    (120e-12, 0, 0), (180e-12, 1, 0), (-60e-12, 0, 0), (-100e-12, 0, 1)])
+def test_each_sample_has_its_own_window(theta, dirty_ref, dirty_fb):
+    assert samples_at(theta) == {"dirty_ref": {dirty_ref}, "dirty_fb": {dirty_fb}}
+
+
+def test_swapped_windows_are_caught():
+    # 120 ps of feedback lag is clean with the windows the right way round
+    swapped = samples_at(120e-12, window_ref_s=80e-12, window_fb_s=150e-12)
+    assert swapped["dirty_ref"] == {1}
 
 
 def test_frequency_step_settles_to_lock_voltage():
@@ -346,6 +375,7 @@ def test_garbled_file_fails(tmp_path):
                                     dict(r1=float("nan")), dict(icp_up=-1e-4),
                                     dict(tune_coeffs=[1e6]), dict(ndiv=20.5),
                                     dict(vtune_min=1.0), dict(bank_hz=["5e9x"] * 32),
+                                    dict(window_ref_s=0.0), dict(window_fb_s=-1e-12),
                                     dict(ytune_hz=[1e4, 1e5], ytune_re=[0.0], ytune_im=[1.0])])
 def test_bad_params_fail(change):
     with pytest.raises(model.ModelError):
@@ -433,3 +463,56 @@ def test_swing_reaches_the_drift_range(monkeypatch):
     assert max(volts) == pytest.approx(hot, abs=3e-3)
     figures = bench.loop_spread(p, band, trace)
     assert figures[:, 0].min() < figures[:, 0].max()
+
+
+# ---------------------------------------------------------------- lock windows of the PFD runs
+# Set edges every 4 ns from 1 ns; the ramp times out 300 ps (UP) or 280 ps (DN)
+# after the set, and the internal pulse at zero offset is 180 or 185 ps.
+
+def pfd_run(side, timeout=None, pulse=None):
+    time = np.arange(0.0, 20e-9, 1e-12)
+    phase = (time - 1e-9) % PERIOD
+    started = time > 1e-9
+    run = {"time": time}
+    for other in ("up", "dn"):
+        run[f"v(xphase.xpfd.{other}_n)"] = np.full(time.size, 1.2)
+        run[f"v(xphase.xpfd.{other}_timed)"] = np.full(time.size, 1.2)
+    if timeout is not None:
+        run[f"v(xphase.xpfd.{side}_n)"] = np.where(started & (phase < 1.5e-9), 0.0, 1.2)
+        run[f"v(xphase.xpfd.{side}_timed)"] = np.where(
+            started & (phase >= timeout) & (phase < 1.5e-9), 0.0, 1.2)
+    if pulse is not None:
+        run[f"v(xphase.xpfd.{side}_n)"] = np.where(started & (phase < pulse), 0.0, 1.2)
+    return run
+
+
+def zero_run():
+    run = pfd_run("up", pulse=180e-12)
+    run["v(xphase.xpfd.dn_n)"] = pfd_run("dn", pulse=185e-12)["v(xphase.xpfd.dn_n)"]
+    return run
+
+
+def test_lock_windows_known_answer():
+    window_ref, window_fb = blocks.lock_windows(pfd_run("up", 300e-12), pfd_run("dn", 280e-12),
+                                                zero_run(), 1.2, 2e-9)
+    assert window_ref == pytest.approx(120e-12, abs=2e-12)
+    assert window_fb == pytest.approx(95e-12, abs=2e-12)
+
+
+def test_lock_windows_of_swapped_runs_fail():
+    with pytest.raises(measure.MeasureError):
+        blocks.lock_windows(pfd_run("dn", 280e-12), pfd_run("up", 300e-12), zero_run(), 1.2,
+                            2e-9)
+
+
+def test_lock_windows_need_every_node():
+    lag = pfd_run("up", 300e-12)
+    del lag["v(xphase.xpfd.up_timed)"]
+    with pytest.raises(measure.MeasureError):
+        blocks.lock_windows(lag, pfd_run("dn", 280e-12), zero_run(), 1.2, 2e-9)
+
+
+def test_lock_windows_refuse_a_time_out_inside_the_pulse():
+    with pytest.raises(measure.MeasureError):
+        blocks.lock_windows(pfd_run("up", 150e-12), pfd_run("dn", 280e-12), zero_run(), 1.2,
+                            2e-9)

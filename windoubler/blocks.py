@@ -26,7 +26,9 @@ PHASE_CYCLES = 6
 PHASE_SKEW = 50e-12
 SAMPLE_SKEW = 600e-12
 PHASE_VECTORS = ["v(ref)", "v(fb)", "v(xphase.up)", "v(xphase.dn)", "v(dirty_ref)",
-                 "v(dirty_fb)", "v(cpout)", "v(xphase.xlpf.zero)", "i(vhold)"]
+                 "v(dirty_fb)", "v(cpout)", "v(xphase.xlpf.zero)", "i(vhold)",
+                 "v(xphase.xpfd.up_n)", "v(xphase.xpfd.dn_n)", "v(xphase.xpfd.up_timed)",
+                 "v(xphase.xpfd.dn_timed)"]
 
 # filter and tuning-node AC runs
 FILTER_FREQ = 2e6
@@ -246,21 +248,49 @@ def _widths(time, signal, level, after):
     return float(np.mean(widths))
 
 
-def _sample_delay(data, clock, flag, vdd, after):
-    """Time from each clock edge to the lock sample's rising edge that follows."""
+def _ramp_timeout(data, output, timed, vdd, after):
+    """Time from each set of a PFD flip-flop to the time-out of its sample ramp.
+
+    Both nodes fall, the flip-flop's active-low output when it is set and
+    the timed node when the ramp has run out within half a period.
+    """
     time = data["time"]
-    edges = measure.crossings(time, data[clock], vdd / 2)
-    flags = measure.crossings(time, data[flag], vdd / 2)
-    edges = edges[edges >= after]
-    delays = [flags[flags > edge][0] - edge for edge in edges
-              if np.any((flags > edge) & (flags < edge + core.REFERENCE_PERIOD / 2))]
+    sets = measure.crossings(time, data[output], vdd / 2, "fall")
+    outs = measure.crossings(time, data[timed], vdd / 2, "fall")
+    sets = sets[sets >= after]
+    delays = [outs[outs > edge][0] - edge for edge in sets
+              if np.any((outs > edge) & (outs < edge + core.REFERENCE_PERIOD / 2))]
     if len(delays) < 2:
-        raise measure.MeasureError(f"{flag} did not rise after {clock} edges")
+        raise measure.MeasureError(f"{timed} did not time out after {output} fell")
     return float(np.mean(delays))
 
 
+def lock_windows(lag, lead, zero, vdd, after):
+    """Reference and feedback leads beyond which the lock samples read dirty.
+
+    A sample is dirty when its flip-flop stays set for longer than the ramp's
+    time-out, and at a lead L it stays set for L plus the internal pulse of
+    zero offset. Each window is therefore the time-out, from a run with that
+    side leading, less the internal pulse of the zero-offset run.
+    """
+    windows = {}
+    for side, run, node in (("ref", lag, "up"), ("fb", lead, "dn")):
+        output, timed = f"v(xphase.xpfd.{node}_n)", f"v(xphase.xpfd.{node}_timed)"
+        for name, vectors in (("the leading run", run), ("the zero-offset run", zero)):
+            missing = {"time", output, timed} - set(vectors)
+            if missing:
+                raise measure.MeasureError(f"{name} has no {', '.join(sorted(missing))}")
+        timeout = _ramp_timeout(run, output, timed, vdd, after)
+        pulse = _widths(zero["time"], -np.asarray(zero[output]), -vdd / 2, after)
+        windows[side] = timeout - pulse
+        if not windows[side] > 0:
+            raise measure.MeasureError(f"the {side} ramp times out {timeout * 1e12:.0f} ps after "
+                                       f"the set, within the {pulse * 1e12:.0f} ps pulse")
+    return windows["ref"], windows["fb"]
+
+
 def phase_runs(run_dir, env, includes, vhold, vdd, filt, driver="inverter", samples=True):
-    """Pump currents, minimum pulse, lock sample delay and static offset.
+    """Pump currents, minimum pulse, lock windows and static offset.
 
     The currents come from the change in net charge per cycle when the
     feedback lags or leads by PHASE_SKEW, the size of the settling run's
@@ -269,7 +299,7 @@ def phase_runs(run_dir, env, includes, vhold, vdd, filt, driver="inverter", samp
     errors is the one the loop runs on. The slopes differ by more than the
     static error shows, so the net charge at equal inputs is kept apart, as
     the net current while both pumps run for the minimum pulse. Without
-    samples the lock sample delay is left out (None).
+    samples the lock windows are left out (None).
     """
     skews = {"phase_zero": 0.0, "phase_lag": PHASE_SKEW, "phase_lead": -PHASE_SKEW}
     if samples:
@@ -299,18 +329,17 @@ def phase_runs(run_dir, env, includes, vhold, vdd, filt, driver="inverter", samp
     zero = data["phase_zero"]
     min_pulse = 0.5 * (_widths(zero["time"], zero["v(xphase.up)"], vdd / 2, after)
                        + _widths(zero["time"], zero["v(xphase.dn)"], vdd / 2, after))
-    sample_delay = None
+    window_ref = window_fb = None
     if samples:
-        sample_delay = 0.5 * (
-            _sample_delay(data["sample_lag"], "v(ref)", "v(dirty_ref)", vdd, after)
-            + _sample_delay(data["sample_lead"], "v(fb)", "v(dirty_fb)", vdd, after))
+        window_ref, window_fb = lock_windows(data["sample_lag"], data["sample_lead"], zero,
+                                             vdd, after)
 
     # static error, and the net current while both pumps run
     static = skew["phase_zero"] - charge["phase_zero"] / (icp_up if charge["phase_zero"] < 0
                                                           else icp_dn)
     return {"icp_up": icp_up, "icp_dn": icp_dn, "icp_both": charge["phase_zero"] / min_pulse,
-            "min_pulse_s": min_pulse, "sample_delay_s": sample_delay, "static_s": static,
-            "pfd_offset_s": skew["phase_zero"]}
+            "min_pulse_s": min_pulse, "window_ref_s": window_ref, "window_fb_s": window_fb,
+            "static_s": static, "pfd_offset_s": skew["phase_zero"]}
 
 
 # ==============================================================================
@@ -454,7 +483,8 @@ def collect(run_dir, env, includes, vdd, temp, lock=None):
         tune_coeffs=[float(c) for c in coeffs], tune_band=lock.band,
         vtune_min=low, vtune_max=high, drift_ppm_per_k=float(drift_ppm), temp_cal_c=temp,
         icp_up=phase["icp_up"], icp_dn=phase["icp_dn"], min_pulse_s=phase["min_pulse_s"],
-        sample_delay_s=phase["sample_delay_s"], r1=filt["r1"], c1=filt["c1"], c2=filt["c2"],
+        window_ref_s=phase["window_ref_s"], window_fb_s=phase["window_fb_s"], r1=filt["r1"],
+        c1=filt["c1"], c2=filt["c2"],
         r3=filt["r3"], c3=filt["c3"], ctune=fit.ctune, divider_delay_s=fit.delay,
         pfd_offset_s=phase["pfd_offset_s"], icp_both=phase["icp_both"], ytune_hz=freq,
         ytune_re=real, ytune_im=imag)

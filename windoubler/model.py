@@ -52,7 +52,9 @@ class Params:
     pump's charge per second of phase error on either side of lock, and
     icp_both the net current while both pumps run; it defaults to their
     difference. pfd_offset_s is the phase error (feedback minus reference)
-    at which both pumps start together.
+    at which both pumps start together. window_ref_s and window_fb_s are the
+    leads of the reference and of the feedback, from that error, beyond which
+    the PFD's lock samples read dirty.
     """
     fref:            float
     ndiv:            int
@@ -67,7 +69,8 @@ class Params:
     icp_up:          float
     icp_dn:          float
     min_pulse_s:     float
-    sample_delay_s:  float
+    window_ref_s:    float
+    window_fb_s:     float
     r1:              float
     c1:              float
     c2:              float
@@ -90,9 +93,9 @@ class Params:
         if self.icp_both is None:
             self.icp_both = self.icp_up - self.icp_dn
         for name in ("fref", "vpreset", "vtune_min", "vtune_max", "drift_ppm_per_k",
-                     "temp_cal_c", "icp_up", "icp_dn", "min_pulse_s", "sample_delay_s",
-                     "r1", "c1", "c2", "r3", "c3", "ctune", "divider_delay_s", "pfd_offset_s",
-                     "icp_both"):
+                     "temp_cal_c", "icp_up", "icp_dn", "min_pulse_s", "window_ref_s",
+                     "window_fb_s", "r1", "c1", "c2", "r3", "c3", "ctune", "divider_delay_s",
+                     "pfd_offset_s", "icp_both"):
             value = getattr(self, name)
             if isinstance(value, bool) or not isinstance(value, (int, float)) \
                     or not math.isfinite(value):
@@ -100,9 +103,12 @@ class Params:
         for name in ("fref", "icp_up", "icp_dn", "r1", "c1", "c2", "r3", "c3"):
             if getattr(self, name) <= 0:
                 raise ModelError(f"{name} must be positive, not {getattr(self, name)}")
-        for name in ("ctune", "min_pulse_s", "sample_delay_s", "divider_delay_s"):
+        for name in ("ctune", "min_pulse_s", "divider_delay_s"):
             if getattr(self, name) < 0:
                 raise ModelError(f"{name} must not be negative")
+        for name in ("window_ref_s", "window_fb_s"):
+            if getattr(self, name) <= 0:
+                raise ModelError(f"{name} must be positive, not {getattr(self, name)}")
         if not isinstance(self.ndiv, int) or self.ndiv < 2:
             raise ModelError(f"ndiv must be a whole number of at least 2, not {self.ndiv!r}")
         if not self.vtune_min < self.vtune_max:
@@ -516,9 +522,14 @@ class Loop:
                     out.append((self.time, "fb", 1))
                     self._push(self.time + max(-offset, 0.0), "down")
                 elif kind in ("up", "down"):
+                    # The sample is judged when the ramp times out, which is the lock
+                    # window plus the minimum pulse after its own pulse began.
                     self._pfd_set(kind)
-                    sample = "sample_ref" if kind == "up" else "sample_fb"
-                    self._push(self.time + self.params.sample_delay_s, sample)
+                    if kind == "up":
+                        window, sample = self.params.window_ref_s, "sample_ref"
+                    else:
+                        window, sample = self.params.window_fb_s, "sample_fb"
+                    self._push(self.time + window + self.params.min_pulse_s, sample)
                 elif kind == "sample_ref":
                     out.append((self.time, "dirty_ref", int(self.up)))
                 else:
