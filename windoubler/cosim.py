@@ -48,6 +48,29 @@ PRESCALER_SYNC = 2
 LOCK_TOLERANCE = 10e-12
 LOCK_CYCLES = 100
 
+# Lock sample waveform. Each sample falls through mid-rail its clear delay
+# after its own edge and, in a dirty cycle, rises again its set delay after
+# that edge. The figures, in ps after the edge, are the pfd block bench's
+# dirty_ref_clear_ps, dirty_ref_set_ps, dirty_fb_clear_ps and dirty_fb_set_ps
+# (make block-pfd, schematic, one run through tt, slow and fast, each side
+# leading by 1 ns):
+#
+#   corner    dirty_ref clear   set     dirty_fb clear   set
+#   tt                   89.4   419.7               91.5   392.4
+#   slow                136.2   648.2              139.6   607.4
+#   fast                 62.9   302.8               64.2   283.7
+#
+# The earliest clear and the latest set of any corner are taken, which gives
+# the widest span in which a dirty cycle reads clean.
+CLEAR_REF = 62.9e-12
+SET_REF   = 648.2e-12
+CLEAR_FB  = 64.2e-12
+SET_FB    = 607.4e-12
+
+# The logic's clock and its samplers act one clock-to-Q after the reference
+# edge. The harness delays the reference at the logic by this much.
+CLOCK_TO_Q = (0.1e-9, 0.5e-9)
+
 # register map (Architecture §5) and the sequencer's lock state
 CTRL, BAND, TRIM, OFFSET_I, MMD, STATUS, OFFSET_Q, STATE = range(8)
 LOCK_STATE = 5
@@ -91,13 +114,15 @@ def settle_time(times, errors, period, tolerance=LOCK_TOLERANCE, cycles=LOCK_CYC
     return float(times[first]), static
 
 
-def clean_since(times, errors, window, enabled, centre=0.0):
+def clean_since(times, errors, window_ref, window_fb, enabled, centre=0.0):
     """Instant from which the lock detector can count clean samples.
 
-    A lock sample is dirty when the phase error lies more than window from
-    centre, the error at which both PFD outputs rise together. The answer is
-    the last reference edge with a dirty sample, or the first edge if there
-    is none, but never earlier than enabled, the fall of pfd_rst.
+    The phase error is the feedback minus the reference edge time. A lock
+    sample is dirty when the error lies more than window_ref above centre,
+    the error at which both PFD outputs rise together, or more than
+    window_fb below it. The answer is the last reference edge with a dirty
+    sample, or the first edge if there is none, but never earlier than
+    enabled, the fall of pfd_rst.
     """
     times = np.asarray(times, dtype=float)
     errors = np.asarray(errors, dtype=float)
@@ -107,12 +132,13 @@ def clean_since(times, errors, window, enabled, centre=0.0):
         raise CosimError("times or errors hold NaN or infinite values")
     if np.any(np.diff(times) <= 0):
         raise CosimError("reference edges are not strictly increasing")
-    for name, value in (("window", window), ("enabled", enabled), ("centre", centre)):
+    for name, value in (("window_ref", window_ref), ("window_fb", window_fb),
+                        ("enabled", enabled), ("centre", centre)):
         if not math.isfinite(value):
             raise CosimError(f"{name} {value!r} is not a finite number")
-    if window <= 0:
-        raise CosimError(f"clean window {window!r} is not positive")
-    dirty = times[np.abs(errors - centre) > window]
+    if window_ref <= 0 or window_fb <= 0:
+        raise CosimError(f"clean window {window_ref!r}, {window_fb!r} is not positive")
+    dirty = times[(errors - centre > window_ref) | (centre - errors > window_fb)]
     return max(float(dirty[-1] if dirty.size else times[0]), float(enabled))
 
 
@@ -282,8 +308,11 @@ class Harness(RegisterPort, PrescalerDriver):
     """The logic's loops closed around model.Loop and the doubler model."""
 
     def __init__(self, dut, params, doubler=None, fref=None, theta_s=0.0,
-                 prescaler_phase=0.0, seed=1):
+                 prescaler_phase=0.0, seed=1, clock_to_q=CLOCK_TO_Q[0]):
+        if not CLOCK_TO_Q[0] <= clock_to_q <= CLOCK_TO_Q[1]:
+            raise CosimError(f"clock-to-Q {clock_to_q!r} lies outside {CLOCK_TO_Q}")
         self.dut = dut
+        self.clock_to_q = clock_to_q
         self.params = params
         self.doubler = doubler if doubler is not None else doubler_model.Doubler()
         self.fref = params.fref if fref is None else fref
@@ -360,6 +389,8 @@ class Harness(RegisterPort, PrescalerDriver):
         pending = []
         order = 0
         self.pfd_reset = True
+        last = {"ref": -math.inf, "fb": -math.inf}
+        timing = {"dirty_ref": ("ref", SET_REF), "dirty_fb": ("fb", SET_FB)}
         while True:
             if dut.rst_n.value == 1:
                 self._controls()
@@ -368,16 +399,26 @@ class Harness(RegisterPort, PrescalerDriver):
                 time += self.origin
                 if kind == "ref":
                     self.ref_times.append(time)
-                    edges = [(time, 1), (time + 0.5 / self.loop.fref, 0)]
+                    last["ref"] = time
+                    delayed = time + self.clock_to_q
+                    edges = [("ref", delayed, 1), ("ref", delayed + 0.5 / self.loop.fref, 0),
+                             ("dirty_ref", time + CLEAR_REF, 0)]
                 elif kind == "fb":
                     self.fb_times.append(time)
-                    edges = [(time, 1), (time + 0.5 / self.loop.fref if self.loop.fref > 0
-                                         else time + 2e-9, 0)]
+                    last["fb"] = time
+                    edges = [("fb", time, 1),
+                             ("fb", time + 0.5 / self.loop.fref if self.loop.fref > 0
+                              else time + 2e-9, 0),
+                             ("dirty_fb", time + CLEAR_FB, 0)]
+                elif value and not self.pfd_reset:
+                    # the model judges the cycle at its ramp's time-out, before the flag rises
+                    edge, delay = timing[kind]
+                    edges = [(kind, max(last[edge] + delay, time), 1)]
                 else:
-                    edges = [(time, 0 if self.pfd_reset else value)]
-                for when, level in edges:
+                    edges = []
+                for pin, when, level in edges:
                     order += 1
-                    heapq.heappush(pending, (when, order, kind, level))
+                    heapq.heappush(pending, (when, order, pin, level))
             self.horizon = end
             while pending and pending[0][0] <= self.origin + end:
                 when, _, kind, level = heapq.heappop(pending)

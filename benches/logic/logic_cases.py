@@ -7,12 +7,14 @@ import math
 import os
 from pathlib import Path
 
+import numpy as np
+
 import cocotb
 from cocotb.triggers import FallingEdge, First, Timer
 
 from windoubler import doubler_model, model
 from windoubler.cosim import (
-    BAND, CTRL, MMD, OFFSET_I, OFFSET_Q, STATE, STATUS, TRIM, CosimError, Harness,
+    BAND, CLOCK_TO_Q, CTRL, MMD, OFFSET_I, OFFSET_Q, STATE, STATUS, TRIM, CosimError, Harness,
     SearchHarness, clean_since, control_word, status_bits,
 )
 
@@ -281,7 +283,6 @@ def record_flag_agreement(harness, settled, static):
     the later of that fall and the last dirty sample (doc/logic.rst, section 6).
     """
     params = harness.params
-    window = params.sample_delay_s - params.min_pulse_s
     centre = params.pfd_offset_s
     times, errors = harness.phase_trace(harness.release)
     lock_rises = rises(harness, harness.release)
@@ -299,14 +300,17 @@ def record_flag_agreement(harness, settled, static):
         if before.sum() < judged:
             faults.append(f"only {before.sum()} of the {judged} reference cycles judged "
                           f"before the flag")
-        elif (abs(errors[before] - centre) > window).any():
-            worst = abs(errors[before] - centre).max()
-            faults.append(f"flag rose with {worst * 1e12:.0f} ps of phase error inside the "
-                          f"{judged} reference cycles judged before it, against the "
-                          f"{window * 1e12:.0f} ps clean window")
+        elif ((errors[before] - centre > params.window_ref_s)
+              | (centre - errors[before] > params.window_fb_s)).any():
+            worst = (errors[before] - centre)[np.argmax(abs(errors[before] - centre))]
+            faults.append(f"flag rose with {worst * 1e12:+.0f} ps of phase error inside the "
+                          f"{judged} reference cycles judged before it, against the clean "
+                          f"window of {-params.window_fb_s * 1e12:.0f} to "
+                          f"{params.window_ref_s * 1e12:.0f} ps")
         try:
             enabled = harness.detector_enabled(rise)
-            counted = rise - clean_since(times, errors, window, enabled, centre)
+            counted = rise - clean_since(times, errors, params.window_ref_s,
+                                         params.window_fb_s, enabled, centre)
             bound = LOCK_CYCLES + FLAG_LATENCY + FLAG_ALIGNMENT + FLAG_MARGIN
             if counted > bound * period:
                 faults.append(f"flag rose {counted / US:.2f} us after the detector could "
@@ -398,7 +402,7 @@ async def loop_open(dut):
     params = _params()
     band = 15
     fref = (params.frequency(band, params.vpreset) + 3.6e6) / params.ndiv
-    harness = Harness(dut, params, fref=fref)
+    harness = Harness(dut, params, fref=fref, clock_to_q=CLOCK_TO_Q[1])
     harness.pump_enabled = False
     await harness.power_up()
     await state_is(harness, {SETTLE}, ACQUIRE_LIMIT)
