@@ -307,3 +307,40 @@ loop. Its findings are kept below.
      - serious
      - Sequencer state at 0x7, offset_override in ctrl.
      - Logic-bench case ``registers``: every register read after reset and in each state.
+
+5. Review of the built loop
+===========================
+
+The built loop, logic and model were reviewed once more, from the netlists, the logic, the model
+and four short single-block runs. The serious finding is kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - H1
+     - Each PFD lock sample is cleared by its own next edge and set again only when its ramp
+       times out. With the reference 1 ns early, ``dirty_ref`` read clean from 89 to 420 ps
+       after the edge at tt. The logic's synchronisers sampled it one clock-to-Q after the
+       reference edge, inside that span, so ``locked`` would rise with the loop open. Zero-delay
+       RTL, the cosim's held samples and the pfd bench's hold check all hid it.
+     - serious
+     - The lock detector captures the samples on the falling edge of the reference, half a
+       period from either edge. The model's lock windows come from the ramp's time-out, one
+       for a reference lead and one for a feedback lead.
+     - The pfd bench prints each sample's clear and set after its own edge at tt, slow and fast
+       (63 to 140 ps and 284 to 648 ps). The cosim drives that waveform with the extremes of
+       the three corners and delays the logic's reference by a clock-to-Q of 0.1 to 0.5 ns.
+       Logic-bench cases ``loop_open`` (0.5 ns) and ``vtune_clamped`` (0.1 ns) pass, with all
+       17 cases. The earlier capture fails ``loop_open``, ``vtune_clamped`` and
+       ``lock_flag_agrees`` under that cosim (``doc/failures/logic-lock-sample-cleared.md``). *Met*, except a feedback lead of about
+       half a period with the feedback faster, which is listed in ``signoff/pending``.
+
+The minor findings on the lock window are handled with H1. The model's windows are now 125 and
+96 ps at tt (reference and feedback lead), 215 and 174 ps at slow and 98 and 76 ps at fast, from
+the pfd bench, and the sample timing is given once, in doc/logic.rst, section 6.

@@ -12,8 +12,9 @@ Control logic
 The logic is synthesisable SystemVerilog in ``rtl/``, with ``windoubler_logic`` as its top. It
 runs on ``clk_cfg``, the reference divided by two in a flip-flop of the logic itself (125 MHz
 nominal, 122 to 128 MHz over the reference range). Every register is clocked by the rising
-edge of ``clk_cfg``, with two exceptions. The reference watchdog runs on the feedback clock,
-and one synchroniser of the lock detector runs on the falling edge of ``clk_cfg`` (section 6).
+edge of ``clk_cfg``, with three exceptions. The reference watchdog runs on the feedback clock,
+the lock detector captures the PFD's lock samples on the falling edge of the reference, and one
+of its synchronisers runs on the falling edge of ``clk_cfg`` (section 6).
 ``rst_n`` clears every register asynchronously and is released through two flip-flops on
 ``clk_cfg``, so every output is known during reset whether the reference runs or not.
 
@@ -60,7 +61,8 @@ identifier ``\ref``.
      - Function
    * - ``ref``
      - in
-     - reference clock, divided by two to ``clk_cfg``
+     - reference clock, divided by two to ``clk_cfg``; its falling edge captures the lock
+       samples
    * - ``rst_n``
      - in
      - reset, asserted asynchronously, released on ``clk_cfg``
@@ -69,7 +71,8 @@ identifier ``\ref``.
      - feedback clock, clocks the watchdog
    * - ``dirty_ref``, ``dirty_fb``
      - in
-     - PFD lock samples, high in a dirty cycle
+     - PFD lock samples, high in a dirty cycle, valid from their set until their own next
+       edge
    * - ``fc_q[4:0]``
      - in
      - FCOUNT prescaler state; bit 4 is counted through a synchroniser, the whole word is
@@ -253,15 +256,62 @@ its code at the DAC, or the search runs to a rail.
 6. Lock detection
 =================
 
-The OR of ``dirty_ref`` and ``dirty_fb`` is read by two two-flop synchronisers, one on the
-rising and one on the falling edge of ``clk_cfg``. ``clk_cfg`` runs at half the reference rate,
-so each of its edges falls on a different reference edge, and the two synchronisers together
-read every reference cycle once. The PFD changes each sample about 0.4 ns after its own edge
-(the model's sample delay at tt). The divider flip-flop must move ``clk_cfg`` clearly earlier
-than that, so that the edge of ``clk_cfg`` at reference edge k + 1 reads the sample of cycle k.
-Both are timed from the same reference edge, and the alignment does not drift. At every rising edge the detector takes the
-pair of samples from the two synchronisers, the rising-edge one being the older. The path from
-the falling-edge synchroniser to the detector's state is half a ``clk_cfg`` period long.
+Each PFD lock sample is cleared by its own next edge (``dirty_ref`` by the reference,
+``dirty_fb`` by the feedback) and, in a dirty cycle, set again only when its ramp times out.
+Between the two instants it reads clean whatever the cycle did. The logic's flip-flops act one
+clock-to-Q after the reference edge, inside that span, so the samples must not be read there.
+The following table gives the two instants after each sample's own edge, with that side leading
+by 1 ns so that every cycle is dirty (pfd block bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - ``dirty_ref`` clear
+     - ``dirty_ref`` set
+     - ``dirty_fb`` clear
+     - ``dirty_fb`` set
+   * - tt
+     - 89 ps
+     - 420 ps
+     - 92 ps
+     - 392 ps
+   * - slow
+     - 136 ps
+     - 648 ps
+     - 140 ps
+     - 607 ps
+   * - fast
+     - 63 ps
+     - 303 ps
+     - 64 ps
+     - 284 ps
+
+The OR of ``dirty_ref`` and ``dirty_fb`` is therefore captured in one flip-flop on the falling
+edge of the reference, about half a period after either edge. The period is 3.9 to 4.1 ns, the
+phase error inside the clean window is at most a feedback lead of 174 ps or a reference lead of
+215 ps (both at slow), and the capture's own clock may arrive up to 0.5 ns late. With a duty
+cycle of 50 %, the capture then comes at least 1.1 ns after the latest set of either sample and
+at least 1.3 ns before the earliest clear. It stays inside both windows for a reference duty
+cycle from 25 to 80 %.
+
+The capture is read by two two-flop synchronisers, one on the rising and one on the falling edge
+of ``clk_cfg``, so the capture of cycle k is read at reference edge k + 1, half a period after
+it was taken. ``clk_cfg`` runs at half the reference
+rate, so each of its edges falls on a different reference edge, and the two synchronisers
+together read every reference cycle once. A sample left between the rails by a phase error at
+the threshold can make the capture flip-flop metastable, and it then has half a period and the
+two synchroniser stages to settle. At every rising edge the detector takes the pair of samples
+from the two synchronisers, the rising-edge one being the older. The path from the
+falling-edge synchroniser to the detector's state is half a ``clk_cfg`` period long.
+
+With the feedback faster than the reference, the capture is not protected at every phase. When
+the feedback leads by about half a period plus 64 to 607 ps, the capture falls between the clear
+and the set of ``dirty_fb``, and a dirty cycle reads clean. The phase error crosses that span
+(220 ps at fast, 468 ps at slow) in fewer than 256 cycles unless the oscillator runs less than
+1.1 MHz (fast) to 2.3 MHz (slow) above its target with the loop unable to correct it. This
+residual is listed in ``signoff/pending``.
 
 The detector runs only while ``pfd_rst`` is low, and waits two clocks after its fall so that its
 first pair holds the first two reference cycles after the release. Out of lock it counts clean
@@ -278,6 +328,9 @@ the following table.
    * - Register
      - Bits
      - Contents
+   * - ``captured``
+     - 1
+     - OR of the lock samples, taken on the falling edge of the reference
    * - ``rise_sync``, ``fall_sync``
      - 2 + 2
      - synchronisers on the rising and the falling edge of ``clk_cfg``
@@ -315,7 +368,9 @@ its pair and 5 edges after when it is the older, and the later of the two events
      - 260
    * - last dirty cycle
      - n
-   * - its sample read by the first flip-flop
+   * - its sample captured on the falling edge of the reference
+     - n + 1/2
+   * - the capture read by the first synchroniser flip-flop
      - n + 1
    * - its sample judged
      - n + 4 or n + 5
@@ -336,9 +391,11 @@ the window while ``pfd_rst`` is high is not counted, because the detector is hel
 ``pfd_rst`` falls.
 
 ``tests/test_cosim.py`` runs the detector alone in Icarus, with the reference divided as in the
-top and each sample changed 300 ps (``dirty_ref``) or 600 ps (``dirty_fb``) after its edge. The
-flag times are checked against the rule written in reference cycles. The cases are listed in
-the following table, and all of them pass.
+top and ``clk_cfg`` toggled one clock-to-Q (100 to 500 ps) after the reference edge. Both samples
+are cleared 63 ps after every edge, and a dirty one is set again 648 ps (``dirty_ref``) or 607 ps
+(``dirty_fb``) after it, the extremes of the table above. The flag times are checked against the
+rule written in reference cycles. The cases are listed in the following table, and all of them
+pass.
 
 .. list-table::
    :header-rows: 1
@@ -360,9 +417,14 @@ the following table, and all of them pass.
      - cleared at the next clock, set again 260 edges after the fall
    * - six seeded patterns of 6000 cycles
      - every change of the flag at the edge the rule gives
+   * - every cycle dirty, at a clock-to-Q of 100 and of 500 ps
+     - never set, and cleared when the fourth dirty cycle is judged
 
 The earlier detector, with one synchroniser on the rising edge, left ``locked`` set with every
-second cycle dirty on one parity, and set it only after 512 reference cycles.
+second cycle dirty on one parity, and set it only after 512 reference cycles. The detector that
+read the samples on the edges of ``clk_cfg`` without a capture set ``locked`` 260 edges after
+the start with every cycle dirty, and failed 84 of the 169 tests of ``tests/test_cosim.py`` on
+this testbench (``doc/failures/logic-lock-sample-cleared.md``).
 
 7. Reference watchdog
 =====================
@@ -540,16 +602,21 @@ file of ``rtl/`` in Icarus and prints ``reset_unknowns``. A copy of the logic wi
 left out of the reset reads 2 unknown bits in ``tests/test_reset_test.py``.
 
 Synthesis with Yosys (``read_slang``, ``synth -top windoubler_logic``, ``check -assert``) gives
-1307 generic cells, 204 of them flip-flops, with no warning from the reader or the check. Mapped
+1300 generic cells, 205 of them flip-flops, with no warning from the reader or the check. Mapped
 to the kit's typical library it takes about 19,100 um2 of cells, half of it flip-flops. The kit
-has no falling-edge flip-flop, so the two of the lock detector are mapped as rising-edge ones
+has no falling-edge flip-flop, so the three of the lock detector are mapped as rising-edge ones
 behind a clock inverter.
 
 The logic bench (``benches/logic.py``) runs the logic in Icarus under cocotb around the
 edge-by-edge model of the loop (``windoubler/model.py``) and a model of the doubler and its
 comparator (``windoubler/doubler_model.py``), with the parameter sets that the model bench
 wrote at tt, slow and fast (``tests/cases/model_params_*.json``). Every case starts from reset,
-and its result does not depend on the cases run before it. The following table gives the cases
+and its result does not depend on the cases run before it. The lock samples are driven with the
+PFD's own waveform, the extremes of section 6. Each is cleared 63 ps (``dirty_ref``) or 64 ps
+(``dirty_fb``) after its own edge and, when the model finds the cycle dirty, set again 648 or
+607 ps after it. The model judges each cycle by its own lock windows, which come from the ramp's
+time-out. The logic's reference arrives one clock-to-Q after the PFD's, 0.1 ns unless a case
+gives another value. The following table gives the cases
 and their results in a run of the bench alone (``signoff sim signoff/pll.toml logic``, model,
 not transistors).
 
@@ -576,7 +643,7 @@ not transistors).
    * - lock_flag_agrees
      - pass
      - the flag rose 1.04 us after the detector could first count a clean sample, against
-       1.11 us (section 6), and 0.25 us after the phase settled within 10 ps
+       1.11 us (section 6), and 0.30 us after the phase settled within 10 ps
    * - offsets_seeded, trim_seeded
      - pass
      - subharmonic -56.0 dBc from the residual duty errors, trim 15 against 15.3 expected
@@ -588,19 +655,19 @@ not transistors).
      - 12 deg of quadrature error, trim_error set, code 16 kept
    * - loop_open
      - pass
-     - pump off, 3.6 MHz off, locked never rose in 30 us
+     - pump off, 3.6 MHz off, locked never rose in 30 us (clock-to-Q 0.5 ns)
    * - mode_change
      - pass
      - bypass to doubled mode while locked, ready back in 5.79 us, locked held
    * - vtune_clamped
      - pass
-     - 3 MHz left with vtune held, locked fell in 0.39 us
+     - 3 MHz left with vtune held, locked fell in 0.26 us (clock-to-Q 0.1 ns)
    * - feedback_fast
      - pass
-     - reference from 251.5 to 244 MHz, lock dropped, recovered in 10.39 us
+     - reference from 251.5 to 244 MHz, lock dropped, recovered in 10.40 us
    * - reference_stopped
      - pass
-     - 5 us without reference, locked fell in 70 ns, ref_lost set, relock in 10.82 us
+     - 5 us without reference, locked fell in 70 ns, ref_lost set, relock in 10.83 us
    * - reset_while_locked
      - pass
      - relock in 11.34 us

@@ -238,9 +238,10 @@ on-fraction and its wideband floor at the on-fraction. The phase noise by source
 
 The logic (`rtl/`, described in `doc/logic.rst`) holds the start-up sequencer, the band search
 with its neighbour check, the two offset calibrations and the quadrature trim, lock detection by
-phase, the reference watchdog and the registers. The lock detector reads the PFD's lock samples
-in every reference cycle, through synchronisers on both edges of the halved reference clock.
-Yosys synthesises the logic to 1,307 generic cells, 204 of them flip-flops. The Icarus reset
+phase, the reference watchdog and the registers. The lock detector captures the PFD's lock
+samples on the falling edge of the reference, away from the edges that clear them, and reads
+every reference cycle through synchronisers on both edges of the halved reference clock.
+Yosys synthesises the logic to 1,300 generic cells, 205 of them flip-flops. The Icarus reset
 test reads no unknown output bit after reset, with or without the reference running. The logic
 bench (`benches/logic.py`) runs 17 cases around the model, listed in `doc/logic.rst`, and
 all 17 pass in run C. The locked flag rises 1.04 us after the detector can first count a clean
@@ -254,7 +255,7 @@ block-NAME` or the block bench run by hand at each corner).
 
 | Cell     | MOSFETs | Supply current at tt          | Figures at tt                                                   |
 |----------|---------|-------------------------------|-----------------------------------------------------------------|
-| pfd      | 44      | 0.14 mA vdd                   | minimum UP and DN pulse 177 and 195 ps (259 and 281 ps at slow); lock samples 0.30 ns after each edge |
+| pfd      | 44      | 0.14 mA vdd                   | minimum UP and DN pulse 177 and 195 ps (259 and 281 ps at slow); lock windows 125 ps (reference lead) and 96 ps (feedback lead) |
 | cp       | 17      | 0.85 mA vdd                   | 594 and 596 uA at 0.45 V; UP and DN within 2.1% from 0.3 to 0.9 V; vtune step 0.7 mV at preset release |
 | lpf      | 0       | none                          | R1 2.98 kohm, C1 128.7 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
 | bias     | 19      | 0.22 mA vdd, 0.01 mA vcc      | vbt 0.514 V, 99.9 uA into the pump, vpreset 0.450 V; settles in 33 ns after a 3 ns ramp |
