@@ -342,5 +342,5 @@ and four short single-block runs. The serious finding is kept below.
        half a period with the feedback faster, which is listed in ``signoff/pending``.
 
 The minor findings on the lock window are handled with H1. The model's windows are now 125 and
-96 ps at tt (reference and feedback lead), 215 and 174 ps at slow and 98 and 76 ps at fast, from
-the pfd bench, and the sample timing is given once, in doc/logic.rst, section 6.
+97 ps at tt (reference and feedback lead), 215 and 175 ps at slow and 98 and 77 ps at fast, from
+the model bench's phase runs, and the sample timing is given once, in doc/logic.rst, section 6.

@@ -32,6 +32,6 @@ The model's lock window was taken from the sample's rise (390 ps at tt) less the
 
 The lock detector captures the OR of the samples in one flip-flop on the falling edge of the reference, half a period from either edge, and its two synchronisers read that capture (doc/logic.rst, section 6). The capture lies inside both samples' valid windows at every corner for a period of 3.9 to 4.1 ns, a phase error anywhere in the clean window and a reference duty cycle from 25 to 80 %. It costs one flip-flop of the logic and no MOSFET of the core. With the fix and the same cosim, `signoff sim signoff/pll.toml logic` passed all 17 cases (failures 0, reset_unknowns 0). loop_open saw no rise of locked in 30 us, vtune_clamped dropped locked in 0.26 us, and in lock_flag_agrees the flag rose 1.04 us after the detector could first count a clean sample.
 
-The model's lock windows are now the ramp's time-out less the internal pulse of zero offset, one for each side (`window_ref_s` and `window_fb_s` in windoubler/model.py). The model bench measures them from the phase runs (`lock_windows` in windoubler/blocks.py). The committed parameter sets carry the pfd bench's figures (sample_margin_ref_ps and sample_margin_fb_ps) until the model bench writes them again.
+The model's lock windows are now the ramp's time-out less the internal pulse of zero offset, one for each side (`window_ref_s` and `window_fb_s` in windoubler/model.py). The model bench measures them from the phase runs (`lock_windows` in windoubler/blocks.py). The phase runs alone gave 125.3 and 96.7 ps at tt, 214.7 and 174.6 ps at slow and 97.6 and 76.6 ps at fast (reference and feedback lead, schematic), within 0.6 ps of the pfd bench's sample_margin_ref_ps and sample_margin_fb_ps. These figures were added to the committed parameter sets, whose other figures are unchanged.
 
 The capture does not cover every phase. With the feedback faster than the reference and leading it by about half a period plus 64 to 607 ps, the capture falls between the clear and the set of `dirty_fb`. A loop that cannot correct an oscillator up to 1.1 MHz (fast) to 2.3 MHz (slow) above its target can then see 256 clean cycles once a beat. A copy of the logic bench with one more case, like loop_open but with the oscillator 1.3 MHz above its target (tt parameters, clock-to-Q 0.5 ns), showed it. locked rose 10.0 us after the release of the preset and fell again 1.08 us later, and the sequence then searched the band again and repeated it. That case is not part of the bench, and the residual is listed in `signoff/pending`. A latch in the PFD that changes each sample only when its cycle is decided would close it, and would also settle a sample left between the rails.
