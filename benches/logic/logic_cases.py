@@ -302,7 +302,9 @@ def record_flag_agreement(harness, settled, static):
                           f"before the flag")
         elif ((errors[before] - centre > params.window_ref_s)
               | (centre - errors[before] > params.window_fb_s)).any():
-            worst = (errors[before] - centre)[np.argmax(abs(errors[before] - centre))]
+            excess = np.maximum(errors[before] - centre - params.window_ref_s,
+                                centre - errors[before] - params.window_fb_s)
+            worst = (errors[before] - centre)[np.argmax(excess)]
             faults.append(f"flag rose with {worst * 1e12:+.0f} ps of phase error inside the "
                           f"{judged} reference cycles judged before it, against the clean "
                           f"window of {-params.window_fb_s * 1e12:.0f} to "
