@@ -188,10 +188,10 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
 
     # The whole deck to lock is the run at tt (make lock-corners asks for it at
-    # slow and fast too). It and the lock search ahead of it run at full
-    # priority, because they set the length of the sign-off run.
+    # slow and fast too). Every whole deck and the lock search ahead of it run
+    # at full priority, because they set the length of the sign-off run.
     full = corner == "tt" or os.environ.get("LOOP_WHOLE_DECK") == "1"
-    whole_niceness = 0 if corner == "tt" else spicerun.NICENESS
+    whole_niceness = 0
 
     print(f"mosfets = {devices.mosfet_count(core.subcircuits(includes), 'core')}")
 
