@@ -625,3 +625,70 @@ def test_subharmonic_shift_for_the_binding_row():
     offset = AMPLITUDE * math.sin(math.radians(0.7))
     measured = spur_dbc(*xor_output(offset, offset), 2 * F_OSC, F_OSC, 1 / F_OSC, 80)
     assert measured == pytest.approx(-35.25, abs=0.15)
+
+
+# ------------------------------------------------------------------------------
+# Doubler bench: subharmonic, window mean and path residuals
+# ------------------------------------------------------------------------------
+
+def test_doubler_subharmonic_known_spur():
+    t = uneven_grid(6e-9, 1e-12)
+    carrier = 0.3 * np.sin(2 * np.pi * 10e9 * t)
+    spur = 0.003 * np.sin(2 * np.pi * 5e9 * t + 0.4)
+    v = 1.2 + carrier + spur
+    assert measure.subharmonic_dbc(t, v, 5e9, 3e-9, 8) == pytest.approx(-40.0, abs=0.05)
+    assert measure.subharmonic_dbc(t, 1.2 + carrier + 10 * spur, 5e9, 3e-9, 8) == \
+        pytest.approx(-20.0, abs=0.05)
+
+
+def test_doubler_subharmonic_from_path_shifts():
+    # 0.7 deg in each path gives about -35 dBc at the XOR
+    offset = AMPLITUDE * math.sin(math.radians(0.7))
+    t, v = xor_output(offset, offset)
+    measured = measure.subharmonic_dbc(t, v, F_OSC, 1 / F_OSC, 40)
+    assert measured == pytest.approx(-35.25, abs=0.15)
+
+
+def test_doubler_subharmonic_bad_input_fails():
+    t = uneven_grid(6e-9, 1e-12)
+    v = np.sin(2 * np.pi * 10e9 * t)
+    with pytest.raises(MeasureError):
+        measure.subharmonic_dbc(t, v, 5e9, 3e-9, 8.5)
+    with pytest.raises(MeasureError):
+        measure.subharmonic_dbc(t, v, 5e9, 5e-9, 8)
+    with pytest.raises(MeasureError):
+        measure.subharmonic_dbc([], [], 5e9, 0.0, 8)
+    with pytest.raises(MeasureError):
+        measure.subharmonic_dbc(t, v[:-3], 5e9, 3e-9, 8)
+
+
+def test_window_mean_of_a_set_duty():
+    t = np.linspace(0.0, 2e-9, 20001)
+    v = np.where((t % 200e-12) < 110e-12, 1.0, -1.0)
+    assert measure.window_mean(t, v, 0.4e-9, 1.2e-9) == pytest.approx(0.1, abs=1e-3)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, v, 1.2e-9, 0.4e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(t, v, 1.2e-9, 2.4e-9)
+
+
+def test_path_residual_sign_and_size():
+    # 1 deg of crossing shift is 1/180 of the duty; the XOR's own 0.3 % cancels
+    shift = 1.0 / 180
+    assert measure.path_residual_deg(0.5 + shift + 0.003, 0.5 - shift + 0.003) == \
+        pytest.approx(1.0)
+    assert measure.path_residual_deg(0.5 - shift, 0.5 + shift) == pytest.approx(-1.0)
+    with pytest.raises(MeasureError):
+        measure.path_residual_deg(1.2, 0.5)
+
+
+def test_fitted_residual_reads_both_lines_at_the_code():
+    step = 0.12 / 180
+    readings = [(code, 1, 0.5 - step * (code - 30.0) + 0.002) for code in (32, 16, 24, 28, 30)]
+    readings += [(code, 0, 0.5 + step * (code - 30.0) + 0.002) for code in (32, 48, 40, 36)]
+    assert measure.fitted_residual_deg(readings, 30) == pytest.approx(0.0, abs=1e-9)
+    assert measure.fitted_residual_deg(readings, 35) == pytest.approx(-0.6)
+    with pytest.raises(MeasureError):
+        measure.fitted_residual_deg([r for r in readings if r[1] == 1], 30)
+    with pytest.raises(MeasureError):
+        measure.fitted_residual_deg(readings[:1] + readings[5:], 30)

@@ -428,6 +428,68 @@ def spur_dbc(t, v, f_carrier, f_spur, start, periods):
     return 20.0 * math.log10(spur / carrier)
 
 
+def subharmonic_dbc(t, v, f_input, start, periods):
+    """Subharmonic of a doubler's output: f_input against the carrier at 2 f_input.
+
+    The record is periods input cycles from start.
+    """
+    f_input = _scalar(f_input, "input frequency")
+    periods = _scalar(periods, "periods")
+    if int(periods) != periods or periods < 1:
+        raise MeasureError(f"periods must be a whole positive number, not {periods}")
+    return spur_dbc(t, v, 2.0 * f_input, f_input, start, 2 * int(periods))
+
+
+def window_mean(t, v, start, stop):
+    """Mean of v over [start, stop], with the ends interpolated."""
+    t, v = _waveform(t, v)
+    start = _scalar(start, "start")
+    stop = _scalar(stop, "stop")
+    if not stop > start:
+        raise MeasureError("the window must end after it starts")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"window [{start:g}, {stop:g}] lies outside the waveform")
+    inner = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inner], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
+
+
+def path_residual_deg(duty_polarity_1, duty_polarity_0):
+    """Duty error of one 5 GHz path in degrees of crossing shift.
+
+    The XOR output follows the path with the other path held at polarity 1 and
+    its inverse at polarity 0, so the mean of the two readings cancels the
+    XOR's own duty error.
+    """
+    high = _scalar(duty_polarity_1, "duty at polarity 1")
+    low = _scalar(duty_polarity_0, "duty at polarity 0")
+    for duty in (high, low):
+        if not 0.0 < duty < 1.0:
+            raise MeasureError(f"duty {duty:g} lies outside 0 to 1")
+    return 90.0 * (high - low)
+
+
+def fitted_residual_deg(readings, code):
+    """A path's residual at code from held-path readings (code, polarity, duty).
+
+    A straight line is fitted to the duty against code at each polarity, and
+    the two lines are read at code.
+    """
+    code = _scalar(code, "code")
+    duties = []
+    for polarity in (1, 0):
+        points = [(float(c), float(d)) for c, p, d in readings if p == polarity]
+        if len({c for c, _ in points}) < 2:
+            raise MeasureError(f"fewer than two codes read at polarity {polarity}")
+        codes, values = np.array(points).T
+        if not np.all(np.isfinite(values)):
+            raise MeasureError(f"a duty at polarity {polarity} is not finite")
+        slope, intercept = np.polyfit(codes, values, 1)
+        duties.append(slope * code + intercept)
+    return path_residual_deg(*duties)
+
+
 def tone_amplitude(t, v, start, periods, frequency):
     """Peak amplitude of one tone over whole periods, after removing a linear drift."""
     t, v = _waveform(t, v)
