@@ -42,13 +42,13 @@ MEASURE_START = 1.2e-9
 MEASURE_PERIODS = 4
 DECISION_STEP = 20e-12
 CLOCK_FALL = 50e-12
-DECISION_READS = (5.9e-9, 19.9e-9)
+DECISION_READS = (4.9e-9, 19.9e-9)
 NO_FALL = 1e-6
 
-# The subharmonic is read once the offset DAC's effect has grown to its
-# settled value, about 10% above its value at the first nanoseconds (2% short
-# of it at 12 ns).
-FFT_START = 12e-9
+# The running doubler drifts towards a larger subharmonic over about 10 ns,
+# which the held-path readings do not show, and the offset DAC's effect grows
+# by about 10% over the same time, so the subharmonic is read from 16 ns.
+FFT_START = 16e-9
 FFT_PERIODS = 8
 
 RTL = spicerun.ROOT / "rtl" / "calibration_search.sv"
