@@ -274,6 +274,55 @@ tuning node as its load, gives a unity-gain frequency of 1.98 MHz and 59.9 deg o
 at tt with nominal Kvco, and 1.57 to 2.44 MHz with at least 58.2 deg over Kvco +-15% at tt,
 slow and fast. These are schematic figures through a linear model, not the model bench.
 
+### 2.6 Doubler calibration bench
+
+The doubler bench (`benches/doubler.py`) runs the logic's calibrations on the schematic doubler
+with the vcobuf, bypass, outbuf and dutycmp wired as in the core, and reads the subharmonic at
+the codes that they pick. The vcobuf is driven by the tank's differential swing at the corner,
+taken from an oscillator run of the vco on its coil with both tank buffers (band 16, vtune
+0.6 V), behind half of the tank's 251 ohm at 5 GHz on each side. vbt comes from the diode-connected stand-in of the block
+benches. The widths of the offset and trim codes are read from the doubler's port list and the
+pass-difference limits from `rtl/calibration_search.sv`.
+
+Each sample is one ngspice process whose header loads the kit's mismatch sections
+(`mos_tt_mismatch`, `hbt_typ_mismatch` and so on) with `.option seed` set from SIGNOFF_SEED.
+Every instance then draws its own deviation when the deck is read. alterparam followed by reset
+reads the deck again with the same seed, so each of the 69 runs of a sample sees the same
+mismatch. At the first decision (Q offset at mid code, I held at polarity 1) the XOR mean read
+-21.023, +3.240, -9.692 and -3.560 mV at seeds 1 to 4 and +0.081 mV without mismatch, and
+seed 1 read the same -21.023 mV in a run of the bench's first commit.
+
+The searches follow `rtl/calibration_search.sv` and `rtl/sequencer.sv`: the Q offset with I
+held, then the I offset with Q held, each at polarity 1 and then 0, and the trim twice with the
+comparator's inputs swapped for the second pass. That is 34 decisions. Every decision is a
+transistor run. The XOR mean at the decision's codes is read from 1.2 to 2.0 ns after the
+operating point, and the comparator is then clocked from that mean as its settled average,
+with dc_dec read 4.85 ns after the clock falls. The subharmonic is read at the outbuf output
+over eight input periods from 16 ns. The residual of each path is its duty error in degrees
+of crossing shift at its picked code, fitted from the held-path runs of its own search
+(doc/failures/doubler-bench-dac-settling.md describes the limits of this timing).
+
+The following table gives the figures of `signoff sim signoff/pll.toml doubler --corner tt`
+(schematic, commit f563d59). Each sample took 55,752 time points, of which 3,508 are the
+oscillator run, and 265 to 348 s of CPU time with two samples side by side on a loaded machine
+(4.9 to 6.4 ms a point). By the count of 74 MOSFETs at 0.055 ms a point it is 217 s.
+
+| Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) |
+|------|-----------------|----------|----------|------|--------------|------------|---------------------|
+| 1    | -14.95          | 7        | 32       | 12   | 1            | 0          | -0.18, -4.26        |
+| 2    | -30.64          | 28       | 40       | 18   | 0            | 0          | +0.16, +0.13        |
+| 3    | -26.39          | 41       | 19       | 15   | 0            | 0          | +0.01, +0.25        |
+| 4    | -22.56          | 32       | 32       | 10   | 1            | 0          | -3.18, -0.67        |
+| 5    | -20.32          | 32       | 31       | 16   | 1            | 0          | +7.48, -0.28        |
+
+Every sample misses the -35 dBc row. Seeds 1, 4 and 5 set offset_error, because a pass ends on
+a rail: the offset DAC spans less than 4 sigma of the path and comparator offsets
+(`doubler_offset_range` and `offset_calibration_range` in `signoff/pending`). Seeds 2 and 3
+calibrate without an error bit and leave held-path residuals of at most 0.25 deg, yet the
+running doubler drifts to -30.6 and -26.4 dBc over about 10 ns, which the held configuration
+does not show (doc/failures/doubler-subharmonic-after-calibration.md). A run without mismatch
+(`--samples 0`) picked offset codes 32 and 32 and trim 13, which give -69.9 dBc.
+
 ## 3. Simulation time
 
 The CPU time of a transistor deck is set by its number of PSP MOSFETs, about 0.055 ms each a
@@ -291,6 +340,7 @@ gives the figures of the sign-off run named in section 2.
 | vco                               |                | about 110,000         | 320 / 369 / 377 s                        |
 | devices                           |                | 2,400 a run           | 167 / 142 / 187 s                        |
 | logic (no corner)                 |                |                       | 448 s                                    |
+| doubler, a mismatch sample        | 4.9 to 6.4     | 55,752                | 323 to 431 s at tt (`signoff sim`, two samples side by side) |
 | loopgain (tt only, after run C)   |                |                       | 809 s alone (`signoff sim`)              |
 
 Run C took 6,326 s (105 minutes) on 8 cores: 96 s of set-up, build and pytest, 4,947 s of

@@ -6,8 +6,8 @@ The first version of the doubler command bench (benches/doubler.py, schematic, t
 
 ## 2. Cause
 
-The StrongARM stage resolves within about 1 ns, but dc_dec comes from the hold latch, whose weak feedback devices take 2 to 4 ns to pull it across. With 0.2 mV at the input it read 0.73 V at 3 ns and 1.15 V at 4 ns after the clock edge. The logic reads dc_dec through two flip-flops after 16 ns of clock low, so the latch has ample time on chip.
+The StrongARM stage resolves within about 1 ns, but dc_dec comes from the hold latch, whose weak feedback devices take 2 to 4 ns to pull it across. With 0.2 mV at the input it read 0.73 V at 3 ns and 1.15 V at 4 ns after the clock edge. The logic reads dc_dec through two flip-flops five logic clocks (40 ns) after the clock fell, so the latch has ample time on chip.
 
 ## 3. Fix
 
-The bench reads dc_dec 5.9 ns after the clock falls and reruns the decision to 19.9 ns if it is not then within 20% of a rail. If it is still undecided the bench fails. The doubler's input is idle during the decision run, so the run takes about 300 time points.
+The bench reads dc_dec 4.85 ns after the clock falls and reruns the decision to 19.85 ns if it is not then within 20% of a rail. If it is still undecided the bench fails. The doubler's input is idle during the decision run, so the run takes about 300 time points.
