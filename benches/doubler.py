@@ -276,7 +276,7 @@ class Bench:
         self.readings = {"i": [], "q": []}
 
     def xor_output(self, setting, start, periods, name):
-        """Time, XOR output and doubler output over whole input periods from start."""
+        """Time, both XOR outputs and the differential output over whole input periods."""
         stop = start + periods * PERIOD
         params = dict(code_params(setting, self.amplitude), fall=f"{NO_FALL:.3e}")
         vectors = ["v(dp)", "v(dn)", "v(out_p)", "v(out_n)"]

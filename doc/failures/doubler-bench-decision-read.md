@@ -10,4 +10,4 @@ The StrongARM stage resolves within about 1 ns, but dc_dec comes from the hold l
 
 ## 3. Fix
 
-The bench reads dc_dec 4.85 ns after the clock falls and reruns the decision to 19.85 ns if it is not then within 20% of a rail. If it is still undecided the bench fails. The doubler's input is idle during the decision run, so the run takes about 300 time points.
+The bench reads dc_dec 4.85 ns after the clock falls and reruns the decision to 19.85 ns if it is not then within 20% of a rail. If it is still undecided the bench fails. At slow three to five decisions of a sample need the longer run. The doubler's input is idle during the decision run, so the run takes about 300 time points.
