@@ -323,6 +323,28 @@ running doubler drifts to -30.6 and -26.4 dBc over about 10 ns, which the held c
 does not show (doc/failures/doubler-subharmonic-after-calibration.md). A run without mismatch
 (`--samples 0`) picked offset codes 32 and 32 and trim 13, which give -69.9 dBc.
 
+Sign-off runs the bench at tt alone, because the row's samples are drawn at the typical corner.
+The following table gives the same figures at slow and fast from `signoff sim` with `--corner
+slow --samples 5` and `--corner fast --samples 5` (schematic, commit f563d59), outside CI.
+Each sample took 323 to 548 s of wall time.
+
+| Corner | Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) |
+|--------|------|-----------------|----------|----------|------|--------------|------------|---------------------|
+| slow   | 1    | -9.08           | 9        | 32       | 2    | 1            | 0          | -0.26, -6.44        |
+| slow   | 2    | -24.86          | 26       | 44       | 11   | 0            | 0          | +0.26, +0.01        |
+| slow   | 3    | -23.00          | 38       | 20       | 6    | 0            | 0          | +0.09, +0.13        |
+| slow   | 4    | -15.15          | 32       | 32       | 16   | 1            | 1          | -4.36, -0.85        |
+| slow   | 5    | -11.35          | 32       | 28       | 7    | 1            | 0          | +13.31, -0.16       |
+| fast   | 1    | -18.47          | 9        | 32       | 21   | 1            | 0          | -0.11, -3.26        |
+| fast   | 2    | -35.53          | 28       | 38       | 25   | 0            | 0          | +0.10, +0.11        |
+| fast   | 3    | -28.49          | 40       | 18       | 23   | 0            | 0          | +0.01, +0.45        |
+| fast   | 4    | -25.69          | 32       | 24       | 19   | 1            | 0          | -2.53, +0.37        |
+| fast   | 5    | -25.77          | 32       | 32       | 24   | 1            | 0          | +5.19, -0.30        |
+
+Only seed 2 at fast meets the row. At slow the oscillator on band 16 runs at 4.77 GHz with
+320 to 346 mV of swing, the trim ends low in its range at seeds 1, 3 and 5, as
+`doubler_trim_range` expects, and seed 4 sets trim_error.
+
 ## 3. Simulation time
 
 The CPU time of a transistor deck is set by its number of PSP MOSFETs, about 0.055 ms each a
