@@ -1,15 +1,16 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
-# pump.py    Phase path in lock, reference spur and preset release
+# pump.py    Current match, reference spur and preset release
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import core, measure, spicerun, tune  # noqa: E402
+from windoubler import core, measure, pumpcurve, spicerun, tune  # noqa: E402
 
 BAND = 16
 SPAN = 0.08
@@ -24,6 +25,13 @@ AFTER_RELEASE = 20e-9
 DOUBLING_DB = 6.02
 
 VECTORS = ["v(vtune)", "v(cpout)", "v(ref)", "v(fb)"]
+
+# vtune range for the current match at each corner. The model bench reaches
+# 0.198 to 0.562 V at tt, 0.361 to 0.538 V at slow and 0.311 to 0.482 V at fast
+# over calibration at -40 C and a swing to 125 C. The ends leave room for a
+# re-centred tuning curve, most of it at the bottom.
+MATCH_RANGE = {"tt": (0.15, 0.65), "slow": (0.20, 0.60), "fast": (0.15, 0.60)}
+MATCH_STEP = 0.05
 
 
 # ---------------------------------------------------------------- deck
@@ -51,8 +59,29 @@ def deck(title, includes, vstart, skew, release, stop, name):
     return "\n".join(lines)
 
 
+def match(run_dir, env, includes):
+    """UP and DN currents over the corner's vtune range, printed point by point."""
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner not in MATCH_RANGE:
+        raise measure.MeasureError(f"no vtune range for corner {corner!r}")
+    low, high = MATCH_RANGE[corner]
+    vtune, up, down = pumpcurve.currents(run_dir, env, includes, low, high, MATCH_STEP)
+    mismatch = pumpcurve.mismatch_pct(up, down)
+    for volt, current_up, current_down, error in zip(vtune, up, down, mismatch):
+        tag = f"{round(volt * 100):03d}"
+        print(f"up_ua_{tag} = {current_up * 1e6:.2f}")
+        print(f"dn_ua_{tag} = {current_down * 1e6:.2f}")
+        print(f"mismatch_pct_{tag} = {error:.3f}")
+    print(f"match_low_v = {vtune[0]:.3f}")
+    print(f"match_high_v = {vtune[-1]:.3f}")
+    print(f"match_worst_pct = {np.max(np.abs(mismatch)):.3f}")
+
+
 def main():
     run_dir, includes, env = core.environment()
+
+    # static match over the reachable vtune range
+    match(run_dir, env, includes)
 
     # oscillator gain at vpreset, band 16
     first = tune.measure_runs(run_dir, env, includes, [(BAND, 0.45)])
@@ -70,7 +99,9 @@ def main():
     decks = {}
     for name, (skew, release, end) in runs.items():
         decks[name] = deck(f"pump, {name}", includes, vpreset, skew, release, end, name)
-    spicerun.run(run_dir, env, decks)
+    # two decks at a time, the longest first
+    for pair in (("lock", "release"), ("lead", "lag")):
+        spicerun.run(run_dir, env, {name: decks[name] for name in pair})
     data = {name: measure.read_wrdata(run_dir / f"{name}.txt", VECTORS) for name in runs}
 
     lock = data["lock"]
