@@ -433,3 +433,36 @@ def test_swing_reaches_the_drift_range(monkeypatch):
     assert max(volts) == pytest.approx(hot, abs=3e-3)
     figures = bench.loop_spread(p, band, trace)
     assert figures[:, 0].min() < figures[:, 0].max()
+
+
+# ---------------------------------------------------------------- pump currents against vtune
+
+def test_pump_scale_interpolates_and_holds_ends():
+    p = params(pump_vtune=[0.1, 0.3, 0.5], pump_up_ratio=[0.90, 1.00, 1.00],
+               pump_dn_ratio=[0.80, 1.00, 1.02])
+    assert p.pump_scale(0.2) == pytest.approx((0.95, 0.90))
+    assert p.pump_scale(0.05) == pytest.approx((0.90, 0.80))
+    assert p.pump_scale(0.7) == pytest.approx((1.00, 1.02))
+    assert params().pump_scale(0.2) == (1.0, 1.0)
+
+
+def test_pump_scale_sets_loop_gain():
+    freq = np.array([1e5])
+    plain = params()
+    halved = params(pump_vtune=[0.1, 0.9], pump_up_ratio=[0.5, 0.5], pump_dn_ratio=[0.5, 0.5])
+    ratio = model.open_loop(freq, halved, 0.45) / model.open_loop(freq, plain, 0.45)
+    assert abs(ratio[0]) == pytest.approx(0.5)
+
+
+def test_pump_table_must_be_whole():
+    with pytest.raises(model.ModelError):
+        params(pump_vtune=[0.1, 0.3], pump_up_ratio=[1.0, 1.0], pump_dn_ratio=[1.0])
+    with pytest.raises(model.ModelError):
+        params(pump_vtune=[0.3, 0.1], pump_up_ratio=[1.0, 1.0], pump_dn_ratio=[1.0, 1.0])
+
+
+def test_parameter_file_without_pump_table_loads():
+    values = asdict(params())
+    for name in ("pump_vtune", "pump_up_ratio", "pump_dn_ratio"):
+        del values[name]
+    assert model.Params.from_dict(values).pump_scale(0.3) == (1.0, 1.0)

@@ -7,7 +7,7 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from windoubler import core, measure, model, spicerun, tune
+from windoubler import core, measure, model, pumpcurve, spicerun, tune
 
 FREF = 250e6
 NDIV = 20
@@ -27,6 +27,11 @@ PHASE_SKEW = 50e-12
 SAMPLE_SKEW = 600e-12
 PHASE_VECTORS = ["v(ref)", "v(fb)", "v(xphase.up)", "v(xphase.dn)", "v(dirty_ref)",
                  "v(dirty_fb)", "v(cpout)", "v(xphase.xlpf.zero)", "i(vhold)"]
+
+# static pump currents against vtune
+PUMP_LOW = 0.10
+PUMP_HIGH = 0.80
+PUMP_STEP = 0.10
 
 # filter and tuning-node AC runs
 FILTER_FREQ = 2e6
@@ -313,6 +318,16 @@ def phase_runs(run_dir, env, includes, vhold, vdd, filt, driver="inverter", samp
             "pfd_offset_s": skew["phase_zero"]}
 
 
+def pump_table(run_dir, env, includes, vlock):
+    """Static UP and DN currents against vtune, as ratios to their values at vlock."""
+    vtune, up, down = pumpcurve.currents(run_dir, env, includes, PUMP_LOW, PUMP_HIGH, PUMP_STEP)
+    up_lock, down_lock = np.interp(vlock, vtune, up), np.interp(vlock, vtune, down)
+    return {"vtune": [round(float(v), 4) for v in vtune],
+            "up_ua": [float(i * 1e6) for i in up], "dn_ua": [float(i * 1e6) for i in down],
+            "up_ratio": [float(i / up_lock) for i in up],
+            "dn_ratio": [float(i / down_lock) for i in down]}
+
+
 # ==============================================================================
 # Filter and tuning node
 # ==============================================================================
@@ -448,6 +463,7 @@ def collect(run_dir, env, includes, vdd, temp, lock=None):
     phase = phase_runs(run_dir, env, includes, lock.vlock, vdd, filt)
     freq, real, imag = tuning_admittance(run_dir, env, includes, lock.band, lock.vlock)
     fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd)
+    pump = pump_table(run_dir, env, includes, lock.vlock)
 
     params = model.Params(
         fref=FREF, ndiv=NDIV, bank_hz=bank, vpreset=lock.vpreset,
@@ -457,10 +473,11 @@ def collect(run_dir, env, includes, vdd, temp, lock=None):
         sample_delay_s=phase["sample_delay_s"], r1=filt["r1"], c1=filt["c1"], c2=filt["c2"],
         r3=filt["r3"], c3=filt["c3"], ctune=fit.ctune, divider_delay_s=fit.delay,
         pfd_offset_s=phase["pfd_offset_s"], icp_both=phase["icp_both"], ytune_hz=freq,
-        ytune_re=real, ytune_im=imag)
+        ytune_re=real, ytune_im=imag, pump_vtune=pump["vtune"],
+        pump_up_ratio=pump["up_ratio"], pump_dn_ratio=pump["dn_ratio"])
     return Blocks(params=params, lock=lock, fit=fit, bands_measured=measured,
                   bank_residual=residual, drift_frequencies=drift,
-                  runs={"phase": phase, "filter": filt})
+                  runs={"phase": phase, "filter": filt, "pump": pump})
 
 
 def with_driver(run_dir, env, includes, found, vdd, driver):

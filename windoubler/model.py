@@ -51,8 +51,11 @@ class Params:
     fixed capacitance and df/dC grows as f**3. icp_up and icp_dn are the
     pump's charge per second of phase error on either side of lock, and
     icp_both the net current while both pumps run; it defaults to their
-    difference. pfd_offset_s is the phase error (feedback minus reference)
-    at which both pumps start together.
+    difference. pump_up_ratio and pump_dn_ratio give the static UP and DN
+    currents at pump_vtune over their values at the vtune of the phase runs,
+    and scale icp_up and icp_dn at the pump's output voltage (none: 1).
+    pfd_offset_s is the phase error (feedback minus reference) at which both
+    pumps start together.
     """
     fref:            float
     ndiv:            int
@@ -80,6 +83,9 @@ class Params:
     ytune_hz:        list = field(default_factory=list)
     ytune_re:        list = field(default_factory=list)
     ytune_im:        list = field(default_factory=list)
+    pump_vtune:      list = field(default_factory=list)
+    pump_up_ratio:   list = field(default_factory=list)
+    pump_dn_ratio:   list = field(default_factory=list)
 
     def __post_init__(self):
         self.check()
@@ -121,6 +127,12 @@ class Params:
         if len({values.size for values in table}) != 1 or table[0].size == 1 \
                 or np.any(table[0] <= 0) or np.any(np.diff(table[0]) <= 0):
             raise ModelError("the tuning-node admittance table is incomplete")
+        pump = [_numbers(values, name) for values, name in ((self.pump_vtune, "pump_vtune"),
+                                                            (self.pump_up_ratio, "pump_up_ratio"),
+                                                            (self.pump_dn_ratio, "pump_dn_ratio"))]
+        if len({values.size for values in pump}) != 1 or pump[0].size == 1 \
+                or np.any(np.diff(pump[0]) <= 0) or np.any(pump[1] <= 0) or np.any(pump[2] <= 0):
+            raise ModelError("the pump's current table is incomplete")
 
     # ------------------------------------------------------------ files
 
@@ -141,7 +153,9 @@ class Params:
     @classmethod
     def from_dict(cls, values):
         names = {item.name for item in fields(cls)}
-        missing = names - set(values)
+        # tables added later may be left out of older parameter files
+        optional = {"pump_vtune", "pump_up_ratio", "pump_dn_ratio"}
+        missing = names - optional - set(values)
         unknown = set(values) - names
         if missing or unknown:
             raise ModelError(f"parameters missing {sorted(missing)}, unknown {sorted(unknown)}")
@@ -153,6 +167,15 @@ class Params:
                 raise ModelError(f"{name} is not a number: {values[name]!r}") from None
             values[name] = int(number) if number.is_integer() else number
         return cls(**values)
+
+    # ------------------------------------------------------------ pump
+
+    def pump_scale(self, vtune):
+        """UP and DN current at vtune over their values where icp_up and icp_dn were taken."""
+        if not self.pump_vtune:
+            return 1.0, 1.0
+        return (float(np.interp(vtune, self.pump_vtune, self.pump_up_ratio)),
+                float(np.interp(vtune, self.pump_vtune, self.pump_dn_ratio)))
 
     # ------------------------------------------------------------ oscillator
 
@@ -225,7 +248,8 @@ def open_loop(freq_hz, params, vtune, band=None, temp_c=None):
     """Open-loop gain of the phase loop at vtune in the band that tune_band names."""
     band = params.tune_band if band is None else band
     freq = np.asarray(freq_hz, dtype=float)
-    icp = 0.5 * (params.icp_up + params.icp_dn)
+    up, down = params.pump_scale(vtune)
+    icp = 0.5 * (params.icp_up * up + params.icp_dn * down)
     kvco = params.kvco(band, vtune, temp_c)
     omega = 2j * np.pi * freq
     return icp * filter_transimpedance(freq, params) * kvco / (params.ndiv * omega)
@@ -369,9 +393,9 @@ class Loop:
         if self.up and self.down:
             current = self.params.icp_both
         elif self.up:
-            current = self.params.icp_up
+            current = self.params.icp_up * self.params.pump_scale(self.nodes[0])[0]
         elif self.down:
-            current = -self.params.icp_dn
+            current = -self.params.icp_dn * self.params.pump_scale(self.nodes[0])[1]
         else:
             current = 0.0
         # pump compliance
