@@ -7,7 +7,7 @@ CML XOR double the oscillator to 10 GHz. A mode bit selects a 5 GHz bypass path 
 half-rate mode.
 
 Every analog block exists as transistors on the kit, and the whole transistor loop locks at tt
-in the sign-off run. The core holds 272 PSP MOSFETs. The control logic is synthesisable
+in the sign-off run. The core holds 274 PSP MOSFETs. The control logic is synthesisable
 SystemVerilog, and an edge-by-edge model of the loop, fitted to block runs at each corner, gives
 the loop's bandwidth, margin, lock time and a jitter estimate. The doubler's layout, the logic's
 flow, the corner crossings and the datasheet are still to come (see `signoff/pending`).
@@ -113,6 +113,25 @@ gives 363, 354 and 367 mV peak differential at 10 GHz into 200 fF per side (tt, 
 and the vco bench a drift of -23 to -26 ppm/K from -40 to 125 C at tt, which the varactor covers
 with 0.23 band steps to spare at tt, 0.14 at slow and 0.03 at fast (range in band steps either
 side of vpreset at 4.88 and 5.12 GHz).
+
+The pump was redrawn after run C, with a replica that sets the sink (section 2.5), and the row
+pump_match was added. The following table gives the pump bench's rows for the redrawn pump, from
+runs of that bench alone (`signoff sim signoff/pll.toml pump`, schematic, 21 December 2026).
+
+| Row               | Figure                | tt     | slow   | fast   | Limit          |
+|-------------------|-----------------------|--------|--------|--------|----------------|
+| pump_match        | pump.match_worst_pct  | 2.038  | 1.303  | 0.666  | at most 3 %    |
+| ref_spur          | pump.ref_spur_dbc     | -78.54 | -70.24 | -69.57 | at most -38 dBc |
+| pump_sign         | pump.sign_ok          | 1      | 1      | 1      | at least 1     |
+| pump_release_step | pump.release_step_mv  | 0.118  | 1.487  | 3.214  | at most 5 mV   |
+
+The match is taken from the static UP and DN currents with the pump's own bias cell, in 50 mV
+steps over the vtune range that the loop can reach at the corner with margin: 0.15 to 0.65 V at
+tt, 0.20 to 0.60 V at slow and 0.15 to 0.60 V at fast. The model bench reaches 0.198 to 0.562 V
+at tt, 0.361 to 0.538 V at slow and 0.311 to 0.482 V at fast (section 2.3), and the extra room
+at the bottom allows for a re-centred tuning curve. The worst point is the bottom end at every
+corner. The same bench with the pump of run C gave lead and lag figures of 80.7 and -35.8 mV at
+slow against 58.4 and -34.9 mV now, so the redrawn pump does not add to that asymmetry.
 
 ### 2.2 Lock
 
@@ -255,7 +274,7 @@ block-NAME` or the block bench run by hand at each corner).
 | Cell     | MOSFETs | Supply current at tt          | Figures at tt                                                   |
 |----------|---------|-------------------------------|-----------------------------------------------------------------|
 | pfd      | 44      | 0.14 mA vdd                   | minimum UP and DN pulse 177 and 195 ps (259 and 281 ps at slow); lock samples 0.30 ns after each edge |
-| cp       | 17      | 0.85 mA vdd                   | 594 and 596 uA at 0.45 V; UP and DN within 2.1% from 0.3 to 0.9 V; vtune step 0.7 mV at preset release |
+| cp       | 19      | 1.07 mA vdd                   | 593 and 594 uA at 0.45 V; UP and DN within 1.2% from 0.3 to 0.9 V, and within 2.1% from 0.15 to 0.65 V in the pump bench; vtune step 0.16 mV at preset release |
 | lpf      | 0       | none                          | R1 2.98 kohm, C1 128.7 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
 | bias     | 19      | 0.22 mA vdd, 0.01 mA vcc      | vbt 0.514 V, 99.9 uA into the pump, vpreset 0.450 V; settles in 33 ns after a 3 ns ramp |
 | vco      | 16      | 3.0 mA vcc, 0.30 mA vdd       | 4.491 to 5.667 GHz over the bank; Kvco 154 MHz/V at 0.45 V; varactor gates lag vtune by at most 1.3 deg at 2 MHz |
@@ -269,6 +288,14 @@ block-NAME` or the block bench run by hand at each corner).
 | outbuf   | 10      | 5.9 mA vcc                    | see the sign-off rows                                           |
 | dutycmp  | 21      | 0.03 mA vcc, 0.007 mA vdd     | one trim code of duty is +-1.68 mV at the comparator            |
 
+The pump steers six source units and six sink units of 100 uA between out and a dummy node. The
+sink has no cascode, so that it keeps its current down to 0.15 V of output. A replica of one
+unit, with always-on copies of both switches, is held at out by an amplifier that pulls current
+from the sink diode's node, so every sink unit carries what a source unit delivers at the
+output's own voltage (doc/failures/cp-sink-low-vtune.md). The dummy has no buffer. With both
+sides steered to it, it settles where the two currents are equal, which the replica places at
+out.
+
 The linear loop of `benches/lpf_loop.py`, from the filter's transimpedance with the oscillator's
 tuning node as its load, gives a unity-gain frequency of 1.98 MHz and 59.9 deg of phase margin
 at tt with nominal Kvco, and 1.57 to 2.44 MHz with at least 58.2 deg over Kvco +-15% at tt,
@@ -277,7 +304,7 @@ slow and fast. These are schematic figures through a linear model, not the model
 ## 3. Simulation time
 
 The CPU time of a transistor deck is set by its number of PSP MOSFETs, about 0.055 ms each a
-time point with one run alone and more with eight runs side by side. The core holds 272
+time point with one run alone and more with eight runs side by side. The core holds 274
 (`python3 ../shared/tools/mosfet_count.py` and the loop bench's `mosfets`). The following table
 gives the figures of the sign-off run named in section 2.
 

@@ -57,6 +57,16 @@ and sink currents are equal, which the replica places at out (dummy error -1.0, 
 at 0.3, 0.45 and 0.6 V at tt in the cp block bench). The cell holds 19 MOSFETs against 17.
 
 The pump bench now prints the static UP and DN currents with the pump's own bias cell over the
-vtune range that the loop can reach at each corner, with margin (0.15 to 0.65 V at tt, 0.20 to
-0.60 V at slow, 0.15 to 0.60 V at fast), and the worst mismatch as match_worst_pct. The model
-bench takes the same sweep from 0.1 to 0.8 V and scales the pump's gains by it.
+vtune range that the loop can reach at each corner, with margin, and the worst mismatch as
+match_worst_pct (row pump_match, at most 3%). The model bench takes the same sweep from 0.1 to
+0.8 V and scales the pump's gains by it. The following table gives the pump bench for the
+redrawn pump (`signoff sim signoff/pll.toml pump`, schematic).
+
+| Corner | Range          | Worst mismatch   | Reference spur | Release step |
+|--------|----------------|------------------|----------------|--------------|
+| tt     | 0.15 to 0.65 V | 2.04 % at 0.15 V | -78.5 dBc      | 0.12 mV      |
+| slow   | 0.20 to 0.60 V | 1.30 % at 0.20 V | -70.2 dBc      | 1.49 mV      |
+| fast   | 0.15 to 0.60 V | 0.67 % at 0.15 V | -69.6 dBc      | 3.21 mV      |
+
+Below the range the mismatch grows quickly (about 13% at 0.10 V at tt in the DC sweep), because
+the sink unit of the replica then runs in triode with little gain in the loop.
