@@ -212,9 +212,10 @@ over the tuning curve; divider edges fall where the phase completes 20 cycles, p
 divider's delay. Its parameters come from block runs that the model bench (`benches/model.py`)
 makes at each corner through the sign-off header and netlist: the bank and tuning curve from
 oscillator runs at the deck's step, the drift from runs at -40 and 125 C, the pump's charge per
-phase error and the PFD's minimum pulse from the phase subckt, the filter's values from the
-netlist, the tuning-node admittance from an AC run of the vco, and the divider's delay. The
-following table gives the model bench at each corner (run C, model with schematic
+phase error and the PFD's minimum pulse from the phase subckt, the pump's static UP and DN
+currents from 0.1 to 0.8 V (which scale that charge at the pump's output voltage), the filter's
+values from the netlist, the tuning-node admittance from an AC run of the vco, and the divider's
+delay. The static currents were added after run C. The following table gives the model bench at each corner (run C, model with schematic
 parameters; jitter is an estimate).
 
 | Figure                                         | tt            | slow          | fast          |
