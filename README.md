@@ -7,7 +7,7 @@ CML XOR double the oscillator to 10 GHz. A mode bit selects a 5 GHz bypass path 
 half-rate mode.
 
 Every analog block exists as transistors on the kit, and the whole transistor loop locks at tt
-in the sign-off run. The core holds 274 PSP MOSFETs. The control logic is synthesisable
+in the sign-off run. The core holds 279 PSP MOSFETs. The control logic is synthesisable
 SystemVerilog, and an edge-by-edge model of the loop, fitted to block runs at each corner, gives
 the loop's bandwidth, margin, lock time and a jitter estimate. The doubler's layout, the logic's
 flow, the corner crossings and the datasheet are still to come (see `signoff/pending`).
@@ -275,7 +275,7 @@ block-NAME` or the block bench run by hand at each corner).
 | Cell     | MOSFETs | Supply current at tt          | Figures at tt                                                   |
 |----------|---------|-------------------------------|-----------------------------------------------------------------|
 | pfd      | 44      | 0.14 mA vdd                   | minimum UP and DN pulse 177 and 195 ps (259 and 281 ps at slow); lock samples 0.30 ns after each edge |
-| cp       | 19      | 1.07 mA vdd                   | 593 and 594 uA at 0.45 V; UP and DN within 1.2% from 0.3 to 0.9 V, and within 2.1% from 0.15 to 0.65 V in the pump bench; vtune step 0.16 mV at preset release |
+| cp       | 24      | 1.12 mA vdd                   | 593 and 594 uA at 0.45 V; UP and DN within 1.2% from 0.3 to 0.9 V, and within 2.1% from 0.15 to 0.65 V in the pump bench; vtune step 0.20 mV at preset release |
 | lpf      | 0       | none                          | R1 2.98 kohm, C1 128.7 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
 | bias     | 19      | 0.22 mA vdd, 0.01 mA vcc      | vbt 0.514 V, 99.9 uA into the pump, vpreset 0.450 V; settles in 33 ns after a 3 ns ramp |
 | vco      | 16      | 3.0 mA vcc, 0.30 mA vdd       | 4.491 to 5.667 GHz over the bank; Kvco 154 MHz/V at 0.45 V; varactor gates lag vtune by at most 1.3 deg at 2 MHz |
@@ -293,9 +293,8 @@ The pump steers six source units and six sink units of 100 uA between out and a 
 sink has no cascode, so that it keeps its current down to 0.15 V of output. A replica of one
 unit, with always-on copies of both switches, is held at out by an amplifier that pulls current
 from the sink diode's node, so every sink unit carries what a source unit delivers at the
-output's own voltage (doc/failures/cp-sink-low-vtune.md). The dummy has no buffer. With both
-sides steered to it, it settles where the two currents are equal, which the replica places at
-out.
+output's own voltage (doc/failures/cp-sink-low-vtune.md). A unity-gain buffer with a PMOS input
+pair holds the dummy at out from 0.15 V, within 9 mV up to 0.65 V at tt.
 
 The linear loop of `benches/lpf_loop.py`, from the filter's transimpedance with the oscillator's
 tuning node as its load, gives a unity-gain frequency of 1.98 MHz and 59.9 deg of phase margin
@@ -305,7 +304,7 @@ slow and fast. These are schematic figures through a linear model, not the model
 ## 3. Simulation time
 
 The CPU time of a transistor deck is set by its number of PSP MOSFETs, about 0.055 ms each a
-time point with one run alone and more with eight runs side by side. The core holds 274
+time point with one run alone and more with eight runs side by side. The core holds 279
 (`python3 ../shared/tools/mosfet_count.py` and the loop bench's `mosfets`). The following table
 gives the figures of the sign-off run named in section 2.
 

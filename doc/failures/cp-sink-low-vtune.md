@@ -52,9 +52,18 @@ output's own voltage. CR (9.6 pF) is the loop's dominant pole. The amplifier see
 RF and CF (about 0.1 us), so that the pulse ripple of out does not reach the sink. MR2 delivers
 220 uA, the sink unit's 100 uA plus the mean pull.
 
-The dummy buffer was removed. With both sides steered to it, the dummy settles where the source
-and sink currents are equal, which the replica places at out (dummy error -1.0, -4.6 and -2.6 mV
-at 0.3, 0.45 and 0.6 V at tt in the cp block bench). The cell holds 19 MOSFETs against 17.
+The dummy buffer has a PMOS input pair (MA1, MA2) on a tail from iref_cp and an NMOS mirror
+load, so that it follows out from 0.15 V. Its error with both sides steered to the dummy is
+within 9 mV from 0.15 to 0.65 V at tt and fast, and 14.6 mV at 0.15 V at slow (DC sweep). The
+cell holds 24 MOSFETs against 17.
+
+A first version had no dummy buffer, because with both sides steered to it the dummy settles
+where the source and sink currents are equal, which the replica places at out. Its static
+figures were as good, but after every one-sided pulse the dummy took about 6 ns to return, so the
+switch nodes shared charge with out at the next pulse. The model bench's phase runs at tt read
+628 and 537 uA of UP and DN gain against 750 and 650 uA with the buffer (751 and 641 uA for the
+pump of run C), and the loopgain bench at slow gave a bandwidth of 1.78 to 1.91 MHz against
+2.31 to 2.47 MHz in run C. The buffer was put back to keep the loop's gain.
 
 The pump bench now prints the static UP and DN currents with the pump's own bias cell over the
 vtune range that the loop can reach at each corner, with margin, and the worst mismatch as
