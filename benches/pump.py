@@ -99,9 +99,7 @@ def main():
     decks = {}
     for name, (skew, release, end) in runs.items():
         decks[name] = deck(f"pump, {name}", includes, vpreset, skew, release, end, name)
-    # two decks at a time, the longest first
-    for pair in (("lock", "release"), ("lead", "lag")):
-        spicerun.run(run_dir, env, {name: decks[name] for name in pair})
+    spicerun.run(run_dir, env, decks)
     data = {name: measure.read_wrdata(run_dir / f"{name}.txt", VECTORS) for name in runs}
 
     lock = data["lock"]
