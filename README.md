@@ -120,10 +120,10 @@ runs of that bench alone (`signoff sim signoff/pll.toml pump`, schematic, 21 Dec
 
 | Row               | Figure                | tt     | slow   | fast   | Limit          |
 |-------------------|-----------------------|--------|--------|--------|----------------|
-| pump_match        | pump.match_worst_pct  | 2.038  | 1.303  | 0.666  | at most 3 %    |
-| ref_spur          | pump.ref_spur_dbc     | -78.54 | -70.24 | -69.57 | at most -38 dBc |
+| pump_match        | pump.match_worst_pct  | 2.037  | 1.302  | 0.665  | at most 3 %    |
+| ref_spur          | pump.ref_spur_dbc     | -77.57 | -71.98 | -70.15 | at most -38 dBc |
 | pump_sign         | pump.sign_ok          | 1      | 1      | 1      | at least 1     |
-| pump_release_step | pump.release_step_mv  | 0.118  | 1.487  | 3.214  | at most 5 mV   |
+| pump_release_step | pump.release_step_mv  | 0.524  | 1.205  | 2.963  | at most 5 mV   |
 
 The match is taken from the static UP and DN currents with the pump's own bias cell, in 50 mV
 steps over the vtune range that the loop can reach at the corner with margin: 0.15 to 0.65 V at
@@ -131,7 +131,7 @@ tt, 0.20 to 0.60 V at slow and 0.15 to 0.60 V at fast. The model bench reaches 0
 at tt, 0.361 to 0.538 V at slow and 0.311 to 0.482 V at fast (section 2.3), and the extra room
 at the bottom allows for a re-centred tuning curve. The worst point is the bottom end at every
 corner. The same bench with the pump of run C gave lead and lag figures of 80.7 and -35.8 mV at
-slow against 58.4 and -34.9 mV now, so the redrawn pump does not add to that asymmetry.
+slow against 70.7 and -51.3 mV now, so the redrawn pump does not add to that asymmetry.
 
 ### 2.2 Lock
 
@@ -215,7 +215,10 @@ oscillator runs at the deck's step, the drift from runs at -40 and 125 C, the pu
 phase error and the PFD's minimum pulse from the phase subckt, the pump's static UP and DN
 currents from 0.1 to 0.8 V (which scale that charge at the pump's output voltage), the filter's
 values from the netlist, the tuning-node admittance from an AC run of the vco, and the divider's
-delay. The static currents were added after run C. The following table gives the model bench at each corner (run C, model with schematic
+delay. The static currents were added after run C. After the pump was redrawn, the loopgain
+bench gave pump gains of 750 and 650 uA at tt and 593 and 525 uA at slow, and a bandwidth of
+2.206 to 2.395 MHz at tt and 2.219 to 2.378 MHz at slow, with at least 60.0 and 61.1 deg (model,
+runs of that bench alone). The following table gives the model bench at each corner (run C, model with schematic
 parameters; jitter is an estimate).
 
 | Figure                                         | tt            | slow          | fast          |

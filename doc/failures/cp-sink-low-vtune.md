@@ -73,9 +73,9 @@ redrawn pump (`signoff sim signoff/pll.toml pump`, schematic).
 
 | Corner | Range          | Worst mismatch   | Reference spur | Release step |
 |--------|----------------|------------------|----------------|--------------|
-| tt     | 0.15 to 0.65 V | 2.04 % at 0.15 V | -78.5 dBc      | 0.12 mV      |
-| slow   | 0.20 to 0.60 V | 1.30 % at 0.20 V | -70.2 dBc      | 1.49 mV      |
-| fast   | 0.15 to 0.60 V | 0.67 % at 0.15 V | -69.6 dBc      | 3.21 mV      |
+| tt     | 0.15 to 0.65 V | 2.04 % at 0.15 V | -77.6 dBc      | 0.52 mV      |
+| slow   | 0.20 to 0.60 V | 1.30 % at 0.20 V | -72.0 dBc      | 1.21 mV      |
+| fast   | 0.15 to 0.60 V | 0.67 % at 0.15 V | -70.2 dBc      | 2.96 mV      |
 
 Below the range the mismatch grows quickly (about 13% at 0.10 V at tt in the DC sweep), because
 the sink unit of the replica then runs in triode with little gain in the loop.
