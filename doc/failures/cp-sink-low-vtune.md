@@ -59,11 +59,13 @@ cell holds 24 MOSFETs against 17.
 
 A first version had no dummy buffer, because with both sides steered to it the dummy settles
 where the source and sink currents are equal, which the replica places at out. Its static
-figures were as good, but after every one-sided pulse the dummy took about 6 ns to return, so the
-switch nodes shared charge with out at the next pulse. The model bench's phase runs at tt read
-628 and 537 uA of UP and DN gain against 750 and 650 uA with the buffer (751 and 641 uA for the
-pump of run C), and the loopgain bench at slow gave a bandwidth of 1.78 to 1.91 MHz against
-2.31 to 2.47 MHz in run C. The buffer was put back to keep the loop's gain.
+figures were as good, but after every one-sided pulse the dummy took about 6 ns to return (its
+own output resistance with CD), so the switch nodes shared charge with out at the next pulse. The
+model bench's phase runs, run by hand at tt on the same netlists, read 628 and 537 uA of UP and
+DN gain against 750 and 650 uA with the buffer (751 and 641 uA for the pump of run C). The
+loopgain bench at slow gave a bandwidth of 1.78 to 1.91 MHz against 2.31 to 2.47 MHz in run C.
+The buffer was put back to keep the loop's gain. With it the loopgain bench gives 2.206 to
+2.395 MHz at tt and 2.219 to 2.378 MHz at slow (model, runs of that bench alone).
 
 The pump bench now prints the static UP and DN currents with the pump's own bias cell over the
 vtune range that the loop can reach at each corner, with margin, and the worst mismatch as
