@@ -216,9 +216,15 @@ phase error and the PFD's minimum pulse from the phase subckt, the pump's static
 currents from 0.1 to 0.8 V (which scale that charge at the pump's output voltage), the filter's
 values from the netlist, the tuning-node admittance from an AC run of the vco, and the divider's
 delay. The static currents were added after run C. After the pump was redrawn, the loopgain
-bench gave pump gains of 750 and 650 uA at tt and 593 and 525 uA at slow, and a bandwidth of
-2.206 to 2.395 MHz at tt and 2.219 to 2.378 MHz at slow, with at least 60.0 and 61.1 deg (model,
-runs of that bench alone). The following table gives the model bench at each corner (run C, model with schematic
+bench gave the pump gains and loop figures below (model, runs of that bench alone).
+
+| Figure                                 | tt                  | slow                | fast                |
+|----------------------------------------|---------------------|---------------------|---------------------|
+| pump gain UP / DN near lock            | 750 / 650 uA        | 593 / 525 uA        | 906 / 744 uA        |
+| bandwidth, least / greatest            | 2.206 / 2.395 MHz   | 2.219 / 2.378 MHz   | 2.144 / 2.168 MHz   |
+| phase margin, least                    | 60.0 deg            | 61.1 deg            | 60.3 deg            |
+
+The following table gives the model bench at each corner (run C, model with schematic
 parameters; jitter is an estimate).
 
 | Figure                                         | tt            | slow          | fast          |

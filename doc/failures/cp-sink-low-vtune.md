@@ -65,7 +65,8 @@ model bench's phase runs, run by hand at tt on the same netlists, read 628 and 5
 DN gain against 750 and 650 uA with the buffer (751 and 641 uA for the pump of run C). The
 loopgain bench at slow gave a bandwidth of 1.78 to 1.91 MHz against 2.31 to 2.47 MHz in run C.
 The buffer was put back to keep the loop's gain. With it the loopgain bench gives 2.206 to
-2.395 MHz at tt and 2.219 to 2.378 MHz at slow (model, runs of that bench alone).
+2.395 MHz at tt, 2.219 to 2.378 MHz at slow and 2.144 to 2.168 MHz at fast (model, runs of that
+bench alone).
 
 The pump bench now prints the static UP and DN currents with the pump's own bias cell over the
 vtune range that the loop can reach at each corner, with margin, and the worst mismatch as
