@@ -172,7 +172,7 @@ class Params:
 
     def pump_scale(self, vtune):
         """UP and DN current at vtune over their values where icp_up and icp_dn were taken."""
-        if not self.pump_vtune:
+        if len(self.pump_vtune) == 0:
             return 1.0, 1.0
         return (float(np.interp(vtune, self.pump_vtune, self.pump_up_ratio)),
                 float(np.interp(vtune, self.pump_vtune, self.pump_dn_ratio)))
