@@ -132,6 +132,8 @@ at tt, 0.361 to 0.538 V at slow and 0.311 to 0.482 V at fast (section 2.3), and 
 at the bottom allows for a re-centred tuning curve. The worst point is the bottom end at every
 corner. The same bench with the pump of run C gave lead and lag figures of 80.7 and -35.8 mV at
 slow against 70.7 and -51.3 mV now, so the redrawn pump does not add to that asymmetry.
+The planted fault pump_swapped still applies to the redrawn pump and gave sign_ok 0 at tt (lead
+and lag -60.1 and 74.6 mV) in a run of the pump bench on a patched copy.
 
 ### 2.2 Lock
 
