@@ -7,10 +7,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from windoubler import core, measure, pumpcurve, spicerun, tune  # noqa: E402
+
+import numpy as np  # noqa: E402
 
 BAND = 16
 SPAN = 0.08
