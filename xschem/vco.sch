@@ -234,7 +234,7 @@ C {lab_pin.sym} 2600 790 0 0 {name=l106 sig_type=std_logic lab=b4}
 C {lab_pin.sym} 2600 850 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {bit 4 of 16 units, wire loads 3 fF a unit} 2400 880 0 0 0.2 0.2 {}
 T {Varactor bias ladder} -100 1000 0 0 0.4 0.4 {}
-C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R25 w=0.5e-6 l=29.07e-6 model=rppd spiceprefix=X b=0 m=15 body=vss}
+C {sg13g2_pr/rppd.sym} 0 1100 0 0 {name=R25 w=0.5e-6 l=34.83e-6 model=rppd spiceprefix=X b=0 m=15 body=vss}
 C {lab_pin.sym} 0 1070 0 0 {name=l108 sig_type=std_logic lab=vb0}
 C {lab_pin.sym} 0 1130 0 0 {name=l109 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 100 1100 0 0 {name=R26 w=0.5e-6 l=20.35e-6 model=rppd spiceprefix=X b=0 m=15 body=vss}
@@ -246,7 +246,7 @@ C {lab_pin.sym} 200 1130 0 0 {name=l113 sig_type=std_logic lab=vb1}
 C {sg13g2_pr/rppd.sym} 300 1100 0 0 {name=R28 w=0.5e-6 l=20.35e-6 model=rppd spiceprefix=X b=0 m=15 body=vss}
 C {lab_pin.sym} 300 1070 0 0 {name=l114 sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 300 1130 0 0 {name=l115 sig_type=std_logic lab=vb2}
-C {sg13g2_pr/rppd.sym} 400 1100 0 0 {name=R29 w=0.5e-6 l=21.32e-6 model=rppd spiceprefix=X b=0 m=15 body=vss}
+C {sg13g2_pr/rppd.sym} 400 1100 0 0 {name=R29 w=0.5e-6 l=15.56e-6 model=rppd spiceprefix=X b=0 m=15 body=vss}
 C {lab_pin.sym} 400 1070 0 0 {name=l116 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 400 1130 0 0 {name=l117 sig_type=std_logic lab=vb3}
 C {sg13g2_pr/rppd.sym} 500 1100 0 0 {name=R30 w=0.5e-6 l=4.84e-6 model=rppd spiceprefix=X b=0 m=15 body=vss}
@@ -267,7 +267,8 @@ C {lab_pin.sym} 1000 1130 0 0 {name=l127 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1100 1100 0 0 {name=C40 model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 1070 0 0 {name=l128 sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1100 1130 0 0 {name=l129 sig_type=std_logic lab=vss}
-T {taps 0.30, 0.51, 0.72, 0.93, 1.15 V at vdd 1.2 V, 0.29 pF each} 0 1160 0 0 0.2 0.2 {}
+T {taps 0.36, 0.57, 0.78, 0.99, 1.15 V at vdd 1.2 V, 0.29 pF each} 0 1160 0 0 0.2 0.2 {}
+T {The lower four taps sit 60 mV above an even spread, so that the range above vpreset still covers the drift at slow models and -40 C. The top tap stays at 1.15 V to keep the slice 4 gate under 1.32 V at fast.} 0 1220 0 0 0.2 0.2 {}
 T {Fifteen strips a step draw 300 uA from vdd, so that the taps stay put when the gates pull on them with vtune at the loop's 2 MHz.} 0 1190 0 0 0.2 0.2 {}
 T {Varactor slices, inversion mode, drain and source on vtune} -100 1300 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1450 0 0 {name=C41 model=cap_cmim w=3.15e-6 l=3.15e-6 m=10 spiceprefix=X}
