@@ -112,7 +112,43 @@ after `power_bypass` hold design review findings R5, R7, R8, F2 and F3. The outb
 gives 363, 354 and 367 mV peak differential at 10 GHz into 200 fF per side (tt, slow, fast),
 and the vco bench a drift of -23 to -26 ppm/K from -40 to 125 C at tt, which the varactor covers
 with 0.23 band steps to spare at tt, 0.14 at slow and 0.03 at fast (range in band steps either
-side of vpreset at 4.88 and 5.12 GHz).
+side of vpreset at 4.88 and 5.12 GHz). After run C the lower four varactor taps were raised by
+60 mV (commit 69df273), which gives 0.28, 0.29 and 0.21 band steps at tt, slow and fast
+(`signoff sim` of the vco bench, schematic), and the row vco_range now holds this figure at every
+corner. The oscillator then runs about 8 MHz lower at a given vtune, and Kvco at code 15 and tt
+reads 156.5, 157.1, 167.7, 131.4 and 53.2 MHz/V at 0.3 to 0.9 V. Near the lock voltages of run C
+the local slope rises by about 1% at tt and fast and by 13.5% at slow, so the model and loop
+figures of run C predate the change.
+
+The oscillator was also run at two corner crossings of Specification §15, where its margins are
+thinnest, and each case is kept as a project row at its corner with `at`. Before the taps were
+raised, the range margin at slow models and -40 C was -0.08 band steps
+(`doc/failures/vco-range-cold-slow.md`). The following table gives the vco bench at the crossings
+after the change (schematic, `signoff sim signoff/pll.toml vco --corner slow --at temp=-40` and
+`--corner fast --at temp=125 --at vdd=1.14`, commit 69df273). The last column adds vcc at its low
+end, which `at` can also set, and has no row.
+
+| Figure                                   | slow, -40 C      | fast, 125 C, vdd 1.14 V | same, vcc 1.425 V |
+|------------------------------------------|------------------|-------------------------|-------------------|
+| range margin, band steps (at least 0)    | 0.17             | 0.33                    | 0.32              |
+| range above / below vpreset, 4.88 GHz    | 1.36 / 1.47      | 1.54 / 1.52             | 1.54 / 1.52       |
+| range needed, 4.88 GHz                   | 1.18             | 1.18                    | 1.20              |
+| loop gain at code 31 / code 15           | 3.21 / 3.88      | 2.88 / 3.47             | 2.77 / 3.34       |
+| start-up time                            | 1.79 ns          | 1.84 ns                 | 2.03 ns           |
+| bank ends                                | 4.301 to 5.455 GHz | 4.703 to 5.904 GHz    | 4.702 to 5.903 GHz |
+| least band overlap                       | 70.4 %           | 74.5 %                  | 74.5 %            |
+| drift at 4.88 / 5.12 GHz                 | -28.5 / -31.4 ppm/K | -22.7 / -24.4 ppm/K  | -23.2 / -24.9 ppm/K |
+| vmax_lv                                  | 1.200 V          | 1.200 V                 | 1.200 V           |
+| vcc current of the oscillator            | 2.69 mA          | 3.21 mA                 | 3.08 mA           |
+
+The rows vco_range_cold_slow and vco_startup_cold_slow hold the first column at 0 band steps and
+a loop gain of 3, and vco_range_hot_fast the second at 0 band steps. The two crossings add two
+runs of the vco bench to a sign-off run, each about 5 to 6 CPU-minutes on one core (user time of
+these runs). The start-up gain falls with temperature, not with the cold crossing, so the hot
+cases (2.02 at slow, 2.77 to 2.88 at fast models and 125 C) stay below 3 under the open item
+vco_startup_gain. At fast
+models and 125 C the oscillator draws 3.08 to 3.21 mA from vcc in this bench, whose tail mirror
+is fed from an ideal 100 uA, against a budget of 3.0 mA.
 
 ### 2.2 Lock
 
@@ -258,7 +294,7 @@ block-NAME` or the block bench run by hand at each corner).
 | cp       | 17      | 0.85 mA vdd                   | 594 and 596 uA at 0.45 V; UP and DN within 2.1% from 0.3 to 0.9 V; vtune step 0.7 mV at preset release |
 | lpf      | 0       | none                          | R1 2.98 kohm, C1 128.7 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
 | bias     | 19      | 0.22 mA vdd, 0.01 mA vcc      | vbt 0.514 V, 99.9 uA into the pump, vpreset 0.450 V; settles in 33 ns after a 3 ns ramp |
-| vco      | 16      | 3.0 mA vcc, 0.30 mA vdd       | 4.491 to 5.667 GHz over the bank; Kvco 154 MHz/V at 0.45 V; varactor gates lag vtune by at most 1.3 deg at 2 MHz |
+| vco      | 16      | 3.0 mA vcc, 0.30 mA vdd       | 4.484 to 5.666 GHz over the bank; Kvco 157 MHz/V at 0.45 V; varactor gates lag vtune by at most 1.3 deg at 2 MHz |
 | vcobuf   | 3       | 1.0 mA vcc each               | 331 mV per side into 40 fF; tail at least 0.21 V at slow, -40 C and 1.425 V |
 | div2     | 6       | 0.95 mA vcc each              | divides at 5 and 6 GHz, 360 mV peak differential                |
 | cml2cmos | 10      | 0.10 to 0.13 mA vdd           | duty 49.1 to 50.7% from 1.075 to 1.5 GHz                        |
