@@ -116,9 +116,20 @@ side of vpreset at 4.88 and 5.12 GHz). After run C the lower four varactor taps 
 60 mV (commit 69df273), which gives 0.28, 0.29 and 0.21 band steps at tt, slow and fast
 (`signoff sim` of the vco bench, schematic), and the row vco_range now holds this figure at every
 corner. The oscillator then runs about 8 MHz lower at a given vtune, and Kvco at code 15 and tt
-reads 156.5, 157.1, 167.7, 131.4 and 53.2 MHz/V at 0.3 to 0.9 V. Near the lock voltages of run C
-the local slope rises by about 1% at tt and fast and by 13.5% at slow, so the model and loop
-figures of run C predate the change.
+reads 156.5, 157.1, 167.7, 131.4 and 53.2 MHz/V at 0.3 to 0.9 V, so the model and loop figures
+of run C predate the change. The following table gives the loop figures of the loopgain bench's
+script (`benches/model.py --loop-only`, run by hand at each corner on commit 69df273, model with
+schematic parameters), with run C's model bench in brackets.
+
+| Figure                                   | tt                     | slow                   | fast                   |
+|------------------------------------------|------------------------|------------------------|------------------------|
+| band, lock voltage                       | 15, 0.516 V (15, 0.469 V) | 8, 0.366 V (9, 0.522 V) | 22, 0.398 V (23, 0.560 V) |
+| Kvco at the lock voltage                 | 145.6 MHz/V (143.7)    | 191.1 MHz/V (174.3)    | 133.4 MHz/V (159.1)    |
+| bank at vpreset                          | 4.534 to 5.567 GHz     | 4.331 to 5.344 GHz     | 4.762 to 5.811 GHz     |
+| vtune over calibration and swing         | 0.243 to 0.601 V (0.198 to 0.562) | 0.216 to 0.561 V (0.361 to 0.538) | 0.387 to 0.554 V (0.311 to 0.482) |
+| bandwidth, least / greatest              | 2.317 / 2.443 MHz (2.196 / 2.386) | 2.237 / 2.329 MHz (2.312 / 2.474) | 2.017 / 2.109 MHz (2.090 / 2.113) |
+| phase margin, least                      | 60.05 deg (60.0)       | 58.93 deg (60.6)       | 58.77 deg (60.4)       |
+| tuning-node capacitance at 2 MHz         | 4.89 pF                | 5.19 pF                | 5.81 pF                |
 
 The oscillator was also run at two corner crossings of Specification §15, where its margins are
 thinnest, and each case is kept as a project row at its corner with `at`. Before the taps were

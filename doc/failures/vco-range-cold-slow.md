@@ -44,14 +44,13 @@ before).
 | fast models, 125 C, vdd 1.14 V       | 0.21   | 0.33  |
 
 Kvco at code 15 and tt is now 156.5, 157.1, 167.7, 131.4 and 53.2 MHz/V at vtune 0.3 to 0.9 V
-(151.5, 153.8, 147.7, 112.8 and 52.8 before). The oscillator runs about 8 MHz lower at a given
-vtune, so the lock voltage rises by 38 to 51 mV. Local slopes over 60 mV about the lock voltage of
-the run C lock bands, from oscillator runs at 100 steps a cycle, changed from 147.4 to 149.1 MHz/V
-at tt, from 168.7 to 191.4 MHz/V at slow and from 144.8 to 146.8 MHz/V at fast. The slow corner
-gains most because its lock voltage now falls where slice 3 overlaps slice 4. The tuning-node
-capacitance at 2 MHz and tt is 4.86 pF at the new lock voltage against 4.95 pF, and the lpf block
-bench at 150 MHz/V gives 1.973 MHz and 60.9 deg against 1.977 MHz and 61.1 deg, with a gate lag of
-at most 1.32 deg.
+(151.5, 153.8, 147.7, 112.8 and 52.8 before), and the oscillator runs about 8 MHz lower at a given
+vtune. The loopgain bench's script, run by hand at each corner on commit 69df273 (model with
+schematic parameters), picks band 15 at 0.516 V with 145.6 MHz/V at tt, band 8 at 0.366 V with
+191.1 MHz/V at slow and band 22 at 0.398 V with 133.4 MHz/V at fast. It gives a bandwidth of
+2.317 to 2.443 MHz, 2.237 to 2.329 MHz and 2.017 to 2.109 MHz and at least 58.8 deg of phase
+margin, against 2.090 to 2.474 MHz and 60.0 deg in run C. The lpf block bench at 150 MHz/V gives
+1.973 MHz and 60.9 deg against 1.977 MHz and 61.1 deg, with a gate lag of at most 1.32 deg.
 
 Two other fixes were simulated at the crossing and at fast and set aside. Raising slice 3 alone by
 60 mV gave 0.17 at the crossing but 0.05 at fast. Widening slice 4 from 38 to 46 units, with the
