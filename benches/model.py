@@ -96,14 +96,16 @@ def main():
     # parameters from block runs
     found = blocks.collect(run_dir, env, includes, vdd, temp)
     params = found.params
-    print(f"model: parameters from oscillator, PFD, pump, filter and divider runs at {corner}",
-          file=sys.stderr)
+    print(f"model: parameters from oscillator, PFD, pump, filter and divider runs at {corner}; "
+          "pump and PFD on the MMD's own feedback edge", file=sys.stderr)
     print(f"model: bands measured {found.bands_measured}, the others from a fit of 1/f^2 "
           f"on the bank bits", file=sys.stderr)
     print(f"band = {found.lock.band}")
     print(f"vpreset = {params.vpreset:.4f}")
     print(f"vlock = {found.lock.vlock:.4f}")
     print(f"kvco_mhz_per_v = {found.lock.kvco / 1e6:.1f}")
+    print(f"kvco_curve_mhz_per_v = {params.kvco(found.lock.band, found.lock.vlock) / 1e6:.1f}")
+    print(f"curve_points = {len(params.tune_volts)}")
     print(f"bank_fit_error_mhz = {found.bank_residual / 1e6:.2f}")
     print(f"bank_low_ghz = {min(params.bank_hz) / 1e9:.4f}")
     print(f"bank_high_ghz = {max(params.bank_hz) / 1e9:.4f}")
@@ -113,6 +115,7 @@ def main():
     print(f"min_pulse_ps = {params.min_pulse_s * 1e12:.1f}")
     print(f"sample_delay_ps = {params.sample_delay_s * 1e12:.1f}")
     print(f"pfd_static_ps = {found.runs['phase']['static_s'] * 1e12:.2f}")
+    print(f"pfd_static_inverter_ps = {found.runs['phase_inverter']['static_s'] * 1e12:.2f}")
     print(f"r1_ohm = {params.r1:.1f}")
     print(f"c1_pf = {params.c1 * 1e12:.2f}")
     print(f"c2_pf = {params.c2 * 1e12:.3f}")

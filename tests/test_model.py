@@ -5,6 +5,7 @@
 import json
 import math
 from dataclasses import asdict, replace
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -389,6 +390,108 @@ def test_tuning_curve_needs_points():
     points = {(9, 0.45): (5e9, 0.45), (9, 0.5): (5.0075e9, 0.45)}
     with pytest.raises(measure.MeasureError):
         blocks.tuning_curve(points, 9, 0.45)
+
+
+# ---------------------------------------------------------------- tuning curve through the runs
+# A ripple of 0.21 V period on 150 MHz/V, sampled every 35 mV as the bench does.
+
+RIPPLE = 0.21
+
+
+def rippled(volt):
+    phase = 2 * math.pi * (volt - 0.45) / RIPPLE
+    return TARGET + 150e6 * (volt - 0.45) + 25e6 * RIPPLE / (2 * math.pi) * math.sin(phase)
+
+
+def rippled_slope(volt):
+    return 150e6 + 25e6 * math.cos(2 * math.pi * (volt - 0.45) / RIPPLE)
+
+
+def ripple_table():
+    volts = blocks.curve_levels(0.45)
+    return volts, [rippled(volt) for volt in volts]
+
+
+def test_curve_grid_holds_vpreset():
+    volts = blocks.curve_levels(0.4503)
+    assert len(volts) == 2 * blocks.CURVE_STEPS + 1
+    assert 0.4503 in volts
+    assert np.diff(volts) == pytest.approx(blocks.CURVE_STEP, abs=1.5e-4)
+
+
+def test_spline_follows_the_ripple():
+    volts, freqs = ripple_table()
+    curve = params(tune_volts=volts, tune_hz=freqs, vtune_min=volts[0], vtune_max=volts[-1])
+    for volt in np.linspace(0.2, 0.7, 41):
+        assert curve.kvco(16, volt) == pytest.approx(rippled_slope(volt), rel=0.02)
+        assert curve.frequency(16, volt) == pytest.approx(rippled(volt), abs=20e3)
+    assert curve.lock_voltage(16, TARGET) == pytest.approx(0.45, abs=1e-6)
+    assert curve.kvco(16, volts[-1] + 0.01) == 0.0
+
+
+def test_params_without_table_keep_the_polynomial(tmp_path):
+    plain = params()
+    values = asdict(plain)
+    del values["tune_volts"], values["tune_hz"]
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps({"generated_by": "test", "params": values}))
+    loaded = model.Params.load(path)
+    assert loaded.kvco(16, 0.6) == pytest.approx(150e6)
+
+
+@pytest.mark.parametrize("change", [dict(tune_hz=[5e9, 5.01e9]),
+                                    dict(tune_hz="reversed"), dict(tune_volts="reversed"),
+                                    dict(tune_volts="short")])
+def test_bad_tuning_table_fails(change):
+    volts, freqs = ripple_table()
+    table = dict(tune_volts=volts, tune_hz=freqs)
+    for name, value in change.items():
+        if value == "reversed":
+            table[name] = table[name][::-1]
+        elif value == "short":
+            table = dict(tune_volts=volts[2:-2], tune_hz=freqs[2:-2])
+        else:
+            table[name] = value
+    with pytest.raises(model.ModelError):
+        params(vtune_min=volts[0], vtune_max=volts[-1], **table)
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow", "fast"])
+def test_case_params_load(corner):
+    path = Path(__file__).parent / "cases" / f"model_params_{corner}.json"
+    loaded = model.Params.load(path)
+    assert loaded.lock_voltage(loaded.tune_band, loaded.fref * loaded.ndiv) is not None
+
+
+def test_tuning_table_from_runs():
+    volts = blocks.curve_levels(0.45)
+    points = {(9, volt): (rippled(volt), 0.45) for volt in volts}
+    points[(9, 0.47)] = (rippled(0.47), 0.45)
+    table_volts, table_hz = blocks.tuning_table(points, 9, volts)
+    assert table_volts == sorted(volts)
+    assert table_hz == [rippled(volt) for volt in sorted(volts)]
+
+
+def test_tuning_table_fails_on_a_gap_or_a_fall():
+    volts = blocks.curve_levels(0.45)
+    points = {(9, volt): (rippled(volt), 0.45) for volt in volts}
+    gap = dict(points)
+    del gap[(9, volts[3])]
+    with pytest.raises(measure.MeasureError):
+        blocks.tuning_table(gap, 9, volts)
+    fall = dict(points)
+    fall[(9, volts[5])] = (rippled(volts[3]), 0.45)
+    with pytest.raises(measure.MeasureError):
+        blocks.tuning_table(fall, 9, volts)
+
+
+def test_phase_deck_on_the_divider():
+    deck = blocks.phase_deck("t", [Path("h.spice")], 0.47, 0.0, "zero", "divider", 2e-9)
+    assert "vfbin" not in deck and "fbdiv" in deck
+    assert "vrst pfd_rst 0 pwl(0 {vdd} 1.000000e-08 {vdd}" in deck
+    assert f"pulse({{vdd}} 0 {blocks.PHASE_FIRST + 2e-9:.4e}" in deck
+    plain = blocks.phase_deck("t", [Path("h.spice")], 0.47, 50e-12, "zero")
+    assert "vrst  pfd_rst 0 0" in plain and "fbdiv" not in plain
 
 
 def test_filter_devices_from_netlist():

@@ -13,8 +13,9 @@ FREF = 250e6
 NDIV = 20
 BITS = 5
 
-# tuning curve: offsets from vpreset on top of the lock search's own points
-CURVE_OFFSETS = (-0.35, -0.2, 0.2, 0.35)
+# tuning curve: a grid about vpreset fine enough for the varactor slices' ripple
+CURVE_STEPS = 10
+CURVE_STEP = 0.035
 CURVE_ORDER = 3
 BANK_EXTRA = (0, 31)
 DRIFT_TEMPS = (-40.0, 125.0)
@@ -93,6 +94,29 @@ def tuning_curve(points, band, vpreset):
     if np.any(np.polyval(np.polyder(coeffs), volts - vpreset) <= 0):
         raise measure.MeasureError("the tuning curve has no positive gain everywhere")
     return coeffs, float(volts.min()), float(volts.max())
+
+
+def curve_levels(vpreset):
+    """Tuning voltages of the curve's grid, vpreset among them."""
+    return [round(vpreset + step * CURVE_STEP, 4) for step in range(-CURVE_STEPS, CURVE_STEPS + 1)]
+
+
+def tuning_table(points, band, volts):
+    """Measured frequency at each grid voltage of one band, for the model's spline.
+
+    The frequency must rise from each point to the next, or the spline would
+    give the loop a gain of the wrong sign.
+    """
+    volts = sorted(volts)
+    missing = [volt for volt in volts if (band, volt) not in points]
+    if missing:
+        raise measure.MeasureError(f"no oscillator run in band {band} at {missing} V")
+    if len(volts) < 4:
+        raise measure.MeasureError(f"{len(volts)} grid points in band {band}")
+    freqs = [points[(band, volt)][0] for volt in volts]
+    if np.any(np.diff(freqs) <= 0):
+        raise measure.MeasureError(f"band {band} does not rise in frequency along the grid")
+    return [float(volt) for volt in volts], [float(freq) for freq in freqs]
 
 
 def bank_values(points, coeffs, curve_band, vpreset):
@@ -176,29 +200,49 @@ FB_DRIVERS = {
     # the behavioural divider's output stage: a 5 ps edge at vdd through 100 ohm
     "behavioural": "bfbdrv  fbdrive 0 v = (1 - v(fbin) / v(vdd)) * v(vdd)\n"
                    "rfbdrv  fbdrive fb 100",
+    # the MMD itself, clocked at 20 times fref by a CML stand-in for the vcobuf
+    "divider": "\n".join([
+        f"vsrcp  srcp 0 sin({{vcc - 0.2}}  0.2 {20 / core.REFERENCE_PERIOD:.6e})",
+        f"vsrcn  srcn 0 sin({{vcc - 0.2}} -0.2 {20 / core.REFERENCE_PERIOD:.6e})",
+        "rsrcp  srcp fdp 200", "rsrcn  srcn fdn 200",
+        "vdivp0 p0 0 {vdd}", "vdivp1 p1 0 0",
+        "xfbdiv fdp fdn fb f1g25 p0 p1 vbt vcc vdd 0 fbdiv",
+        "xf1g25 f1g25 0 cparasitic c=10f",
+        core.divider_start(path="xfbdiv.", feedback="fb")]),
 }
 
 
-def phase_deck(title, includes, vhold, skew, name, driver="inverter"):
+def phase_deck(title, includes, vhold, skew, name, driver="inverter", shift=0.0):
     """PFD, pump and filter of the phase subcircuit, vtune held at vhold.
 
-    Reference and feedback come from kit inverters; skew is the feedback edge
-    minus the reference edge. The pump drives its own filter, so its output
+    The reference comes from a kit inverter, and the feedback from the
+    driver; skew is the feedback edge minus the reference edge. The MMD sets
+    its own edges, so with the divider the reference moves instead, by shift
+    (skew is then unused). The pump drives its own filter, so its output
     carries the ripple it has in the loop.
     """
     period = core.REFERENCE_PERIOD
-    stop = PHASE_FIRST + PHASE_CYCLES * period
+    stop = PHASE_FIRST + PHASE_CYCLES * period + shift
     fb_edge, fb_shift = ("40p", 0.0) if driver == "inverter" else ("5p", 20e-12)
+
+    # The MMD runs from the start, so the PFD is held in reset until half a
+    # period before the first reference edge. Otherwise its early feedback
+    # edges pump DN for ns and the filter is still relaxing in the window.
+    reset = "vrst  pfd_rst 0 0"
+    if driver == "divider":
+        reset = core.release("rst", "pfd_rst", PHASE_FIRST + shift - period / 2)
     lines = [f"* {title}"] + [f".include {path}" for path in includes] + [
         ".include spice/core.sp", "",
         "vcc   vcc    0 {vcc}", "vdd   vdd    0 {vdd}",
-        f"vrefin refin 0 pulse({{vdd}} 0 {PHASE_FIRST:.4e} 40p 40p "
-        f"{period / 2 - 40e-12:.4e} {period:.4e})",
-        f"vfbin  fbin  0 pulse({{vdd}} 0 {PHASE_FIRST + skew + fb_shift:.4e} {fb_edge} {fb_edge} "
-        f"{period / 2 - 40e-12:.4e} {period:.4e})",
+        f"vrefin refin 0 pulse({{vdd}} 0 {PHASE_FIRST + shift:.4e} 40p 40p "
+        f"{period / 2 - 40e-12:.4e} {period:.4e})"]
+    if driver != "divider":
+        lines.append(f"vfbin  fbin  0 pulse({{vdd}} 0 {PHASE_FIRST + skew + fb_shift:.4e} "
+                     f"{fb_edge} {fb_edge} {period / 2 - 40e-12:.4e} {period:.4e})")
+    lines += [
         "xrefdrv ref refin vdd 0 sg13g2_inv_2",
         FB_DRIVERS[driver],
-        "vrst  pfd_rst 0 0", "vpre  preset 0 0", "",
+        reset, "vpre  preset 0 0", "",
         "xbias  vbt iref_cp vpreset vcc vdd 0 bias",
         "xphase ref fb pfd_rst preset iref_cp vpreset cpout vtune dirty_ref dirty_fb vdd 0 phase",
         f"vhold  vtune 0 {vhold:.5f}",
@@ -208,13 +252,13 @@ def phase_deck(title, includes, vhold, skew, name, driver="inverter"):
     return "\n".join(lines)
 
 
-def _net_charge(data, filt):
+def _net_charge(data, filt, shift=0.0):
     """Pump charge per reference cycle over the last three cycles.
 
     It is the charge into the held vtune plus what C1 and C2 took on.
     """
     period = core.REFERENCE_PERIOD
-    start = PHASE_FIRST + (PHASE_CYCLES - 3) * period - period / 4
+    start = PHASE_FIRST + (PHASE_CYCLES - 3) * period - period / 4 + shift
     stop = start + 3 * period
     time = data["time"]
     held = measure.average_power(time, data["i(vhold)"], 1.0, start, stop) * period
@@ -259,6 +303,20 @@ def _sample_delay(data, clock, flag, vdd, after):
     return float(np.mean(delays))
 
 
+def divider_shifts(run_dir, env, includes, vhold, vdd, skews):
+    """Delay of the reference that puts each skew on the MMD's own feedback edges.
+
+    A first run with the reference unshifted finds where the MMD's edges
+    fall, because they follow from its start-up state and not from a source.
+    """
+    name = "phase_probe_divider"
+    spicerun.run(run_dir, env, {name: phase_deck("phase path, MMD edge probe", includes, vhold,
+                                                 0.0, name, "divider")})
+    data = measure.read_wrdata(run_dir / f"{name}.txt", PHASE_VECTORS)
+    probe = _input_skew(data, vdd, PHASE_FIRST + 2 * core.REFERENCE_PERIOD)
+    return {key: (probe - skew) % core.REFERENCE_PERIOD for key, skew in skews.items()}
+
+
 def phase_runs(run_dir, env, includes, vhold, vdd, filt, driver="inverter", samples=True):
     """Pump currents, minimum pulse, lock sample delay and static offset.
 
@@ -275,12 +333,16 @@ def phase_runs(run_dir, env, includes, vhold, vdd, filt, driver="inverter", samp
     if samples:
         skews.update({"sample_lag": SAMPLE_SKEW, "sample_lead": -SAMPLE_SKEW})
     names = {name: f"{name}_{driver}" for name in skews}
+    shifts = {name: 0.0 for name in skews}
+    if driver == "divider":
+        shifts = divider_shifts(run_dir, env, includes, vhold, vdd, skews)
     batches(run_dir, env, {names[name]: phase_deck(f"phase path, skew {skew * 1e12:.0f} ps",
-                                                   includes, vhold, skew, names[name], driver)
+                                                   includes, vhold, skew, names[name], driver,
+                                                   shifts[name])
                            for name, skew in skews.items()})
     data = {name: measure.read_wrdata(run_dir / f"{names[name]}.txt", PHASE_VECTORS)
             for name in skews}
-    charge = {name: _net_charge(data[name], filt) for name in skews}
+    charge = {name: _net_charge(data[name], filt, shifts[name]) for name in skews}
     order = ["sample_lead", "phase_lead", "phase_zero", "phase_lag", "sample_lag"]
     rising = [charge[name] for name in order if name in charge]
     if np.any(np.diff(rising) <= 0):
@@ -423,18 +485,27 @@ def tuning_admittance(run_dir, env, includes, band, vtune):
 # ==============================================================================
 
 def collect(run_dir, env, includes, vdd, temp, lock=None):
-    """Params at the corner, from the lock search (unless given) and the block runs."""
+    """Params at the corner, from the lock search (unless given) and the block runs.
+
+    The pump and PFD figures are taken on the MMD's own feedback edge, which
+    rises far slower than a kit inverter's and moves the static error by
+    about 19 ps at tt. The lock sample delay still comes from the runs with
+    the inverter.
+    """
     if lock is None:
         lock = tune.find_lock(run_dir, env, includes, FREF * NDIV)
 
     # tuning curve and bank ends
-    curve_points = [(lock.band, round(lock.vpreset + offset, 4)) for offset in CURVE_OFFSETS]
+    grid = curve_levels(lock.vpreset)
+    curve_points = [(lock.band, volt) for volt in grid
+                    if tune._name(lock.band, volt) != tune._name(lock.band, lock.vpreset)]
     extra = [(band, lock.vpreset) for band in BANK_EXTRA]
     decks = {tune._name(band, volt): tune.deck(includes, band, volt).replace(
         "osc.txt", f"{tune._name(band, volt)}.txt") for band, volt in curve_points + extra}
     batches(run_dir, env, decks)
     points = oscillator_runs(run_dir)
     coeffs, low, high = tuning_curve(points, lock.band, lock.vpreset)
+    table_volts, table_hz = tuning_table(points, lock.band, grid)
     bank, measured, residual = bank_values(points, coeffs, lock.band, lock.vpreset)
 
     # drift at the lock voltage
@@ -446,6 +517,7 @@ def collect(run_dir, env, includes, vdd, temp, lock=None):
     # filter, phase path, tuning node, divider
     filt = filter_values(run_dir, env, includes)
     phase = phase_runs(run_dir, env, includes, lock.vlock, vdd, filt)
+    edge = phase_runs(run_dir, env, includes, lock.vlock, vdd, filt, "divider", samples=False)
     freq, real, imag = tuning_admittance(run_dir, env, includes, lock.band, lock.vlock)
     fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd)
 
@@ -453,14 +525,14 @@ def collect(run_dir, env, includes, vdd, temp, lock=None):
         fref=FREF, ndiv=NDIV, bank_hz=bank, vpreset=lock.vpreset,
         tune_coeffs=[float(c) for c in coeffs], tune_band=lock.band,
         vtune_min=low, vtune_max=high, drift_ppm_per_k=float(drift_ppm), temp_cal_c=temp,
-        icp_up=phase["icp_up"], icp_dn=phase["icp_dn"], min_pulse_s=phase["min_pulse_s"],
+        icp_up=edge["icp_up"], icp_dn=edge["icp_dn"], min_pulse_s=edge["min_pulse_s"],
         sample_delay_s=phase["sample_delay_s"], r1=filt["r1"], c1=filt["c1"], c2=filt["c2"],
         r3=filt["r3"], c3=filt["c3"], ctune=fit.ctune, divider_delay_s=fit.delay,
-        pfd_offset_s=phase["pfd_offset_s"], icp_both=phase["icp_both"], ytune_hz=freq,
-        ytune_re=real, ytune_im=imag)
+        pfd_offset_s=edge["pfd_offset_s"], icp_both=edge["icp_both"], ytune_hz=freq,
+        ytune_re=real, ytune_im=imag, tune_volts=table_volts, tune_hz=table_hz)
     return Blocks(params=params, lock=lock, fit=fit, bands_measured=measured,
                   bank_residual=residual, drift_frequencies=drift,
-                  runs={"phase": phase, "filter": filt})
+                  runs={"phase": edge, "phase_inverter": phase, "filter": filt})
 
 
 def with_driver(run_dir, env, includes, found, vdd, driver):

@@ -5,10 +5,11 @@
 import heapq
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import MISSING, asdict, dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.linalg import expm
 
 BITS = 5
@@ -46,7 +47,10 @@ class Params:
     """Every figure the model runs on, from block runs at one corner.
 
     The tuning curve is the frequency above the bank value as a polynomial in
-    (vtune - vpreset), highest power first, fitted in band tune_band. Other
+    (vtune - vpreset), highest power first, fitted in band tune_band. When
+    tune_volts and tune_hz hold the measured runs of that band, a cubic
+    spline through them takes the polynomial's place, so that the slope
+    follows the varactor slices' ripple. Other
     bands scale it by (f_band / f_tune_band)**3, because a band step adds
     fixed capacitance and df/dC grows as f**3. icp_up and icp_dn are the
     pump's charge per second of phase error on either side of lock, and
@@ -80,6 +84,8 @@ class Params:
     ytune_hz:        list = field(default_factory=list)
     ytune_re:        list = field(default_factory=list)
     ytune_im:        list = field(default_factory=list)
+    tune_volts:      list = field(default_factory=list)
+    tune_hz:         list = field(default_factory=list)
 
     def __post_init__(self):
         self.check()
@@ -121,6 +127,23 @@ class Params:
         if len({values.size for values in table}) != 1 or table[0].size == 1 \
                 or np.any(table[0] <= 0) or np.any(np.diff(table[0]) <= 0):
             raise ModelError("the tuning-node admittance table is incomplete")
+        self._spline = self._tuning_spline()
+
+    def _tuning_spline(self):
+        volts = _numbers(self.tune_volts, "tune_volts")
+        freqs = _numbers(self.tune_hz, "tune_hz")
+        if volts.size == 0 and freqs.size == 0:
+            return None
+        if volts.size != freqs.size or volts.size < 4:
+            raise ModelError("tune_volts and tune_hz must hold four or more points each")
+        if np.any(np.diff(volts) <= 0):
+            raise ModelError("tune_volts must rise from point to point")
+        if np.any(np.diff(freqs) <= 0):
+            raise ModelError("tune_hz must rise with tune_volts")
+        if volts[0] > self.vtune_min + 1e-9 or volts[-1] < self.vtune_max - 1e-9:
+            raise ModelError("the tuning table does not span vtune_min to vtune_max")
+        spline = CubicSpline(volts, freqs)
+        return spline, spline.derivative(), float(spline(self.vpreset))
 
     # ------------------------------------------------------------ files
 
@@ -141,7 +164,9 @@ class Params:
     @classmethod
     def from_dict(cls, values):
         names = {item.name for item in fields(cls)}
-        missing = names - set(values)
+        needed = {item.name for item in fields(cls)
+                  if item.default is MISSING and item.default_factory is MISSING}
+        missing = needed - set(values)
         unknown = set(values) - names
         if missing or unknown:
             raise ModelError(f"parameters missing {sorted(missing)}, unknown {sorted(unknown)}")
@@ -159,9 +184,14 @@ class Params:
     def tuning(self, band, vtune):
         """Frequency above the bank value and its slope at vtune, at temp_cal_c."""
         scale = (self.bank_hz[band] / self.bank_hz[self.tune_band]) ** 3
-        level = min(max(vtune, self.vtune_min), self.vtune_max) - self.vpreset
-        offset = np.polyval(self.tune_coeffs, level) - np.polyval(self.tune_coeffs, 0.0)
-        slope = np.polyval(np.polyder(self.tune_coeffs), level)
+        held = min(max(vtune, self.vtune_min), self.vtune_max)
+        if self._spline is not None:
+            curve, gain, centre = self._spline
+            offset, slope = float(curve(held)) - centre, float(gain(held))
+        else:
+            level = held - self.vpreset
+            offset = np.polyval(self.tune_coeffs, level) - np.polyval(self.tune_coeffs, 0.0)
+            slope = np.polyval(np.polyder(self.tune_coeffs), level)
         if not self.vtune_min <= vtune <= self.vtune_max:
             slope = 0.0
         return scale * float(offset), scale * float(slope)

@@ -153,4 +153,5 @@ def run_model(params, lock, fit):
     bank = list(params.bank_hz)
     bank[lock.band] = TARGET + lock.kvco * (params.vpreset - lock.vlock)
     return replace(params, bank_hz=bank, tune_band=lock.band, tune_coeffs=[lock.kvco, 0.0],
-                   ctune=fit.ctune, ytune_hz=[], ytune_re=[], ytune_im=[])
+                   tune_volts=[], tune_hz=[], ctune=fit.ctune, ytune_hz=[], ytune_re=[],
+                   ytune_im=[])
