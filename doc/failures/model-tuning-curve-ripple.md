@@ -22,8 +22,22 @@ hand on the same circuits, worked with the model's open loop.
 
 ## 3. Fix
 
-None yet. The model of the settling run now takes that run's own linear oscillator, so the
-agreement row no longer depends on it. The bandwidth rows still read the cubic. The curve must
-follow the runs (denser runs about the reachable range and a piecewise fit), and the bandwidth
-must be centred with margin, for example by the pump current, because at slow the steepest part
-of the ripple would put the bandwidth near the 2.5 MHz row. Listed as model_tuning_slope.
+The model bench now runs the lock band at 21 tuning voltages, 35 mV apart from vpreset - 0.35 V
+to vpreset + 0.35 V, which gives six points a period of the ripple (about 0.21 V, the spacing of
+the slice taps). The model's tuning curve is a cubic spline through these runs (tune_volts and
+tune_hz of Params), so its slope at every tuning voltage is the local slope of the runs. The
+cubic is kept for the bank fit alone. The following table gives the slopes between adjacent runs
+over the tuning voltages that the temperature swing reaches (schematic, runs of the 35 mV grid with
+the model bench's own deck; at fast the swing locks in band 22, which the model scales from band
+23).
+
+| Corner | Band of the runs | vtune reached | Slope between adjacent runs |
+|---|---|---|---|
+| tt | 15 | 0.195 to 0.554 V | 131.6 to 173.3 MHz/V |
+| slow | 9 | 0.358 to 0.534 V | 163.8 to 179.3 MHz/V |
+| fast | 23 | 0.325 to 0.488 V | 101.3 to 155.2 MHz/V |
+
+At the lock voltage of tt the spline gives 141.4 MHz/V against 143.7 MHz/V from the lock search.
+With the spline and the filter of that time the `loopgain` bench at tt read 2.017 to 2.594 MHz
+with at least 59.2 deg, over the 2.5 MHz row, so the bandwidth was centred again
+(doc/failures/lpf-bandwidth-ripple-margin.md).
