@@ -227,7 +227,7 @@ def phase_deck(title, includes, vhold, skew, name, driver="inverter", shift=0.0)
 
     # The MMD runs from the start, so the PFD is held in reset until half a
     # period before the first reference edge. Otherwise its early feedback
-    # edges pump DN for ns and the filter is still relaxing in the window.
+    # edges pump DN for 8 ns and the filter still relaxes in the window.
     reset = "vrst  pfd_rst 0 0"
     if driver == "divider":
         reset = core.release("rst", "pfd_rst", PHASE_FIRST + shift - period / 2)

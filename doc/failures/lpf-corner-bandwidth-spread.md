@@ -15,3 +15,5 @@ A window of 1.6 to 2.4 MHz allows a ratio of 1.50 only. The crossing then has to
 The filter is now R1 2.98 kohm, C1 128.7 pF, C2 1.33 pF, R3 895 ohm and C3 0.65 pF, which keeps at least 58.2° at tt, slow and fast over Kvco ±15%. The lpf bench with lpf_loop.py reads 1.569 to 2.440 MHz, inside the rows but not the 1.6 to 2.4 MHz window, and settles in 1.03 µs at tt and nominal Kvco. |Z| at 250 MHz is 79.4 ohm at tt, against 77.9 ohm before. With rppd 10% high and cap_cmim 10% low, or the reverse, the linear model at tt gives 1.568 to 2.400 MHz with at least 56.9°.
 
 The bias bench gives iref_cp 11.6% low at slow and 14.0% high at fast, so in the circuit Icp·R1 tracks within about 2%. With the pump current scaled that way the same filter spans 1.677 to 2.293 MHz with at least 57.8°. The loop script does not yet scale Icp with the corner.
+
+Once the model's tuning curve followed the varactor's ripple, R1 and C1 were changed to 2.65 kohm and 142.3 pF (doc/failures/lpf-bandwidth-ripple-margin.md).
