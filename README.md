@@ -143,8 +143,10 @@ which stopped it after 270.
 | model against the deck (step_error_pct)    | 5.94 %                           | 7.43 %                |
 | time points, ms a point                    | 144,907, 24.0 ms                 | 177,507, 24.7 ms      |
 
-The model's settled error is -11.7 ps against the deck's -27.9 ps, so the step comparison takes
-each response about its own settled error (section 2.3); the step reaches the PFD as 29.8 ps,
+In run C the model's settled error was -11.7 ps against the deck's -27.9 ps, because its pump
+and PFD figures were taken with a kit inverter on fb. On the MMD's own edge the model is expected
+at -30.6 ps (section 2.3.1). The step comparison takes each response about its own settled error
+(section 2.3); the step reaches the PFD as 29.8 ps,
 57.6 ps from the deck's settled error, because the reference's inverter delays the reference
 edge (listed).
 
@@ -191,21 +193,18 @@ The model (`windoubler/model.py`) steps the loop from edge to edge. Between even
 filter's state equations exactly for the pump's current and integrates the oscillator's phase
 over the tuning curve; divider edges fall where the phase completes 20 cycles, plus the
 divider's delay. Its parameters come from block runs that the model bench (`benches/model.py`)
-makes at each corner through the sign-off header and netlist: the bank and tuning curve from
-oscillator runs at the deck's step, the drift from runs at -40 and 125 C, the pump's charge per
-phase error and the PFD's minimum pulse from the phase subckt, the filter's values from the
-netlist, the tuning-node admittance from an AC run of the vco, and the divider's delay. The
-following table gives the model bench at each corner (run C, model with schematic
-parameters; jitter is an estimate).
+makes at each corner through the sign-off header and netlist: the bank from oscillator runs at
+the deck's step, the tuning curve from 21 runs of the lock band 35 mV apart, the drift from runs
+at -40 and 125 C, the pump's charge per phase error and the PFD's minimum pulse from the phase
+subckt with the MMD itself on fb, the filter's values from the netlist, the tuning-node
+admittance from an AC run of the vco, and the divider's delay. The following table gives the
+model bench at each corner (run C, model with schematic parameters; jitter is an estimate). Its
+loop figures are those of the filter and tuning curve of that time, and section 2.3.1 gives
+them now.
 
 | Figure                                         | tt            | slow          | fast          |
 |------------------------------------------------|---------------|---------------|---------------|
 | band, lock voltage, Kvco                       | 15, 0.469 V, 143.7 MHz/V | 9, 0.522 V, 174.3 MHz/V | 23, 0.560 V, 159.1 MHz/V |
-| pump gain UP / DN near lock                    | 751 / 641 uA  | 623 / 548 uA  | 880 / 726 uA  |
-| vtune over calibration at -40 C and a swing to 125 C and back | 0.198 to 0.562 V | 0.361 to 0.538 V | 0.311 to 0.482 V |
-| bandwidth (open-loop unity gain), least / greatest | 2.196 / 2.386 MHz | 2.312 / 2.474 MHz | 2.090 / 2.113 MHz |
-| phase margin, least                            | 60.0 deg      | 60.6 deg      | 60.4 deg      |
-| closed-loop -3 dB point at the lock voltage    | 3.51 MHz      | 3.72 MHz      | 3.16 MHz      |
 | settling run: locked, static error             | 1, +0.89 ps   | 1, -26.2 ps   | 1, +10.8 ps   |
 | model against the settling run                 | 2.9 %         | 2.9 %         | 5.7 %         |
 | lock time from reset, doubled / bypass         | 18.66 / 16.91 us | 18.66 / 16.91 us | 18.66 / 16.91 us |
@@ -217,11 +216,7 @@ model of the settling run takes that run's own oscillator (the Verilog-A model, 
 lock search's gain, loading vtune with the fitted capacitance) and starts at the run's measured
 tuning offset at the step, so that both answer the same phase step and no frequency step. The
 oscillator model's frequency is calibrated by a short run of the settling deck itself with the
-PFD held in reset. The bench's tuning curve is a cubic through ten oscillator runs, which
-smooths the ripple of the staggered varactor slices: at fast it gives 127 MHz/V at the lock
-voltage against 142 MHz/V from a local fit of the same runs, so the bandwidth at fast reads
-about 10% low (model, worked by hand from the model bench's oscillator runs on the schematic;
-listed). The lock time comes from the logic running in Icarus under cocotb around the
+PFD held in reset. The lock time comes from the logic running in Icarus under cocotb around the
 model, at 244, 250 and 256 MHz, and is judged by the model's phase error (within 10 ps of its
 settled value for 100 reference cycles) and by the sequence having finished its calibrations,
 whichever is later. The sequence, not the loop, sets it, so it is the same at every corner. The
@@ -233,6 +228,50 @@ transient of the divider (392 fs at fb at tt, 700 fs at slow and 241 fs at fast,
 runs of the noise budget alone). The pump's slow noise is counted at the square of its
 on-fraction and its wideband floor at the on-fraction. The phase noise by source is plotted in
 `doc/img/phase_noise.png` (a run of the noise budget alone at tt with the model's loop).
+
+#### 2.3.1 Loop gain and static error
+
+The tuning curve is a cubic spline through the 21 runs of the lock band, so that its slope
+follows the ripple of the staggered varactor slices (period about 0.21 V). Between adjacent runs
+over the tuning voltages reached the slope spans 131.6 to 173.3 MHz/V at tt, 163.8 to 179.3
+MHz/V at slow and 101.3 to 155.2 MHz/V at fast. The bandwidth follows it, so that over the three
+corners the greatest is 1.56 times the least, and no passive filter brings that below 1.47. The
+filter is centred to leave about 3% to each row, which is less than the 10% aimed at (listed,
+doc/failures/lpf-bandwidth-ripple-margin.md). The following table gives the `loopgain` bench at
+each corner with the filter of section 2.5 (`signoff sim signoff/pll.toml loopgain --corner X`,
+model with schematic parameters).
+
+| Figure                                                     | tt                | slow               | fast              |
+|------------------------------------------------------------|-------------------|--------------------|-------------------|
+| tuning slope of the spline at the lock voltage             | 141.4 MHz/V       | 175.8 MHz/V        | 150.2 MHz/V       |
+| pump gain UP / DN near lock, MMD edge                      | 726 / 703 uA      | 612 / 604 uA       | 847 / 795 uA      |
+| PFD static error, MMD edge / kit inverter                  | -28.41 / -9.28 ps | -63.89 / -39.37 ps | -8.77 / +5.60 ps  |
+| vtune over calibration at -40 C, a swing to 125 C and back | 0.195 to 0.554 V  | 0.359 to 0.534 V   | 0.325 to 0.488 V  |
+| bandwidth (open-loop unity gain), least / greatest         | 1.881 / 2.431 MHz | 2.171 / 2.388 MHz  | 1.546 / 2.314 MHz |
+| phase margin, least                                        | 61.31 deg         | 62.54 deg          | 60.47 deg         |
+| closed-loop -3 dB point at the lock voltage                | 3.091 MHz         | 3.632 MHz          | 3.399 MHz         |
+
+The pump and PFD figures are taken on the MMD's own feedback edge, which rises in 55 ps (20 to
+80%) against 17.5 ps from a kit inverter. On the inverter's edge the DN pulse at zero skew is
+19.4 ps longer than the UP pulse, and on the MMD's edge it is 5.4 ps shorter, so the inverter
+hid about 14 fC a cycle of the pump's net UP charge (17.7 fC at 0.45 V with equal pulses, cp
+block bench). The following table gives each term at tt against the whole deck's -27.9 ps of run
+C (model from the phase-path runs of the `loopgain` bench at tt).
+
+| Term                                                                  | Static error |
+|-----------------------------------------------------------------------|--------------|
+| pump alone, equal pulses, 17.7 fC over the DN gain of 703 uA          | -25.2 ps     |
+| PFD pulses on the MMD's edge, UP 5.4 ps longer (remainder)            | -3.2 ps      |
+| model on the MMD's edge, charge balance                               | -28.4 ps     |
+| model on the MMD's edge, last 100 of 220 cycles after the deck's step | -30.6 ps     |
+| model on the kit inverter's edge, as in run C                         | -11.7 ps     |
+| whole transistor deck, run C                                          | -27.9 ps     |
+
+The model's settled error is taken as compare_step takes it, with the filter of run C, and the
+deck's includes the same tail of the step, so the model is expected 2.7 ps from the deck at tt.
+With the present filter the same model reads -31.0 ps, and the whole deck has not been run with
+it. At slow the MMD's edge gives -63.9 ps by charge balance, against
+-66.9 ps of the whole deck in its one run outside CI.
 
 ### 2.4 Logic
 
@@ -254,9 +293,9 @@ block-NAME` or the block bench run by hand at each corner).
 
 | Cell     | MOSFETs | Supply current at tt          | Figures at tt                                                   |
 |----------|---------|-------------------------------|-----------------------------------------------------------------|
-| pfd      | 44      | 0.14 mA vdd                   | minimum UP and DN pulse 177 and 195 ps (259 and 281 ps at slow); lock samples 0.30 ns after each edge |
+| pfd      | 44      | 0.14 mA vdd                   | minimum UP and DN pulse 177 and 195 ps (259 and 281 ps at slow) with a kit inverter on fb, 190 and 185 ps on the MMD's edge; lock samples 0.30 ns after each edge |
 | cp       | 17      | 0.85 mA vdd                   | 594 and 596 uA at 0.45 V; UP and DN within 2.1% from 0.3 to 0.9 V; vtune step 0.7 mV at preset release |
-| lpf      | 0       | none                          | R1 2.98 kohm, C1 128.7 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
+| lpf      | 0       | none                          | R1 2.65 kohm, C1 142.3 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
 | bias     | 19      | 0.22 mA vdd, 0.01 mA vcc      | vbt 0.514 V, 99.9 uA into the pump, vpreset 0.450 V; settles in 33 ns after a 3 ns ramp |
 | vco      | 16      | 3.0 mA vcc, 0.30 mA vdd       | 4.491 to 5.667 GHz over the bank; Kvco 154 MHz/V at 0.45 V; varactor gates lag vtune by at most 1.3 deg at 2 MHz |
 | vcobuf   | 3       | 1.0 mA vcc each               | 331 mV per side into 40 fF; tail at least 0.21 V at slow, -40 C and 1.425 V |
@@ -270,9 +309,11 @@ block-NAME` or the block bench run by hand at each corner).
 | dutycmp  | 21      | 0.03 mA vcc, 0.007 mA vdd     | one trim code of duty is +-1.68 mV at the comparator            |
 
 The linear loop of `benches/lpf_loop.py`, from the filter's transimpedance with the oscillator's
-tuning node as its load, gives a unity-gain frequency of 1.98 MHz and 59.9 deg of phase margin
-at tt with nominal Kvco, and 1.57 to 2.44 MHz with at least 58.2 deg over Kvco +-15% at tt,
-slow and fast. These are schematic figures through a linear model, not the model bench.
+tuning node as its load, gives a unity-gain frequency of 1.80 MHz and 61.3 deg of phase margin
+at tt with nominal Kvco, and 1.43 to 2.23 MHz with at least 58.4 deg over Kvco +-15% at tt,
+slow and fast (`benches/blocks/lpf.sp` run by hand at each corner). These are schematic figures
+through a linear model with the pump at its static 600 uA, not the model bench, whose pump gain
+near lock is 600 to 850 uA.
 
 ## 3. Simulation time
 

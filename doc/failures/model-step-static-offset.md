@@ -23,4 +23,4 @@ The same runs at slow give a static error of -63.9 ps on the MMD's edge, against
 
 compare_step takes each response about its own settled error (the mean of its last 100 cycles), starts the model that far from its own settled error, and returns both settled errors, which the benches print. The same deck then read 7.4%.
 
-The model bench now takes the pump gains, the minimum pulse, the net current while both pumps run and the PFD offset from three phase-path runs with the MMD itself on fb (blocks.phase_runs with the divider driver). The MMD sets its own edges, so a first run finds them and the reference is moved to each skew. The lock sample delay still comes from the runs with the kit inverter. With the deck's step of 57.7 ps from its settled error and 220 cycles, the model at tt then settles at -30.6 ps against the deck's -27.9 ps (model worked from the phase-path runs above on the run C parameters, not yet from a whole-deck run). The first attempt at these runs read 1027 and 967 uA and -48.7 ps, because the MMD runs from the start and pumped DN for 8 ns before the first reference edge; the PFD is now held in reset until half a period before it.
+The model bench now takes the pump gains, the minimum pulse, the net current while both pumps run and the PFD offset from three phase-path runs with the MMD itself on fb (blocks.phase_runs with the divider driver). The MMD sets its own edges, so a first run finds them and the reference is moved to each skew. The lock sample delay still comes from the runs with the kit inverter. With the deck's step of 57.7 ps from its settled error and 220 cycles, the model at tt then settles at -30.6 ps against the deck's -27.9 ps (model worked from the phase-path runs above on the run C parameters, not yet from a whole-deck run), and at -31.0 ps with the filter centred later (R1 2.65 kohm, C1 142.3 pF). The first attempt at these runs read 1027 and 967 uA and -48.7 ps, because the MMD runs from the start and pumped DN for 8 ns before the first reference edge; the PFD is now held in reset until half a period before it.
