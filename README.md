@@ -333,6 +333,7 @@ gives the figures of the sign-off run named in section 2.
 | devices                           |                | 2,400 a run           | 167 / 142 / 187 s                        |
 | logic (no corner)                 |                |                       | 448 s                                    |
 | loopgain (tt only, after run C)   |                |                       | 809 s alone (`signoff sim`)              |
+| loopgain with the 35 mV grid and the MMD-edge runs |   |                       | 1,157 / 1,296 / 1,136 s alone (`signoff sim`) |
 
 Run C took 6,326 s (105 minutes) on 8 cores: 96 s of set-up, build and pytest, 4,947 s of
 benches and 1,282 s of planted faults, of which the filter fault's rerun of the whole model bench took
