@@ -105,7 +105,7 @@ logic's flow and the drawn doubler have no bench yet, and they and every missed 
 The row bandwidth_typical is the target of the planted filter fault. In run C it read the
 model bench's figure; it now reads the `loopgain` bench, which makes the model bench's block
 runs and loop figures alone, so that the fault reruns a short bench, and which gave the same
-2.196 MHz at tt in a run of that bench alone (13.5 minutes). The power rows bind at tt only; the cycles bench also gives 38.12 mW (30.13 mW in bypass) at
+2.196 MHz at tt in a run of that bench alone (13.5 minutes). With the present filter the fault's R1 of 1.33 kohm reads 1.168 MHz at tt (`loopgain` bench on a patched copy). The power rows bind at tt only; the cycles bench also gives 38.12 mW (30.13 mW in bypass) at
 fast. The step comparison model_vs_transistors is printed at tt only, where the whole deck runs
 (listed for slow and fast). The pump's reference spur is -74 dBc at tt with 335 uV of 250 MHz on vtune. The project rows
 after `power_bypass` hold design review findings R5, R7, R8, F2 and F3. The outbuf bench also

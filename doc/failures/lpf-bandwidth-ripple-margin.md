@@ -21,3 +21,5 @@ R1 was cut from 2.98 to 2.65 kohm (l from 11.33 to 10.05 um) and C1 raised from 
 | 3 | R1 2.65 kohm, C1 142.3 pF, pump on the MMD's edge | tt 1.881 / 2.431 MHz, 61.3 deg; slow 2.171 / 2.388 MHz, 62.5 deg; fast 1.546 / 2.314 MHz, 60.5 deg | `signoff sim signoff/pll.toml loopgain`, each corner |
 
 Attempt 3 is schematic, model with block-run parameters. The rows (1.5 to 2.5 MHz, 55 deg) are met with 3.1% to the lower row (fast) and 2.8% to the upper row (tt), but 10% from both rows is out of reach with a passive filter. It needs a tuning curve with less ripple, for example more varactor slices with closer taps or slices whose C-V transitions overlap, which belongs to the oscillator. Listed as loop_bandwidth_margin.
+
+The planted fault tests/faults/lpf_r1_width.patch was made again for the new R1 (drawn 2 um wide, 1.33 kohm). On a patched copy the `loopgain` bench at tt read 1.168 to 1.456 MHz with 48.6 deg, so the row bandwidth_typical (at least 1.5 MHz) catches it.
