@@ -312,7 +312,7 @@ loop. Its findings are kept below.
 ===========================
 
 The built loop, logic and model were reviewed once more, from the netlists, the logic, the model
-and four short single-block runs. The serious finding is kept below.
+and four short single-block runs. Its findings are kept below.
 
 .. list-table::
    :header-rows: 1
@@ -340,6 +340,70 @@ and four short single-block runs. The serious finding is kept below.
        17 cases. The earlier capture fails ``loop_open``, ``vtune_clamped`` and
        ``lock_flag_agrees`` under that cosim (``doc/failures/logic-lock-sample-cleared.md``). *Met*, except a feedback lead of about
        half a period with the feedback faster, which is listed in ``signoff/pending``.
+   * - H2
+     - At vtune 0.198 V, which the model reaches after calibrating at -40 C and swinging to
+       125 C, the pump's DN was 8.7% short of UP at tt and 19% at 0.15 V, with the dummy
+       buffer's tail off, while the model held both currents constant.
+     - serious
+     - The sink has no cascode. A replica of one unit, held at the output by an amplifier, sets
+       the sink, and the dummy buffer has a PMOS input pair. The model scales the pump gains by
+       the static UP and DN currents measured from 0.1 to 0.8 V at the corner.
+     - ``pump`` bench: project row ``pump_match`` (at most 3%), 2.04, 1.30 and 0.67% over
+       0.15 to 0.65 V at tt, 0.20 to 0.60 V at slow and 0.15 to 0.60 V at fast
+       (``doc/failures/cp-sink-low-vtune.md``). *Met*.
+   * - H3
+     - The greatest bandwidth at slow was 2.474 MHz against the 2.5 MHz row, and the model's
+       cubic tuning curve smoothed the varactor slices' ripple, so the local slope and the
+       bandwidth could pass the row.
+     - serious
+     - The model's tuning curve is a spline through 21 oscillator runs of the lock band 35 mV
+       apart, and the filter is centred (R1 2.65 kohm, C1 142.3 pF).
+     - ``loopgain`` and ``model`` benches at every corner (rows ``bandwidth_min``,
+       ``bandwidth_max``, ``phase_margin``). The rows are met, but with about 3% to spare,
+       not 10%, because the ripple spreads the bandwidth by 1.56 to 1 and no passive filter
+       narrows it below 1.47 to 1 (``doc/failures/lpf-bandwidth-ripple-margin.md``). *Open*
+       as ``loop_bandwidth_margin``.
+   * - H4
+     - The step comparison had a figure at tt only, because slow and fast ran no whole deck.
+     - serious
+     - At slow and fast the loop bench runs the whole deck for the first 80 reference cycles
+       after the step, beside the settling run, and compares the model over those cycles,
+       each response about its mean over the last 20.
+     - ``loop`` bench prints ``step_error_pct`` with ``step_cycles`` and
+       ``step_window_cycles`` at every corner (row ``model_vs_transistors``). *Met*.
+   * - H5
+     - The model settled at -11.7 ps at tt where the whole deck settled at -27.9 ps.
+     - minor
+     - The model's pump and PFD figures are taken on the MMD's own feedback edge, whose slower
+       rise makes UP 5 ps longer than DN where a kit inverter made DN 19 ps longer.
+     - Worked from the phase-path runs, the model is expected at -30.6 ps against the deck's
+       -27.9 ps (``doc/failures/model-step-static-offset.md``). The loop bench prints both
+       settled errors. *Met* by analysis, to be read in the next whole-deck run.
+   * - H6
+     - The oscillator's thinnest margins lie at corner crossings: start-up at slow models and
+       -40 C, and the varactor's reach at fast models, 125 C and vdd 1.14 V.
+     - serious
+     - The range at slow models and -40 C was -0.08 band steps, so the lower four varactor
+       taps were raised by 60 mV. Start-up there reads 3.21.
+     - ``vco`` bench at the two crossings: rows ``vco_range_cold_slow``,
+       ``vco_startup_cold_slow`` and ``vco_range_hot_fast``, and ``vco_range`` at every corner
+       (``doc/failures/vco-range-cold-slow.md``). *Met*. The whole deck to lock at slow and
+       fast has not been rerun since (listed).
+   * - H7
+     - numpy's OpenBLAS started a spinning thread per core, so one pytest process took 36
+       CPU-minutes beside a running CI.
+     - minor
+     - The package, the Makefile and ``.ci/run`` pin OpenBLAS and OpenMP to one thread.
+     - ``make test`` and every sign-off bench run with one BLAS thread. *Met*.
+   * - H8
+     - The cycles and model benches repeated the loop bench's settling run and ten cycles, and
+       the pump bench at fast timed out on a busy machine.
+     - serious
+     - The loop bench makes the settling run and the ten cycles of both modes at every corner,
+       beside its whole deck, the cycles bench is gone and the model bench has no settling
+       run. Every bench's limit is at least twice its longest wall time seen in CI.
+     - ``.ci/run`` prints every bench's wall time, recorded in the README. *Met* if the
+       clean-clone run named there is under 100 minutes.
 
 The minor findings on the lock window are handled with H1. The model's windows are now 125 and
 97 ps at tt (reference and feedback lead), 215 and 175 ps at slow and 98 and 77 ps at fast, from
