@@ -135,7 +135,8 @@ below run the SystemVerilog logic in Icarus under cocotb around the edge-by-edge
      - The output stage at 5 mA gave only 100 mV per side.
      - minor
      - At least 300 mV peak differential, outbuf at 6 mA.
-     - ``outbuf`` bench prints ``out_swing_mv``.
+     - ``output`` bench drives outbuf from the doubler as in the core and prints
+       ``swing_10g_mv``, held at 300 mV by the project row ``output_swing``.
 
 2. Second review
 ================
@@ -244,8 +245,8 @@ outcome.
 
 The minor findings of that review are handled as follows. Each bench now finds its own band and
 starts the filter at its own corner's voltage. The cp block bench feeds iref_cp from a resistor
-and releases the preset with the pump running. The outbuf bench still drives ideal trapezoids
-(listed). The PFD has a reset input, and its lock samples are taken about 0.3 ns after each edge
+and releases the preset with the pump running. The output bench drives outbuf from the
+doubler (row ``output_swing``). The PFD has a reset input, and its lock samples are taken about 0.3 ns after each edge
 at tt, just after its 0.18 to 0.2 ns minimum pulse.
 
 4. Review of the changed plan

@@ -214,6 +214,12 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11
   set ivdd$case = "$&ivddd"
   set ibyp$case = "$&ivccy"
 
+  * XOR tail headroom
+  if $case = 1
+    let tail_min = vecmin(v(xdbl.xor_tail))
+    set xortail = "$&tail_min"
+  end
+
   * peak voltage across any two terminals of each sg13_lv device
   if $case = 1 or $case = 11
     let vlv_dbl = $vlvd
@@ -318,6 +324,8 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11
     let vlv_dbl = up(vlv_dbl, vecmax(abs(v(xdbl.xor_gate_n) - v(xdbl.xor_tail))))
     let vlv_dbl = up(vlv_dbl, vecmax(abs(v(xdbl.xor_right) - v(xdbl.xor_tail))))
     let vlv_dbl = up(vlv_dbl, vecmax(abs(v(xdbl.vbt_on) - v(xdbl.xor_tail))))
+    let vlv_dbl = up(vlv_dbl, vecmax(abs(v(xdbl.vbt_on) - v(xdbl.xor_gate_p))))
+    let vlv_dbl = up(vlv_dbl, vecmax(abs(v(xdbl.vbt_on) - v(xdbl.xor_gate_n))))
     let vlv_byp = up(vlv_byp, vecmax(abs(v(xbyp.gate))))
     let vlv_byp = up(vlv_byp, vecmax(abs(v(xbyp.tail))))
     let vlv_byp = up(vlv_byp, vecmax(abs(v(xbyp.gate) - v(xbyp.tail))))
@@ -386,6 +394,7 @@ echo "hold_q_level_code32_v = $lqm10"
 echo "hold_q_min_abs_v = $lqn9"
 echo "hold_q_out_5g_v = $oa59"
 
+echo "xor_tail_min_v = $xortail"
 echo "ivcc_doubled_ma = $ivcc1"
 echo "ivdd_doubled_ma = $ivdd1"
 echo "ivcc_bypass_ma = $ivcc11"

@@ -79,6 +79,9 @@ let periods = 4
 let fin = 5e9
 set failures = 0
 
+set zero = -1
+set last_mean = 0
+set last_code = 0
 foreach code 0 4 8 12 16 20 24 28 31
   alterparam trim=$code
   reset
@@ -105,8 +108,22 @@ foreach code 0 4 8 12 16 20 24 28 31
   let out_mean = mean(o)*1e3
   echo "iq_phase_deg_$code = $phase"
   echo "out_mean_mv_$code = $&out_mean"
+
+  * zero of the averaged XOR output, linear between neighbouring codes
+  if $code > 0 and $zero < 0 and $last_mean*out_mean le 0
+    let crossing = $last_code + ($code - $last_code)*$last_mean/($last_mean - out_mean)
+    set zero = "$&crossing"
+  end
+  set last_mean = "$&out_mean"
+  set last_code = $code
   destroy all
 end
+if $zero < 0
+  echo "error: the averaged XOR output does not cross zero over the trim range"
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
+echo "xor_zero_code = $zero"
 echo "measure_failures = $failures"
 .endc
 .end

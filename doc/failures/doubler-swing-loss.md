@@ -55,6 +55,6 @@ Headroom at 1.425 V and 125 °C is not the limit. The XOR tail sat at 0.21 V at 
 
 ## 4. Fix
 
-The lower pair is now driven by the limiter with the larger swing through a bypassed divider (2.4 kΩ with 1 pF across it over 7.6 kΩ to ground). The divider is not compensated. It passes DC and a held level at 0.76, which sets the gates for the tail's headroom, and the edge at 0.93, so the gates see most of the limiter's swing. The I limiter, now at 1.6 mA into 300 Ω, drives the gates, and the Q limiter (1.2 mA into 300 Ω) drives the quad through 0.85 kΩ. The quad and the lower pair swapped inputs because the MOS pair switches later than the quad, so the XOR's zero falls where the quad leads the gates by less than 90°, which the network gives without a long delay. The XOR runs at 2.0 mA into 200 Ω, and the dummy loads were removed.
+The lower pair is now driven by the limiter with the larger swing through a bypassed divider (2.4 kΩ with 1 pF across it over 7.6 kΩ to ground). The divider is not compensated. It passes DC and a held level at 0.76, which sets the gates for the tail's headroom, and the edge at 0.93, so the gates see most of the limiter's swing. The I limiter, now at 1.6 mA into 300 Ω, drives the gates, and the Q limiter (1.2 mA into 300 Ω) drives the quad through 0.53 kΩ. The quad and the lower pair swapped inputs because the MOS pair switches later than the quad, so the XOR's zero falls where the quad leads the gates by less than 90°, which the network gives without a long delay. The XOR runs at 2.0 mA into 200 Ω, and the dummy loads were removed.
 
 A first version shifted the gates by 2.4 kΩ carrying 100 µA from a tail unit, which gave 0.347 V at tt and 0.230 V at slow (benches/blocks/doubler.sp). In bypass mode the tail units are off, so the gates and the unit's drain rose to vcc (1.50 V at tt, 1.575 V at fast) against the 1.32 V device rule. The divider keeps them at 0.76 of vcc. The results of the redesign are in doc/doubler_plan.rst.
