@@ -61,7 +61,7 @@ A first version shifted the gates by 2.4 kΩ carrying 100 µA from a tail unit, 
 
 ## 5. Attempts at the slow corner
 
-The swing into the outbuf input is still short of 0.30 V at slow. The attempts are listed in the following table, each a run of `benches/blocks/doubler_nodes.sp` at slow on a netlist variant (trim 16 unless noted), except the last two, which are runs of `benches/blocks/doubler.sp`.
+The swing into the outbuf input is still short of 0.30 V at slow. The attempts are listed in the following table, each a run of `benches/blocks/doubler_nodes.sp` at slow on a netlist variant (trim 16), except the sixth and the last, which are runs of `benches/blocks/doubler.sp`.
 
 | Change against the first cut                                                                  | 10 GHz at slow | XOR tail |
 |-----------------------------------------------------------------------------------------------|----------------|----------|
