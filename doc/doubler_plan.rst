@@ -101,5 +101,9 @@ runs, and the output bench 20 to 30 s.
 The 10 GHz swing at slow stays short of 0.30 V. Diagnostic runs put the limit in the lower pair
 at ss and 125 °C, which needs a larger gate swing than the limiter can give without taking the
 XOR tail below 0.2 V. The offset DAC range needs the 7-bit code, which changes the logic's
-ports, the registers and the core's bit wiring. The corner crossings (slow models at -40 °C and
-1.425 V) have not been run on the changed cell.
+ports, the registers and the core's bit wiring. Two corner crossings were run once with ``benches/blocks/doubler_nodes.sp`` at mid codes. With
+slow models at -40 °C and 1.425 V the XOR tail falls to 0.166 V, below the 0.2 V rule, while
+the swing into the outbuf input is 0.335 V. With fast models at 125 °C and 1.425 V the tail
+keeps 0.320 V and the swing is 0.298 V. A higher divider ratio would lift the cold tail, but
+at 0.80 the gates would reach about 1.3 V at fast against the 1.32 V rule, so the ratio was
+left at 0.76 and the cold tail is listed.
