@@ -33,15 +33,15 @@ input followers      npn13G2 Nx=4 each side, 1 pF coupling, 10 kΩ base bias    
 RC-CR network, trim  as in the first cut, I bank on the code, Q on its complement  none
 I limiter            2 Nx=1 a side, 300 Ω loads, 0.48 V swing                      1.6 mA
 Q limiter            2 Nx=1 a side, 300 Ω loads, 0.36 V swing                      1.2 mA
-lower-pair drive     2.4 kΩ with 1 pF across, over 7.6 kΩ to ground, a side        0.2 mA
-quad drive           0.53 kΩ in series with each quad base                         none
-XOR                  quad of Nx=1 over a 40 µm lower pair, 200 Ω loads             2.0 mA
+lower-pair drive     2.4 kΩ with 1 pF across, over 8.5 kΩ to ground, a side        0.2 mA
+quad drive           0.98 kΩ in series with each quad base                         none
+XOR                  quad of Nx=1 over a 60 µm lower pair, 200 Ω loads             2.0 mA
 limiter bias, DACs   as in the first cut                                           0.1 mA
 ===================  ============================================================  ==========
 
-The divider passes DC and a held limiter level at 0.76, which puts the gates at about 0.86 V at
-slow and 1.05 V at fast, and the edge at 0.93. With the doubler off, the gates rest at 0.76 of
-vcc, which is 1.2 V at most. The series 0.53 kΩ delays the quad so that the XOR's averaged
+The divider passes DC and a held limiter level at 0.78, which puts the gates at about 0.90 V at
+slow and 1.02 V at fast, and the edge at 0.93. With the doubler off, the gates rest at 0.78 of
+vcc, which is 1.23 V at most. The series 0.98 kΩ delays the quad so that the XOR's averaged
 output crosses zero near mid trim. The MOS lower pair switches later than the quad, so the
 XOR's zero falls where the quad leads the gates by about 80°, not 90°.
 
@@ -55,9 +55,10 @@ The budgets that the change touches are these.
   doubler stays at or below 7.6 mA at tt. The whole core then takes about 32.9 mW against
   34.5 mW.
 - **Headroom.** Every CML stage stays one HBT pair over a MOS tail. The XOR tail must keep at
-  least 0.2 V at slow (1.425 V, 125 °C), where the gates sit lowest.
-- **Device voltages.** The lower-pair gates reach about 1.25 V at fast in doubled mode and
-  1.2 V in bypass, against the 1.32 V rule.
+  least 0.2 V at 1.425 V both at 125 °C, where the gates sit lowest, and at -40 °C, where the
+  lower pair needs the most gate voltage.
+- **Device voltages.** The lower-pair gates reach about 1.2 V at fast in doubled mode and
+  1.23 V in bypass, against the 1.32 V rule.
 - **Trim.** The XOR's zero must fall within codes 8 to 23 at every corner.
 - **Offset DAC.** The step must be 0.15° or finer and the range 4 sigma of limiter and
   comparator offset (19 mV). The limiters' inputs carry 0.13 V (Q) to 0.21 V (I) peak at the
@@ -73,27 +74,28 @@ The figures below come from the block benches ``benches/blocks/doubler.sp`` and
 vcobuf with the bypass attached and the output mux as load. The following table gives them at
 each corner.
 
-=====================================================  ===============  ===============  ===============  ==============
-Figure                                                 tt               slow             fast             Target
-=====================================================  ===============  ===============  ===============  ==============
-10 GHz into the outbuf input, peak differential        0.353 V          0.240 V          0.401 V         at least 0.30 V
-IP output at 10 GHz into 200 fF a side (output bench)  381 mV           324 mV           396 mV           at least 300 mV
-supply current from vcc, doubled mode                  7.20 mA          6.78 mA          7.63 mA           7.6 mA at tt
-supply current from vcc, bypass                        0.33 mA          0.28 mA          0.38 mA
-XOR tail, least                                        0.276 V          0.223 V          0.342 V        at least 0.2 V
-peak sg13_lv device voltage, both modes                1.218 V          1.180 V          1.275 V         at most 1.32 V
-offset DAC step, I and Q                               0.138, 0.121°    0.148, 0.140°    0.131, 0.108°        at most 0.15°
-offset DAC range at the limiter input, I and Q         ±13.4, ±8.9 mV   ±11.5, ±10.0 mV  ±15.2, ±8.2 mV       ±19 mV
-trim span and step                                     17.3°, 0.557°    13.8°, 0.445°    18.7°, 0.604°        ±9°, 0.6°
-XOR zero, trim code (doubler_trim.sp)                  12.3             13.4             16.8             8 to 23
-I-Q phase at the limiter inputs, mid trim              75.5°            78.5°            70.5°
-5 GHz subharmonic at mid codes, no mismatch            -63.5 dBc        -61.1 dBc        -63.4 dBc
-=====================================================  ===============  ===============  ===============  ==============
+=====================================================  ==============  ===============  ==============  ===============
+Figure                                                 tt              slow             fast            Target
+=====================================================  ==============  ===============  ==============  ===============
+10 GHz into the outbuf input, peak differential        0.345 V         0.228 V          0.398 V         at least 0.30 V
+IP output at 10 GHz into 200 fF a side (output bench)  378 mV          318 mV           394 mV          at least 300 mV
+supply current from vcc, doubled mode                  7.21 mA         6.82 mA          7.63 mA         7.6 mA at tt
+supply current from vcc, bypass                        0.30 mA         0.26 mA          0.36 mA
+XOR tail, least                                        0.327 V         0.272 V          0.395 V         at least 0.2 V
+peak sg13_lv device voltage, both modes                1.218 V         1.181 V          1.275 V         at most 1.32 V
+offset DAC step, I and Q                               0.135, 0.121°   0.147, 0.142°    0.128, 0.107°   at most 0.15°
+offset DAC range at the limiter input, I and Q         ±13.2, ±9.0 mV  ±11.5, ±10.1 mV  ±14.7, ±8.1 mV  ±19 mV
+trim span and step                                     17.2°, 0.556°   13.8°, 0.447°    18.8°, 0.606°   ±9°, 0.6°
+XOR zero, trim code (doubler_trim.sp)                  10.5            16.6             11.7            8 to 23
+I-Q phase at the limiter inputs, mid trim              75.2°           78.2°            70.3°
+5 GHz subharmonic at mid codes, no mismatch            -62.5 dBc       -60.0 dBc        -63.6 dBc
+=====================================================  ==============  ===============  ==============  ===============
 
 The swing into the outbuf input misses 0.30 V at slow, and the offset DAC range misses 19 mV at
-every corner. The first cut gave 0.202 V and 0.123 V at tt and slow, 6.0 mA, and its XOR zero
-at codes 5 (slow) to 23 (fast). Each block bench takes 4 to 10 minutes a corner beside other
-runs, and the output bench 20 to 30 s.
+every corner. The XOR zero comes from ``benches/blocks/doubler_trim.sp`` with the offset DAC at
+mid code, where its injection is zero. The first cut gave 0.202 V and 0.123 V at tt and slow, 6.0 mA, and its XOR zero
+at codes 5 (slow) to 23 (fast). Each block bench takes 3 to 4 minutes a corner beside other
+runs, and the output bench 17 to 20 s.
 
 4. Open points
 ==============
@@ -102,8 +104,7 @@ The 10 GHz swing at slow stays short of 0.30 V. Diagnostic runs put the limit in
 at ss and 125 °C, which needs a larger gate swing than the limiter can give without taking the
 XOR tail below 0.2 V. The offset DAC range needs the 7-bit code, which changes the logic's
 ports, the registers and the core's bit wiring. Two corner crossings were run once with ``benches/blocks/doubler_nodes.sp`` at mid codes. With
-slow models at -40 °C and 1.425 V the XOR tail falls to 0.166 V, below the 0.2 V rule, while
-the swing into the outbuf input is 0.335 V. With fast models at 125 °C and 1.425 V the tail
-keeps 0.320 V and the swing is 0.298 V. A higher divider ratio would lift the cold tail, but
-at 0.80 the gates would reach about 1.3 V at fast against the 1.32 V rule, so the ratio was
-left at 0.76 and the cold tail is listed.
+slow models at -40 °C and 1.425 V the XOR tail keeps 0.212 V and the swing into the outbuf
+input is 0.327 V. With fast models at 125 °C and 1.425 V the tail keeps 0.374 V and the swing
+is 0.287 V, short of 0.30 V. The gate divider ratio cannot rise much above 0.78, because the
+gates would then pass 1.3 V at fast.

@@ -117,8 +117,8 @@ side of vpreset at 4.88 and 5.12 GHz).
 The project row `output_swing` (design review M6) was added after run C. Its bench
 (`benches/output.sp`) drives outbuf from the doubler as in the core, with the vcobuf driven by
 the tank's swing and the bypass attached, at mid codes. In runs of that bench alone
-(`signoff sim`, schematic) it gives 381, 324 and 396 mV peak differential at 10 GHz into 200 fF
-a side at tt, slow and fast, in 20 to 30 s of wall time a corner.
+(`signoff sim`, schematic) it gives 378, 318 and 394 mV peak differential at 10 GHz into 200 fF
+a side at tt, slow and fast, in 17 to 20 s of wall time a corner.
 
 ### 2.2 Lock
 
@@ -270,7 +270,7 @@ block-NAME` or the block bench run by hand at each corner).
 | cml2cmos | 10      | 0.10 to 0.13 mA vdd           | duty 49.1 to 50.7% from 1.075 to 1.5 GHz                        |
 | div23    | 18      | 0.27 to 0.30 mA vdd, the pair | MMD divides by 16 to 28 at 5 GHz and by 28 at 6 GHz at every corner |
 | fcount   | 40      | 0.27 mA vdd counting          | five bits, exact modulo 32 at 1.25 and 1.5 GHz at every corner  |
-| doubler  | 34      | 7.2 mA vcc, 0.03 mA vdd       | 0.353 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.240 V at slow); subharmonic -64 dBc at mid codes without mismatch; trim 17.3 deg in 0.56 deg steps, XOR zero at code 12.3; offset DAC 0.14 and 0.12 deg a step, +-13.4 and +-8.9 mV (doc/doubler_plan.rst) |
+| doubler  | 34      | 7.2 mA vcc, 0.03 mA vdd       | 0.345 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.228 V at slow); subharmonic -62 dBc at mid codes without mismatch; trim 17.2 deg in 0.56 deg steps, XOR zero at code 10.5; offset DAC 0.135 and 0.122 deg a step, +-13.2 and +-9.0 mV (doc/doubler_plan.rst) |
 | bypass   | 5       | 1.05 mA vcc in bypass only    | loads the vcobuf by 0.009 dB in doubled mode                    |
 | outbuf   | 10      | 5.9 mA vcc                    | see the sign-off rows                                           |
 | dutycmp  | 21      | 0.03 mA vcc, 0.007 mA vdd     | one trim code of duty is +-1.68 mV at the comparator            |

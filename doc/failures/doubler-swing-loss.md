@@ -55,13 +55,13 @@ Headroom at 1.425 V and 125 °C is not the limit. The XOR tail sat at 0.21 V at 
 
 ## 4. Fix
 
-The lower pair is now driven by the limiter with the larger swing through a bypassed divider (2.4 kΩ with 1 pF across it over 7.6 kΩ to ground). The divider is not compensated. It passes DC and a held level at 0.76, which sets the gates for the tail's headroom, and the edge at 0.93, so the gates see most of the limiter's swing. The I limiter, now at 1.6 mA into 300 Ω, drives the gates, and the Q limiter (1.2 mA into 300 Ω) drives the quad through 0.53 kΩ. The quad and the lower pair swapped inputs because the MOS pair switches later than the quad, so the XOR's zero falls where the quad leads the gates by less than 90°, which the network gives without a long delay. The XOR runs at 2.0 mA into 200 Ω, and the dummy loads were removed.
+The lower pair is now driven by the limiter with the larger swing through a bypassed divider (2.4 kΩ with 1 pF across it over 8.5 kΩ to ground). The divider is not compensated. It passes DC and a held level at 0.78, which sets the gates for the tail's headroom, and the edge at 0.93, so the gates see most of the limiter's swing. The I limiter, now at 1.6 mA into 300 Ω, drives the gates, and the Q limiter (1.2 mA into 300 Ω) drives the quad through 0.98 kΩ. The quad and the lower pair swapped inputs because the MOS pair switches later than the quad, so the XOR's zero falls where the quad leads the gates by less than 90°, which the network gives without a long delay. The XOR runs at 2.0 mA into 200 Ω with a 60 µm lower pair, and the dummy loads were removed.
 
-A first version shifted the gates by 2.4 kΩ carrying 100 µA from a tail unit, which gave 0.347 V at tt and 0.230 V at slow (benches/blocks/doubler.sp). In bypass mode the tail units are off, so the gates and the unit's drain rose to vcc (1.50 V at tt, 1.575 V at fast) against the 1.32 V device rule. The divider keeps them at 0.76 of vcc. The results of the redesign are in doc/doubler_plan.rst.
+A first version shifted the gates by 2.4 kΩ carrying 100 µA from a tail unit, which gave 0.347 V at tt and 0.230 V at slow (benches/blocks/doubler.sp). In bypass mode the tail units are off, so the gates and the unit's drain rose to vcc (1.50 V at tt, 1.575 V at fast) against the 1.32 V device rule. The divider keeps them at 0.78 of vcc. A divider at 0.76 with a 40 µm pair left the XOR tail at 0.166 V with slow models at -40 °C and 1.425 V, so the ratio was raised to 0.78 and the pair widened. The results of the redesign are in doc/doubler_plan.rst.
 
 ## 5. Attempts at the slow corner
 
-The swing into the outbuf input is still short of 0.30 V at slow. The attempts are listed in the following table, each a run of `benches/blocks/doubler_nodes.sp` at slow on a netlist variant (trim 16), except the sixth and the last, which are runs of `benches/blocks/doubler.sp`.
+The swing into the outbuf input is still short of 0.30 V at slow. The attempts are listed in the following table, each a run of `benches/blocks/doubler_nodes.sp` at slow on a netlist variant (trim 16), except the sixth and the last two, which are runs of `benches/blocks/doubler.sp`.
 
 | Change against the first cut                                                                  | 10 GHz at slow | XOR tail |
 |-----------------------------------------------------------------------------------------------|----------------|----------|
@@ -72,6 +72,7 @@ The swing into the outbuf input is still short of 0.30 V at slow. The attempts a
 | inputs swapped, gates AC-coupled through 1 pF (held level lost, not usable)                   | 0.256 V        | 0.22 V   |
 | inputs swapped, gates shifted by 2.4 kΩ at 100 µA, XOR 2.0 mA into 200 Ω                      | 0.230 V        | 0.21 V   |
 | the same with XOR 2.4 mA into 170 Ω and a 48 µm pair                                          | 0.222 V        | 0.21 V   |
-| inputs swapped, bypassed divider, XOR 2.0 mA into 200 Ω (committed design)                    | 0.240 V        | 0.22 V   |
+| inputs swapped, divider at 0.76, XOR 2.0 mA into 200 Ω, 40 µm pair                           | 0.240 V        | 0.22 V   |
+| the same with the divider at 0.78 and a 60 µm pair (committed design)                         | 0.228 V        | 0.27 V   |
 
 More XOR current does not help at slow. The lower pair needs a larger gate swing, and a larger I limiter swing lowers the limiter's common mode and so the gates and the XOR tail, which is already within 25 mV of the 0.2 V rule.
