@@ -16,7 +16,7 @@ BITS = 5
 # tuning curve: a grid about vpreset fine enough for the varactor slices' ripple
 CURVE_STEPS = 10
 CURVE_STEP = 0.035
-CURVE_ORDER = 3
+CURVE_ORDER = 5
 BANK_EXTRA = (0, 31)
 DRIFT_TEMPS = (-40.0, 125.0)
 
