@@ -409,3 +409,80 @@ and four short single-block runs. Its findings are kept below.
 The minor findings on the lock window are handled with H1. The model's windows are now 125 and
 97 ps at tt (reference and feedback lead), 215 and 175 ps at slow and 98 and 77 ps at fast, from
 the model bench's phase runs, and the sample timing is given once, in doc/logic.rst, section 6.
+
+6. Review of the changed doubler plan
+=====================================
+
+The doubler was redesigned for swing, with the XOR's inputs swapped (the Q limiter drives the
+HBT quad, the I limiter the MOS lower pair through a bypassed divider). The changed plan
+(``doc/doubler_plan.rst``) was reviewed once, against the specification alone, by hand
+calculation and five short kit runs of single devices. Its findings are kept below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - D1
+     - The bypassed divider gives the lower pair 0.44 V differential at 5 GHz and 0.37 V when
+       held. At ss and 125 C a 60/0.13 um pair over a 2 mA tail steers 87% of its tail at
+       0.43 V and needs 0.79 V for 95%. At ff and 125 C the on device sits in triode under the
+       quad's emitters. A gate centre fixed at 0.78 of vcc cannot serve ss at -40 C (tail at
+       0.2 V) and both hot cases, which is why the swing misses at slow.
+     - serious
+     - Move the lower pair's operating point (wider pair or lower current density, or a gate
+       centre set from a tail replica) rather than add limiter swing.
+     - Doubler block benches at tt, slow, fast and both crossings: 0.345, 0.228 and 0.398 V into
+       the outbuf input, 0.287 V at fast models, 125 C and 1.425 V. *Open* as
+       ``doubler_swing``.
+   * - D2
+     - Neither a 6-bit nor a 7-bit offset code covers 19 mV on the Q path. The Q step is 0.281,
+       0.316 and 0.253 mV (tt, slow, fast), so 7 bits span +-18.0, +-20.2 and +-16.2 mV, and
+       holding 0.15 deg at slow leaves +-17.0 mV at fast. With the present +-8.1 mV at fast,
+       any Q offset above 10.4 mV leaves more than the 2.3 mV that -35 dBc allows.
+     - serious
+     - An 8-bit code, or a DAC step that tracks the limiter's input amplitude, decided before
+       the logic's ports are changed.
+     - Doubler block bench prints step and range at every corner. *Open* as
+       ``doubler_offset_range`` and ``offset_calibration_range``.
+   * - D3
+     - The only subharmonic figure of the plan is at mid codes without mismatch, while the row
+       is judged after calibration with fixed-seed mismatch.
+     - serious
+     - The doubler bench runs the logic's calibrations with fixed-seed mismatch and reports the
+       subharmonic at the picked codes.
+     - ``doubler`` bench (row ``subharmonic``, 5 samples at tt, schematic doubler). *Open*:
+       the row is missed (``signoff/pending``).
+   * - D4
+     - The trim spans 17.2 deg at tt and 13.8 deg at slow against +-9 deg, and its step is
+       0.606 deg at fast. The XOR's zero was not run at the crossings or with mismatch.
+     - minor
+     - Widen the trim bank, or state the shortfall, and run the zero at the crossings and with
+       mismatch.
+     - ``doubler_trim.sp`` at tt, slow and fast (zero at codes 10.5, 16.6 and 11.7). *Open* as
+       ``doubler_trim_range``.
+   * - D5
+     - When a limiter output steps up (power-down or release from a hold), the lower pair's gate
+       overshoots to about 1.305 V for 2 ns at 1.575 V, 15 mV under the 1.32 V rule, and no run
+       covers that step at 125 C.
+     - minor
+     - Run the mode change and both hold releases at ff and ss, 1.575 V, -40 and 125 C, and log
+       every sg13_lv device's largest voltage.
+     - ``devices`` bench covers both modes in steady state only. *Open* as
+       ``doubler_step_voltage``.
+   * - D6
+     - At 1.425 V and -40 C the follower's emitter sits at most 0.47 V, while a limiter that
+       keeps 0.2 V on its tail needs its base at 1.16 V or more, and the plan names no re-bias
+       of the limiter inputs or their tail voltages.
+     - minor
+     - State the limiter input bias and add each limiter and follower tail to the tail row.
+     - *Open* as ``doubler_limiter_headroom``.
+
+The reviewer found the current sound (7.1 mA by the plan's table against 7.21 mA measured), the
+divider ratio and the DAC arithmetic consistent, and the hold states of the right sign at both
+polarities. An I-Q phase error gives no 5 GHz component, so the trim and the offset calibration
+do not interact.
