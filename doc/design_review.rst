@@ -358,7 +358,7 @@ and four short single-block runs. Its findings are kept below.
        bandwidth could pass the row.
      - serious
      - The model's tuning curve is a spline through 21 oscillator runs of the lock band 35 mV
-       apart, and the filter is centred (R1 2.65 kohm, C1 142.3 pF).
+       apart, and the filter is centred (R1 2.54 kohm, C1 142.3 pF).
      - ``loopgain`` and ``model`` benches at every corner (rows ``bandwidth_min``,
        ``bandwidth_max``, ``phase_margin``). The rows are met, but with about 3% to spare,
        not 10%, because the ripple spreads the bandwidth by 1.56 to 1 and no passive filter

@@ -36,8 +36,8 @@ T {1.33 pF, shunts the pump edges} 60 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 220 160 0 0 {name=CW2 model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 220 190 0 0 {name=l2 lab=vss}
 T {pump to filter} 180 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 160 0 0 {name=R1 w=1e-6 l=10.05e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-T {2.65 kohm, sets f_c with 600 uA of pump} 380 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 360 160 0 0 {name=R1 w=1e-6 l=9.64e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {2.54 kohm, sets f_c with 600 uA of pump} 380 120 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 360 280 0 0 {name=C1 model=cap_cmim w=30e-6 l=30e-6 m=105 spiceprefix=X}
 C {lab_pin.sym} 360 310 0 0 {name=l3 lab=vss}
 T {142.3 pF, 105 units of 30 x 30 um, zero at 422 kHz} 260 330 0 0 0.2 0.2 {}

@@ -370,7 +370,7 @@ block-NAME` or the block bench run by hand at each corner).
 |----------|---------|-------------------------------|-----------------------------------------------------------------|
 | pfd      | 44      | 0.14 mA vdd                   | minimum UP and DN pulse 177 and 195 ps (259 and 281 ps at slow) with a kit inverter on fb, 190 and 185 ps on the MMD's edge; lock windows 125 ps (reference lead) and 96 ps (feedback lead) |
 | cp       | 24      | 1.12 mA vdd                   | 593 and 594 uA at 0.45 V; UP and DN within 1.2% from 0.3 to 0.9 V, and within 2.1% from 0.15 to 0.65 V in the pump bench; vtune step 0.20 mV at preset release |
-| lpf      | 0       | none                          | R1 2.65 kohm, C1 142.3 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
+| lpf      | 0       | none                          | R1 2.54 kohm, C1 142.3 pF, C2 1.33 pF, R3 895 ohm, C3 0.65 pF   |
 | bias     | 19      | 0.22 mA vdd, 0.01 mA vcc      | vbt 0.514 V, 99.9 uA into the pump, vpreset 0.450 V; settles in 33 ns after a 3 ns ramp |
 | vco      | 16      | 3.0 mA vcc, 0.30 mA vdd       | 4.484 to 5.666 GHz over the bank; Kvco 157 MHz/V at 0.45 V; varactor gates lag vtune by at most 1.3 deg at 2 MHz |
 | vcobuf   | 3       | 1.0 mA vcc each               | 331 mV per side into 40 fF; tail at least 0.21 V at slow, -40 C and 1.425 V |

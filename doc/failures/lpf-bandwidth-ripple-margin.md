@@ -19,7 +19,9 @@ R1 was cut from 2.98 to 2.65 kohm (l from 11.33 to 10.05 um) and C1 raised from 
 | 1 | spline tuning curve, R1 2.98 kohm, C1 128.7 pF, pump on a kit inverter | tt 2.017 / 2.594 MHz, 59.2 deg | `signoff sim signoff/pll.toml loopgain --corner tt` |
 | 2 | all five filter values searched in the model | ratio at least 1.53 with 55 deg, 1.47 with 48 deg | model, block runs of attempt 1 and the 35 mV grid at slow and fast |
 | 3 | R1 2.65 kohm, C1 142.3 pF, pump on the MMD's edge | tt 1.881 / 2.431 MHz, 61.3 deg; slow 2.171 / 2.388 MHz, 62.5 deg; fast 1.546 / 2.314 MHz, 60.5 deg | `signoff sim signoff/pll.toml loopgain`, each corner |
+| 4 | the same filter after the varactor taps were raised by 60 mV and the pump redrawn with its replica | tt 1.917 / 2.501 MHz, 61.3 deg; slow 2.184 / 2.501 MHz, 59.7 deg; fast 1.591 / 2.313 MHz, 59.5 deg (the 2.5 MHz row missed at tt and slow) | `signoff sim signoff/pll.toml loopgain`, each corner |
+| 5 | R1 2.54 kohm (l 9.64 um), C1 kept | tt 1.854 / 2.422 MHz, 61.7 deg; slow 2.116 / 2.425 MHz, 60.4 deg; fast 1.543 / 2.242 MHz, 58.9 deg | model, the block runs of attempt 4 with R1 scaled by 0.96 |
 
-Attempt 3 is schematic, model with block-run parameters. The rows (1.5 to 2.5 MHz, 55 deg) are met with 3.1% to the lower row (fast) and 2.8% to the upper row (tt), but 10% from both rows is out of reach with a passive filter. It needs a tuning curve with less ripple, for example more varactor slices with closer taps or slices whose C-V transitions overlap, which belongs to the oscillator. Listed as loop_bandwidth_margin.
+Attempts 3 to 5 are model figures with schematic block-run parameters. With attempt 5 the rows (1.5 to 2.5 MHz, 55 deg) are met with 2.9% to the lower row (fast) and 3.0% to the upper row (slow), but 10% from both rows is out of reach with a passive filter. It needs a tuning curve with less ripple, for example more varactor slices with closer taps or slices whose C-V transitions overlap, which belongs to the oscillator. Listed as loop_bandwidth_margin.
 
-The planted fault tests/faults/lpf_r1_width.patch was made again for the new R1 (drawn 2 um wide, 1.33 kohm). On a patched copy the `loopgain` bench at tt read 1.168 to 1.456 MHz with 48.6 deg, so the row bandwidth_typical (at least 1.5 MHz) catches it.
+The planted fault tests/faults/lpf_r1_width.patch was made again for the new R1 (drawn 2 um wide, half its value). On a patched copy of attempt 3 the `loopgain` bench at tt read 1.168 to 1.456 MHz with 48.6 deg, so the row bandwidth_typical (at least 1.5 MHz) catches it; the sign-off run's fault stage reruns it on attempt 5.
