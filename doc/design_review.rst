@@ -102,7 +102,7 @@ below run the SystemVerilog logic in Icarus under cocotb around the edge-by-edge
      - serious
      - Per-bench CPU budget, loop started at its lock voltage, one calibration decision per
        run.
-     - The vco, pump, cycles, loop and model benches print ``ms_per_point``, the loop bench
+     - The vco, doubler, loop and model benches print ``ms_per_point``, the loop bench
        also its MOSFET count and time points, and the README records them; CI prints each
        bench's wall time. See G1 for the whole transistor loop. The model bench takes about
        37 CPU-minutes a corner against the 15 of the plan (listed).
@@ -120,7 +120,8 @@ below run the SystemVerilog logic in Icarus under cocotb around the edge-by-edge
      - Edge counts between reference edges read 19 or 21.
      - minor
      - ``count`` counts oscillator cycles in each feedback period.
-     - ``cycles`` bench, row ``count``; ``cycle_counts`` is tested in pytest.
+     - ``loop`` bench's ten transistor cycles, row ``count``; ``cycle_counts`` is tested in
+       pytest.
    * - M4
      - A 5-bit trim at 0.6 deg spans 18.6 deg, not +-10 deg.
      - minor
@@ -222,11 +223,11 @@ outcome.
      - serious
      - The pump's source and sink run through preset, steered into the dummy, and preset
        drives one switch between out and vpreset. The PFD has its own reset input.
-     - ``pump`` bench: project rows ``pump_release_step`` (at most 5 mV; 1.5 to 2.9 mV) and
+     - ``pump`` bench: project rows ``pump_release_step`` (at most 5 mV; 0.5 to 3.0 mV) and
        ``pump_sign``, with the planted fault of swapped pump inputs aimed at the latter.
-       ``cycles`` releases the preset 32 ns before the first counted edge with the reference
-       running, and judges the sign from vtune against a run with no preset error; the row
-       ``correction_sign`` is met at tt, slow and fast.
+       The loop bench's ten cycles release the preset 32 ns before the first counted edge with
+       the reference running, and judge the sign from vtune against a run with no preset
+       error, in both modes; the row ``correction_sign`` is met at tt, slow and fast.
    * - F3
      - Bias start-up devices of sg13_lv sat across vcc, up to 1.575 V at fast.
      - serious
@@ -278,8 +279,7 @@ loop. Its findings are kept below.
        fault reruns only the model bench's block runs and loop figures at tt (the ``loopgain``
        bench, added after run C, about 13 minutes). Run C took 105 minutes with two whole-deck
        runs outside CI beside it at the lowest priority; the workplace's CI ran the previous
-       commit in 5,555 s. *Open* until a clean-clone run without other load shows the time
-       under 100 minutes with margin.
+       commit in 5,555 s. See H8 for the present arrangement and its time.
    * - G2
      - Band steps of 28 to 33 MHz leave 2.95 steps of varactor range, and a 0.5 us count in the
        neighbour check can leave 0.85 step.

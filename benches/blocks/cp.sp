@@ -128,7 +128,7 @@ foreach vo 0.3 0.45 0.6 0.9
   let charge = -1
   meas tran charge integ i(vhold) from=9n to=17n
   let q_fc = charge/2*1e15
-  let offset_ps = -q_fc/200e-6*1e-3
+  let offset_ps = -q_fc/600e-6*1e-3
   let tag = $vo*100
   echo "net_charge_fc_$&tag = $&q_fc"
   echo "static_offset_ps_$&tag = $&offset_ps"

@@ -10,7 +10,8 @@ Every analog block exists as transistors on the kit, and the whole transistor lo
 in the sign-off run. The core holds 279 PSP MOSFETs. The control logic is synthesisable
 SystemVerilog, and an edge-by-edge model of the loop, fitted to block runs at each corner, gives
 the loop's bandwidth, margin, lock time and a jitter estimate. The doubler's layout, the logic's
-flow, the corner crossings and the datasheet are still to come (see `signoff/pending`).
+flow, the corner crossings of the blocks other than the oscillator and the datasheet are still
+to come (see `signoff/pending`).
 
 ## 1. Block diagram
 
@@ -41,225 +42,90 @@ Every figure below is from the schematic netlists (with estimated wire loads), n
 extracted layout. Figures of the model bench and the logic bench come from the model with
 parameters taken from schematic runs, and say so. Each names the run that made it.
 
-The sign-off figures are from a clean-clone `.ci/run` of 21 December 2026 (run C, commit
-4b8cb0d, `signoff run signoff/pll.toml`, empty HOME, 8 cores), which ended SIGNOFF OPEN with every
-failure in `signoff/pending`. A figure that names run B comes from the clean-clone run of 20
-December (commit 5b53cf3), before the whole deck was cut to 220 cycles. The block figures are
-from the block benches.
+The sign-off figures are from a clean-clone `.ci/run` of 21 December 2026 (run D, commit
+@commit@, `signoff run signoff/pll.toml`, empty HOME, 8 cores, nothing else running), which
+ended @verdict@ with every failure in `signoff/pending`. The block figures are from the block
+benches.
 
 ### 2.1 Sign-off rows
 
-The following table gives every row of this configuration at each corner, from run C
-(schematic; model rows from the model). Rows of the
-logic's flow and the drawn doubler have no bench yet, and they and every missed row stand in
+The following table gives every row of this configuration at each corner, from run D
+(schematic; model rows from the model). A range gives the least and greatest of a row's samples
+or points. Rows of the logic's flow have no bench yet, and they and every missed row stand in
 `signoff/pending`.
 
-| Row | Figure | tt | slow | fast | Limit |
-|---|---|---|---|---|---|
-| osc_low | vco.f_low_ghz | 4.491 | 4.2894 | 4.7193 | at most 4.88 GHz |
-| osc_high | vco.f_high_ghz | 5.6666 | 5.4396 | 5.9201 | at least 5.12 GHz |
-| band_overlap | vco.overlap_min_pct | 71.6 | 71.4 | 72.5 | at least 30 % of a band |
-| subharmonic | doubler.subharmonic_dbc | - | - | - | at most -35 dBc |
-| subharmonic_stretch | doubler.subharmonic_dbc | - | - | - | at most -45 dBc (stretch) |
-| ref_spur | pump.ref_spur_dbc | -74.17 | -66.56 | -74.35 | at most -38 dBc |
-| jitter | model.jitter_ps | 0.1541 | 0.2138 | 0.1282 | at most 1.5 ps rms |
-| jitter_stretch | model.jitter_ps | 0.1541 | 0.2138 | 0.1282 | at most 1.0 ps rms (stretch) |
-| jitter_bypass | model.jitter_bypass_ps | 0.1535 | 0.2128 | 0.1274 | at most 1.5 ps rms |
-| bandwidth_min | model.bw_min_mhz | 2.196 | 2.312 | 2.09 | at least 1.5 MHz |
-| bandwidth_max | model.bw_max_mhz | 2.386 | 2.474 | 2.113 | at most 2.5 MHz |
-| phase_margin | model.pm_min_deg | 60.04 | 60.6 | 60.39 | at least 55 deg |
-| lock_time | model.lock_us | 18.66 | 18.66 | 18.66 | at most 30 us |
-| lock_time_bypass | model.lock_bypass_us | 16.914 | 16.914 | 16.914 | at most 30 us |
-| settle_lock | model.settle_locked | 1 | 1 | 1 | at least 1 |
-| model_agreement | model.settle_error_pct | 2.92 | 2.94 | 5.71 | at most 20 % of the step |
-| lock_typical | loop.locked | 1 | - | - | at least 1 at tt |
-| lock_corners | loop.locked | 1 | 1 | 1 | at least 1 |
-| model_vs_transistors | loop.step_error_pct | 5.94 | - | - | at most 20 % of the step |
-| count | cycles.count | 20 | 20 | 20 | exactly 20 |
-| correction_sign | cycles.sign_ok | 1 | 1 | 1 | at least 1 |
-| power | cycles.power_mw | 31.103 | - | - | at most 34.5 mW at tt |
-| power_bypass | cycles.power_bypass_mw | 24.406 | - | - | at most 34.5 mW at tt |
-| logic_bench | logic.failures | 0 | - | - | at most 0 at tt |
-| logic_cases | logic.cases | 17 | - | - | at least 8 at tt |
-| logic_reset | logic.reset_unknowns | 0 | - | - | at most 0 at tt |
-| flow_violations | flow.route_violations | - | - | - | at most 0 at tt |
-| flow_setup | flow.setup_slack_ns | - | - | - | at least 0 ns at tt |
-| flow_hold | flow.hold_slack_ns | - | - | - | at least 0 ns at tt |
-| logic_power | flow.power_mw | - | - | - | at most 1.5 mW at tt |
-| vco_device_voltage | vco.vmax_lv | 1.233 | 1.2 | 1.292 | at most 1.32 V |
-| outbuf_leakage | outbuf.leak_dbc | -91.7433 | -87.5896 | -97.0018 | at most -55 dBc |
-| dutycmp_device_voltage | dutycmp.vmax_lv | 1.22294 | 1.16474 | 1.28479 | at most 1.32 V |
-| dutycmp_decision | dutycmp.decisions_ok | 1 | 1 | 1 | at least 1 |
-| bias_device_voltage | devices.vmax_bias | 1.2 | 1.14 | 1.26 | at most 1.32 V |
-| vcobuf_device_voltage | devices.vmax_vcobuf | 0.9908 | 0.9814 | 1.0326 | at most 1.32 V |
-| div2_device_voltage | devices.vmax_div2 | 1.0901 | 1.0277 | 1.1431 | at most 1.32 V |
-| cml2cmos_device_voltage | devices.vmax_cml2cmos | 1.2417 | 1.1721 | 1.3048 | at most 1.32 V |
-| doubler_device_voltage | devices.vmax_doubler | 1.2199 | 1.1601 | 1.2777 | at most 1.32 V |
-| bypass_device_voltage | devices.vmax_bypass | 1.2019 | 1.1419 | 1.2618 | at most 1.32 V |
-| outbuf_device_voltage | devices.vmax_outbuf | 1.2027 | 1.1423 | 1.2629 | at most 1.32 V |
-| pump_sign | pump.sign_ok | 1 | 1 | 1 | at least 1 |
-| pump_release_step | pump.release_step_mv | 1.543 | 1.812 | 2.926 | at most 5 mV |
-| logic_calibration | logic.calibration_failures | 0 | - | - | at most 0 at tt |
-| bandwidth_typical | loopgain.bw_min_mhz | 2.196 | - | - | at least 1.5 MHz at tt |
+@rows_table@
 
-The row bandwidth_typical is the target of the planted filter fault. In run C it read the
-model bench's figure; it now reads the `loopgain` bench, which makes the model bench's block
-runs and loop figures alone, so that the fault reruns a short bench, and which gave the same
-2.196 MHz at tt in a run of that bench alone (13.5 minutes). With the present filter the fault's R1 of 1.33 kohm reads 1.168 MHz at tt (`loopgain` bench on a patched copy). The power rows bind at tt only; the cycles bench also gives 38.12 mW (30.13 mW in bypass) at
-fast. The step comparison model_vs_transistors is printed at tt only, where the whole deck runs
-(listed for slow and fast). The pump's reference spur is -74 dBc at tt with 335 uV of 250 MHz on vtune. The project rows
-after `power_bypass` hold design review findings R5, R7, R8, F2 and F3. The outbuf bench also
-gives 363, 354 and 367 mV peak differential at 10 GHz into 200 fF per side (tt, slow, fast),
-and the vco bench a drift of -23 to -26 ppm/K from -40 to 125 C at tt, which the varactor covers
-with 0.23 band steps to spare at tt, 0.14 at slow and 0.03 at fast (range in band steps either
-side of vpreset at 4.88 and 5.12 GHz). After run C the lower four varactor taps were raised by
-60 mV (commit 69df273), which gives 0.28, 0.29 and 0.21 band steps at tt, slow and fast
-(`signoff sim` of the vco bench, schematic), and the row vco_range now holds this figure at every
-corner. The oscillator then runs about 8 MHz lower at a given vtune, and Kvco at code 15 and tt
-reads 156.5, 157.1, 167.7, 131.4 and 53.2 MHz/V at 0.3 to 0.9 V, so the model and loop figures
-of run C predate the change. The following table gives the loop figures of the loopgain bench's
-script (`benches/model.py --loop-only`, run by hand at each corner on commit 69df273, model with
-schematic parameters), with run C's model bench in brackets.
-
-| Figure                                   | tt                     | slow                   | fast                   |
-|------------------------------------------|------------------------|------------------------|------------------------|
-| band, lock voltage                       | 15, 0.516 V (15, 0.469 V) | 8, 0.366 V (9, 0.522 V) | 22, 0.398 V (23, 0.560 V) |
-| Kvco at the lock voltage                 | 145.6 MHz/V (143.7)    | 191.1 MHz/V (174.3)    | 133.4 MHz/V (159.1)    |
-| bank at vpreset                          | 4.534 to 5.567 GHz     | 4.331 to 5.344 GHz     | 4.762 to 5.811 GHz     |
-| vtune over calibration and swing         | 0.243 to 0.601 V (0.198 to 0.562) | 0.216 to 0.561 V (0.361 to 0.538) | 0.387 to 0.554 V (0.311 to 0.482) |
-| bandwidth, least / greatest              | 2.317 / 2.443 MHz (2.196 / 2.386) | 2.237 / 2.329 MHz (2.312 / 2.474) | 2.017 / 2.109 MHz (2.090 / 2.113) |
-| phase margin, least                      | 60.05 deg (60.0)       | 58.93 deg (60.6)       | 58.77 deg (60.4)       |
-| tuning-node capacitance at 2 MHz         | 4.89 pF                | 5.19 pF                | 5.81 pF                |
-
-The oscillator was also run at two corner crossings of Specification §15, where its margins are
-thinnest, and each case is kept as a project row at its corner with `at`. Before the taps were
-raised, the range margin at slow models and -40 C was -0.08 band steps
-(`doc/failures/vco-range-cold-slow.md`). The following table gives the vco bench at the crossings
-after the change (schematic, `signoff sim signoff/pll.toml vco --corner slow --at temp=-40` and
-`--corner fast --at temp=125 --at vdd=1.14`, commit 69df273). The last column adds vcc at its low
-end, which `at` can also set, and has no row.
-
-| Figure                                   | slow, -40 C      | fast, 125 C, vdd 1.14 V | same, vcc 1.425 V |
-|------------------------------------------|------------------|-------------------------|-------------------|
-| range margin, band steps (at least 0)    | 0.17             | 0.33                    | 0.32              |
-| range above / below vpreset, 4.88 GHz    | 1.36 / 1.47      | 1.54 / 1.52             | 1.54 / 1.52       |
-| range needed, 4.88 GHz                   | 1.18             | 1.18                    | 1.20              |
-| loop gain at code 31 / code 15           | 3.21 / 3.88      | 2.88 / 3.47             | 2.77 / 3.34       |
-| start-up time                            | 1.79 ns          | 1.84 ns                 | 2.03 ns           |
-| bank ends                                | 4.301 to 5.455 GHz | 4.703 to 5.904 GHz    | 4.702 to 5.903 GHz |
-| least band overlap                       | 70.4 %           | 74.5 %                  | 74.5 %            |
-| drift at 4.88 / 5.12 GHz                 | -28.5 / -31.4 ppm/K | -22.7 / -24.4 ppm/K  | -23.2 / -24.9 ppm/K |
-| vmax_lv                                  | 1.200 V          | 1.200 V                 | 1.200 V           |
-| vcc current of the oscillator            | 2.69 mA          | 3.21 mA                 | 3.08 mA           |
-
-The rows vco_range_cold_slow and vco_startup_cold_slow hold the first column at 0 band steps and
-a loop gain of 3, and vco_range_hot_fast the second at 0 band steps. The two crossings add two
-runs of the vco bench to a sign-off run, each about 5 to 6 CPU-minutes on one core (user time of
-these runs). The start-up gain falls with temperature, not with the cold crossing, so the hot
-cases (2.02 at slow, 2.77 to 2.88 at fast models and 125 C) stay below 3 under the open item
-vco_startup_gain. At fast
-models and 125 C the oscillator draws 3.08 to 3.21 mA from vcc in this bench, whose tail mirror
-is fed from an ideal 100 uA, against a budget of 3.0 mA.
-
-The pump was redrawn after run C, with a replica that sets the sink (section 2.5), and the row
-pump_match was added. The following table gives the pump bench's rows for the redrawn pump, from
-runs of that bench alone (`signoff sim signoff/pll.toml pump`, schematic, 21 December 2026).
-
-| Row               | Figure                | tt     | slow   | fast   | Limit          |
-|-------------------|-----------------------|--------|--------|--------|----------------|
-| pump_match        | pump.match_worst_pct  | 2.037  | 1.302  | 0.665  | at most 3 %    |
-| ref_spur          | pump.ref_spur_dbc     | -77.57 | -71.98 | -70.15 | at most -38 dBc |
-| pump_sign         | pump.sign_ok          | 1      | 1      | 1      | at least 1     |
-| pump_release_step | pump.release_step_mv  | 0.524  | 1.205  | 2.963  | at most 5 mV   |
-
-The match is taken from the static UP and DN currents with the pump's own bias cell, in 50 mV
-steps over the vtune range that the loop can reach at the corner with margin: 0.15 to 0.65 V at
-tt, 0.20 to 0.60 V at slow and 0.15 to 0.60 V at fast. The model bench reaches 0.198 to 0.562 V
-at tt, 0.361 to 0.538 V at slow and 0.311 to 0.482 V at fast (section 2.3), and the extra room
-at the bottom allows for a re-centred tuning curve. The worst point is the bottom end at every
-corner. The same bench with the pump of run C gave lead and lag figures of 80.7 and -35.8 mV at
-slow against 70.7 and -51.3 mV now, so the redrawn pump does not add to that asymmetry.
-The planted fault pump_swapped still applies to the redrawn pump and gave sign_ok 0 at tt (lead
-and lag -60.1 and 74.6 mV) in a run of the pump bench on a patched copy.
-
-The project row `output_swing` (design review M6) was added after run C. Its bench
-(`benches/output.sp`) drives outbuf from the doubler as in the core, with the vcobuf driven by
-the tank's swing and the bypass attached, at mid codes. In runs of that bench alone
-(`signoff sim`, schematic) it gives 378, 318 and 394 mV peak differential at 10 GHz into 200 fF
-a side at tt, slow and fast, in 17 to 20 s of wall time a corner.
+The power rows bind at tt only. The row bandwidth_typical is the target of the planted filter
+fault and reads the `loopgain` bench, which makes the model bench's block runs and loop figures
+alone, so that the fault reruns a short bench. The project rows after `power_bypass` hold design
+review findings R5, R7, R8, F2, F3, H2 and H6 and M6. The rows vco_range_cold_slow,
+vco_startup_cold_slow and vco_range_hot_fast run the vco bench at two corner crossings of
+Specification §15, where the oscillator's margins are thinnest (slow models at -40 C, and fast
+models at 125 C with vdd at 1.14 V). The pump's match is taken from its static UP and DN
+currents in 50 mV steps over the vtune that the loop can reach at the corner with margin (0.15
+to 0.65 V at tt, 0.20 to 0.60 V at slow, 0.15 to 0.60 V at fast). The row output_swing drives
+outbuf from the doubler as in the core, with the vcobuf driven by the tank's swing and the
+bypass attached, at mid codes, into 200 fF a side.
 
 ### 2.2 Lock
 
 The loop bench (`benches/loop.py`) first finds the band and the lock voltage of its corner
 from oscillator runs of the core's oscillator, buffers and their loads at the deck's own
 6.25 ps step: a successive approximation on the band at vpreset, a check of both neighbours,
-and a quadratic through three tuning voltages, refined once about its first answer. At tt it
-then runs the whole transistor deck from an operating point at full supply, with every filter
-node at the lock voltage and the PFD held in reset until the first reference edge, which leads
-the feedback by 50 ps. Lock is judged by the criterion of Architecture §6: no cycle slip, 20
-oscillator cycles in every feedback period, and a drift of the phase error below 2 ps over the
-last 100 reference cycles.
+and a quadratic through three tuning voltages, refined once about its first answer. Three
+groups of runs then go side by side at every corner.
 
-The following table gives the figures of the whole deck at tt from the `loop` bench of run C
-(schematic), which stops the deck 220 reference cycles after the step, beside those of run B,
-which stopped it after 270.
+| Run | What it is | Figures |
+|---|---|---|
+| whole deck | every analog block on transistors, from an operating point at full supply, every filter node at the lock voltage, the PFD held in reset until the first reference edge, which leads the feedback by 50 ps; 220 reference cycles at tt, the first 80 after the step at slow and fast | `locked` at tt, `step_error_pct` |
+| settling run | Verilog-A oscillator and XSPICE divider fitted at the corner around the transistor bias, PFD, pump and filter, 270 cycles from the same step | `settle_locked`, `settle_error_pct` |
+| ten cycles | ten reference cycles of the whole transistor core in each mode, started from the preset with a lead, a lag and no phase error, the preset released 32 ns before the first counted edge with the reference running | `count`, `sign_ok`, `power_mw`, `power_bypass_mw` |
 
-| Figure                                     | run C, 220 cycles                | run B, 270 cycles     |
-|--------------------------------------------|----------------------------------|-----------------------|
-| band, vpreset, lock voltage                | 15, 0.450 V, 0.469 V             | same                  |
-| Kvco at the lock voltage                   | 143.7 MHz/V                      | same                  |
-| oscillator over 20 ns before the loop acts | 5.00033 GHz, against 5.00000 GHz | same                  |
-| locked                                     | 1                                | 1                     |
-| static phase error                         | -27.9 ps                         | -27.4 ps              |
-| drift of the phase error, last 100 cycles  | 1.13 ps                          | 0.64 ps               |
-| settled within 2 ps of the static error    | 0.332 us after the step          | 0.372 us              |
-| cycle slips                                | 0                                | 0                     |
-| model against the deck (step_error_pct)    | 5.94 %                           | 7.43 %                |
-| time points, ms a point                    | 144,907, 24.0 ms                 | 177,507, 24.7 ms      |
+Lock is judged by the criterion of Architecture §6: no cycle slip, 20 oscillator cycles in every
+feedback period, and a drift of the phase error below 2 ps over the last 100 reference cycles.
+The whole deck takes over 30 minutes a corner, so at slow and fast `locked` comes from the
+settling run and the ten cycles, as Specification §12 allows: it is 1 only when the settling run
+locks, every feedback period holds 20 oscillator cycles and the correction has the right sign
+in both modes. The bench prints which run made its figures (`whole_deck` is 1 for the whole
+transistor deck). The step comparison takes each response about its own mean over the last
+cycles of its run (100 of 220 at tt, 20 of 80 at slow and fast), so that a static offset of
+pump and PFD is not counted as loop dynamics. The whole deck and its lock search run at full
+priority, and every other run at a lower one.
 
-In run C the model's settled error was -11.7 ps against the deck's -27.9 ps, because its pump
-and PFD figures were taken with a kit inverter on fb. On the MMD's own edge the model is expected
-at -30.6 ps (section 2.3.1). The step comparison takes each response about its own settled error
-(section 2.3); the step reaches the PFD as 29.8 ps,
-57.6 ps from the deck's settled error, because the reference's inverter delays the reference
-edge (listed).
+The following table gives the loop bench of run D at each corner (schematic).
 
-The static error of about -27 ps agrees with the pump's net charge at zero phase error in the cp
-block bench (-17.7 fC a cycle at 0.45 V, which 600 uA cancels in 29.5 ps). The lock
-transient is plotted in `doc/img/lock_transient.png` from the same run.
+| Figure                                         | tt              | slow            | fast            |
+|------------------------------------------------|-----------------|-----------------|-----------------|
+| band, vpreset, lock voltage                    | @loop.tt.band@, @loop.tt.vpreset@ V, @loop.tt.vlock@ V | @loop.slow.band@, @loop.slow.vpreset@ V, @loop.slow.vlock@ V | @loop.fast.band@, @loop.fast.vpreset@ V, @loop.fast.vlock@ V |
+| Kvco at the lock voltage                       | @loop.tt.kvco_mhz_per_v@ MHz/V | @loop.slow.kvco_mhz_per_v@ MHz/V | @loop.fast.kvco_mhz_per_v@ MHz/V |
+| oscillator over 20 ns before the step (target 5.00000 GHz) | @loop.tt.f_start_ghz@ GHz | @loop.slow.f_start_ghz@ GHz | @loop.fast.f_start_ghz@ GHz |
+| whole deck: locked, drift, slips               | @loop.tt.locked@, @loop.tt.drift_ps@ ps, @loop.tt.slips@ | - | - |
+| whole deck: settled within 2 ps of its static error | @loop.tt.settle_us@ us | - | - |
+| whole deck: first error, mean of the last cycles | @loop.tt.step_first_error_ps@, @loop.tt.step_settled_error_ps@ ps | @loop.slow.step_first_error_ps@, @loop.slow.step_settled_error_ps@ ps | @loop.fast.step_first_error_ps@, @loop.fast.step_settled_error_ps@ ps |
+| model's mean over the same cycles              | @loop.tt.model_static_error_ps@ ps | @loop.slow.model_static_error_ps@ ps | @loop.fast.model_static_error_ps@ ps |
+| model against the deck (step_error_pct), cycles | @loop.tt.step_error_pct@ %, @loop.tt.step_cycles@ | @loop.slow.step_error_pct@ %, @loop.slow.step_cycles@ | @loop.fast.step_error_pct@ %, @loop.fast.step_cycles@ |
+| whole deck: time points, ms a point            | @loop.tt.points@, @loop.tt.ms_per_point@ ms | @loop.slow.points@, @loop.slow.ms_per_point@ ms | @loop.fast.points@, @loop.fast.ms_per_point@ ms |
+| tuning-node capacitance, divider delay         | @loop.tt.ctune_pf@ pF, @loop.tt.divider_delay_ps@ ps | @loop.slow.ctune_pf@ pF, @loop.slow.divider_delay_ps@ ps | @loop.fast.ctune_pf@ pF, @loop.fast.divider_delay_ps@ ps |
+| settling run: locked, drift                    | @loop.tt.settle_locked@, @loop.tt.settle_drift_ps@ ps | @loop.slow.settle_locked@, @loop.slow.settle_drift_ps@ ps | @loop.fast.settle_locked@, @loop.fast.settle_drift_ps@ ps |
+| settling run: static error, step at the PFD    | @loop.tt.settle_static_error_ps@, @loop.tt.settle_step_ps@ ps | @loop.slow.settle_static_error_ps@, @loop.slow.settle_step_ps@ ps | @loop.fast.settle_static_error_ps@, @loop.fast.settle_step_ps@ ps |
+| model against the settling run                 | @loop.tt.settle_error_pct@ % | @loop.slow.settle_error_pct@ % | @loop.fast.settle_error_pct@ % |
+| ten cycles: count, sign                        | @loop.tt.count@, @loop.tt.sign_ok@ | @loop.slow.count@, @loop.slow.sign_ok@ | @loop.fast.count@, @loop.fast.sign_ok@ |
+| power, doubled / bypass                        | @loop.tt.power_mw@ / @loop.tt.power_bypass_mw@ mW | @loop.slow.power_mw@ / @loop.slow.power_bypass_mw@ mW | @loop.fast.power_mw@ / @loop.fast.power_bypass_mw@ mW |
+| locked                                         | @loop.tt.locked@ (whole deck) | @loop.slow.locked@ (settling run and ten cycles) | @loop.fast.locked@ (settling run and ten cycles) |
 
-The whole deck takes over 30 minutes a corner, so at slow and fast the bench prints `locked`
-from two runs, as Specification §12 allows. The settling run has the Verilog-A oscillator and
-the XSPICE divider fitted at the corner (frequency at the lock voltage, tuning gain, the
-tuning node's 4 to 5 pF, the divider's delay, and the model's own frequency at the deck's step)
-around the transistor bias, PFD, pump and filter. Ten reference cycles of the whole transistor
-core follow, started from the preset with a lead, a lag and no phase error. `locked` is 1 only
-when the settling run locks, every feedback period holds 20 oscillator cycles, and the
-correction has the right sign. The bench prints which run made its figures (`whole_deck` is 1
-for the whole transistor deck, 0 for the settling run and ten transistor cycles).
+The step reaches the PFD smaller than 50 ps, because the reference's inverter delays the
+reference edge (listed as settle_step). The lock transient is plotted in
+`doc/img/lock_transient.png` from the whole deck at tt of run C, before the pump, filter,
+oscillator and doubler changes of run D.
 
-The following table gives the loop bench at slow and fast from the same `.ci/run`.
-
-| Figure                                   | slow          | fast          |
-|------------------------------------------|---------------|---------------|
-| band, vpreset, lock voltage              | 9, 0.457 V, 0.522 V | 23, 0.443 V, 0.560 V |
-| Kvco at the lock voltage                 | 174.3 MHz/V   | 159.1 MHz/V   |
-| tuning-node capacitance, divider delay   | 4.33 pF, 37 ps | 5.04 pF, 182 ps |
-| settling run: locked, drift              | 1, 1.10 ps    | 1, 0.63 ps    |
-| settling run: static error, settled in   | -26.2 ps, 0.49 us | 10.8 ps, 0.34 us |
-| ten transistor cycles: count, sign       | 20, 1         | 20, 1         |
-| locked                                   | 1             | 1             |
-
-The whole transistor deck at slow and fast (`make lock-corners`) was run once outside CI. At
-slow it did not meet the criterion: no slip and 20 cycles in every feedback period, but a drift
-of 2.15 ps over the last 100 cycles against 2 ps, with a static error of -66.9 ps (177,784
-points, 24.8 ms a point with other runs beside it). It started from the lock voltage of the
-first, unrefined estimate, which at slow equals the refined one within 1 mV. At fast the deck
-was run twice outside CI, once stopped by hand to leave the cores to CI and once stopped by the
-bench's 100-minute limit at 1.044 us of its 1.09 us (with a `.ci/run` beside it), so the whole
-deck at fast has no result yet. A third attempt at both corners (220 cycles) was started beside
-run C at the lowest priority and was stopped by the bench's 110-minute limit at 0.45 us (slow)
-and 0.41 us (fast), so it gave no result either.
+The whole transistor deck to lock at slow and fast (`make lock-corners`) was last run before
+those changes. At slow it did not meet the criterion: no slip and 20 cycles in every feedback
+period, but a drift of 2.15 ps over the last 100 cycles against 2 ps, with a static error of
+-66.9 ps (177,784 points, 24.8 ms a point with other runs beside it). At fast every attempt was
+stopped by the bench's time limit with CI runs beside it, so the whole deck to lock at fast has
+no result. It has not been run since, because it needs the machine alone for about 75 minutes
+(listed as lock_whole_corners).
 
 ### 2.3 Model
 
@@ -268,62 +134,44 @@ filter's state equations exactly for the pump's current and integrates the oscil
 over the tuning curve; divider edges fall where the phase completes 20 cycles, plus the
 divider's delay. Its parameters come from block runs that the model bench (`benches/model.py`)
 makes at each corner through the sign-off header and netlist: the bank from oscillator runs at
-the deck's step, the tuning curve from 21 runs of the lock band 35 mV apart, the drift from runs
-at -40 and 125 C, the pump's charge per phase error and the PFD's minimum pulse from the phase
-subckt with the MMD itself on fb, the pump's static UP and DN currents from 0.1 to 0.8 V (which
-scale that charge at the pump's output voltage), the filter's values from the netlist, the
-tuning-node admittance from an AC run of the vco, and the divider's delay. The following table
-gives the model bench at each corner (run C, model with schematic parameters; jitter is an
-estimate). Its loop figures are those of the filter, pump and tuning curve of that time.
+the deck's step, the tuning curve as a cubic spline through 21 runs of the lock band 35 mV apart,
+the drift from runs at -40 and 125 C, the pump's charge per phase error and the PFD's minimum
+pulse from the phase subckt with the MMD itself on fb, the lock windows from the PFD's ramp
+time-out, the pump's static UP and DN currents from 0.1 to 0.8 V (which scale that charge at the
+pump's output voltage), the filter's values from the netlist, the tuning-node admittance from an
+AC run of the vco, and the divider's delay. The following table gives the model bench at each
+corner (run D, model with schematic parameters; jitter is an estimate).
 
 | Figure                                         | tt            | slow          | fast          |
 |------------------------------------------------|---------------|---------------|---------------|
-| band, lock voltage, Kvco                       | 15, 0.469 V, 143.7 MHz/V | 9, 0.522 V, 174.3 MHz/V | 23, 0.560 V, 159.1 MHz/V |
-| settling run: locked, static error             | 1, +0.89 ps   | 1, -26.2 ps   | 1, +10.8 ps   |
-| model against the settling run                 | 2.9 %         | 2.9 %         | 5.7 %         |
-| lock time from reset, doubled / bypass         | 18.66 / 16.91 us | 18.66 / 16.91 us | 18.66 / 16.91 us |
-| jitter, 10 kHz to 100 MHz, doubled / bypass (estimate) | 0.154 / 0.154 ps | 0.214 / 0.213 ps | 0.128 / 0.127 ps |
+| band, lock voltage, spline slope there         | @model.tt.band@, @model.tt.vlock@ V, @model.tt.kvco_curve_mhz_per_v@ MHz/V | @model.slow.band@, @model.slow.vlock@ V, @model.slow.kvco_curve_mhz_per_v@ MHz/V | @model.fast.band@, @model.fast.vlock@ V, @model.fast.kvco_curve_mhz_per_v@ MHz/V |
+| pump gain UP / DN near lock, MMD edge          | @model.tt.icp_up_ua@ / @model.tt.icp_dn_ua@ uA | @model.slow.icp_up_ua@ / @model.slow.icp_dn_ua@ uA | @model.fast.icp_up_ua@ / @model.fast.icp_dn_ua@ uA |
+| PFD static error, MMD edge / kit inverter      | @model.tt.pfd_static_ps@ / @model.tt.pfd_static_inverter_ps@ ps | @model.slow.pfd_static_ps@ / @model.slow.pfd_static_inverter_ps@ ps | @model.fast.pfd_static_ps@ / @model.fast.pfd_static_inverter_ps@ ps |
+| lock windows, reference / feedback lead        | @model.tt.window_ref_ps@ / @model.tt.window_fb_ps@ ps | @model.slow.window_ref_ps@ / @model.slow.window_fb_ps@ ps | @model.fast.window_ref_ps@ / @model.fast.window_fb_ps@ ps |
+| vtune over calibration at -40 C, a swing to 125 C and back | @model.tt.vtune_swing_min@ to @model.tt.vtune_swing_max@ V | @model.slow.vtune_swing_min@ to @model.slow.vtune_swing_max@ V | @model.fast.vtune_swing_min@ to @model.fast.vtune_swing_max@ V |
+| bandwidth (open-loop unity gain), least / greatest | @model.tt.bw_min_mhz@ / @model.tt.bw_max_mhz@ MHz | @model.slow.bw_min_mhz@ / @model.slow.bw_max_mhz@ MHz | @model.fast.bw_min_mhz@ / @model.fast.bw_max_mhz@ MHz |
+| phase margin, least                            | @model.tt.pm_min_deg@ deg | @model.slow.pm_min_deg@ deg | @model.fast.pm_min_deg@ deg |
+| closed-loop -3 dB point at the lock voltage    | @model.tt.f3db_mhz@ MHz | @model.slow.f3db_mhz@ MHz | @model.fast.f3db_mhz@ MHz |
+| lock time from reset, doubled / bypass         | @model.tt.lock_us@ / @model.tt.lock_bypass_us@ us | @model.slow.lock_us@ / @model.slow.lock_bypass_us@ us | @model.fast.lock_us@ / @model.fast.lock_bypass_us@ us |
+| jitter, 10 kHz to 100 MHz, doubled / bypass (estimate) | @model.tt.jitter_ps@ / @model.tt.jitter_bypass_ps@ ps | @model.slow.jitter_ps@ / @model.slow.jitter_bypass_ps@ ps | @model.fast.jitter_ps@ / @model.fast.jitter_bypass_ps@ ps |
 
-The step comparison takes each response about its own settled phase error, so that a static
-offset of pump and PFD is not counted as loop dynamics; both settled errors are printed. The
-model of the settling run takes that run's own oscillator (the Verilog-A model, linear at the
-lock search's gain, loading vtune with the fitted capacitance) and starts at the run's measured
-tuning offset at the step, so that both answer the same phase step and no frequency step. The
-oscillator model's frequency is calibrated by a short run of the settling deck itself with the
-PFD held in reset. The lock time comes from the logic running in Icarus under cocotb around the
-model, at 244, 250 and 256 MHz, and is judged by the model's phase error (within 10 ps of its
-settled value for 100 reference cycles) and by the sequence having finished its calibrations,
-whichever is later. The sequence, not the loop, sets it, so it is the same at every corner. The
-jitter estimate applies the model's loop to the pump's and the filter's .noise, the crystal
-reference's profile, the oscillator's impulse sensitivity from 20 charge kicks with the tank's
-device noise, and the additive noise of the output stages. The divider's edge jitter at fb comes
-from .noise runs at the instant of each edge that times fb, divided by that edge's slew in a
-transient of the divider (392 fs at fb at tt, 700 fs at slow and 241 fs at fast, estimates from
-runs of the noise budget alone). The pump's slow noise is counted at the square of its
-on-fraction and its wideband floor at the on-fraction. The phase noise by source is plotted in
-`doc/img/phase_noise.png` (a run of the noise budget alone at tt with the model's loop).
+The spline follows the ripple of the staggered varactor slices (period about 0.21 V), so the
+bandwidth follows it too. Over the three corners the greatest bandwidth is about 1.57 times the
+least, and no passive filter brings that below 1.47, so the filter is centred (R1 2.54 kohm) to
+leave about 3% to each row, less than the 10% aimed at (listed as loop_bandwidth_margin,
+doc/failures/lpf-bandwidth-ripple-margin.md). The lock time comes from the logic running in
+Icarus under cocotb around the model, at 244, 250 and 256 MHz, and is judged by the model's phase
+error (within 10 ps of its settled value for 100 reference cycles) and by the sequence having
+finished its calibrations, whichever is later. The sequence, not the loop, sets it, so it is the
+same at every corner. The jitter estimate applies the model's loop to the pump's and the
+filter's .noise, the crystal reference's profile, the oscillator's impulse sensitivity from 20
+charge kicks with the tank's device noise, the divider's edge jitter from .noise at each edge's
+instant over its slew, and the additive noise of the output stages. The pump's slow noise is
+counted at the square of its on-fraction and its wideband floor at the on-fraction. The phase
+noise by source is plotted in `doc/img/phase_noise.png` (a run of the noise budget alone at tt
+with the model's loop of run C).
 
-#### 2.3.1 Loop gain and static error
-
-The tuning curve is a cubic spline through the 21 runs of the lock band, so that its slope
-follows the ripple of the staggered varactor slices (period about 0.21 V). Between adjacent runs
-over the tuning voltages reached the slope spans 131.6 to 173.3 MHz/V at tt, 163.8 to 179.3
-MHz/V at slow and 101.3 to 155.2 MHz/V at fast. The bandwidth follows it, so that over the three
-corners the greatest is 1.56 times the least, and no passive filter brings that below 1.47. The
-filter is centred to leave about 3% to each row, which is less than the 10% aimed at (listed,
-doc/failures/lpf-bandwidth-ripple-margin.md). The following table gives the `loopgain` bench at
-each corner with the filter of section 2.5 (`signoff sim signoff/pll.toml loopgain --corner X`,
-model with schematic parameters).
-
-| Figure                                                     | tt                | slow               | fast              |
-|------------------------------------------------------------|-------------------|--------------------|-------------------|
-| tuning slope of the spline at the lock voltage             | 141.4 MHz/V       | 175.8 MHz/V        | 150.2 MHz/V       |
-| pump gain UP / DN near lock, MMD edge                      | 726 / 703 uA      | 612 / 604 uA       | 847 / 795 uA      |
-| PFD static error, MMD edge / kit inverter                  | -28.41 / -9.28 ps | -63.89 / -39.37 ps | -8.77 / +5.60 ps  |
-| vtune over calibration at -40 C, a swing to 125 C and back | 0.195 to 0.554 V  | 0.359 to 0.534 V   | 0.325 to 0.488 V  |
-| bandwidth (open-loop unity gain), least / greatest         | 1.881 / 2.431 MHz | 2.171 / 2.388 MHz  | 1.546 / 2.314 MHz |
-| phase margin, least                                        | 61.31 deg         | 62.54 deg          | 60.47 deg         |
-| closed-loop -3 dB point at the lock voltage                | 3.091 MHz         | 3.632 MHz          | 3.399 MHz         |
+#### 2.3.1 Static error
 
 The pump and PFD figures are taken on the MMD's own feedback edge, which rises in 55 ps (20 to
 80%) against 17.5 ps from a kit inverter. On the inverter's edge the DN pulse at zero skew is
@@ -342,10 +190,10 @@ C (model from the phase-path runs of the `loopgain` bench at tt).
 | whole transistor deck, run C                                          | -27.9 ps     |
 
 The model's settled error is taken as compare_step takes it, with the filter of run C, and the
-deck's includes the same tail of the step, so the model is expected 2.7 ps from the deck at tt.
-With the present filter the same model reads -31.0 ps, and the whole deck has not been run with
-it. At slow the MMD's edge gives -63.9 ps by charge balance, against
--66.9 ps of the whole deck in its one run outside CI.
+deck's includes the same tail of the step, so the model was expected 2.7 ps from the deck at tt.
+In run D, with the redrawn pump, the oscillator's raised taps and the centred filter, the whole
+deck at tt settled at @loop.tt.step_settled_error_ps@ ps and the model at
+@loop.tt.model_static_error_ps@ ps over the same cycles (section 2.2).
 
 ### 2.4 Logic
 
@@ -356,8 +204,10 @@ samples on the falling edge of the reference, away from the edges that clear the
 every reference cycle through synchronisers on both edges of the halved reference clock.
 Yosys synthesises the logic to 1,300 generic cells, 205 of them flip-flops. The Icarus reset
 test reads no unknown output bit after reset, with or without the reference running. The logic
-bench (`benches/logic.py`) runs 17 cases around the model, listed in `doc/logic.rst`, and
-all 17 pass in run C. The locked flag rises 1.04 us after the detector can first count a clean
+bench (`benches/logic.py`) runs @logic.*.cases@ cases around the model, listed in
+`doc/logic.rst`, with @logic.*.failures@ failures in run D. The cosim drives the lock samples
+with the PFD's own clear and set instants (the extremes of the pfd bench at tt, slow and fast)
+and delays the logic's reference by a clock-to-Q of 0.1 to 0.5 ns. The locked flag rises 1.04 us after the detector can first count a clean
 sample, against a bound of 1.11 us, and the band sweep finds every picked band's lock voltage at
 least 77 mV inside the varactor range from -40 to 125 C (model).
 
@@ -425,31 +275,30 @@ over eight input periods from 16 ns. The residual of each path is its duty error
 of crossing shift at its picked code, fitted from the held-path runs of its own search
 (doc/failures/doubler-bench-dac-settling.md describes the limits of this timing).
 
-The following table gives the figures of `signoff sim signoff/pll.toml doubler --corner tt`
-(schematic, commit f563d59). Each sample took 55,752 time points, of which 3,508 are the
-oscillator run, and 265 to 348 s of CPU time with two samples side by side on a loaded machine
-(4.9 to 6.4 ms a point). By the count of 74 MOSFETs at 0.055 ms a point it is 217 s.
+The following table gives the doubler bench of run D at tt, on the redesigned schematic doubler
+(doc/doubler_plan.rst). Each sample took @doubler.tt_sample_1.points@ time points (sample 1).
 
-| Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) |
-|------|-----------------|----------|----------|------|--------------|------------|---------------------|
-| 1    | -14.95          | 7        | 32       | 12   | 1            | 0          | -0.18, -4.26        |
-| 2    | -30.64          | 28       | 40       | 18   | 0            | 0          | +0.16, +0.13        |
-| 3    | -26.39          | 41       | 19       | 15   | 0            | 0          | +0.01, +0.25        |
-| 4    | -22.56          | 32       | 32       | 10   | 1            | 0          | -3.18, -0.67        |
-| 5    | -20.32          | 32       | 31       | 16   | 1            | 0          | +7.48, -0.28        |
+| Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) | CPU s |
+|------|-----------------|----------|----------|------|--------------|------------|---------------------|-------|
+| 1    | @doubler.tt_sample_1.subharmonic_dbc@ | @doubler.tt_sample_1.offset_i@ | @doubler.tt_sample_1.offset_q@ | @doubler.tt_sample_1.trim@ | @doubler.tt_sample_1.offset_error@ | @doubler.tt_sample_1.trim_error@ | @doubler.tt_sample_1.residual_i_deg@, @doubler.tt_sample_1.residual_q_deg@ | @doubler.tt_sample_1.cpu_s@ |
+| 2    | @doubler.tt_sample_2.subharmonic_dbc@ | @doubler.tt_sample_2.offset_i@ | @doubler.tt_sample_2.offset_q@ | @doubler.tt_sample_2.trim@ | @doubler.tt_sample_2.offset_error@ | @doubler.tt_sample_2.trim_error@ | @doubler.tt_sample_2.residual_i_deg@, @doubler.tt_sample_2.residual_q_deg@ | @doubler.tt_sample_2.cpu_s@ |
+| 3    | @doubler.tt_sample_3.subharmonic_dbc@ | @doubler.tt_sample_3.offset_i@ | @doubler.tt_sample_3.offset_q@ | @doubler.tt_sample_3.trim@ | @doubler.tt_sample_3.offset_error@ | @doubler.tt_sample_3.trim_error@ | @doubler.tt_sample_3.residual_i_deg@, @doubler.tt_sample_3.residual_q_deg@ | @doubler.tt_sample_3.cpu_s@ |
+| 4    | @doubler.tt_sample_4.subharmonic_dbc@ | @doubler.tt_sample_4.offset_i@ | @doubler.tt_sample_4.offset_q@ | @doubler.tt_sample_4.trim@ | @doubler.tt_sample_4.offset_error@ | @doubler.tt_sample_4.trim_error@ | @doubler.tt_sample_4.residual_i_deg@, @doubler.tt_sample_4.residual_q_deg@ | @doubler.tt_sample_4.cpu_s@ |
+| 5    | @doubler.tt_sample_5.subharmonic_dbc@ | @doubler.tt_sample_5.offset_i@ | @doubler.tt_sample_5.offset_q@ | @doubler.tt_sample_5.trim@ | @doubler.tt_sample_5.offset_error@ | @doubler.tt_sample_5.trim_error@ | @doubler.tt_sample_5.residual_i_deg@, @doubler.tt_sample_5.residual_q_deg@ | @doubler.tt_sample_5.cpu_s@ |
 
-Every sample misses the -35 dBc row. Seeds 1, 4 and 5 set offset_error, because a pass ends on
-a rail: the offset DAC spans less than 4 sigma of the path and comparator offsets
-(`doubler_offset_range` and `offset_calibration_range` in `signoff/pending`). Seeds 2 and 3
-calibrate without an error bit and leave held-path residuals of at most 0.25 deg, yet the
-running doubler drifts to -30.6 and -26.4 dBc over about 10 ns, which the held configuration
-does not show (doc/failures/doubler-subharmonic-after-calibration.md). A run without mismatch
-(`--samples 0`) picked offset codes 32 and 32 and trim 13, which give -69.9 dBc.
+Every sample that misses the -35 dBc row is listed under the row subharmonic. A sample with
+offset_error set ended a pass on a rail, because the offset DAC spans less than 4 sigma of the
+path and comparator offsets (`doubler_offset_range` and `offset_calibration_range`). On the
+first-cut doubler (commit f563d59, `signoff sim`, outside CI) seeds that calibrated without an
+error bit left held-path residuals of at most 0.25 deg, yet the running doubler drifted to -30.6
+and -26.4 dBc over about 10 ns, which the held configuration does not show
+(doc/failures/doubler-subharmonic-after-calibration.md). A run without mismatch (`--samples 0`)
+picked offset codes 32 and 32 and trim 13, which gave -69.9 dBc on that doubler.
 
 Sign-off runs the bench at tt alone, because the row's samples are drawn at the typical corner.
-The following table gives the same figures at slow and fast from `signoff sim` with `--corner
-slow --samples 5` and `--corner fast --samples 5` (schematic, commit f563d59), outside CI.
-Each sample took 323 to 548 s of wall time.
+The following table gives the first-cut doubler at slow and fast from `signoff sim` with
+`--corner slow --samples 5` and `--corner fast --samples 5` (schematic, commit f563d59), outside
+CI and before the redesign. Each sample took 323 to 548 s of wall time.
 
 | Corner | Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) |
 |--------|------|-----------------|----------|----------|------|--------------|------------|---------------------|
@@ -464,43 +313,34 @@ Each sample took 323 to 548 s of wall time.
 | fast   | 4    | -25.69          | 32       | 24       | 19   | 1            | 0          | -2.53, +0.37        |
 | fast   | 5    | -25.77          | 32       | 32       | 24   | 1            | 0          | +5.19, -0.30        |
 
-Only seed 2 at fast meets the row. At slow the oscillator on band 16 runs at 4.77 GHz with
-320 to 346 mV of swing, the trim ends low in its range at seeds 1, 3 and 5, as
-`doubler_trim_range` expects, and seed 4 sets trim_error.
+Only seed 2 at fast met the row there. At slow the trim ended low in its range at seeds 1, 3 and
+5, and seed 4 set trim_error; the redesign moved the XOR's zero to code 16.6 at slow.
 
 ## 3. Simulation time
 
 The CPU time of a transistor deck is set by its number of PSP MOSFETs, about 0.055 ms each a
 time point with one run alone and more with eight runs side by side. The core holds 279
 (`python3 ../shared/tools/mosfet_count.py` and the loop bench's `mosfets`). The following table
-gives the figures of the sign-off run named in section 2.
+gives the wall time of every bench run of run D, as `.ci/run` prints it, with the time points
+and milliseconds a point of its longest transistor run at tt.
 
-| Bench or run                      | ms a point, tt | Time points           | Wall time in run C, tt / slow / fast     |
-|-----------------------------------|----------------|-----------------------|------------------------------------------|
-| loop, whole deck at tt            | 24.0           | 144,907               | 3,845 s with its band search and model runs |
-| loop, settling run at slow, fast  | 6.8, 6.1       | 188,260, 187,782      | 3,214 / 3,534 s with ten transistor cycles |
-| model (block runs, settling run, lock time, noise) | 6.7 (settling run) | 187,228 (settling run) | 2,651 / 2,711 / 3,090 s |
-| cycles (eight whole-core runs)    | 57.8           | about 15,000 a run    | 2,532 / 2,602 / 2,295 s                  |
-| pump                              |                | about 12,000 a run    | 461 / 410 / 651 s                        |
-| vco                               |                | about 110,000         | 320 / 369 / 377 s                        |
-| devices                           |                | 2,400 a run           | 167 / 142 / 187 s                        |
-| logic (no corner)                 |                |                       | 448 s                                    |
-| doubler, a mismatch sample        | 4.9 to 6.4     | 55,752                | 323 to 431 s at tt (`signoff sim`, two samples side by side) |
-| loopgain (tt only, after run C)   |                |                       | 809 s alone (`signoff sim`)              |
-| loopgain with the 35 mV grid and the MMD-edge runs |   |                       | 1,157 / 1,296 / 1,136 s alone (`signoff sim`) |
+| Bench    | Longest run, points and ms a point at tt | Wall time in run D, tt / slow / fast |
+|----------|------------------------------------------|--------------------------------------|
+| loop     | whole deck, @loop.tt.points@ points, @loop.tt.ms_per_point@ ms | @wall.loop.tt@ / @wall.loop.slow@ / @wall.loop.fast@ s |
+| model    | block runs, lock time and noise          | @wall.model.tt@ / @wall.model.slow@ / @wall.model.fast@ s |
+| loopgain | block runs alone                         | @wall.loopgain.tt@ s at tt |
+| vco      | oscillator over every band               | @wall.vco.tt@ / @wall.vco.slow@ / @wall.vco.fast@ s |
+| doubler  | a mismatch sample, @doubler.tt_sample_1.points@ points, @doubler.tt_sample_1.ms_per_point@ ms | @wall.doubler.samples@ s a sample at tt |
+| pump     | lock run with real edges                 | @wall.pump.tt@ / @wall.pump.slow@ / @wall.pump.fast@ s |
+| devices  | whole core in both modes                 | @wall.devices.tt@ / @wall.devices.slow@ / @wall.devices.fast@ s |
+| output, outbuf, dutycmp | short decks               | @wall.short@ s each or less |
+| logic    | no corner                                | @wall.logic@ s |
 
-Run C took 6,326 s (105 minutes) on 8 cores: 96 s of set-up, build and pytest, 4,947 s of
-benches and 1,282 s of planted faults, of which the filter fault's rerun of the whole model bench took
-21 minutes (it now reruns the loopgain bench, which took 13 minutes under `signoff run --only
-faults`). Two whole-deck runs outside CI (section 2.2) ran beside
-it for its first 80 minutes at the lowest priority, which the run's own count of about 20
-processes on 8 cores left some share. The sign-off command starts the benches in the order of
-the specification's rows, eight at a time, so the cycles bench at fast started only when the
-model bench at tt ended and finished 12 minutes after the whole deck. The benches' wall times
-add up to 8.5 hours, so with eight at a time the run is bound by its slots as much as by the
-whole deck, and the margin to 100 minutes is small. The run of the previous commit by the
-workplace's CI took 5,555 s. Every run of the command benches other than the whole deck starts at a
-lower priority, so that the whole deck keeps a core.
+Run D took @ci.total@ s (@ci.minutes@ minutes) on 8 cores: @ci.setup@ s of set-up, build and
+pytest, @ci.benches@ s of benches and @ci.faults@ s of planted faults. The loop bench makes at
+every corner the settling run and the ten cycles of both modes, beside its whole deck, and no
+other bench repeats them. The whole deck and its lock search run at full priority, every other
+run at a lower one, and every bench's limit is at least twice its longest wall time seen in CI.
 
 ## 4. Tools
 
