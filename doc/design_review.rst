@@ -247,8 +247,9 @@ outcome.
 The minor findings of that review are handled as follows. Each bench now finds its own band and
 starts the filter at its own corner's voltage. The cp block bench feeds iref_cp from a resistor
 and releases the preset with the pump running. The output bench drives outbuf from the
-doubler (row ``output_swing``). The PFD has a reset input, and its lock samples are taken about 0.3 ns after each edge
-at tt, just after its 0.18 to 0.2 ns minimum pulse.
+doubler (row ``output_swing``). The PFD has a reset input, and its lock samples are set when
+their ramps time out, about 0.3 ns after each edge at tt, just after its 0.18 to 0.2 ns minimum
+pulse. The logic captures them on the reference's falling edge (H1).
 
 4. Review of the changed plan
 =============================
