@@ -78,8 +78,7 @@ def run_whole(run_dir, env, includes, lock, vdd, cycles_after, niceness):
 # run takes its PFD and pump figures with the same driver, the run's own
 # linear oscillator, and the run's tuning offset at the step.
 
-def settling(run_dir, env, includes, found, vdd):
-    settled = run_settling(run_dir, env, includes, found.lock, found.fit, vdd)
+def settling(run_dir, env, includes, found, settled, vdd):
     same, phase = blocks.with_driver(run_dir, env, includes, found, vdd, "behavioural")
     same = run_model(same, found.lock, found.fit)
     error, run, _, static = model.compare_step(settled["ref"], settled["fb"], same,
@@ -202,17 +201,22 @@ def main():
     print(f"vlock = {lock.vlock:.4f}")
     print(f"kvco_mhz_per_v = {lock.kvco / 1e6:.1f}")
 
-    # The whole deck, the ten cycles of both modes and the block runs with the
-    # settling run after them need nothing of each other, so they run side by side.
+    # The whole deck, the settling run, the ten cycles of both modes and the
+    # block runs need nothing of each other but the fit at lock, so they run
+    # side by side. The whole deck and the settling run are the long serial
+    # chains and run at full priority.
+    fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd, niceness=whole_niceness)
+    print(f"f_fit_ghz = {fit.frequency / 1e9:.5f}")
+    print(f"ctune_pf = {fit.ctune * 1e12:.3f}")
+    print(f"divider_delay_ps = {fit.delay * 1e12:.1f}")
     with ThreadPoolExecutor(3) as pool:
         whole = pool.submit(run_whole, run_dir, env, includes, lock, vdd,
                             WHOLE_DECK_CYCLES if full else STEP_CYCLES, whole_niceness)
+        settle_run = pool.submit(run_settling, run_dir, env, includes, lock, fit, vdd,
+                                 whole_niceness)
         counted = pool.submit(ten_cycles, run_dir, env, includes, lock, vdd, vcc)
-        found = blocks.collect(run_dir, env, includes, vdd, temp, lock=lock)
-        print(f"f_fit_ghz = {found.fit.frequency / 1e9:.5f}")
-        print(f"ctune_pf = {found.fit.ctune * 1e12:.3f}")
-        print(f"divider_delay_ps = {found.fit.delay * 1e12:.1f}")
-        figures = settling(run_dir, env, includes, found, vdd)
+        found = blocks.collect(run_dir, env, includes, vdd, temp, lock=lock, fit=fit)
+        figures = settling(run_dir, env, includes, found, settle_run.result(), vdd)
         print_settling(*figures)
         count, sign_ok = print_cycles(counted.result())
         result = whole.result()

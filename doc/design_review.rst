@@ -274,13 +274,12 @@ loop. Its findings are kept below.
        starts from its operating point at full supply, and slow and fast take the settling run
        and ten transistor cycles.
      - ``loop`` bench prints its run, MOSFET count, points, CPU seconds and ms a point, and
-       ``.ci/run`` prints every bench's wall time. The core holds 272 MOSFETs, and the whole
-       deck at tt locked in every clean-clone ``.ci/run`` recorded in the README. The whole
-       deck now stops 220 cycles after the step (144,907 points in run C), and the filter
-       fault reruns only the model bench's block runs and loop figures at tt (the ``loopgain``
-       bench, added after run C, about 13 minutes). Run C took 105 minutes with two whole-deck
-       runs outside CI beside it at the lowest priority; the workplace's CI ran the previous
-       commit in 5,555 s. See H8 for the present arrangement and its time.
+       ``.ci/run`` prints every bench's wall time. The core holds 279 MOSFETs, and the whole
+       deck at tt locked in every complete clean-clone ``.ci/run`` recorded in the README. The
+       whole deck stops 220 cycles after the step (144,907 points in run C). Run C took 105
+       minutes with two whole-deck runs outside CI beside it at the lowest priority; the
+       workplace's CI ran the previous commit in 5,555 s. See H8 for the present arrangement
+       and its time.
    * - G2
      - Band steps of 28 to 33 MHz leave 2.95 steps of varactor range, and a 0.5 us count in the
        neighbour check can leave 0.85 step.
@@ -360,7 +359,7 @@ and four short single-block runs. Its findings are kept below.
      - serious
      - The model's tuning curve is a spline through 21 oscillator runs of the lock band 35 mV
        apart, and the filter is centred (R1 2.54 kohm, C1 142.3 pF).
-     - ``loopgain`` and ``model`` benches at every corner (rows ``bandwidth_min``,
+     - ``model`` bench at every corner (rows ``bandwidth_min``,
        ``bandwidth_max``, ``phase_margin``). The rows are met, but with about 3% to spare,
        not 10%, because the ripple spreads the bandwidth by 1.56 to 1 and no passive filter
        narrows it below 1.47 to 1 (``doc/failures/lpf-bandwidth-ripple-margin.md``). *Open*
@@ -404,8 +403,12 @@ and four short single-block runs. Its findings are kept below.
      - The loop bench makes the settling run and the ten cycles of both modes at every corner,
        beside its whole deck, the cycles bench is gone and the model bench has no settling
        run. Every bench's limit is at least twice its longest wall time seen in CI.
-     - ``.ci/run`` prints every bench's wall time, recorded in the README. *Met* if the
-       clean-clone run named there is under 100 minutes.
+     - ``.ci/run`` prints every bench's wall time, recorded in the README. *Open*: run D was
+       stopped at 72 minutes with the loop bench at slow and fast still in its settling run,
+       which then waited for the block runs; the bench now starts it beside the whole deck at
+       full priority, the block runs go six at a time, and the filter fault reruns the model
+       bench, so the ``loopgain`` bench, which repeated its block runs, is gone. No whole run
+       has shown the time since.
 
 The minor findings on the lock window are handled with H1. The model's windows are now 125 and
 97 ps at tt (reference and feedback lead), 215 and 175 ps at slow and 98 and 77 ps at fast, from

@@ -40,7 +40,7 @@ PUMP_STEP = 0.10
 FILTER_FREQ = 2e6
 FILTER_BIAS = 0.5
 
-BATCH = 3
+BATCH = 6
 
 
 @dataclass
@@ -563,7 +563,8 @@ def collect(run_dir, env, includes, vdd, temp, lock=None):
     phase = phase_runs(run_dir, env, includes, lock.vlock, vdd, filt)
     edge = phase_runs(run_dir, env, includes, lock.vlock, vdd, filt, "divider", samples=False)
     freq, real, imag = tuning_admittance(run_dir, env, includes, lock.band, lock.vlock)
-    fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd)
+    if fit is None:
+        fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd)
     pump = pump_table(run_dir, env, includes, lock.vlock)
 
     params = model.Params(

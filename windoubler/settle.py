@@ -37,8 +37,8 @@ def lock_figures(data, loop_path, tank_path, start, vdd):
     return measure.lock_check(ref, fb, osc, ratio=20, window=WINDOW, tolerance=TOLERANCE), osc
 
 
-def first_feedback(run_dir, env, name, text):
-    spicerun.run(run_dir, env, {name: text})
+def first_feedback(run_dir, env, name, text, niceness=None):
+    spicerun.run(run_dir, env, {name: text}, niceness)
     return spicerun.measured((run_dir / f"{name}.log").read_text(), "tfb")
 
 
@@ -51,7 +51,7 @@ def oscillator_model(lock, fit, f0):
             f"ctune={fit.ctune:.4e}")
 
 
-def model_frequency(run_dir, env, includes, lock, fit):
+def model_frequency(run_dir, env, includes, lock, fit, niceness=None):
     """f0 of the Verilog-A oscillator that gives the target at vlock in the settling deck.
 
     The oscillator, integrated at 6.25 ps, reads about 0.3% slower than its
@@ -63,7 +63,7 @@ def model_frequency(run_dir, env, includes, lock, fit):
     stop = FIND_AFTER + 6e-9
     spicerun.run(run_dir, env, {"model": settling_deck(
         "settling run, oscillator model at vlock", includes, lock, fit, TARGET, 1.0, 1.0, stop,
-        ["wrdata model.txt v(lp) v(ln)"])})
+        ["wrdata model.txt v(lp) v(ln)"])}, niceness)
     data = measure.read_wrdata(run_dir / "model.txt", ["v(lp)", "v(ln)"])
     crossing = measure.crossings(data["time"], data["v(lp)"] - data["v(ln)"], 0.0)
     crossing = crossing[crossing >= 2e-9]
@@ -94,23 +94,23 @@ def settling_deck(title, includes, lock, fit, f0, first_edge, release, stop, fin
     return "\n".join(lines)
 
 
-def run_settling(run_dir, env, includes, lock, fit, vdd):
+def run_settling(run_dir, env, includes, lock, fit, vdd, niceness=None):
     """Lock figures of the settling run, with its edges under "ref" and "fb".
 
     The oscillator's frequency before the step and the tuning offset come
     with them, so that the model can start from the same state.
     """
-    f0 = model_frequency(run_dir, env, includes, lock, fit)
+    f0 = model_frequency(run_dir, env, includes, lock, fit, niceness)
     find = ["let tfb = 0", f"meas tran tfb when v(fb)=v(vhalf) rise=1 td={FIND_AFTER:.3e}"]
     first = first_feedback(run_dir, env, "settle_first", settling_deck(
         "settling run, first feedback edge", includes, lock, fit, f0, 1.0, 1.0,
-        FIND_AFTER + 6e-9, find))
+        FIND_AFTER + 6e-9, find), niceness)
 
     start = first - PHASE_STEP
     stop = start + LOOP_CYCLES * core.REFERENCE_PERIOD
     spicerun.run(run_dir, env, {"settle": settling_deck(
         "settling run from a phase step", includes, lock, fit, f0, start, start - RELEASE_BEFORE,
-        stop, ["wrdata settle.txt " + " ".join(SETTLE_VECTORS)])})
+        stop, ["wrdata settle.txt " + " ".join(SETTLE_VECTORS)])}, niceness)
 
     data = measure.read_wrdata(run_dir / "settle.txt", SETTLE_VECTORS)
     result, osc = lock_figures(data, "", "", start, vdd)

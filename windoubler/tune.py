@@ -158,7 +158,7 @@ def find_lock(run_dir, env, includes, target, vpreset_guess=0.45, mode=1, with_v
     return Lock(band=band, vpreset=vpreset, vlock=vlock, f_preset=f_preset, kvco=kvco)
 
 
-def fit_at_lock(run_dir, env, includes, lock, vdd, mode=1):
+def fit_at_lock(run_dir, env, includes, lock, vdd, mode=1, niceness=None):
     """Frequency, tuning-node capacitance and divider delay at the lock voltage.
 
     The capacitance is the charge that a 10 mV step on vtune draws over 25 ns,
@@ -170,7 +170,7 @@ def fit_at_lock(run_dir, env, includes, lock, vdd, mode=1):
     decks = {"fit": deck(includes, lock.band, lock.vlock, mode, 0.0, STEP_STOP),
              "fit_step": deck(includes, lock.band, lock.vlock, mode, STEP_SIZE, STEP_STOP)}
     spicerun.run(run_dir, env, {name: text.replace("osc.txt", f"{name}.txt")
-                                for name, text in decks.items()})
+                                for name, text in decks.items()}, niceness)
     data = measure.read_wrdata(run_dir / "fit.txt", VECTORS)
     stepped = measure.read_wrdata(run_dir / "fit_step.txt", VECTORS)
     time = data["time"]

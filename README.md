@@ -43,30 +43,92 @@ extracted layout. Figures of the model bench and the logic bench come from the m
 parameters taken from schematic runs, and say so. Each names the run that made it.
 
 The sign-off figures are from a clean-clone `.ci/run` of 21 December 2026 (run D, commit
-@commit@, `signoff run signoff/pll.toml`, empty HOME, 8 cores, nothing else running), which
-ended @verdict@ with every failure in `signoff/pending`. The block figures are from the block
-benches.
+512eb8e, empty HOME, 8 cores, nothing else running), which was stopped after 72 minutes, before
+its loop and model benches and the two crossing runs of the vco bench had ended. At
+slow and fast the loop bench's settling run waited for the block runs, at a low priority, and
+would have taken the run past 120 minutes. The loop bench was then changed to start the
+settling run beside the whole deck at full priority, and a shortened run of the loop bench
+checked the change (section 2.2). No whole `.ci/run` was made after that change. The block
+figures are from the block benches.
 
 ### 2.1 Sign-off rows
 
-The following table gives every row of this configuration at each corner, from run D
-(schematic; model rows from the model). A range gives the least and greatest of a row's samples
-or points. Rows of the logic's flow have no bench yet, and they and every missed row stand in
-`signoff/pending`.
+The following table gives every row of this configuration at each corner from the benches that
+run D completed (schematic; model rows from the model). A range gives the least and greatest of
+the five mismatch samples. A dash marks a row whose bench did not end in run D, or a corner that
+the row does not name; sections 2.2 and 2.3 give the latest figures of those rows and the runs
+that made them. Rows of the logic's flow have no bench yet, and they and every missed row stand
+in `signoff/pending`.
 
-@rows_table@
+| Row | Figure | tt | slow | fast | Limit |
+|---|---|---|---|---|---|
+| lock_typical | loop.locked | - | - | - | at least 1 at tt |
+| lock_corners | loop.locked | - | - | - | at least 1 |
+| model_vs_transistors | loop.step_error_pct | - | - | - | at most 20 % of the step |
+| count | loop.count | - | - | - | exactly 20 |
+| correction_sign | loop.sign_ok | - | - | - | at least 1 |
+| power | loop.power_mw | - | - | - | at most 34.5 mW at tt |
+| power_bypass | loop.power_bypass_mw | - | - | - | at most 34.5 mW at tt |
+| osc_low | vco.f_low_ghz | 4.484 | 4.283 | 4.711 | at most 4.88 GHz |
+| osc_high | vco.f_high_ghz | 5.666 | 5.439 | 5.919 | at least 5.12 GHz |
+| band_overlap | vco.overlap_min_pct | 73.4 | 73.1 | 74.2 | at least 30 % of a band |
+| subharmonic | doubler.subharmonic_dbc | -30.13 to -25.59 | - | - | at most -35 dBc, 5 samples |
+| subharmonic_stretch | doubler.subharmonic_dbc | -30.13 to -25.59 | - | - | at most -45 dBc (stretch), 5 samples |
+| ref_spur | pump.ref_spur_dbc | -77.43 | -71.89 | -69.99 | at most -38 dBc |
+| jitter | model.jitter_ps | - | - | - | at most 1.5 ps rms |
+| jitter_stretch | model.jitter_ps | - | - | - | at most 1 ps rms (stretch) |
+| jitter_bypass | model.jitter_bypass_ps | - | - | - | at most 1.5 ps rms |
+| bandwidth_min | model.bw_min_mhz | - | - | - | at least 1.5 MHz |
+| bandwidth_max | model.bw_max_mhz | - | - | - | at most 2.5 MHz |
+| phase_margin | model.pm_min_deg | - | - | - | at least 55 deg |
+| lock_time | model.lock_us | - | - | - | at most 30 us |
+| lock_time_bypass | model.lock_bypass_us | - | - | - | at most 30 us |
+| settle_lock | loop.settle_locked | - | - | - | at least 1 |
+| model_agreement | loop.settle_error_pct | - | - | - | at most 20 % of the step |
+| logic_bench | logic.failures | 0 | - | - | at most 0 at tt |
+| logic_cases | logic.cases | 17 | - | - | at least 8 at tt |
+| logic_reset | logic.reset_unknowns | 0 | - | - | at most 0 at tt |
+| flow_violations | flow.route_violations | - | - | - | at most 0 at tt |
+| flow_setup | flow.setup_slack_ns | - | - | - | at least 0 ns at tt |
+| flow_hold | flow.hold_slack_ns | - | - | - | at least 0 ns at tt |
+| logic_power | flow.power_mw | - | - | - | at most 1.5 mW at tt |
+| vco_device_voltage | vco.vmax_lv | 1.233 | 1.2 | 1.292 | at most 1.32 V |
+| outbuf_leakage | outbuf.leak_dbc | -91.74 | -87.59 | -97 | at most -55 dBc |
+| output_swing | output.swing_10g_mv | 378 | 317.8 | 393.7 | at least 300 mV |
+| dutycmp_device_voltage | dutycmp.vmax_lv | 1.223 | 1.165 | 1.285 | at most 1.32 V |
+| dutycmp_decision | dutycmp.decisions_ok | 1 | 1 | 1 | at least 1 |
+| bias_device_voltage | devices.vmax_bias | 1.2 | 1.14 | 1.26 | at most 1.32 V |
+| vcobuf_device_voltage | devices.vmax_vcobuf | 0.9906 | 0.9811 | 1.031 | at most 1.32 V |
+| div2_device_voltage | devices.vmax_div2 | 1.09 | 1.028 | 1.143 | at most 1.32 V |
+| cml2cmos_device_voltage | devices.vmax_cml2cmos | 1.242 | 1.172 | 1.305 | at most 1.32 V |
+| doubler_device_voltage | devices.vmax_doubler | 1.219 | 1.159 | 1.277 | at most 1.32 V |
+| bypass_device_voltage | devices.vmax_bypass | 1.202 | 1.142 | 1.262 | at most 1.32 V |
+| outbuf_device_voltage | devices.vmax_outbuf | 1.203 | 1.142 | 1.263 | at most 1.32 V |
+| pump_sign | pump.sign_ok | 1 | 1 | 1 | at least 1 |
+| pump_release_step | pump.release_step_mv | 1.26 | 1.043 | 0.719 | at most 5 mV |
+| pump_match | pump.match_worst_pct | 2.037 | 1.302 | 0.665 | at most 3 % |
+| vco_range | vco.range_margin_steps | 0.28 | 0.29 | 0.21 | at least 0 band steps |
+| vco_range_cold_slow | vco.range_margin_steps | - | - | - | at least 0 band steps at slow (temp -40) |
+| vco_startup_cold_slow | vco.loop_gain_code31 | - | - | - | at least 3 at slow (temp -40) |
+| vco_range_hot_fast | vco.range_margin_steps | - | - | - | at least 0 band steps at fast (temp 125, vdd 1.14) |
+| bandwidth_typical | model.bw_min_mhz | - | - | - | at least 1.5 MHz at tt |
+| logic_calibration | logic.calibration_failures | 0 | - | - | at most 0 at tt |
 
 The power rows bind at tt only. The row bandwidth_typical is the target of the planted filter
-fault and reads the `loopgain` bench, which makes the model bench's block runs and loop figures
-alone, so that the fault reruns a short bench. The project rows after `power_bypass` hold design
-review findings R5, R7, R8, F2, F3, H2 and H6 and M6. The rows vco_range_cold_slow,
+fault and reads the model bench at tt, so that the fault reruns that bench at tt alone. It read
+the `loopgain` bench (the model bench's block runs and loop figures alone, `benches/model.py
+--loop-only`) until run D, while the model bench also made the settling run; that bench is no
+longer in the configuration, because it repeated the model bench's block runs. The project rows after `logic_power` hold design
+review findings R5, R7, R8, F2, F3, H2, H6 and M6. The rows vco_range_cold_slow,
 vco_startup_cold_slow and vco_range_hot_fast run the vco bench at two corner crossings of
 Specification §15, where the oscillator's margins are thinnest (slow models at -40 C, and fast
-models at 125 C with vdd at 1.14 V). The pump's match is taken from its static UP and DN
-currents in 50 mV steps over the vtune that the loop can reach at the corner with margin (0.15
-to 0.65 V at tt, 0.20 to 0.60 V at slow, 0.15 to 0.60 V at fast). The row output_swing drives
-outbuf from the doubler as in the core, with the vcobuf driven by the tank's swing and the
-bypass attached, at mid codes, into 200 fF a side.
+models at 125 C with vdd at 1.14 V); in runs of the vco bench alone (`signoff sim`, commit
+69df273) they read 0.17 band steps and a loop gain of 3.21 at the first and 0.33 band steps at
+the second. The pump's match is taken from its static UP and DN currents in 50 mV steps over the
+vtune that the loop can reach at the corner with margin (0.15 to 0.65 V at tt, 0.20 to 0.60 V at
+slow, 0.15 to 0.60 V at fast). The row output_swing drives outbuf from the doubler as in the
+core, with the vcobuf driven by the tank's swing and the bypass attached, at mid codes, into
+200 fF a side.
 
 ### 2.2 Lock
 
@@ -93,26 +155,32 @@ cycles of its run (100 of 220 at tt, 20 of 80 at slow and fast), so that a stati
 pump and PFD is not counted as loop dynamics. The whole deck and its lock search run at full
 priority, and every other run at a lower one.
 
-The following table gives the loop bench of run D at each corner (schematic).
+Run D was stopped before its loop bench ended. The following table gives the loop bench at fast
+from a run of that bench alone (`signoff sim signoff/pll.toml loop --corner fast`, schematic,
+commit 86a9fd6's bench on the circuits of run C, before the pump, oscillator taps, filter and
+doubler were changed, with runs of other benches beside it), beside the whole deck at tt of run
+C.
 
-| Figure                                         | tt              | slow            | fast            |
-|------------------------------------------------|-----------------|-----------------|-----------------|
-| band, vpreset, lock voltage                    | @loop.tt.band@, @loop.tt.vpreset@ V, @loop.tt.vlock@ V | @loop.slow.band@, @loop.slow.vpreset@ V, @loop.slow.vlock@ V | @loop.fast.band@, @loop.fast.vpreset@ V, @loop.fast.vlock@ V |
-| Kvco at the lock voltage                       | @loop.tt.kvco_mhz_per_v@ MHz/V | @loop.slow.kvco_mhz_per_v@ MHz/V | @loop.fast.kvco_mhz_per_v@ MHz/V |
-| oscillator over 20 ns before the step (target 5.00000 GHz) | @loop.tt.f_start_ghz@ GHz | @loop.slow.f_start_ghz@ GHz | @loop.fast.f_start_ghz@ GHz |
-| whole deck: locked, drift, slips               | @loop.tt.locked@, @loop.tt.drift_ps@ ps, @loop.tt.slips@ | - | - |
-| whole deck: settled within 2 ps of its static error | @loop.tt.settle_us@ us | - | - |
-| whole deck: first error, mean of the last cycles | @loop.tt.step_first_error_ps@, @loop.tt.step_settled_error_ps@ ps | @loop.slow.step_first_error_ps@, @loop.slow.step_settled_error_ps@ ps | @loop.fast.step_first_error_ps@, @loop.fast.step_settled_error_ps@ ps |
-| model's mean over the same cycles              | @loop.tt.model_static_error_ps@ ps | @loop.slow.model_static_error_ps@ ps | @loop.fast.model_static_error_ps@ ps |
-| model against the deck (step_error_pct), cycles | @loop.tt.step_error_pct@ %, @loop.tt.step_cycles@ | @loop.slow.step_error_pct@ %, @loop.slow.step_cycles@ | @loop.fast.step_error_pct@ %, @loop.fast.step_cycles@ |
-| whole deck: time points, ms a point            | @loop.tt.points@, @loop.tt.ms_per_point@ ms | @loop.slow.points@, @loop.slow.ms_per_point@ ms | @loop.fast.points@, @loop.fast.ms_per_point@ ms |
-| tuning-node capacitance, divider delay         | @loop.tt.ctune_pf@ pF, @loop.tt.divider_delay_ps@ ps | @loop.slow.ctune_pf@ pF, @loop.slow.divider_delay_ps@ ps | @loop.fast.ctune_pf@ pF, @loop.fast.divider_delay_ps@ ps |
-| settling run: locked, drift                    | @loop.tt.settle_locked@, @loop.tt.settle_drift_ps@ ps | @loop.slow.settle_locked@, @loop.slow.settle_drift_ps@ ps | @loop.fast.settle_locked@, @loop.fast.settle_drift_ps@ ps |
-| settling run: static error, step at the PFD    | @loop.tt.settle_static_error_ps@, @loop.tt.settle_step_ps@ ps | @loop.slow.settle_static_error_ps@, @loop.slow.settle_step_ps@ ps | @loop.fast.settle_static_error_ps@, @loop.fast.settle_step_ps@ ps |
-| model against the settling run                 | @loop.tt.settle_error_pct@ % | @loop.slow.settle_error_pct@ % | @loop.fast.settle_error_pct@ % |
-| ten cycles: count, sign                        | @loop.tt.count@, @loop.tt.sign_ok@ | @loop.slow.count@, @loop.slow.sign_ok@ | @loop.fast.count@, @loop.fast.sign_ok@ |
-| power, doubled / bypass                        | @loop.tt.power_mw@ / @loop.tt.power_bypass_mw@ mW | @loop.slow.power_mw@ / @loop.slow.power_bypass_mw@ mW | @loop.fast.power_mw@ / @loop.fast.power_bypass_mw@ mW |
-| locked                                         | @loop.tt.locked@ (whole deck) | @loop.slow.locked@ (settling run and ten cycles) | @loop.fast.locked@ (settling run and ten cycles) |
+| Figure                                         | tt, run C (whole deck) | fast, loop bench alone |
+|------------------------------------------------|------------------------|------------------------|
+| band, vpreset, lock voltage                    | 15, 0.450 V, 0.469 V   | 23, 0.443 V, 0.560 V   |
+| Kvco at the lock voltage                       | 143.7 MHz/V            | 159.1 MHz/V            |
+| oscillator over 20 ns before the step          | 5.00033 GHz            | 4.99972 GHz            |
+| whole deck: locked, drift, slips               | 1, 1.13 ps, 0          | -                      |
+| whole deck: first error, mean of the last cycles | 29.8, -27.9 ps       | 33.4, -9.2 ps          |
+| model against the deck (step_error_pct), cycles | 5.94 %, 220           | 3.35 %, 80             |
+| whole deck: time points, ms a point            | 144,907, 24.0 ms       | 54,268, 66.9 ms        |
+| settling run: locked, drift, static error      | 1, -, +0.89 ps (model bench) | 1, 0.63 ps, 10.8 ps |
+| model against the settling run                 | 2.92 %                 | 5.71 %                 |
+| ten cycles of both modes: count, sign          | 20, 1 (cycles bench)   | 20, 1                  |
+| power, doubled / bypass                        | 31.10 / 24.41 mW (cycles bench) | 38.12 / 30.13 mW |
+| locked                                         | 1 (whole deck)         | 1 (settling run and ten cycles) |
+
+A shortened run of the present loop bench at slow (settling run of 40 cycles, whole deck of 30
+cycles after the step and ten cycles cut to four, `signoff sim` of a copy with those counts,
+commit 512eb8e and its change after run D) ran every path of the bench to its figures, with the
+settling run started beside the whole deck. Its figures are not sign-off figures, because the
+runs were cut short.
 
 The step reaches the PFD smaller than 50 ps, because the reference's inverter delays the
 reference edge (listed as settle_step). The lock transient is plotted in
@@ -139,21 +207,26 @@ the drift from runs at -40 and 125 C, the pump's charge per phase error and the 
 pulse from the phase subckt with the MMD itself on fb, the lock windows from the PFD's ramp
 time-out, the pump's static UP and DN currents from 0.1 to 0.8 V (which scale that charge at the
 pump's output voltage), the filter's values from the netlist, the tuning-node admittance from an
-AC run of the vco, and the divider's delay. The following table gives the model bench at each
-corner (run D, model with schematic parameters; jitter is an estimate).
+AC run of the vco, and the divider's delay. Run D was stopped before its model bench ended. The following table gives the `loopgain` bench at each corner, run alone
+(`signoff sim signoff/pll.toml loopgain`, schematic parameters, commit 30b1892 at tt and fast and
+378d788 at slow, with R1 at 2.65 kohm), and in its last two lines the model's loop figures from
+the same block runs with R1 at its present 2.54 kohm (model, R1 scaled by 0.96).
 
 | Figure                                         | tt            | slow          | fast          |
 |------------------------------------------------|---------------|---------------|---------------|
-| band, lock voltage, spline slope there         | @model.tt.band@, @model.tt.vlock@ V, @model.tt.kvco_curve_mhz_per_v@ MHz/V | @model.slow.band@, @model.slow.vlock@ V, @model.slow.kvco_curve_mhz_per_v@ MHz/V | @model.fast.band@, @model.fast.vlock@ V, @model.fast.kvco_curve_mhz_per_v@ MHz/V |
-| pump gain UP / DN near lock, MMD edge          | @model.tt.icp_up_ua@ / @model.tt.icp_dn_ua@ uA | @model.slow.icp_up_ua@ / @model.slow.icp_dn_ua@ uA | @model.fast.icp_up_ua@ / @model.fast.icp_dn_ua@ uA |
-| PFD static error, MMD edge / kit inverter      | @model.tt.pfd_static_ps@ / @model.tt.pfd_static_inverter_ps@ ps | @model.slow.pfd_static_ps@ / @model.slow.pfd_static_inverter_ps@ ps | @model.fast.pfd_static_ps@ / @model.fast.pfd_static_inverter_ps@ ps |
-| lock windows, reference / feedback lead        | @model.tt.window_ref_ps@ / @model.tt.window_fb_ps@ ps | @model.slow.window_ref_ps@ / @model.slow.window_fb_ps@ ps | @model.fast.window_ref_ps@ / @model.fast.window_fb_ps@ ps |
-| vtune over calibration at -40 C, a swing to 125 C and back | @model.tt.vtune_swing_min@ to @model.tt.vtune_swing_max@ V | @model.slow.vtune_swing_min@ to @model.slow.vtune_swing_max@ V | @model.fast.vtune_swing_min@ to @model.fast.vtune_swing_max@ V |
-| bandwidth (open-loop unity gain), least / greatest | @model.tt.bw_min_mhz@ / @model.tt.bw_max_mhz@ MHz | @model.slow.bw_min_mhz@ / @model.slow.bw_max_mhz@ MHz | @model.fast.bw_min_mhz@ / @model.fast.bw_max_mhz@ MHz |
-| phase margin, least                            | @model.tt.pm_min_deg@ deg | @model.slow.pm_min_deg@ deg | @model.fast.pm_min_deg@ deg |
-| closed-loop -3 dB point at the lock voltage    | @model.tt.f3db_mhz@ MHz | @model.slow.f3db_mhz@ MHz | @model.fast.f3db_mhz@ MHz |
-| lock time from reset, doubled / bypass         | @model.tt.lock_us@ / @model.tt.lock_bypass_us@ us | @model.slow.lock_us@ / @model.slow.lock_bypass_us@ us | @model.fast.lock_us@ / @model.fast.lock_bypass_us@ us |
-| jitter, 10 kHz to 100 MHz, doubled / bypass (estimate) | @model.tt.jitter_ps@ / @model.tt.jitter_bypass_ps@ ps | @model.slow.jitter_ps@ / @model.slow.jitter_bypass_ps@ ps | @model.fast.jitter_ps@ / @model.fast.jitter_bypass_ps@ ps |
+| band, lock voltage, spline slope there         | 15, 0.516 V, 142.8 MHz/V | 8, 0.366 V, 193.4 MHz/V | 22, 0.398 V, 133.3 MHz/V |
+| pump gain UP / DN near lock, MMD edge          | 720 / 706 uA  | 610 / 595 uA  | 857 / 817 uA  |
+| PFD static error, MMD edge / kit inverter      | -21.2 / -1.7 ps | -36.6 / -9.5 ps | +3.4 / +16.4 ps |
+| lock windows, reference / feedback lead        | 125.6 / 97.3 ps | 215.2 / 175.8 ps | 97.7 / 76.5 ps |
+| vtune over calibration at -40 C, a swing to 125 C and back | 0.246 to 0.603 V | 0.213 to 0.561 V | 0.394 to 0.555 V |
+| bandwidth, least / greatest, R1 2.65 kohm      | 1.917 / 2.501 MHz | 2.184 / 2.501 MHz | 1.591 / 2.313 MHz |
+| phase margin, least, R1 2.65 kohm              | 61.3 deg      | 59.7 deg      | 59.5 deg      |
+| bandwidth, least / greatest, R1 2.54 kohm (model) | 1.854 / 2.422 MHz | 2.116 / 2.425 MHz | 1.543 / 2.242 MHz |
+| phase margin, least, R1 2.54 kohm (model)      | 61.7 deg      | 60.4 deg      | 58.9 deg      |
+
+The lock time and the jitter estimate were last made by the model bench of run C: 18.66 us
+(16.91 us in bypass) at every corner, and 0.154, 0.214 and 0.128 ps at tt, slow and fast
+(estimates), before the pump, oscillator and filter changes.
 
 The spline follows the ripple of the staggered varactor slices (period about 0.21 V), so the
 bandwidth follows it too. Over the three corners the greatest bandwidth is about 1.57 times the
@@ -191,9 +264,9 @@ C (model from the phase-path runs of the `loopgain` bench at tt).
 
 The model's settled error is taken as compare_step takes it, with the filter of run C, and the
 deck's includes the same tail of the step, so the model was expected 2.7 ps from the deck at tt.
-In run D, with the redrawn pump, the oscillator's raised taps and the centred filter, the whole
-deck at tt settled at @loop.tt.step_settled_error_ps@ ps and the model at
-@loop.tt.model_static_error_ps@ ps over the same cycles (section 2.2).
+The whole deck has not been run at tt with the redrawn pump, the oscillator's raised taps and the
+centred filter, so the model's expected agreement is not yet checked against it (listed as
+model_static_offset).
 
 ### 2.4 Logic
 
@@ -204,8 +277,8 @@ samples on the falling edge of the reference, away from the edges that clear the
 every reference cycle through synchronisers on both edges of the halved reference clock.
 Yosys synthesises the logic to 1,300 generic cells, 205 of them flip-flops. The Icarus reset
 test reads no unknown output bit after reset, with or without the reference running. The logic
-bench (`benches/logic.py`) runs @logic.*.cases@ cases around the model, listed in
-`doc/logic.rst`, with @logic.*.failures@ failures in run D. The cosim drives the lock samples
+bench (`benches/logic.py`) runs 17 cases around the model, listed in
+`doc/logic.rst`, with 0 failures in run D. The cosim drives the lock samples
 with the PFD's own clear and set instants (the extremes of the pfd bench at tt, slow and fast)
 and delays the logic's reference by a clock-to-Q of 0.1 to 0.5 ns. The locked flag rises 1.04 us after the detector can first count a clean
 sample, against a bound of 1.11 us, and the band sweep finds every picked band's lock voltage at
@@ -276,15 +349,15 @@ of crossing shift at its picked code, fitted from the held-path runs of its own 
 (doc/failures/doubler-bench-dac-settling.md describes the limits of this timing).
 
 The following table gives the doubler bench of run D at tt, on the redesigned schematic doubler
-(doc/doubler_plan.rst). Each sample took @doubler.tt_sample_1.points@ time points (sample 1).
+(doc/doubler_plan.rst). Each sample took 55752 time points (sample 1).
 
 | Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) | CPU s |
 |------|-----------------|----------|----------|------|--------------|------------|---------------------|-------|
-| 1    | @doubler.tt_sample_1.subharmonic_dbc@ | @doubler.tt_sample_1.offset_i@ | @doubler.tt_sample_1.offset_q@ | @doubler.tt_sample_1.trim@ | @doubler.tt_sample_1.offset_error@ | @doubler.tt_sample_1.trim_error@ | @doubler.tt_sample_1.residual_i_deg@, @doubler.tt_sample_1.residual_q_deg@ | @doubler.tt_sample_1.cpu_s@ |
-| 2    | @doubler.tt_sample_2.subharmonic_dbc@ | @doubler.tt_sample_2.offset_i@ | @doubler.tt_sample_2.offset_q@ | @doubler.tt_sample_2.trim@ | @doubler.tt_sample_2.offset_error@ | @doubler.tt_sample_2.trim_error@ | @doubler.tt_sample_2.residual_i_deg@, @doubler.tt_sample_2.residual_q_deg@ | @doubler.tt_sample_2.cpu_s@ |
-| 3    | @doubler.tt_sample_3.subharmonic_dbc@ | @doubler.tt_sample_3.offset_i@ | @doubler.tt_sample_3.offset_q@ | @doubler.tt_sample_3.trim@ | @doubler.tt_sample_3.offset_error@ | @doubler.tt_sample_3.trim_error@ | @doubler.tt_sample_3.residual_i_deg@, @doubler.tt_sample_3.residual_q_deg@ | @doubler.tt_sample_3.cpu_s@ |
-| 4    | @doubler.tt_sample_4.subharmonic_dbc@ | @doubler.tt_sample_4.offset_i@ | @doubler.tt_sample_4.offset_q@ | @doubler.tt_sample_4.trim@ | @doubler.tt_sample_4.offset_error@ | @doubler.tt_sample_4.trim_error@ | @doubler.tt_sample_4.residual_i_deg@, @doubler.tt_sample_4.residual_q_deg@ | @doubler.tt_sample_4.cpu_s@ |
-| 5    | @doubler.tt_sample_5.subharmonic_dbc@ | @doubler.tt_sample_5.offset_i@ | @doubler.tt_sample_5.offset_q@ | @doubler.tt_sample_5.trim@ | @doubler.tt_sample_5.offset_error@ | @doubler.tt_sample_5.trim_error@ | @doubler.tt_sample_5.residual_i_deg@, @doubler.tt_sample_5.residual_q_deg@ | @doubler.tt_sample_5.cpu_s@ |
+| 1    | -26.858 | 32 | 24 | 9 | 1 | 0 | -7.3284, -0.2502 | 1019.5 |
+| 2    | -30.133 | 38 | 40 | 9 | 0 | 0 | -0.0490, 0.1346 | 993.1 |
+| 3    | -25.837 | 41 | 30 | 10 | 0 | 0 | 0.3476, 0.0911 | 1514.5 |
+| 4    | -29.916 | 32 | 37 | 9 | 1 | 0 | -4.4526, -0.1837 | 1481.9 |
+| 5    | -25.589 | 32 | 37 | 10 | 1 | 0 | 6.5266, -0.3162 | 1464.6 |
 
 Every sample that misses the -35 dBc row is listed under the row subharmonic. A sample with
 offset_error set ended a pass on a rail, because the offset DAC spans less than 4 sigma of the
@@ -321,26 +394,27 @@ Only seed 2 at fast met the row there. At slow the trim ended low in its range a
 The CPU time of a transistor deck is set by its number of PSP MOSFETs, about 0.055 ms each a
 time point with one run alone and more with eight runs side by side. The core holds 279
 (`python3 ../shared/tools/mosfet_count.py` and the loop bench's `mosfets`). The following table
-gives the wall time of every bench run of run D, as `.ci/run` prints it, with the time points
-and milliseconds a point of its longest transistor run at tt.
+gives the wall time of every bench run of run D, as the run folders show it, with the time points
+and milliseconds a point of its longest transistor run.
 
-| Bench    | Longest run, points and ms a point at tt | Wall time in run D, tt / slow / fast |
-|----------|------------------------------------------|--------------------------------------|
-| loop     | whole deck, @loop.tt.points@ points, @loop.tt.ms_per_point@ ms | @wall.loop.tt@ / @wall.loop.slow@ / @wall.loop.fast@ s |
-| model    | block runs, lock time and noise          | @wall.model.tt@ / @wall.model.slow@ / @wall.model.fast@ s |
-| loopgain | block runs alone                         | @wall.loopgain.tt@ s at tt |
-| vco      | oscillator over every band               | @wall.vco.tt@ / @wall.vco.slow@ / @wall.vco.fast@ s |
-| doubler  | a mismatch sample, @doubler.tt_sample_1.points@ points, @doubler.tt_sample_1.ms_per_point@ ms | @wall.doubler.samples@ s a sample at tt |
-| pump     | lock run with real edges                 | @wall.pump.tt@ / @wall.pump.slow@ / @wall.pump.fast@ s |
-| devices  | whole core in both modes                 | @wall.devices.tt@ / @wall.devices.slow@ / @wall.devices.fast@ s |
-| output, outbuf, dutycmp | short decks               | @wall.short@ s each or less |
-| logic    | no corner                                | @wall.logic@ s |
+| Bench    | Longest run, points and ms a point        | Wall time in run D, tt / slow / fast |
+|----------|-------------------------------------------|--------------------------------------|
+| loop     | whole deck at tt, 144,907 points in run C | stopped at 4,233 s at every corner   |
+| model    | block runs, lock time and noise           | stopped at 1,939 / 1,917 / 1,915 s   |
+| vco      | oscillator over every band                | 418 / 456 / 465 s; slow at -40 C 284 s |
+| doubler  | a mismatch sample, 55,752 points, 19 to 28 ms | 1,221 to 1,898 s a sample at tt  |
+| pump     | lock run with real edges                  | 1,186 / 1,045 / 1,504 s              |
+| devices  | whole core in both modes                  | 272 / 238 / 439 s                    |
+| output, outbuf, dutycmp | short decks                | 86 s each or less                    |
+| logic    | no corner                                 | 530 s                                |
 
-Run D took @ci.total@ s (@ci.minutes@ minutes) on 8 cores: @ci.setup@ s of set-up, build and
-pytest, @ci.benches@ s of benches and @ci.faults@ s of planted faults. The loop bench makes at
-every corner the settling run and the ten cycles of both modes, beside its whole deck, and no
-other bench repeats them. The whole deck and its lock search run at full priority, every other
-run at a lower one, and every bench's limit is at least twice its longest wall time seen in CI.
+Run D ran every bench at once on 8 cores with a load of 20 to 30 processes, and every transistor
+run took two to four times its CPU time alone. Its loop bench at slow and fast started the
+settling run only after the block runs, at 56 minutes at slow, and the settling run at slow
+had covered 0.40 of its 1.09 us at 72 minutes, when the run was stopped. The bench now starts
+the settling run at once, beside the whole deck, both at full priority, and the block runs go
+six at a time. The doubler, pump and devices benches' limits were raised to twice their wall
+times in run D. Whether a whole `.ci/run` now ends within 100 minutes has not been shown.
 
 ## 4. Tools
 
