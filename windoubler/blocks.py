@@ -528,8 +528,8 @@ def tuning_admittance(run_dir, env, includes, band, vtune):
 # Every block
 # ==============================================================================
 
-def collect(run_dir, env, includes, vdd, temp, lock=None):
-    """Params at the corner, from the lock search (unless given) and the block runs.
+def collect(run_dir, env, includes, vdd, temp, lock=None, fit=None):
+    """Params at the corner from the block runs, with the lock search and fit unless given.
 
     The pump and PFD figures are taken on the MMD's own feedback edge, which
     rises far slower than a kit inverter's and moves the static error by
