@@ -177,10 +177,11 @@ C.
 | locked                                         | 1 (whole deck)         | 1 (settling run and ten cycles) |
 
 A shortened run of the present loop bench at slow (settling run of 40 cycles, whole deck of 30
-cycles after the step and ten cycles cut to four, `signoff sim` of a copy with those counts,
-commit 512eb8e and its change after run D) ran every path of the bench to its figures, with the
-settling run started beside the whole deck. Its figures are not sign-off figures, because the
-runs were cut short.
+cycles after the step and ten cycles cut to four, `signoff sim` of a copy with those counts)
+stopped on a missing argument of the block runs, which was mended; the bench's script was then
+run again in the same folder, reusing the runs already made, and reached every figure (locked
+1, step_error_pct 5.05% over 30 cycles). These are not sign-off figures, because the runs were
+cut short.
 
 The step reaches the PFD smaller than 50 ps, because the reference's inverter delays the
 reference edge (listed as settle_step). The lock transient is plotted in
