@@ -12,7 +12,7 @@ import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import calibration, measure, spicerun  # noqa: E402
+from windoubler import calibration, measure, slots, spicerun  # noqa: E402
 
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 os.environ.setdefault("OMP_NUM_THREADS", "1")
@@ -194,9 +194,14 @@ class Session:
         path.write_text(deck)
         self.log = open(run_dir / "doubler.log", "w")
         command = ["nice", "-n", str(spicerun.NICENESS), "ngspice", "-p", path.name]
-        self.process = subprocess.Popen(command, cwd=run_dir, env=env, text=True, bufsize=1,
-                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                        stderr=subprocess.STDOUT)
+        slot = slots.acquire(urgent=False)
+        try:
+            self.process = subprocess.Popen(command, cwd=run_dir, env=env, text=True,
+                                            bufsize=1, pass_fds=(slot,),
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT)
+        finally:
+            os.close(slot)
         self.points = 0
         self.seconds = 0.0
         self.runs = 0

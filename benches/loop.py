@@ -201,17 +201,18 @@ def main():
     print(f"vlock = {lock.vlock:.4f}")
     print(f"kvco_mhz_per_v = {lock.kvco / 1e6:.1f}")
 
-    # The whole deck, the settling run, the ten cycles of both modes and the
-    # block runs need nothing of each other but the fit at lock, so they run
-    # side by side. The whole deck and the settling run are the long serial
-    # chains and run at full priority.
-    fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd, niceness=whole_niceness)
-    print(f"f_fit_ghz = {fit.frequency / 1e9:.5f}")
-    print(f"ctune_pf = {fit.ctune * 1e12:.3f}")
-    print(f"divider_delay_ps = {fit.delay * 1e12:.1f}")
+    # The whole deck needs only the band and lock voltage, so it starts ahead
+    # of the fit at lock. The settling run, the ten cycles of both modes and
+    # the block runs need nothing of each other but that fit, so they run side
+    # by side. The whole deck and the settling run are the long serial chains
+    # and run at full priority.
     with ThreadPoolExecutor(3) as pool:
         whole = pool.submit(run_whole, run_dir, env, includes, lock, vdd,
                             WHOLE_DECK_CYCLES if full else STEP_CYCLES, whole_niceness)
+        fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd, niceness=whole_niceness)
+        print(f"f_fit_ghz = {fit.frequency / 1e9:.5f}")
+        print(f"ctune_pf = {fit.ctune * 1e12:.3f}")
+        print(f"divider_delay_ps = {fit.delay * 1e12:.1f}")
         settle_run = pool.submit(run_settling, run_dir, env, includes, lock, fit, vdd,
                                  whole_niceness)
         counted = pool.submit(ten_cycles, run_dir, env, includes, lock, vdd, vcc)

@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from windoubler.measure import MeasureError, crossings, frequency, read_wrdata  # noqa: E402
+from windoubler import slots, spicerun  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Run plan
@@ -253,8 +254,14 @@ def simulate(run_dir, env, name, text):
     path.write_text(text)
     log = run_dir / f"{name}.log"
     with open(log, "w") as handle:
-        status = subprocess.run(["ngspice", "-b", path.name], cwd=run_dir, env=env,
-                                stdout=handle, stderr=subprocess.STDOUT).returncode
+        slot = slots.acquire(urgent=False)
+        try:
+            process = subprocess.Popen(["nice", "-n", str(spicerun.NICENESS), "ngspice", "-b",
+                                        path.name], cwd=run_dir, env=env, pass_fds=(slot,),
+                                       stdout=handle, stderr=subprocess.STDOUT)
+        finally:
+            os.close(slot)
+        status = process.wait()
     output = log.read_text()
     if status != 0:
         raise BenchError(f"{name}: ngspice exited with {status}, see {log}")

@@ -8,6 +8,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from windoubler import slots
+
 ROOT = Path(__file__).resolve().parents[1]
 
 # Runs start at a lower priority than the whole transistor deck, which sets the
@@ -62,8 +64,12 @@ def run(run_dir, env, decks, niceness=None):
         path.write_text(text)
         log = open(run_dir / f"{name}.log", "w")
         command = ["nice", "-n", str(niceness), "ngspice", "-b", path.name]
-        process = subprocess.Popen(command, cwd=run_dir, env=env,
-                                   stdout=log, stderr=subprocess.STDOUT)
+        slot = slots.acquire(urgent=niceness == 0)
+        try:
+            process = subprocess.Popen(command, cwd=run_dir, env=env, pass_fds=(slot,),
+                                       stdout=log, stderr=subprocess.STDOUT)
+        finally:
+            os.close(slot)
         started[name] = (process, log)
     failures = []
     for name, (process, log) in started.items():
