@@ -217,6 +217,7 @@ def main():
                                  whole_niceness)
         counted = pool.submit(ten_cycles, run_dir, env, includes, lock, vdd, vcc)
         found = blocks.collect(run_dir, env, includes, vdd, temp, lock=lock, fit=fit)
+        blocks.save(found, run_dir / blocks.SHARED)
         figures = settling(run_dir, env, includes, found, settle_run.result(), vdd)
         print_settling(*figures)
         count, sign_ok = print_cycles(counted.result())
@@ -239,3 +240,9 @@ if __name__ == "__main__":
     except (measure.MeasureError, spicerun.RunError, model.ModelError) as error:
         print(f"loop: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        # the model bench waits for the block runs until told that they failed
+        folder = os.environ.get("SIGNOFF_DIR")
+        shared = Path(folder or ".") / blocks.SHARED
+        if folder and not shared.is_file():
+            shared.with_name(blocks.SHARED_FAILED).write_text("failed\n")

@@ -93,8 +93,15 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"])
     corner = os.environ["SIGNOFF_CORNER"]
 
-    # parameters from block runs
-    found = blocks.collect(run_dir, env, includes, vdd, temp)
+    # parameters from block runs, the loop bench's where it runs the same circuits
+    folder = blocks.loop_folder(run_dir)
+    if folder is None:
+        print("model: block runs made by this bench", file=sys.stderr)
+        found = blocks.collect(run_dir, env, includes, vdd, temp)
+    else:
+        print(f"model: block runs taken from the loop bench at this corner ({folder.name}), "
+              "which holds the same cells and header", file=sys.stderr)
+        found = blocks.from_loop(folder)
     params = found.params
     print(f"model: parameters from oscillator, PFD, pump, filter and divider runs at {corner}; "
           "pump and PFD on the MMD's own feedback edge", file=sys.stderr)

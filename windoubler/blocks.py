@@ -2,8 +2,12 @@
 # blocks.py    Block runs that give the model its parameters
 # ------------------------------------------------------------------------------
 
+import json
+import os
 import re
-from dataclasses import dataclass, replace
+import time
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -41,6 +45,13 @@ FILTER_FREQ = 2e6
 FILTER_BIAS = 0.5
 
 BATCH = 6
+
+# block runs shared by the loop and model benches
+SHARED = "blocks.json"
+SHARED_FAILED = "blocks.failed"
+SAME_FILES = ("cells.spice", "header.spice")
+SHARED_POLLS = 4800
+SHARED_POLL_S = 1.0
 
 
 @dataclass
@@ -590,3 +601,69 @@ def with_driver(run_dir, env, includes, found, vdd, driver):
                      icp_both=phase["icp_both"], min_pulse_s=phase["min_pulse_s"],
                      pfd_offset_s=phase["pfd_offset_s"])
     return params, phase
+
+
+# ==============================================================================
+# Block runs shared between benches
+# ==============================================================================
+# The loop bench makes the block runs at its corner and leaves them in its run
+# folder. The model bench of the same sign-off run takes them from there where
+# both folders hold the same cells and header, and makes its own runs where
+# they differ (a fault planted in a copy, or a bench run alone).
+
+def _plain(value):
+    if isinstance(value, dict):
+        return {str(key): _plain(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [_plain(item) for item in value]
+    if isinstance(value, np.generic):
+        return value.item()
+    return value
+
+
+def save(found, path):
+    """Writes the Blocks as JSON, whole or not at all."""
+    data = {"params": asdict(found.params), "lock": asdict(found.lock),
+            "fit": asdict(found.fit), "bands_measured": found.bands_measured,
+            "bank_residual": found.bank_residual,
+            "drift_frequencies": found.drift_frequencies, "runs": found.runs}
+    path = Path(path)
+    partial = path.with_suffix(".partial")
+    partial.write_text(json.dumps(_plain(data)) + "\n")
+    os.replace(partial, path)
+
+
+def load(path):
+    try:
+        data = json.loads(Path(path).read_text())
+        return Blocks(params=model.Params.from_dict(data["params"]),
+                      lock=tune.Lock(**data["lock"]), fit=tune.Fit(**data["fit"]),
+                      bands_measured=data["bands_measured"],
+                      bank_residual=data["bank_residual"],
+                      drift_frequencies={float(temp): value for temp, value
+                                         in data["drift_frequencies"].items()},
+                      runs=data["runs"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise spicerun.RunError(f"{path}: {error}") from None
+
+
+def loop_folder(run_dir):
+    """The loop bench's run folder at the same corner, where it holds the same circuits."""
+    folder = Path(run_dir).parent.parent / "loop" / Path(run_dir).name
+    for name in SAME_FILES:
+        mine, theirs = Path(run_dir) / name, folder / name
+        if not mine.is_file() or not theirs.is_file() or mine.read_bytes() != theirs.read_bytes():
+            return None
+    return folder
+
+
+def from_loop(folder):
+    """The loop bench's Blocks, waiting a bounded number of polls for them."""
+    for _ in range(SHARED_POLLS):
+        if (folder / SHARED).is_file():
+            return load(folder / SHARED)
+        if (folder / SHARED_FAILED).is_file():
+            raise spicerun.RunError(f"the loop bench's block runs failed in {folder}")
+        time.sleep(SHARED_POLL_S)
+    raise spicerun.RunError(f"no {SHARED} from the loop bench in {folder} after "
+                            f"{SHARED_POLLS} polls")
