@@ -126,6 +126,7 @@ def doubler_deck(includes, ports, amplitude, common):
     nets = {"inp": "fxp", "inn": "fxn", "outp": "dp", "outn": "dn", "vss": "0"}
     instance = " ".join(nets.get(port, port) for port in ports)
     offset_bits = sorted(port for port in ports if re.fullmatch(r"o[iq]\d+", port))
+    mid = 1 << (len(offset_bits) // 2 - 1)
     trim_bits = sorted(port for port in ports if re.fullmatch(r"t\d+", port))
     controls = []
     for port in trim_bits:
@@ -140,7 +141,7 @@ def doubler_deck(includes, ports, amplitude, common):
         + ["",
            f".param fin = {FIN:.6e} amplitude = {amplitude:.6f} common = {common:.6f}",
            f".param rtank = {rtank:.2f} ramp = {RAMP:.3e}",
-           ".param trim = 16 offi = 32 offq = 32 holdi = 0 holdq = 0 swap = 0",
+           f".param trim = 16 offi = {mid} offq = {mid} holdi = 0 holdq = 0 swap = 0",
            f".param fall = {NO_FALL:.3e} avgp = 1.2 avgn = 1.2",
            ".func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}",
            "",
@@ -325,7 +326,7 @@ class Bench:
             self.readings[path].append((code, int(held >= self.top), duty))
 
         print(f"decision {self.decisions:2d}: trim {setting.trim:2d} offset_i "
-              f"{setting.offset_i:2d} offset_q {setting.offset_q:2d} hold_i {setting.hold_i} "
+              f"{setting.offset_i:3d} offset_q {setting.offset_q:3d} hold_i {setting.hold_i} "
               f"hold_q {setting.hold_q} swap {setting.swap}: XOR mean "
               f"{(mean_p - mean_n) * 1e3:+8.3f} mV, dc_dec {decision}", file=sys.stderr)
         return decision
