@@ -5,13 +5,12 @@
 `timescale 1ps/1ps
 
 // The pass limits hold 4 sigma of the offset after the XOR (offsets) and of the comparator
-// (trim). The offset limit is wider than the code span, so an offset calibration fails only
-// on a rail.
+// (trim), in codes at the finest offset step of the tt corner and the smallest CML swing.
 module calibration_search #(
     parameter int SETTLE_CLOCKS = 16,
     parameter int DECIDE_CLOCKS = 2,
     parameter int READ_CLOCKS   = 3,
-    parameter int OFFSET_LIMIT  = 202,
+    parameter int OFFSET_LIMIT  = 114,
     parameter int TRIM_LIMIT    = 17
 ) (
     input  logic       clk,
@@ -19,10 +18,10 @@ module calibration_search #(
     input  logic       start,
     input  logic       abort,
     input  logic [1:0] target,
-    input  logic [5:0] code_now,
+    input  logic [6:0] code_now,
     input  logic       dc_dec,
     output logic       load,
-    output logic [5:0] code_next,
+    output logic [6:0] code_next,
     output logic       done,
     output logic       error,
     output logic       hold_i,
@@ -40,8 +39,8 @@ module calibration_search #(
 
     phase_t     phase;
     logic [4:0] timer;
-    logic [5:0] trial_bit;
-    logic [5:0] first_code;
+    logic [6:0] trial_bit;
+    logic [6:0] first_code;
     logic       second_pass;
     logic       trim;
     logic       decision;
@@ -49,13 +48,13 @@ module calibration_search #(
     synchroniser decision_sync (.clk, .rst_n, .d(dc_dec), .q(decision));
 
     // ---------------------------------------------------------------- code ranges
-    logic [5:0] top_bit, mid_code, last_code;
+    logic [6:0] top_bit, mid_code, last_code;
     logic [7:0] pass_limit;
 
     assign trim       = target == TRIM;
-    assign top_bit    = trim ? 6'b010000 : 6'b100000;
+    assign top_bit    = trim ? 7'b0010000 : 7'b1000000;
     assign mid_code   = top_bit;
-    assign last_code  = trim ? 6'd31 : 6'd63;
+    assign last_code  = trim ? 7'd31 : 7'd127;
     assign pass_limit = trim ? 8'(TRIM_LIMIT) : 8'(OFFSET_LIMIT);
 
     // ---------------------------------------------------------------- decision
@@ -63,21 +62,21 @@ module calibration_search #(
     // code raises it. The second pass reverses the sign of the path under test (held
     // polarity 0) or swaps the comparator inputs (trim), so its decision is read inverted.
     logic       keep;
-    logic [5:0] pass_code;
+    logic [6:0] pass_code;
 
     assign keep      = decision ^ second_pass ^ trim;
     assign pass_code = keep ? code_now : (code_now & ~trial_bit);
 
     // ---------------------------------------------------------------- pass result
-    logic [6:0] code_sum;
-    logic [5:0] spread;
+    logic [7:0] code_sum;
+    logic [6:0] spread;
     logic       on_rail, failed;
 
-    assign code_sum = {1'b0, first_code} + {1'b0, pass_code} + 7'd1;
+    assign code_sum = {1'b0, first_code} + {1'b0, pass_code} + 8'd1;
     assign spread   = (first_code > pass_code) ? first_code - pass_code : pass_code - first_code;
-    assign on_rail  = first_code == 6'd0 || first_code == last_code
-                   || pass_code == 6'd0  || pass_code == last_code;
-    assign failed   = on_rail || {2'b00, spread} > pass_limit;
+    assign on_rail  = first_code == 7'd0 || first_code == last_code
+                   || pass_code == 7'd0  || pass_code == last_code;
+    assign failed   = on_rail || {1'b0, spread} > pass_limit;
 
     // ---------------------------------------------------------------- next code
     logic read_now;
@@ -89,18 +88,18 @@ module calibration_search #(
                      : !trial_bit[0]        ? pass_code | (trial_bit >> 1)
                      : !second_pass         ? top_bit
                      : failed               ? mid_code
-                     :                        code_sum[6:1];
+                     :                        code_sum[7:1];
 
     // ---------------------------------------------------------------- sequence
     // A new code stands for 16 clocks (128 ns) before the comparator clock falls. The
     // average has poles of about 6 and 11 ns at slow, which leave about 5 uV of a 250 mV
-    // step (the held level at a polarity change) against 0.19 mV for one offset code.
+    // step (the held level at a polarity change) against 0.35 mV for one offset code.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phase       <= IDLE;
             timer       <= 5'd0;
-            trial_bit   <= 6'd0;
-            first_code  <= 6'd0;
+            trial_bit   <= 7'd0;
+            first_code  <= 7'd0;
             second_pass <= 1'b0;
             done        <= 1'b0;
             error       <= 1'b0;

@@ -25,8 +25,8 @@ PS = 1e-12
 
 def test_held_path_sign_follows_polarity():
     doubler = Doubler(error_i_deg=0.5)
-    high = doubler.xor_average(16, MID, 32, hold_i=0, hold_q=1, mode=1)
-    low = doubler.xor_average(16, MID, 31, hold_i=0, hold_q=1, mode=1)
+    high = doubler.xor_average(16, MID, MID, hold_i=0, hold_q=1, mode=1)
+    low = doubler.xor_average(16, MID, MID - 1, hold_i=0, hold_q=1, mode=1)
     expected = doubler_model.MV_PER_DUTY_PCT * doubler_model.DUTY_PCT_PER_PATH_DEG * 0.5
     assert high == pytest.approx(expected, rel=1e-9)
     assert low == pytest.approx(-expected, rel=1e-9)
@@ -34,7 +34,7 @@ def test_held_path_sign_follows_polarity():
 
 def test_held_q_path_follows_its_own_error():
     doubler = Doubler(error_i_deg=0.3, error_q_deg=-0.8)
-    average = doubler.xor_average(16, 32, 40, hold_i=1, hold_q=0, mode=1)
+    average = doubler.xor_average(16, MID, MID + 8, hold_i=1, hold_q=0, mode=1)
     error_q = -0.8 - doubler_model.DAC_STEP_Q_DEG * 8
     expected = doubler_model.MV_PER_DUTY_PCT * doubler_model.DUTY_PCT_PER_PATH_DEG * error_q
     assert average == pytest.approx(expected, rel=1e-9)
@@ -42,8 +42,8 @@ def test_held_q_path_follows_its_own_error():
 
 def test_offset_code_lowers_the_path_duty():
     doubler = Doubler()
-    low = doubler.xor_average(16, 16, 32, hold_i=0, hold_q=1, mode=1)
-    high = doubler.xor_average(16, 48, 32, hold_i=0, hold_q=1, mode=1)
+    low = doubler.xor_average(16, MID - 16, MID, hold_i=0, hold_q=1, mode=1)
+    high = doubler.xor_average(16, MID + 16, MID, hold_i=0, hold_q=1, mode=1)
     assert low > 0 > high
     assert low - high == pytest.approx(doubler_model.MV_PER_DUTY_PCT * doubler_model.DUTY_PCT_PER_PATH_DEG
                                        * doubler_model.DAC_STEP_I_DEG * 32, rel=1e-9)
@@ -169,8 +169,8 @@ def test_average_refuses_time_going_back():
 
 @pytest.mark.parametrize("codes", [
     (32, 32, 32, 0, 0, 1),
-    (16, 64, 32, 0, 0, 1),
-    (16, 32, -1, 0, 0, 1),
+    (16, 128, 64, 0, 0, 1),
+    (16, 64, -1, 0, 0, 1),
     (16, 32, 32, 2, 0, 1),
     (16, 32, 32, 0, 0, None),
 ])

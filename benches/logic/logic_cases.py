@@ -25,8 +25,8 @@ NS = 1e-9
 RESET, BIAS, SEARCH, SETTLE, TRIM_STATE, LOCK = range(6)
 
 # reset values of the registers
-RESET_VALUES = {CTRL: 0b000101, BAND: 16, TRIM: 16, OFFSET_I: 32, MMD: 1, STATUS: 0,
-                OFFSET_Q: 32}
+RESET_VALUES = {CTRL: 0b000101, BAND: 16, TRIM: 16, OFFSET_I: doubler_model.DAC_MID, MMD: 1,
+                STATUS: 0, OFFSET_Q: doubler_model.DAC_MID}
 
 ACQUIRE_LIMIT = 40 * US
 SEARCH_LIMIT = 20 * US
@@ -214,7 +214,8 @@ def register_faults(harness, values):
     for address, name, held in ((OFFSET_I, "offset_i", "hold_i"),
                                 (OFFSET_Q, "offset_q", "hold_q")):
         pin = int(getattr(dut, name).value)
-        mask = 0x1f if int(getattr(dut, held).value) else 0x3f
+        top = doubler_model.DAC_CODES >> 1
+        mask = top - 1 if int(getattr(dut, held).value) else doubler_model.DAC_CODES - 1
         if (values[address] ^ pin) & mask:
             faults.append(f"0x{address:x} reads {values[address]}, pin {pin}")
     status = status_bits(values[STATUS])
@@ -334,12 +335,14 @@ def record_offsets(name, harness, doubler, status):
     dut = harness.dut
     codes = {"i": int(dut.offset_i.value), "q": int(dut.offset_q.value)}
     nulls = {path: (doubler.null_code(path, 1), doubler.null_code(path, 0)) for path in "iq"}
-    reachable = {path: all(0.5 < code < 62.5 for code in pair) for path, pair in nulls.items()}
+    last = doubler_model.DAC_CODES - 1
+    reachable = {path: all(0.5 < code < last - 0.5 for code in pair)
+                 for path, pair in nulls.items()}
     error_i, error_q = doubler.path_errors(codes["i"], codes["q"])
     subharmonic = doubler_model.subharmonic_dbc(error_i, error_q)
     faults = []
     for path in "iq":
-        if not reachable[path] and codes[path] != 32:
+        if not reachable[path] and codes[path] != doubler_model.DAC_MID:
             faults.append(f"{path.upper()} code {codes[path]} kept, not the mid code")
     expect_error = not all(reachable.values())
     if status["offset_error"] != expect_error:
@@ -534,7 +537,8 @@ async def from_lock(dut):
         await harness.reference_edges(4)
         faults = []
         expected = {"locked": 0, "preset": 1, "pfd_rst": 1, "band": 16, "trim": 16,
-                    "offset_i": 32, "offset_q": 32, "hold_i": 0, "hold_q": 0, "fc_en": 0,
+                    "offset_i": doubler_model.DAC_MID, "offset_q": doubler_model.DAC_MID,
+                    "hold_i": 0, "hold_q": 0, "fc_en": 0,
                     "mode": 1, "p": 1}
         for name, value in expected.items():
             if int(getattr(dut, name).value) != value:
