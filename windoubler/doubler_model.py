@@ -16,26 +16,27 @@ class DoublerError(Exception):
 # Figures at tt
 # ------------------------------------------------------------------------------
 
-# quadrature trim: README doubler row (17.5 deg in 0.57 deg steps); the average
-# rises with code in benches/blocks/doubler_trim.sp and crosses zero within a
-# code of the middle (doc/failures/doubler-xor-quadrature-offset.md)
-TRIM_SLOPE_DEG = 0.57
-TRIM_ZERO = 16.0
+# quadrature trim of the redesigned doubler at tt: 17.2 deg in 0.556 deg steps
+# (benches/blocks/doubler.sp), the average rising with code and crossing zero at
+# code TRIM_ZERO (benches/blocks/doubler_trim.sp), runs dac-7bit-2, schematic
+TRIM_SLOPE_DEG = 0.556
+TRIM_ZERO = 11.2
 TRIM_CODES = 32
 
-# offset DAC: step at tt from the design review record, S3 (doubler block bench).
+# offset DAC, 7 bits: mean step over the whole code range at tt from
+# benches/blocks/doubler.sp (run dac-7bit-2, schematic, doc/doubler_plan.rst).
 # A higher code lowers the path's duty. With hold_q and Q at polarity 1 the
-# averaged XOR output of benches/blocks/doubler.sp at tt read +5.73 mV at I code
-# 16 and -9.54 mV at code 48 (run logicbench/dacsign, schematic).
-DAC_STEP_I_DEG = 0.117
-DAC_STEP_Q_DEG = 0.125
+# averaged XOR output at tt read +5.73 mV at I code 16 and -9.54 mV at code 48
+# of the 6-bit DAC (run logicbench/dacsign, schematic).
+DAC_STEP_I_DEG = 0.132
+DAC_STEP_Q_DEG = 0.128
 DAC_DIRECTION = -1.0
-DAC_MID = 32
-DAC_CODES = 64
+DAC_MID = 64
+DAC_CODES = 128
 
-# limiter input amplitude at tt, doc/failures/doubler-dac-range-drive.md
-LIMITER_INPUT_I_V = 0.21
-LIMITER_INPUT_Q_V = 0.16
+# limiter input amplitude at tt, peak differential (run dac-7bit-2)
+LIMITER_INPUT_I_V = 0.18
+LIMITER_INPUT_Q_V = 0.13
 
 # duty of the 10 GHz output per degree of quadrature error (Architecture §1)
 # and of a 5 GHz path per degree of crossing shift (benches/blocks/doubler.sp)
@@ -121,8 +122,8 @@ class Doubler:
         if not _bit(mode, "mode"):
             return 0.0
         hold_i, hold_q = _bit(hold_i, "hold_i"), _bit(hold_q, "hold_q")
-        polarity_i = 1.0 if int(offset_i) >> 5 & 1 else -1.0
-        polarity_q = 1.0 if int(offset_q) >> 5 & 1 else -1.0
+        polarity_i = 1.0 if int(offset_i) & DAC_MID else -1.0
+        polarity_q = 1.0 if int(offset_q) & DAC_MID else -1.0
         if hold_i and hold_q:
             return self.mv_per_pct * 50.0 * -polarity_i * polarity_q
         if hold_q:
