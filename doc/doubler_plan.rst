@@ -61,49 +61,64 @@ The budgets that the change touches are these.
   1.23 V in bypass, against the 1.32 V rule.
 - **Trim.** The XOR's zero must fall within codes 8 to 23 at every corner.
 - **Offset DAC.** The step must be 0.15° or finer and the range 4 sigma of limiter and
-  comparator offset (19 mV). The limiters' inputs carry 0.13 V (Q) to 0.21 V (I) peak at the
-  vcobuf's drive, so a 6-bit code at 0.15° a step spans at most about ±11 mV on the Q path. A
-  7-bit code with the injection resistors halved reaches about ±21 mV at the same step. The code is
-  still 6 bits wide, so the range stays open.
+  comparator offset (19 mV at the limiter input) at every corner. The limiters' inputs carry
+  0.13 V (Q) to 0.18 V (I) peak at tt at the vcobuf's drive, so a 6-bit code at 0.15° a step
+  spans at most about ±11 mV on the Q path. Each DAC is therefore a 7-bit R-2R ladder of rppd,
+  driven by its code bits at vdd and set against a vdd/2 divider of the same resistance, and
+  the difference reaches the limiter's input bias through a pair of injection resistors
+  (145.3 µm for I and 57.1 µm for Q, about half those of the 6-bit ladder). Code 64 injects
+  nothing, and the top bit also sets the hold polarity. The Q step spreads from 0.116° at fast
+  to 0.148° at slow, so with 0.15° held at slow the Q range at fast stays short of 19 mV.
 
 3. Results
 ==========
 
 The figures below come from the block benches ``benches/blocks/doubler.sp`` and
 ``benches/blocks/doubler_trim.sp`` on the schematic with estimated wire loads, driven from the
-vcobuf with the bypass attached and the output mux as load. The following table gives them at
-each corner.
+vcobuf with the bypass attached and the output mux as load (runs dac-7bit-2, 7-bit offset
+DACs, commit eed846d), and from the output bench (``signoff sim``, same commit). The following
+table gives them at each corner.
 
 =====================================================  ==============  ===============  ==============  ===============
 Figure                                                 tt              slow             fast            Target
 =====================================================  ==============  ===============  ==============  ===============
-10 GHz into the outbuf input, peak differential        0.345 V         0.228 V          0.398 V         at least 0.30 V
-IP output at 10 GHz into 200 fF a side (output bench)  378 mV          318 mV           394 mV          at least 300 mV
-supply current from vcc, doubled mode                  7.21 mA         6.82 mA          7.63 mA         7.6 mA at tt
-supply current from vcc, bypass                        0.30 mA         0.26 mA          0.36 mA
-XOR tail, least                                        0.327 V         0.272 V          0.395 V         at least 0.2 V
-peak sg13_lv device voltage, both modes                1.218 V         1.181 V          1.275 V         at most 1.32 V
-offset DAC step, I and Q                               0.135, 0.121°   0.147, 0.142°    0.128, 0.107°   at most 0.15°
-offset DAC range at the limiter input, I and Q         ±13.2, ±9.0 mV  ±11.5, ±10.1 mV  ±14.7, ±8.1 mV  ±19 mV
-trim span and step                                     17.2°, 0.556°   13.8°, 0.447°    18.8°, 0.606°   ±9°, 0.6°
-XOR zero, trim code (doubler_trim.sp)                  10.5            16.6             11.7            8 to 23
-I-Q phase at the limiter inputs, mid trim              75.2°           78.2°            70.3°
-5 GHz subharmonic at mid codes, no mismatch            -62.5 dBc       -60.0 dBc        -63.6 dBc
+10 GHz into the outbuf input, peak differential        0.343 V         0.226 V          0.395 V         at least 0.30 V
+IP output at 10 GHz into 200 fF a side (output bench)  378 mV          317 mV           393 mV          at least 300 mV
+supply current from vcc, doubled mode                  7.16 mA         6.78 mA          7.58 mA         7.6 mA at tt
+supply current from vcc, bypass                        0.33 mA         0.28 mA          0.38 mA
+XOR tail, least                                        0.330 V         0.275 V          0.398 V         at least 0.2 V
+peak sg13_lv device voltage, both modes                1.218 V         1.159 V          1.276 V         at most 1.32 V
+limiter input, peak differential, I and Q              0.179, 0.134 V  0.143, 0.129 V   0.211, 0.137 V
+offset DAC step, I and Q (largest read)                0.132, 0.128°   0.145, 0.148°    0.129, 0.116°   at most 0.15°
+offset DAC range at the limiter input, I and Q         ±26.2, ±19.0    ±22.9, ±21.2     ±29.2, ±17.5    ±19 mV
+                                                       mV              mV               mV
+trim span and step                                     17.2°, 0.556°   13.8°, 0.446°    18.8°, 0.607°   ±9°, 0.6°
+XOR zero, trim code (doubler_trim.sp)                  11.2            17.4             12.6            8 to 23
+I-Q phase at the limiter inputs, mid trim              75.0°           78.1°            70.1°
+5 GHz subharmonic at mid codes, no mismatch            -65.6 dBc       -63.0 dBc        -65.8 dBc
 =====================================================  ==============  ===============  ==============  ===============
 
-The swing into the outbuf input misses 0.30 V at slow, and the offset DAC range misses 19 mV at
-every corner. The XOR zero comes from ``benches/blocks/doubler_trim.sp`` with the offset DAC at
-mid code, where its injection is zero. The first cut gave 0.202 V and 0.123 V at tt and slow, 6.0 mA, and its XOR zero
-at codes 5 (slow) to 23 (fast). Each block bench takes 3 to 4 minutes a corner beside other
-runs, and the output bench 17 to 20 s.
+The DAC step is read three ways at each corner: from code 64 to 65, from 63 to 64, where every
+bit of the ladder turns over, and as the mean over the whole range. The table gives the
+largest, and the three agree within 4%. The range is the crossing shift from code 0 to 127
+times the limiter input amplitude. The swing into the outbuf input misses 0.30 V at slow, and
+the Q range misses 19 mV at fast (``doc/failures/doubler-dac-q-range-fast.md``). The 6-bit
+DACs gave ±13.2 and ±9.0 mV at tt, ±11.5 and ±10.1 mV at slow and ±14.7 and ±8.1 mV at fast.
+The lower Q injection resistor loads the Q network a little more, so the XOR zero moved by
+0.7 to 0.9 codes against the 6-bit DAC, and the supply current fell by 0.04 mA. The XOR zero
+comes from ``benches/blocks/doubler_trim.sp`` with the offset DACs at mid code, where their
+injection is zero. The first cut gave 0.202 V and 0.123 V at tt and slow, 6.0 mA, and its XOR
+zero at codes 5 (slow) to 23 (fast). Each block bench takes 3 to 4 minutes a corner beside
+other runs, and the output bench 17 to 20 s.
 
 4. Open points
 ==============
 
 The 10 GHz swing at slow stays short of 0.30 V. Diagnostic runs put the limit in the lower pair
 at ss and 125 °C, which needs a larger gate swing than the limiter can give without taking the
-XOR tail below 0.2 V. The offset DAC range needs the 7-bit code, which changes the logic's
-ports, the registers and the core's bit wiring. Two corner crossings were run once with ``benches/blocks/doubler_nodes.sp`` at mid codes. With
+XOR tail below 0.2 V. The Q offset DAC spans ±17.5 mV at fast, and reaching 19 mV there with
+0.15° held at slow needs an eighth bit or a Q injection that tracks the steeper Q crossing at
+fast. Two corner crossings were run once with ``benches/blocks/doubler_nodes.sp`` at mid codes. With
 slow models at -40 °C and 1.425 V the XOR tail keeps 0.212 V and the swing into the outbuf
 input is 0.327 V. With fast models at 125 °C and 1.425 V the tail keeps 0.374 V and the swing
 is 0.287 V, short of 0.30 V. The gate divider ratio cannot rise much above 0.78, because the
