@@ -100,7 +100,7 @@ I-Q phase at the limiter inputs, mid trim              75.0°           78.1°  
 
 The DAC step is read three ways at each corner: from code 64 to 65, from 63 to 64, where every
 bit of the ladder turns over, and as the mean over the whole range. The table gives the
-largest, and the three agree within 4%. The range is the crossing shift from code 0 to 127
+largest, and the three agree within 7%. The range is the crossing shift from code 0 to 127
 times the limiter input amplitude. The swing into the outbuf input misses 0.30 V at slow, and
 the Q range misses 19 mV at fast (``doc/failures/doubler-dac-q-range-fast.md``). The 6-bit
 DACs gave ±13.2 and ±9.0 mV at tt, ±11.5 and ±10.1 mV at slow and ±14.7 and ±8.1 mV at fast.
