@@ -195,7 +195,7 @@ class Session:
         path.write_text(deck)
         self.log = open(run_dir / "doubler.log", "w")
         command = ["nice", "-n", str(spicerun.NICENESS), "ngspice", "-p", path.name]
-        slot = slots.acquire(urgent=False)
+        slot = slots.acquire(slots.BACKGROUND)
         try:
             self.process = subprocess.Popen(command, cwd=run_dir, env=env, text=True,
                                             bufsize=1, pass_fds=(slot,),

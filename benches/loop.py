@@ -9,7 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import blocks, core, cycles, devices, measure, model, spicerun, tune  # noqa: E402
+from windoubler import (blocks, core, cycles, devices, measure, model, slots,  # noqa: E402
+                        spicerun, tune)
 from windoubler.settle import (FIND_AFTER, PHASE_STEP, RELEASE_BEFORE, TARGET,  # noqa: E402
                                edges, first_feedback, lock_figures, run_model, run_settling)
 
@@ -215,10 +216,12 @@ def main():
         print(f"divider_delay_ps = {fit.delay * 1e12:.1f}")
         settle_run = pool.submit(run_settling, run_dir, env, includes, lock, fit, vdd,
                                  whole_niceness)
-        counted = pool.submit(ten_cycles, run_dir, env, includes, lock, vdd, vcc)
-        found = blocks.collect(run_dir, env, includes, vdd, temp, lock=lock, fit=fit)
-        blocks.save(found, run_dir / blocks.SHARED)
-        figures = settling(run_dir, env, includes, found, settle_run.result(), vdd)
+        counted = pool.submit(slots.run_at, slots.SHARED, ten_cycles, run_dir, env, includes,
+                              lock, vdd, vcc)
+        with slots.level(slots.SHARED):
+            found = blocks.collect(run_dir, env, includes, vdd, temp, lock=lock, fit=fit)
+            blocks.save(found, run_dir / blocks.SHARED)
+            figures = settling(run_dir, env, includes, found, settle_run.result(), vdd)
         print_settling(*figures)
         count, sign_ok = print_cycles(counted.result())
         result = whole.result()

@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from windoubler import blocks, core, cosim, measure, model, noise, spicerun  # noqa: E402
+from windoubler import blocks, core, cosim, measure, model, noise, slots, spicerun  # noqa: E402
 
 import numpy as np  # noqa: E402
 
@@ -97,7 +97,8 @@ def main():
     folder = blocks.loop_folder(run_dir)
     if folder is None:
         print("model: block runs made by this bench", file=sys.stderr)
-        found = blocks.collect(run_dir, env, includes, vdd, temp)
+        with slots.level(slots.SHARED):
+            found = blocks.collect(run_dir, env, includes, vdd, temp)
     else:
         print(f"model: block runs taken from the loop bench at this corner ({folder.name}), "
               "which holds the same cells and header", file=sys.stderr)
@@ -163,7 +164,8 @@ def main():
     # The lock-time runs and the noise runs are independent, so they run side by side.
     with ThreadPoolExecutor(2) as pool:
         locking = pool.submit(lock_figures, run_dir, params)
-        jitter = pool.submit(noise.jitter_estimates, run_dir, env, includes, found.lock,
+        jitter = pool.submit(slots.run_at, slots.SHARED, noise.jitter_estimates, run_dir, env,
+                             includes, found.lock,
                              lambda freq: model.open_loop(freq, params, found.lock.vlock),
                              vdd, ctune=params.ctune)
         lock_s = locking.result()

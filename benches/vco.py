@@ -254,7 +254,7 @@ def simulate(run_dir, env, name, text):
     path.write_text(text)
     log = run_dir / f"{name}.log"
     with open(log, "w") as handle:
-        slot = slots.acquire(urgent=False)
+        slot = slots.acquire(slots.BACKGROUND)
         try:
             process = subprocess.Popen(["nice", "-n", str(spicerun.NICENESS), "ngspice", "-b",
                                         path.name], cwd=run_dir, env=env, pass_fds=(slot,),

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
-# test_slots.py    Simulator slots held by the child process
+# test_slots.py    Simulator slots held by the child process, taken in order
 # ------------------------------------------------------------------------------
 
 import fcntl
 import os
 import subprocess
 import sys
+import threading
+import time
 
 import pytest
 
@@ -16,7 +18,7 @@ from windoubler import slots
 def three_slots(tmp_path, monkeypatch):
     monkeypatch.setattr(slots, "FOLDER", tmp_path)
     monkeypatch.setattr(slots, "COUNT", 3)
-    monkeypatch.setattr(slots, "RESERVED", 2)
+    monkeypatch.setattr(slots, "RESERVED", 1)
     monkeypatch.setattr(slots, "POLL_S", 0.01)
     return tmp_path
 
@@ -33,19 +35,64 @@ def held(folder, index):
 
 
 def test_child_holds_slot_until_it_exits(three_slots):
-    slot = slots.acquire(urgent=False)
+    slot = slots.acquire(slots.BACKGROUND)
     child = subprocess.Popen([sys.executable, "-c", "import sys; sys.stdin.read()"],
                              stdin=subprocess.PIPE, pass_fds=(slot,))
     os.close(slot)
     assert held(three_slots, 0)
     child.communicate(b"")
     assert not held(three_slots, 0)
+    assert list((three_slots / "queue").iterdir()) == []
 
 
-def test_background_runs_leave_reserved_slots(three_slots):
-    first = slots.acquire(urgent=False)
-    urgent = [slots.acquire(urgent=True) for _ in range(2)]
+def test_last_slot_is_kept_for_urgent_runs(three_slots):
+    background = [slots.acquire(slots.BACKGROUND) for _ in range(2)]
+    taken = []
+    waiter = threading.Thread(target=lambda: taken.append(slots.acquire(slots.SHARED)))
+    waiter.start()
+    time.sleep(0.2)
+    assert taken == []
+
+    urgent = slots.acquire(slots.URGENT)
     assert [held(three_slots, index) for index in range(3)] == [True, True, True]
-    for handle in [first, *urgent]:
+    os.close(background.pop())
+    time.sleep(0.2)
+    assert taken == []
+
+    os.close(background.pop())
+    waiter.join(5)
+    assert len(taken) == 1
+    for handle in [urgent, *taken]:
         os.close(handle)
-    assert [held(three_slots, index) for index in range(3)] == [False, False, False]
+
+
+def test_higher_class_goes_first(three_slots, monkeypatch):
+    monkeypatch.setattr(slots, "RESERVED", 0)
+    holding = [slots.acquire(slots.BACKGROUND) for _ in range(3)]
+    order = []
+
+    def wait(rank):
+        handle = slots.acquire(rank)
+        order.append(rank)
+        os.close(handle)
+
+    late = threading.Thread(target=wait, args=(slots.BACKGROUND,))
+    late.start()
+    time.sleep(0.1)
+    early = threading.Thread(target=wait, args=(slots.SHARED,))
+    early.start()
+    time.sleep(0.1)
+    os.close(holding.pop())
+    late.join(5)
+    early.join(5)
+    assert order == [slots.SHARED, slots.BACKGROUND]
+    for handle in holding:
+        os.close(handle)
+
+
+def test_thread_class(three_slots):
+    assert slots.current() == slots.BACKGROUND
+    with slots.level(slots.SHARED):
+        assert slots.current() == slots.SHARED
+        assert slots.run_at(slots.URGENT, slots.current) == slots.URGENT
+    assert slots.current() == slots.BACKGROUND

@@ -2,39 +2,131 @@
 # slots.py    Simulator slots shared by every bench on the machine
 # ------------------------------------------------------------------------------
 
+import contextlib
 import fcntl
 import os
+import threading
 import time
 from pathlib import Path
 
 # The benches of a sign-off run start side by side, and with more simulator
 # processes than cores every transient run took two to five times its CPU time
 # alone. Each ngspice process therefore holds one of as many slots as the
-# machine has cores, and the slots are lock files in one folder outside the
+# machine has cores. The slots are lock files in one folder outside the
 # project, so that every bench and every copy of the project shares them.
 FOLDER = Path(os.environ.get("WINDOUBLER_SLOTS", f"/tmp/windoubler-slots-{os.getuid()}"))
 COUNT = int(os.environ.get("WINDOUBLER_SLOT_COUNT", os.cpu_count() or 1))
 
-# Runs at full priority may also take the last slots, so that the long serial
-# chains of the loop bench never wait behind the block runs.
-RESERVED = 2
+# Waiting runs take free slots in order of class and then of arrival. Class 0
+# is the serial chains that set the length of a sign-off run, class 1 the runs
+# that another bench waits for, class 2 the rest. One slot is kept for class 0,
+# so that a chain never waits behind a long run of a lower class.
+URGENT, SHARED, BACKGROUND = 0, 1, 2
+NICENESS = {URGENT: 0, SHARED: 5, BACKGROUND: 10}
+RESERVED = 1
 POLL_S = 0.5
 
+_thread = threading.local()
 
-def acquire(urgent):
-    """A file descriptor holding one slot's lock.
+
+def current():
+    """The class of runs started from this thread."""
+    return getattr(_thread, "level", BACKGROUND)
+
+
+@contextlib.contextmanager
+def level(value):
+    """Runs started from this thread inside the block take the given class."""
+    before = current()
+    _thread.level = value
+    try:
+        yield
+    finally:
+        _thread.level = before
+
+
+def _alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def _waiting(queue):
+    """Live requests in order, removing those of processes that have ended."""
+    entries = []
+    for path in queue.iterdir():
+        try:
+            rank, arrival, pid, _ = path.name.split("-")
+            entry = (int(rank), int(arrival), int(pid), path)
+        except ValueError:
+            continue
+        if _alive(entry[2]):
+            entries.append(entry)
+        else:
+            path.unlink(missing_ok=True)
+    return [entry[3] for entry in sorted(entries)]
+
+
+def _free_slot():
+    """A locked slot file descriptor, or None when every slot is held."""
+    for index in range(COUNT):
+        handle = os.open(FOLDER / f"slot{index}", os.O_RDWR | os.O_CREAT, 0o666)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            return handle
+        except BlockingIOError:
+            os.close(handle)
+    return None
+
+
+def _free_count():
+    held = []
+    try:
+        while (handle := _free_slot()) is not None:
+            held.append(handle)
+        return len(held)
+    finally:
+        for handle in held:
+            os.close(handle)
+
+
+def acquire(rank):
+    """A file descriptor holding one slot's lock, for a run of the given class.
 
     Pass it to the simulator (pass_fds) and close it in the caller: the lock
     then lasts exactly as long as the simulator process.
     """
-    FOLDER.mkdir(parents=True, exist_ok=True)
-    usable = COUNT if urgent or COUNT <= RESERVED else COUNT - RESERVED
-    while True:
-        for index in range(usable):
-            handle = os.open(FOLDER / f"slot{index}", os.O_RDWR | os.O_CREAT, 0o666)
+    queue = FOLDER / "queue"
+    queue.mkdir(parents=True, exist_ok=True)
+    request = queue / f"{rank}-{time.time_ns()}-{os.getpid()}-{threading.get_ident()}"
+    request.touch()
+    guard = os.open(FOLDER / "queue.lock", os.O_RDWR | os.O_CREAT, 0o666)
+    try:
+        while True:
+            fcntl.flock(guard, fcntl.LOCK_EX)
             try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                return handle
-            except BlockingIOError:
-                os.close(handle)
-        time.sleep(POLL_S)
+                ahead = _waiting(queue).index(request)
+                spare = _free_count() - (0 if rank == URGENT else RESERVED)
+                if ahead < spare:
+                    handle = _free_slot()
+                    if handle is not None:
+                        request.unlink()
+                        return handle
+            finally:
+                fcntl.flock(guard, fcntl.LOCK_UN)
+            time.sleep(POLL_S)
+    except BaseException:
+        request.unlink(missing_ok=True)
+        raise
+    finally:
+        os.close(guard)
+
+
+def run_at(rank, function, *args, **kwargs):
+    """function(*args, **kwargs) with its runs in the given class, for a pool thread."""
+    with level(rank):
+        return function(*args, **kwargs)

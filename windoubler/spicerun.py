@@ -12,9 +12,9 @@ from windoubler import slots
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# Runs start at a lower priority than the whole transistor deck, which sets the
-# length of the sign-off run; the loop bench at tt sets this to 0.
-NICENESS = 10
+# Runs start at a lower priority than the serial chains of the loop bench,
+# which set the length of the sign-off run and ask for niceness 0.
+NICENESS = slots.NICENESS[slots.BACKGROUND]
 
 
 class RunError(Exception):
@@ -56,15 +56,19 @@ def _check(name, status, log):
 
 
 def run(run_dir, env, decks, niceness=None):
-    """Runs every deck of the dict name -> text side by side, one thread each."""
-    niceness = NICENESS if niceness is None else niceness
+    """Runs every deck of the dict name -> text side by side, one thread each.
+
+    Niceness 0 makes the runs urgent; otherwise they take the thread's class.
+    """
+    rank = slots.URGENT if niceness == 0 else slots.current()
+    niceness = slots.NICENESS[rank]
     started = {}
     for name, text in decks.items():
         path = run_dir / f"{name}.sp"
         path.write_text(text)
         log = open(run_dir / f"{name}.log", "w")
         command = ["nice", "-n", str(niceness), "ngspice", "-b", path.name]
-        slot = slots.acquire(urgent=niceness == 0)
+        slot = slots.acquire(rank)
         try:
             process = subprocess.Popen(command, cwd=run_dir, env=env, pass_fds=(slot,),
                                        stdout=log, stderr=subprocess.STDOUT)
