@@ -1,0 +1,15 @@
+# Sign-off run slowed by more simulator processes than cores
+
+## 1. Failure
+
+The landing of commit d27b46c passed CI in 6,511 s (108.5 minutes), over the 100 minutes aimed at. A clean-clone `.ci/run` of commit 33650c9 (run E, empty HOME, 8 cores, with four block-bench runs of other work beside it) was stopped at 84 minutes of its sign-off run, with the model bench still in its lock search at every corner and the outbuf, output, dutycmp, devices and logic benches barely started.
+
+## 2. Cause
+
+The sign-off command starts up to eight benches at once, and each bench started its ngspice runs side by side, so the machine carried 20 to 30 simulator processes in run D. CPU time a point then rose with the load: the same oscillator deck took 18 ms a point with the machine lightly loaded and 88 to 125 ms a point beside 20 other runs, and the whole deck at tt took 28 ms a point against 15 ms alone.
+
+Run E held every ngspice process to one of eight slots, but a freed slot went to whichever waiting run polled first. At tt the loop bench's block runs, which the model needs, waited 45 minutes for their third run while the ten-cycle runs and the doubler samples took the slots again and again. The model bench also repeated the loop bench's lock search and block runs at every corner.
+
+## 3. Fix
+
+Runs now wait for a slot in order of class and then of arrival (`windoubler/slots.py`). Class 0 holds the loop bench's lock search, fit, whole deck and settling run. Class 1 holds the block runs and ten cycles of the loop bench, and the model bench's noise runs. Class 2 holds everything else. One slot is kept for class 0. The model bench takes the loop bench's block runs from its run folder at the same corner where both folders hold the same cells and header, and makes its own runs where they differ, as in a fault planted in a copy (`blocks.loop_folder`).
