@@ -5,8 +5,8 @@
 * level follows vdd, as the logic's register outputs do during the supply ramp.
 
 .param trim   = 16
-.param offi   = 64
-.param offq   = 64
+.param offi   = 128
+.param offq   = 128
 .param pcode  = 1
 
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
@@ -36,6 +36,7 @@ eoi3  oi3  0 vdd 0 {bit(offi, 3)}
 eoi4  oi4  0 vdd 0 {bit(offi, 4)}
 eoi5  oi5  0 vdd 0 {bit(offi, 5)}
 eoi6  oi6  0 vdd 0 {bit(offi, 6)}
+eoi7  oi7  0 vdd 0 {bit(offi, 7)}
 eoq0  oq0  0 vdd 0 {bit(offq, 0)}
 eoq1  oq1  0 vdd 0 {bit(offq, 1)}
 eoq2  oq2  0 vdd 0 {bit(offq, 2)}
@@ -43,6 +44,7 @@ eoq3  oq3  0 vdd 0 {bit(offq, 3)}
 eoq4  oq4  0 vdd 0 {bit(offq, 4)}
 eoq5  oq5  0 vdd 0 {bit(offq, 5)}
 eoq6  oq6  0 vdd 0 {bit(offq, 6)}
+eoq7  oq7  0 vdd 0 {bit(offq, 7)}
 
 * mode, holds, divider ratio
 emode   mode     0 vdd 0 {mode}

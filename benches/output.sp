@@ -22,14 +22,14 @@ rtp    tankp0  tankp  {rtank}
 rtn    tankn0  tankn  {rtank}
 
 * ---------------------------------------------------------------- controls at mid codes
-* Trim 16 and both offsets at 64 (bit 6 set), doubled mode, no hold.
+* Trim 16 and both offsets at 128 (bit 7 set), doubled mode, no hold.
 vhi    hi    0  {vdd}
 vlo    lo    0  0
 
 * ---------------------------------------------------------------- cells as in the core
 xbuf   tankp tankn fxp fxn vbt vcc 0 vcobuf
-xdbl   fxp fxn dp dn hi lo lo lo lo lo hi lo lo lo lo lo lo hi
-+      lo lo lo lo lo lo hi lo hi lo hi vbt vcc vdd 0 doubler
+xdbl   fxp fxn dp dn hi lo lo lo lo lo hi lo lo lo lo lo lo lo hi
++      lo lo lo lo lo lo lo hi lo hi lo hi vbt vcc vdd 0 doubler
 xbyp   fxp fxn bp bn hi vbt vcc vdd 0 bypass
 xout   dp dn bp bn hi outp outn vbt vcc vdd 0 outbuf
 cadcp  outp  0  200f

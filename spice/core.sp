@@ -11,7 +11,7 @@
 
 .subckt osc vtune fb f1g25 out_p out_n
 + b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n t0 t1 t2 t3 t4
-+ oi0 oi1 oi2 oi3 oi4 oi5 oi6 oq0 oq1 oq2 oq3 oq4 oq5 oq6 hold_i hold_i_b hold_q hold_q_b
++ oi0 oi1 oi2 oi3 oi4 oi5 oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b
 + mode mode_b p0 p1 dp dn vbt vcc vdd vss params: q=10
 
 * oscillator and its two buffers
@@ -25,7 +25,7 @@ xfbdiv  fdp fdn fb f1g25 p0 p1 vbt vcc vdd vss fbdiv
 
 * doubler, bypass, output mux
 xdbl    fxp fxn dp dn mode mode_b t0 t1 t2 t3 t4
-+       oi0 oi1 oi2 oi3 oi4 oi5 oi6 oq0 oq1 oq2 oq3 oq4 oq5 oq6 hold_i hold_i_b hold_q hold_q_b
++       oi0 oi1 oi2 oi3 oi4 oi5 oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b
 +       vbt vcc vdd vss doubler
 xbyp    fxp fxn bp bn mode vbt vcc vdd vss bypass
 xout    dp dn bp bn mode out_p out_n vbt vcc vdd vss outbuf
@@ -45,7 +45,7 @@ xlpf    cpout vtune vss lpf
 
 .subckt core ref out_p out_n
 + b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n t0 t1 t2 t3 t4
-+ oi0 oi1 oi2 oi3 oi4 oi5 oi6 oq0 oq1 oq2 oq3 oq4 oq5 oq6 hold_i hold_i_b hold_q hold_q_b
++ oi0 oi1 oi2 oi3 oi4 oi5 oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b
 + mode mode_b preset pfd_rst p0 p1
 + fc_en fc_clr fc_q0 fc_q1 fc_q2 fc_q3 fc_q4
 + dc_swap dc_clk dc_dec dirty_ref dirty_fb
@@ -59,7 +59,7 @@ xphase  ref fb pfd_rst preset iref_cp vpreset cpout vtune dirty_ref dirty_fb vdd
 
 * oscillator and clock paths
 xosc    vtune fb f1g25 out_p out_n b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n t0 t1 t2 t3 t4
-+       oi0 oi1 oi2 oi3 oi4 oi5 oi6 oq0 oq1 oq2 oq3 oq4 oq5 oq6 hold_i hold_i_b hold_q hold_q_b
++       oi0 oi1 oi2 oi3 oi4 oi5 oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b
 +       mode mode_b p0 p1 dp dn vbt vcc vdd vss osc q={q}
 
 * frequency counter

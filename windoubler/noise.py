@@ -566,7 +566,7 @@ def additive_deck(includes, band, mode, outputs, carrier):
              "vlp lp 0 dc {vcc} ac 1", "vln ln 0 dc {vcc} ac 1 180",
              "xbufdbl lp ln fxp fxn vbt vcc 0 vcobuf",
              "xdbl fxp fxn dp dn mode mode_b t0 t1 t2 t3 t4",
-             "+    oi0 oi1 oi2 oi3 oi4 oi5 oi6 oq0 oq1 oq2 oq3 oq4 oq5 oq6 hold_i hold_i_b hold_q hold_q_b",
+             "+    oi0 oi1 oi2 oi3 oi4 oi5 oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b",
              "+    vbt vcc vdd 0 doubler",
              "xbyp fxp fxn bp bn mode vbt vcc vdd 0 bypass",
              "xout dp dn bp bn mode out_p out_n vbt vcc vdd 0 outbuf",

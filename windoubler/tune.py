@@ -48,7 +48,7 @@ vtune vtune  0 {vtune}
 xbias vbt iref_cp vpreset vcc vdd 0 bias
 xcp   0 vdd 0 vdd vdd iref_cp vpreset cpout vdd 0 cp
 xosc  vtune fb f1g25 out_p out_n b0 b1 b2 b3 b4 b0n b1n b2n b3n b4n t0 t1 t2 t3 t4
-+     oi0 oi1 oi2 oi3 oi4 oi5 oi6 oq0 oq1 oq2 oq3 oq4 oq5 oq6 hold_i hold_i_b hold_q hold_q_b
++     oi0 oi1 oi2 oi3 oi4 oi5 oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b
 +     mode mode_b p0 p1 xp xn vbt vcc vdd 0 osc
 """
 

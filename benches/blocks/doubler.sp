@@ -10,7 +10,7 @@ doubler testbench
 .include outbuf.spice
 
 .param fin=5e9 tank=0.207 rtank=125 ramp=1n
-.param trim=16 offi=64 offq=64 holdi=0 holdq=0 doubled=1
+.param trim=16 offi=128 offq=128 holdi=0 holdq=0 doubled=1
 
 * ------------------------------------------------------------------ supplies and bias
 * Each cell has its own vcc so that its current can be read.
@@ -49,6 +49,7 @@ voi3   oi3     0  {vdd*(floor(offi/8)-2*floor(offi/16))}
 voi4   oi4     0  {vdd*(floor(offi/16)-2*floor(offi/32))}
 voi5   oi5     0  {vdd*(floor(offi/32)-2*floor(offi/64))}
 voi6   oi6     0  {vdd*(floor(offi/64)-2*floor(offi/128))}
+voi7   oi7     0  {vdd*(floor(offi/128)-2*floor(offi/256))}
 voq0   oq0     0  {vdd*(floor(offq/1)-2*floor(offq/2))}
 voq1   oq1     0  {vdd*(floor(offq/2)-2*floor(offq/4))}
 voq2   oq2     0  {vdd*(floor(offq/4)-2*floor(offq/8))}
@@ -56,6 +57,7 @@ voq3   oq3     0  {vdd*(floor(offq/8)-2*floor(offq/16))}
 voq4   oq4     0  {vdd*(floor(offq/16)-2*floor(offq/32))}
 voq5   oq5     0  {vdd*(floor(offq/32)-2*floor(offq/64))}
 voq6   oq6     0  {vdd*(floor(offq/64)-2*floor(offq/128))}
+voq7   oq7     0  {vdd*(floor(offq/128)-2*floor(offq/256))}
 vhi    hold_i    0  {vdd*holdi}
 vhib   hold_i_b  0  {vdd*(1-holdi)}
 vhq    hold_q    0  {vdd*holdq}
@@ -64,7 +66,7 @@ vhqb   hold_q_b  0  {vdd*(1-holdq)}
 * ------------------------------------------------------------------ cells as in the core
 xbuf   tankp tankn fxp fxn vbt vccv 0 vcobuf
 xdbl   fxp fxn dp dn mode mode_b t0 t1 t2 t3 t4 oi0 oi1 oi2 oi3 oi4 oi5
-+      oi6 oq0 oq1 oq2 oq3 oq4 oq5 oq6 hold_i hold_i_b hold_q hold_q_b vbt vccd vddd 0 doubler
++      oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b vbt vccd vddd 0 doubler
 xbyp   fxp fxn bp bn mode vbt vccy vdd 0 bypass
 xout   dp dn bp bn mode outp outn vbt vcco vdd 0 outbuf
 cadcp  outp  0  200f
@@ -85,27 +87,27 @@ set vlvb = 0
 set failures = 0
 
 * ------------------------------------------------------------------ cases
-* 1 nominal, 2 offsets 65, 3 offsets 0, 4 offsets 127, 5 trim 0, 6 trim 31,
-* 7 and 8 hold_i at I code 0 and 64, 9 and 10 hold_q at Q code 0 and 64,
-* 11 bypass mode, 12 offsets 63 (every ladder bit turns over at 63 to 64)
+* 1 nominal, 2 offsets 129, 3 offsets 0, 4 offsets 255, 5 trim 0, 6 trim 31,
+* 7 and 8 hold_i at I code 0 and 128, 9 and 10 hold_q at Q code 0 and 128,
+* 11 bypass mode, 12 offsets 127 (every ladder bit turns over at 127 to 128)
 foreach case 1 2 3 4 5 6 7 8 9 10 11 12
   alterparam trim=16
-  alterparam offi=64
-  alterparam offq=64
+  alterparam offi=128
+  alterparam offq=128
   alterparam holdi=0
   alterparam holdq=0
   alterparam doubled=1
   if $case = 2
-    alterparam offi=65
-    alterparam offq=65
+    alterparam offi=129
+    alterparam offq=129
   end
   if $case = 3
     alterparam offi=0
     alterparam offq=0
   end
   if $case = 4
-    alterparam offi=127
-    alterparam offq=127
+    alterparam offi=255
+    alterparam offq=255
   end
   if $case = 5
     alterparam trim=0
@@ -131,8 +133,8 @@ foreach case 1 2 3 4 5 6 7 8 9 10 11 12
     alterparam doubled=0
   end
   if $case = 12
-    alterparam offi=63
-    alterparam offq=63
+    alterparam offi=127
+    alterparam offq=127
   end
   reset
   let tstop = tsettle + periods/fin
@@ -361,7 +363,7 @@ echo "lim_i_input_v = $nip1"
 echo "lim_q_input_v = $nqp1"
 
 * Crossing shift of one edge is 180 degrees times the duty change. The mean
-* step over the whole range is less exposed to the time step than code 64 to 65.
+* step over the whole range is less exposed to the time step than code 128 to 129.
 let step_i = abs($lid2 - $lid1)*180
 let step_q = abs($lqd2 - $lqd1)*180
 let range_i = abs($lid4 - $lid3)*90
@@ -370,8 +372,8 @@ let range_i_mv = range_i*pi/180*$nip1*1e3
 let range_q_mv = range_q*pi/180*$nqp1*1e3
 let shift_i = ($lid1 - 0.5)*180
 let shift_q = ($lqd1 - 0.5)*180
-let mean_i = range_i*2/127
-let mean_q = range_q*2/127
+let mean_i = range_i*2/255
+let mean_q = range_q*2/255
 let major_i = abs($lid1 - $lid12)*180
 let major_q = abs($lqd1 - $lqd12)*180
 echo "dac_step_i_deg = $&step_i"
@@ -396,11 +398,11 @@ echo "out_mean_trim0_mv = $omean5"
 echo "out_mean_trim31_mv = $omean6"
 
 echo "hold_i_level_code0_v = $lim7"
-echo "hold_i_level_code64_v = $lim8"
+echo "hold_i_level_code128_v = $lim8"
 echo "hold_i_min_abs_v = $lin7"
 echo "hold_i_out_5g_v = $oa57"
 echo "hold_q_level_code0_v = $lqm9"
-echo "hold_q_level_code64_v = $lqm10"
+echo "hold_q_level_code128_v = $lqm10"
 echo "hold_q_min_abs_v = $lqn9"
 echo "hold_q_out_5g_v = $oa59"
 
