@@ -10,7 +10,7 @@ module calibration_search #(
     parameter int SETTLE_CLOCKS = 16,
     parameter int DECIDE_CLOCKS = 2,
     parameter int READ_CLOCKS   = 3,
-    parameter int OFFSET_LIMIT  = 114,
+    parameter int OFFSET_LIMIT  = 150,
     parameter int TRIM_LIMIT    = 17
 ) (
     input  logic       clk,
@@ -18,10 +18,10 @@ module calibration_search #(
     input  logic       start,
     input  logic       abort,
     input  logic [1:0] target,
-    input  logic [6:0] code_now,
+    input  logic [7:0] code_now,
     input  logic       dc_dec,
     output logic       load,
-    output logic [6:0] code_next,
+    output logic [7:0] code_next,
     output logic       done,
     output logic       error,
     output logic       hold_i,
@@ -39,8 +39,8 @@ module calibration_search #(
 
     phase_t     phase;
     logic [4:0] timer;
-    logic [6:0] trial_bit;
-    logic [6:0] first_code;
+    logic [7:0] trial_bit;
+    logic [7:0] first_code;
     logic       second_pass;
     logic       trim;
     logic       decision;
@@ -48,13 +48,13 @@ module calibration_search #(
     synchroniser decision_sync (.clk, .rst_n, .d(dc_dec), .q(decision));
 
     // ---------------------------------------------------------------- code ranges
-    logic [6:0] top_bit, mid_code, last_code;
+    logic [7:0] top_bit, mid_code, last_code;
     logic [7:0] pass_limit;
 
     assign trim       = target == TRIM;
-    assign top_bit    = trim ? 7'b0010000 : 7'b1000000;
+    assign top_bit    = trim ? 8'b00010000 : 8'b10000000;
     assign mid_code   = top_bit;
-    assign last_code  = trim ? 7'd31 : 7'd127;
+    assign last_code  = trim ? 8'd31 : 8'd255;
     assign pass_limit = trim ? 8'(TRIM_LIMIT) : 8'(OFFSET_LIMIT);
 
     // ---------------------------------------------------------------- decision
@@ -62,21 +62,21 @@ module calibration_search #(
     // code raises it. The second pass reverses the sign of the path under test (held
     // polarity 0) or swaps the comparator inputs (trim), so its decision is read inverted.
     logic       keep;
-    logic [6:0] pass_code;
+    logic [7:0] pass_code;
 
     assign keep      = decision ^ second_pass ^ trim;
     assign pass_code = keep ? code_now : (code_now & ~trial_bit);
 
     // ---------------------------------------------------------------- pass result
-    logic [7:0] code_sum;
-    logic [6:0] spread;
+    logic [8:0] code_sum;
+    logic [7:0] spread;
     logic       on_rail, failed;
 
-    assign code_sum = {1'b0, first_code} + {1'b0, pass_code} + 8'd1;
+    assign code_sum = {1'b0, first_code} + {1'b0, pass_code} + 9'd1;
     assign spread   = (first_code > pass_code) ? first_code - pass_code : pass_code - first_code;
-    assign on_rail  = first_code == 7'd0 || first_code == last_code
-                   || pass_code == 7'd0  || pass_code == last_code;
-    assign failed   = on_rail || {1'b0, spread} > pass_limit;
+    assign on_rail  = first_code == 8'd0 || first_code == last_code
+                   || pass_code == 8'd0  || pass_code == last_code;
+    assign failed   = on_rail || spread > pass_limit;
 
     // ---------------------------------------------------------------- next code
     logic read_now;
@@ -88,18 +88,18 @@ module calibration_search #(
                      : !trial_bit[0]        ? pass_code | (trial_bit >> 1)
                      : !second_pass         ? top_bit
                      : failed               ? mid_code
-                     :                        code_sum[7:1];
+                     :                        code_sum[8:1];
 
     // ---------------------------------------------------------------- sequence
     // A new code stands for 16 clocks (128 ns) before the comparator clock falls. The
     // average has poles of about 6 and 11 ns at slow, which leave about 5 uV of a 250 mV
-    // step (the held level at a polarity change) against 0.35 mV for one offset code.
+    // step (the held level at a polarity change) against 0.26 mV for one offset code.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             phase       <= IDLE;
             timer       <= 5'd0;
-            trial_bit   <= 7'd0;
-            first_code  <= 7'd0;
+            trial_bit   <= 8'd0;
+            first_code  <= 8'd0;
             second_pass <= 1'b0;
             done        <= 1'b0;
             error       <= 1'b0;

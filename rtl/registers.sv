@@ -22,7 +22,7 @@ module registers (
     input  logic [4:0] trim_next,
     input  logic       offset_i_load,
     input  logic       offset_q_load,
-    input  logic [6:0] offset_next,
+    input  logic [7:0] offset_next,
 
     output logic       mode,
     output logic       restart,
@@ -32,8 +32,8 @@ module registers (
     output logic       offset_override,
     output logic [4:0] band,
     output logic [4:0] trim,
-    output logic [6:0] offset_i,
-    output logic [6:0] offset_q,
+    output logic [7:0] offset_i,
+    output logic [7:0] offset_q,
     output logic [1:0] p
 );
 
@@ -67,8 +67,8 @@ module registers (
             offset_override <= 1'b0;
             band            <= 5'd16;
             trim            <= 5'd16;
-            offset_i        <= 7'd64;
-            offset_q        <= 7'd64;
+            offset_i        <= 8'd128;
+            offset_q        <= 8'd128;
             p               <= 2'd1;
         end else begin
             restart <= write_ctrl && reg_wdata[1];
@@ -88,10 +88,10 @@ module registers (
             else if (write_trim)     trim <= reg_wdata[4:0];
 
             if (offset_i_load)       offset_i <= offset_next;
-            else if (write_offset_i) offset_i <= reg_wdata[6:0];
+            else if (write_offset_i) offset_i <= reg_wdata;
 
             if (offset_q_load)       offset_q <= offset_next;
-            else if (write_offset_q) offset_q <= reg_wdata[6:0];
+            else if (write_offset_q) offset_q <= reg_wdata;
 
             if (write_mmd)           p <= reg_wdata[1:0];
         end
@@ -103,10 +103,10 @@ module registers (
                                    auto_relock, 1'b0, mode};
             BAND:     reg_rdata = {3'b000, band};
             TRIM:     reg_rdata = {3'b000, trim};
-            OFFSET_I: reg_rdata = {1'b0, offset_i};
+            OFFSET_I: reg_rdata = offset_i;
             MMD:      reg_rdata = {6'b000000, p};
             STATUS:   reg_rdata = {2'b00, status};
-            OFFSET_Q: reg_rdata = {1'b0, offset_q};
+            OFFSET_Q: reg_rdata = offset_q;
             STATE:    reg_rdata = {5'b00000, state};
             default:  reg_rdata = 8'h00;
         endcase

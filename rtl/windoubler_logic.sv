@@ -23,8 +23,8 @@ module windoubler_logic (
     output logic [4:0] band,
     output logic [4:0] band_n,
     output logic [4:0] trim,
-    output logic [6:0] offset_i,
-    output logic [6:0] offset_q,
+    output logic [7:0] offset_i,
+    output logic [7:0] offset_q,
     output logic       hold_i,
     output logic       hold_i_b,
     output logic       hold_q,
@@ -70,13 +70,13 @@ module windoubler_logic (
 
     // ---------------------------------------------------------------- registers
     logic       restart, auto_relock, band_override, trim_override, offset_override;
-    logic [6:0] offset_i_code, offset_q_code;
+    logic [7:0] offset_i_code, offset_q_code;
     logic [5:0] status;
     logic [2:0] state;
     logic       locked_flag, ready, band_error, trim_error, offset_error, ref_lost;
     logic       band_load, cal_load;
     logic [4:0] band_next;
-    logic [6:0] cal_code;
+    logic [7:0] cal_code;
     logic [1:0] cal_target;
 
     assign status = {ref_lost | starved, offset_error, trim_error, band_error,
@@ -137,13 +137,13 @@ module windoubler_logic (
 
     // ---------------------------------------------------------------- doubler calibrations
     logic       polarity;
-    logic [6:0] code_now;
+    logic [7:0] code_now;
 
     always_comb
         case (cal_target)
             2'd0:    code_now = offset_q_code;
             2'd1:    code_now = offset_i_code;
-            default: code_now = {2'b00, trim};
+            default: code_now = {3'b000, trim};
         endcase
 
     calibration_search calibration (
@@ -154,8 +154,8 @@ module windoubler_logic (
     );
 
     // a held path takes its polarity on the top bit of its own offset code
-    assign offset_i = hold_i ? {polarity, offset_i_code[5:0]} : offset_i_code;
-    assign offset_q = hold_q ? {polarity, offset_q_code[5:0]} : offset_q_code;
+    assign offset_i = hold_i ? {polarity, offset_i_code[6:0]} : offset_i_code;
+    assign offset_q = hold_q ? {polarity, offset_q_code[6:0]} : offset_q_code;
     assign hold_i_b = ~hold_i;
     assign hold_q_b = ~hold_q;
 
