@@ -16,25 +16,25 @@ class DoublerError(Exception):
 # Figures at tt
 # ------------------------------------------------------------------------------
 
-# quadrature trim of the redesigned doubler at tt: 17.2 deg in 0.556 deg steps
+# quadrature trim of the redesigned doubler at tt: 17.3 deg in 0.557 deg steps
 # (benches/blocks/doubler.sp), the average rising with code and crossing zero at
-# code TRIM_ZERO (benches/blocks/doubler_trim.sp), runs dac-7bit-2, schematic
-TRIM_SLOPE_DEG = 0.556
-TRIM_ZERO = 11.2
+# code TRIM_ZERO (benches/blocks/doubler_trim.sp), runs dac-8bit-1, schematic
+TRIM_SLOPE_DEG = 0.557
+TRIM_ZERO = 11.8
 TRIM_CODES = 32
 
-# offset DAC, 7 bits: mean step over the whole code range at tt from
-# benches/blocks/doubler.sp (run dac-7bit-2, schematic, doc/doubler_plan.rst).
+# offset DAC, 8 bits: mean step over the whole code range at tt from
+# benches/blocks/doubler.sp (run dac-8bit-1, schematic, doc/doubler_plan.rst).
 # A higher code lowers the path's duty. With hold_q and Q at polarity 1 the
 # averaged XOR output at tt read +5.73 mV at I code 16 and -9.54 mV at code 48
 # of the 6-bit DAC (run logicbench/dacsign, schematic).
-DAC_STEP_I_DEG = 0.132
-DAC_STEP_Q_DEG = 0.128
+DAC_STEP_I_DEG = 0.098
+DAC_STEP_Q_DEG = 0.097
 DAC_DIRECTION = -1.0
-DAC_MID = 64
-DAC_CODES = 128
+DAC_MID = 128
+DAC_CODES = 256
 
-# limiter input amplitude at tt, peak differential (run dac-7bit-2)
+# limiter input amplitude at tt, peak differential (run dac-8bit-1)
 LIMITER_INPUT_I_V = 0.18
 LIMITER_INPUT_Q_V = 0.13
 
