@@ -62,63 +62,67 @@ The budgets that the change touches are these.
 - **Trim.** The XOR's zero must fall within codes 8 to 23 at every corner.
 - **Offset DAC.** The step must be 0.15° or finer and the range 4 sigma of limiter and
   comparator offset (19 mV at the limiter input) at every corner. The limiters' inputs carry
-  0.13 V (Q) to 0.18 V (I) peak at tt at the vcobuf's drive, so a 6-bit code at 0.15° a step
-  spans at most about ±11 mV on the Q path. Each DAC is therefore a 7-bit R-2R ladder of rppd,
-  driven by its code bits at vdd and set against a vdd/2 divider of the same resistance, and
-  the difference reaches the limiter's input bias through a pair of injection resistors
-  (145.3 µm for I and 57.1 µm for Q, about half those of the 6-bit ladder). Code 64 injects
-  nothing, and the top bit also sets the hold polarity. The Q step spreads from 0.116° at fast
-  to 0.148° at slow, so with 0.15° held at slow the Q range at fast stays short of 19 mV.
+  0.13 V (Q) to 0.18 V (I) peak at tt at the vcobuf's drive. The Q step in degrees spreads by
+  about 1.25 from fast to slow, because the Q crossing is steeper at fast, and a ladder of rppd
+  scales alike at every corner. A 7-bit code at 0.15° a step at slow therefore spans only about
+  ±17 mV on the Q path at fast. Each DAC is an 8-bit R-2R ladder of rppd, driven by its code
+  bits at vdd and set against a vdd/2 divider of the same resistance, and the difference
+  reaches the limiter's input bias through a pair of injection resistors (84.0 µm for I and
+  25.3 µm for Q). The ladder's output resistance of one rung (38.3 µm) is in series with each
+  injection resistor, and the pair sets 1.5 times the range of the 7-bit DAC, so the step is
+  about 0.75 times the 7-bit step. Code 128 injects nothing, and the top bit also sets the hold
+  polarity.
 
 3. Results
 ==========
 
 The figures below come from the block benches ``benches/blocks/doubler.sp`` and
 ``benches/blocks/doubler_trim.sp`` on the schematic with estimated wire loads, driven from the
-vcobuf with the bypass attached and the output mux as load (runs dac-7bit-2, 7-bit offset
-DACs, commit eed846d), and from the output bench (``signoff sim``, same commit). The following
+vcobuf with the bypass attached and the output mux as load (runs dac-8bit-1, 8-bit offset
+DACs, commit b7c1fdf), and from the output bench (``signoff sim``, same commit). The following
 table gives them at each corner.
 
 =====================================================  ==============  ===============  ==============  ===============
 Figure                                                 tt              slow             fast            Target
 =====================================================  ==============  ===============  ==============  ===============
-10 GHz into the outbuf input, peak differential        0.343 V         0.226 V          0.395 V         at least 0.30 V
-IP output at 10 GHz into 200 fF a side (output bench)  378 mV          317 mV           393 mV          at least 300 mV
-supply current from vcc, doubled mode                  7.16 mA         6.78 mA          7.58 mA         7.6 mA at tt
-supply current from vcc, bypass                        0.33 mA         0.28 mA          0.38 mA
-XOR tail, least                                        0.330 V         0.275 V          0.398 V         at least 0.2 V
+10 GHz into the outbuf input, peak differential        0.340 V         0.223 V          0.392 V         at least 0.30 V
+IP output at 10 GHz into 200 fF a side (output bench)  377 mV          314 mV           393 mV          at least 300 mV
+supply current from vcc, doubled mode                  7.12 mA         6.74 mA          7.54 mA         7.6 mA at tt
+supply current from vcc, bypass                        0.34 mA         0.29 mA          0.40 mA
+XOR tail, least                                        0.332 V         0.278 V          0.400 V         at least 0.2 V
 peak sg13_lv device voltage, both modes                1.218 V         1.159 V          1.276 V         at most 1.32 V
-limiter input, peak differential, I and Q              0.179, 0.134 V  0.143, 0.129 V   0.211, 0.137 V
-offset DAC step, I and Q (largest read)                0.132, 0.128°   0.145, 0.148°    0.129, 0.116°   at most 0.15°
-offset DAC range at the limiter input, I and Q         ±26.2, ±19.0    ±22.9, ±21.2     ±29.2, ±17.5    ±19 mV
+limiter input, peak differential, I and Q              0.180, 0.134 V  0.143, 0.129 V   0.212, 0.137 V
+offset DAC step, I and Q (largest read)                0.098, 0.097°   0.107, 0.111°    0.097, 0.089°   at most 0.15°
+offset DAC range at the limiter input, I and Q         ±39.1, ±29.0    ±34.2, ±31.9     ±43.7, ±27.2    ±19 mV
                                                        mV              mV               mV
-trim span and step                                     17.2°, 0.556°   13.8°, 0.446°    18.8°, 0.607°   ±9°, 0.6°
-XOR zero, trim code (doubler_trim.sp)                  11.2            17.4             12.6            8 to 23
-I-Q phase at the limiter inputs, mid trim              75.0°           78.1°            70.1°
-5 GHz subharmonic at mid codes, no mismatch            -65.6 dBc       -63.0 dBc        -65.8 dBc
+trim span and step                                     17.3°, 0.557°   13.9°, 0.447°    18.9°, 0.608°   ±9°, 0.6°
+XOR zero, trim code (doubler_trim.sp)                  11.8            18.2             13.2            8 to 23
+I-Q phase at the limiter inputs, mid trim              75.0°           78.0°            70.0°
+5 GHz subharmonic at mid codes, no mismatch            -65.8 dBc       -63.7 dBc        -65.1 dBc
 =====================================================  ==============  ===============  ==============  ===============
 
-The DAC step is read three ways at each corner: from code 64 to 65, from 63 to 64, where every
-bit of the ladder turns over, and as the mean over the whole range. The table gives the
-largest, and the three agree within 7%. The range is the crossing shift from code 0 to 127
-times the limiter input amplitude. The swing into the outbuf input misses 0.30 V at slow, and
-the Q range misses 19 mV at fast (``doc/failures/doubler-dac-q-range-fast.md``). The 6-bit
-DACs gave ±13.2 and ±9.0 mV at tt, ±11.5 and ±10.1 mV at slow and ±14.7 and ±8.1 mV at fast.
-The lower Q injection resistor loads the Q network a little more, so the XOR zero moved by
-0.7 to 0.9 codes against the 6-bit DAC, and the supply current fell by 0.04 mA. The XOR zero
-comes from ``benches/blocks/doubler_trim.sp`` with the offset DACs at mid code, where their
-injection is zero. The first cut gave 0.202 V and 0.123 V at tt and slow, 6.0 mA, and its XOR
-zero at codes 5 (slow) to 23 (fast). Each block bench takes 3 to 4 minutes a corner beside
-other runs, and the output bench 17 to 20 s.
+The DAC step is read three ways at each corner: from code 128 to 129, from 127 to 128, where
+every bit of the ladder turns over, and as the mean over the whole range. The table gives the
+largest. The mean is the largest reading on Q at every corner and lies up to 11% above the
+step at mid code (Q at fast, 0.089° against 0.080°). The range is the crossing shift from
+code 0 to 255 times the limiter input amplitude. The swing into the outbuf input misses
+0.30 V at slow. The 7-bit DACs gave ±26.2 and ±19.0 mV at tt, ±22.9 and ±21.2 mV at slow and
+±29.2 and ±17.5 mV at fast, in steps of up to 0.148°. With the 7-bit injection resistors kept,
+the 8-bit ladder gave ±26.3 and ±19.1 mV at tt in steps of 0.066 and 0.064° (run dac-8bit-2),
+so the eighth bit alone does not widen the range (``doc/failures/doubler-dac-q-range-fast.md``).
+The lower injection resistors load the Q network a little more, so the
+XOR zero moved by 0.6 to 0.8 codes against the 7-bit DAC, and the supply current fell by up to
+0.04 mA. The XOR zero comes from ``benches/blocks/doubler_trim.sp`` with the offset DACs at mid
+code, where their injection is zero. The first cut gave 0.202 V and 0.123 V at tt and slow,
+6.0 mA, and its XOR zero at codes 5 (slow) to 23 (fast). Each block bench takes 3 to 4 minutes
+a corner beside other runs, and the output bench 17 to 20 s.
 
 4. Open points
 ==============
 
 The 10 GHz swing at slow stays short of 0.30 V. Diagnostic runs put the limit in the lower pair
 at ss and 125 °C, which needs a larger gate swing than the limiter can give without taking the
-XOR tail below 0.2 V. The Q offset DAC spans ±17.5 mV at fast, and reaching 19 mV there with
-0.15° held at slow needs an eighth bit or a Q injection that tracks the steeper Q crossing at
-fast. Two corner crossings were run once with ``benches/blocks/doubler_nodes.sp`` at mid codes. With
+XOR tail below 0.2 V. Two corner crossings were run once with ``benches/blocks/doubler_nodes.sp`` at mid codes, before the 8-bit DACs. With
 slow models at -40 °C and 1.425 V the XOR tail keeps 0.212 V and the swing into the outbuf
 input is 0.327 V. With fast models at 125 °C and 1.425 V the tail keeps 0.374 V and the swing
 is 0.287 V, short of 0.30 V. The gate divider ratio cannot rise much above 0.78, because the

@@ -98,9 +98,9 @@ identifier ``\ref``.
    * - ``trim[4:0]``
      - out
      - quadrature trim code
-   * - ``offset_i[6:0]``, ``offset_q[6:0]``
+   * - ``offset_i[7:0]``, ``offset_q[7:0]``
      - out
-     - limiter offset codes; bit 6 of a held path carries its held polarity
+     - limiter offset codes; bit 7 of a held path carries its held polarity
    * - ``hold_i``, ``hold_i_b``, ``hold_q``, ``hold_q_b``
      - out
      - hold one limiter static, with complements
@@ -121,7 +121,7 @@ identifier ``\ref``.
      - comparator clock (decides while low) and input swap
 
 Every output comes from a flip-flop, its complement or a small gate of flip-flops. ``locked``,
-``preset`` and ``pfd_rst`` are gated by the watchdog, and the held bit 6 of an offset code is
+``preset`` and ``pfd_rst`` are gated by the watchdog, and the held bit 7 of an offset code is
 selected by its hold flip-flop.
 
 3. Start-up sequence
@@ -154,7 +154,7 @@ register 0x7, and the times are at 125 MHz.
      - loop settling
      - 6.1 us
      - ``preset`` and ``pfd_rst`` released; in doubled mode the Q and then the I offset
-       calibration run alongside (4.7 us)
+       calibration run alongside (5.4 us)
    * - 4
      - quadrature trim
      - 1.7 us
@@ -213,19 +213,19 @@ kept code is 0 and still counts below the target, or 31 and still counts above i
 =======================
 
 The offset calibration of the Q path holds the I limiter static (``hold_i``), with
-``offset_i[6]`` as its polarity, and runs a successive approximation on ``offset_q`` from
-code 64. A higher offset code at polarity 1 lowers the XOR average, so the first pass runs at
+``offset_i[7]`` as its polarity, and runs a successive approximation on ``offset_q`` from
+code 128. A higher offset code at polarity 1 lowers the XOR average, so the first pass runs at
 polarity 1 and keeps a trial bit when ``dc_dec`` is high. The second runs at polarity 0 with
-the decision inverted. The I path follows with ``hold_q`` and ``offset_q[6]``. The calibrated
-Q code is kept in its register while its bit 6 carries the polarity.
+the decision inverted. The I path follows with ``hold_q`` and ``offset_q[7]``. The calibrated
+Q code is kept in its register while its bit 7 carries the polarity.
 
 The quadrature trim runs the same search on ``trim`` from code 16. A higher trim code raises
 the XOR average, so the first pass keeps a trial bit when ``dc_dec`` is low, and the second
 runs with ``dc_swap`` high and the decision inverted.
 
-A pass that ends on a rail (0 or 127 for the offsets, 0 or 31 for the trim), or two passes that
+A pass that ends on a rail (0 or 255 for the offsets, 0 or 31 for the trim), or two passes that
 differ by more than the limit of section 8, set ``offset_error`` or ``trim_error`` and leave the
-mid code (64 or 16). Otherwise the mean of the two codes, rounded up, is kept.
+mid code (128 or 16). Otherwise the mean of the two codes, rounded up, is kept.
 
 Each decision takes 21 logic clocks, as shown in the following table.
 
@@ -246,11 +246,11 @@ Each decision takes 21 logic clocks, as shown in the following table.
 decision while ``dc_clk`` is high again. The code stands for 128 ns before the comparator
 decides. The comparator's average has poles of about 6 ns (49 kohm with 100 fF) and 8 ns at tt
 (5 kohm and the follower with 1 pF), about 11 ns at slow with the swap switches. Their tail after
-128 ns is about 5 uV of a 250 mV step, well under the 0.35 mV of one offset code.
+128 ns is about 5 uV of a 250 mV step, well under the 0.26 mV of one offset code.
 
 The two directions are those of the doubler block benches at tt (schematic). The averaged XOR
 output fell from +5.7 mV at I code 16 to -9.5 mV at code 48 of the earlier 6-bit DAC with Q held
-at polarity 1 (the 7-bit DAC keeps the ladder's sense), and rose
+at polarity 1 (the 8-bit DAC keeps the ladder's sense), and rose
 from -36 mV at trim code 0 to +36 mV at code 31. A cell with the opposite sense must invert
 its code at the DAC, or the search runs to a rail.
 
@@ -450,19 +450,18 @@ parts. The level shift's pair has 3.4 mV at 1 sigma. The comparator's PMOS input
 2.1 mV from its current-factor mismatch (3.3 % um a device) at an overdrive of 0.1 V, so
 3.5 mV. Together they give 4.9 mV at 1 sigma.
 
-The finest offset step at tt is 0.128 deg, on the Q path of the 7-bit DAC (doubler block
-bench, run dac-7bit-2, schematic), which moves the path's duty by 0.071 %. The comparator sees
+The finest offset step at tt is 0.097 deg, on the Q path of the 8-bit DAC (doubler block
+bench, run dac-8bit-1, schematic), which moves the path's duty by 0.054 %. The comparator sees
 1.65 to 1.70 mV for 0.34 % of duty at the smallest CML swing, so one offset code gives at least
-0.345 mV, and the limit is 2 x 4 x 4.9 mV / 0.345 mV, or 114 codes. At slow the step is 0.148
-deg, so a code gives 0.40 mV there and the limit holds about 4.6 sigma. At fast the Q step falls
-to 0.116 deg while the XOR swing rises, and the comparator's figure at fast was not measured.
-Two passes that both stay off the rails can differ by up to 125 codes, so the difference rule
-can now fail as well as the rail rule.
+0.26 mV, and the limit is 2 x 4 x 4.9 mV / 0.26 mV, or 150 codes. At slow the Q step is 0.111
+deg, so a code gives 0.30 mV there and the limit holds about 4.6 sigma. At fast the Q step falls
+to 0.089 deg while the XOR swing rises, and the comparator's figure at fast was not measured.
+Two passes that both stay off the rails can differ by up to 253 codes.
 
-Note that the offset after the XOR alone moves each pass about 14 codes a sigma from its
-balance code, against 63 codes either side of the mid code. A part with more than about 4.4
-sigma of it ends one of its passes on a rail and gets ``offset_error``, before the limiter's own
-offset is counted.
+Note that the offset after the XOR alone moves each pass about 18 codes a sigma from its
+balance code, against 127 codes either side of the mid code. The difference rule therefore
+sets ``offset_error`` at about 4 sigma of it, well before a pass reaches a rail at about 7
+sigma.
 
 The trim passes differ by twice the comparator's offset, because the swap reverses the XOR's
 sign ahead of the comparator but not the comparator's own offset. One trim code gives 1.65 mV
@@ -504,7 +503,7 @@ Addresses 0x8 to 0xF read 0.
    * - 0x3
      - offset_i
      - read, write
-     - 64
+     - 128
      - I offset code, written as override or read as found
    * - 0x4
      - mmd
@@ -519,7 +518,7 @@ Addresses 0x8 to 0xF read 0.
    * - 0x6
      - offset_q
      - read, write
-     - 64
+     - 128
      - Q offset code, written as override or read as found
    * - 0x7
      - state
@@ -621,7 +620,7 @@ PFD's own waveform, the extremes of section 6. Each is cleared 63 ps (``dirty_re
 time-out. The logic's reference arrives one clock-to-Q after the PFD's, 0.1 ns unless a case
 gives another value. The following table gives the cases
 and their results in a run of the bench alone (``signoff sim signoff/pll.toml logic`` at commit
-e1b6a04, 7-bit offset codes, model, not transistors).
+fb56fc6, 8-bit offset codes, model, not transistors).
 
 .. list-table::
    :header-rows: 1
@@ -649,11 +648,12 @@ e1b6a04, 7-bit offset codes, model, not transistors).
        1.11 us (section 6), and 0.30 us after the phase settled within 10 ps
    * - offsets_seeded, trim_seeded
      - pass
-     - subharmonic -59.2 dBc from the residual duty errors, trim 10 against 10.5 expected
+     - subharmonic -56.8 dBc from the residual duty errors, trim 11 against 11.1 expected
    * - offsets_4sigma
-     - pass
-     - null codes beyond 0 to 127 (I at 134.4 and -18.0, Q at 140.3 and -16.8), offset_error
-       set, mid codes kept
+     - fail
+     - null codes on the DAC (I at 222.8 and 17.6, Q at 228.7 and 21.4), but the passes differ
+       by more than the 150-code limit, so offset_error is set and the mid codes kept, where
+       the bench expects a calibration
    * - trim_out_of_range
      - pass
      - 12 deg of quadrature error, trim_error set, code 16 kept
@@ -662,19 +662,24 @@ e1b6a04, 7-bit offset codes, model, not transistors).
      - pump off, 3.6 MHz off, locked never rose in 30 us (clock-to-Q 0.5 ns)
    * - mode_change
      - pass
-     - bypass to doubled mode while locked, ready back in 6.45 us, locked held
+     - bypass to doubled mode while locked, ready back in 7.13 us, locked held
    * - vtune_clamped
      - pass
      - 3 MHz left with vtune held, locked fell in 0.26 us (clock-to-Q 0.1 ns)
    * - feedback_fast
      - pass
-     - reference from 251.5 to 244 MHz, lock dropped, recovered in 10.40 us
+     - reference from 251.5 to 244 MHz, lock dropped, recovered in 10.41 us
    * - reference_stopped
      - pass
-     - 5 us without reference, locked fell in 70 ns, ref_lost set, relock in 10.85 us
+     - 5 us without reference, locked fell in 70 ns, ref_lost set, relock in 10.81 us
    * - reset_while_locked
      - pass
      - relock in 11.34 us
+
+The offsets_4sigma case puts 4 sigma on the level shift and on the comparator with the same
+sign, 27.6 mV after the XOR, which is 5.6 sigma of their combined 4.9 mV. The difference rule
+of section 8 rejects that part, while the bench expects a calibration whenever both nulls lie on
+the DAC, so the case fails.
 
 The bench prints ``failures`` (every case and every case that could not run),
 ``calibration_failures`` (the four calibration cases) and ``cases``.

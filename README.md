@@ -302,7 +302,7 @@ block-NAME` or the block bench run by hand at each corner).
 | cml2cmos | 10      | 0.10 to 0.13 mA vdd           | duty 49.1 to 50.7% from 1.075 to 1.5 GHz                        |
 | div23    | 18      | 0.27 to 0.30 mA vdd, the pair | MMD divides by 16 to 28 at 5 GHz and by 28 at 6 GHz at every corner |
 | fcount   | 40      | 0.27 mA vdd counting          | five bits, exact modulo 32 at 1.25 and 1.5 GHz at every corner  |
-| doubler  | 34      | 7.2 mA vcc, 0.02 mA vdd       | 0.343 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.226 V at slow); subharmonic -66 dBc at mid codes without mismatch; trim 17.2 deg in 0.56 deg steps, XOR zero at code 11.2; 7-bit offset DACs of 0.132 and 0.128 deg a step, +-26.2 and +-19.0 mV (I, Q; +-17.5 mV on Q at fast; doc/doubler_plan.rst) |
+| doubler  | 34      | 7.1 mA vcc, 0.02 mA vdd       | 0.340 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.223 V at slow); subharmonic -66 dBc at mid codes without mismatch; trim 17.3 deg in 0.56 deg steps, XOR zero at code 11.8; 8-bit offset DACs of 0.098 and 0.097 deg a step, +-39.1 and +-29.0 mV (I, Q; +-27.2 mV on Q at fast; doc/doubler_plan.rst) |
 | bypass   | 5       | 1.05 mA vcc in bypass only    | loads the vcobuf by 0.009 dB in doubled mode                    |
 | outbuf   | 10      | 5.9 mA vcc                    | see the sign-off rows                                           |
 | dutycmp  | 21      | 0.03 mA vcc, 0.007 mA vdd     | one trim code of duty is +-1.68 mV at the comparator            |
@@ -334,14 +334,14 @@ pass-difference limits from `rtl/calibration_search.sv`.
 Each sample is one ngspice process whose header loads the kit's mismatch sections
 (`mos_tt_mismatch`, `hbt_typ_mismatch` and so on) with `.option seed` set from SIGNOFF_SEED.
 Every instance then draws its own deviation when the deck is read. alterparam followed by reset
-reads the deck again with the same seed, so each of the 77 runs of a sample sees the same
+reads the deck again with the same seed, so each of the 85 runs of a sample sees the same
 mismatch. At the first decision (Q offset at mid code, I held at polarity 1) of the 6-bit DAC the XOR mean read
 -21.023, +3.240, -9.692 and -3.560 mV at seeds 1 to 4 and +0.081 mV without mismatch, and
 seed 1 read the same -21.023 mV in a run of the bench's first commit.
 
 The searches follow `rtl/calibration_search.sv` and `rtl/sequencer.sv`: the Q offset with I
 held, then the I offset with Q held, each at polarity 1 and then 0, and the trim twice with the
-comparator's inputs swapped for the second pass. That is 38 decisions with the 7-bit offset
+comparator's inputs swapped for the second pass. That is 42 decisions with the 8-bit offset
 codes (34 with the 6-bit codes of run D). Every decision is a
 transistor run. The XOR mean at the decision's codes is read from 1.2 to 2.0 ns after the
 operating point, and the comparator is then clocked from that mean as its settled average,
