@@ -10,4 +10,4 @@ Every rppd carries 70 Ω of contact resistance at each end (35 µΩ·m over 0.5 
 
 ## 3. Fix
 
-The rungs are 38.32 µm, 0.14 µm short of half a leg, so that R and 2R match with their contacts. The block bench now also reads the step from code 63 to 64. In runs dac-7bit-2 it is 0.132°, 0.143° and 0.129° on I and 0.123°, 0.144° and 0.113° on Q (tt, slow, fast), within 4% of the mean step.
+The rungs are 38.32 µm, 0.14 µm short of half a leg, so that R and 2R match with their contacts. The block bench now also reads the step from code 63 to 64. In runs dac-7bit-2 it is 0.132°, 0.143° and 0.129° on I and 0.123°, 0.144° and 0.113° on Q (tt, slow, fast), within 4% of the mean step. With the eighth section of the 8-bit ladder (runs dac-8bit-1) the step from code 127 to 128 is 0.097°, 0.104° and 0.097° on I and 0.091°, 0.103° and 0.083° on Q (tt, slow, fast), within 8% of the mean step.
