@@ -73,6 +73,33 @@ block-%: osdi
 	cd build/blocks/$* && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) ngspice -b $(CURDIR)/benches/blocks/$*.sp > $*.log 2>&1; \
 	  status=$$?; grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' $*.log; exit $$status
 
+# Doubler runs of its design review, two at a time: make doubler-runs, or one
+# of them as make corner-NAME@CORNER, which runs benches/blocks/NAME.sp with
+# CORNER.inc (or CORNER_mismatch.inc) in place of tt.inc in build/blocks/NAME-CORNER.
+DOUBLER_RUNS := doubler_step@tt doubler_step@fast_hot doubler_step@fast doubler_step@slow_high \
+                doubler_headroom@slow_cold doubler_headroom@fast_hot_low \
+                doubler_headroom@tt doubler_headroom@slow doubler_headroom@fast \
+                doubler_quadrature@tt doubler_quadrature@slow doubler_quadrature@fast \
+                doubler_trim@tt doubler_trim@slow doubler_trim@fast \
+                doubler_trim@slow_cold doubler_trim@fast_hot
+DOUBLER_CELLS := $(addprefix build/xschem/,vcobuf.spice doubler.spice bypass.spice outbuf.spice)
+
+.PHONY: doubler-runs
+doubler-runs: osdi $(DOUBLER_CELLS)
+	$(MAKE) -j2 $(DOUBLER_RUNS:%=corner-%)
+
+run_name   = $(firstword $(subst @, ,$*))
+run_corner = $(lastword $(subst @, ,$*))
+run_dir    = build/blocks/$(run_name)-$(run_corner)
+
+corner-%: osdi
+	@rm -rf $(run_dir) && mkdir -p $(run_dir)
+	@cp $(KIT)/libs.tech/ngspice/.spiceinit $(run_dir)/
+	@echo 'setcs sourcepath = ( $$sourcepath $(CURDIR)/build/xschem $(CURDIR)/spice $(CURDIR)/build/osdi $(CURDIR)/benches/blocks )' >> $(run_dir)/.spiceinit
+	@sed 's/^\.include tt\(_mismatch\)\{0,1\}\.inc/.include $(run_corner)\1.inc/' benches/blocks/$(run_name).sp > $(run_dir)/$(run_name).sp
+	cd $(run_dir) && PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) nice -n 5 ngspice -b $(run_name).sp > $(run_name).log 2>&1; \
+	  status=$$?; grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+|^[a-z_0-9]+_device *=' $(run_name).log | sed 's/^/$(run_name)@$(run_corner): /'; exit $$status
+
 # ---------------------------------------------------------------- tests and runs
 
 test: all venv
