@@ -108,3 +108,92 @@ slow models at -40 °C and 1.425 V the XOR tail keeps 0.212 V and the swing into
 input is 0.327 V. With fast models at 125 °C and 1.425 V the tail keeps 0.374 V and the swing
 is 0.287 V, short of 0.30 V. The gate divider ratio cannot rise much above 0.78, because the
 gates would then pass 1.3 V at fast.
+
+The review's step, headroom and trim runs (D4 to D6) are made by the decks in the following
+table, on the schematic with estimated wire loads of commit 33650c9, driven from the vcobuf with
+the bypass attached and the output mux as load. ``make doubler-runs`` makes every run, two at a
+time, and ``make corner-NAME@CORNER`` makes one.
+
+=========================  =====================================================  ===================================
+Deck (benches/blocks)      Run                                                    Corners
+=========================  =====================================================  ===================================
+``doubler_step.sp``        bypass to doubled and back, each hold on, a polarity   tt, fast_hot, fast, slow_high
+                           change while held and each release, with the bits
+                           driven by kit buffers; peak across any two terminals
+                           of every sg13_lv device
+``doubler_headroom.sp``    drain of every tail source at mid codes and with each  slow_cold, fast_hot_low, tt, slow,
+                           limiter held at both polarities                        fast
+``doubler_quadrature.sp``  I-Q phase at the limiter inputs over 25 fixed seeds    tt, slow, fast
+                           of the kit's rppd and cap_cmim mismatch
+``doubler_trim.sp``        XOR zero over the trim codes, no mismatch              tt, slow, fast, slow_cold, fast_hot
+=========================  =====================================================  ===================================
+
+The crossings are fast models at 125 °C with vcc 1.575 V (fast_hot), slow models at 125 °C with
+vcc 1.575 V (slow_high), slow models at -40 °C with vcc 1.425 V (slow_cold) and fast models at
+125 °C with vcc 1.425 V (fast_hot_low), each with its vdd at the same end of its range. The
+results are given in the following table.
+
+===============================================  =========  ==========  ==========  ==========  ============
+Figure                                           tt         fast_hot    fast        slow_high   Limit
+===============================================  =========  ==========  ==========  ==========  ============
+peak sg13_lv voltage (hold switch XM30)          1.379 V    1.623 V     1.365 V     1.625 V     at most 1.32 V
+peak of every other device (XM2, at mode on)     1.244 V    1.294 V     1.304 V     1.302 V     at most 1.32 V
+lower-pair gates, highest                        1.185 V    1.240 V     1.248 V     1.229 V
+===============================================  =========  ==========  ==========  ==========  ============
+
+The lower pair's gates stay at least 70 mV under the rule through every step, so the hand
+estimate of 1.305 V does not occur. The hold switches fail the rule, because the gate edge
+kicks their floating drains (``doc/failures/doubler-hold-switch-kick.md``). A 0.5 pF capacitor
+on each hold pair's emitter node brings the hot fast crossing to 1.294 V in a run of a copy of
+the netlist.
+
+The tail sources are given in the following table, as the least drain voltage at mid codes and,
+in parentheses, over both hold polarities of each limiter.
+
+===================  ================  ================  ================  ================  ================
+Tail source          slow_cold         fast_hot_low      tt                slow              fast
+===================  ================  ================  ================  ================  ================
+followers            0.423 (0.423) V   0.578 (0.575) V   0.552 (0.549) V   0.543 (0.541) V   0.569 (0.566) V
+I limiter            0.228 (0.165) V   0.385 (0.308) V   0.354 (0.285) V   0.304 (0.234) V   0.410 (0.347) V
+Q limiter            0.231 (0.181) V   0.384 (0.327) V   0.354 (0.302) V   0.315 (0.255) V   0.399 (0.359) V
+XOR                  0.212 (0.206) V   0.374 (0.364) V   0.327 (0.318) V   0.272 (0.265) V   0.395 (0.385) V
+limiter bias sink    0.289 (0.278) V   0.471 (0.459) V   0.426 (0.413) V   0.405 (0.392) V   0.462 (0.449) V
+===================  ================  ================  ================  ================  ================
+
+The limiter inputs are re-biased at lim_bias after the 3 pF coupling from the followers, so the
+followers' emitters (0.42 V at slow_cold) do not set the limiter tails. lim_bias sits at 1.147 V
+at slow_cold and 1.154 V at fast_hot_low. Every tail keeps 0.2 V at mid codes, but a limiter held
+at polarity 0 at slow_cold leaves 0.165 V (I) and 0.181 V (Q)
+(``doc/failures/doubler-hold-tail-cold.md``). Hold pairs of three unit devices a side keep
+0.215 V and 0.224 V in a run of a copy of the netlist. The lower pair's drain to source is only
+0.08 to 0.16 V in every case, so its on device runs in triode, as review finding D1 says.
+
+The trim's reach against the quadrature error of passive mismatch is given in the following
+table. The spread is the sample standard deviation of the I-Q phase at the limiter inputs over
+the 25 seeds. The zero and the trim's slope there come from ``doubler_trim.sp``, and the range is
+the code at which the XOR's zero lands with the I-Q phase moved by 4 sigma either way.
+
+==========================================  ====================  ====================  ====================
+Figure                                      tt                    slow                  fast
+==========================================  ====================  ====================  ====================
+I-Q phase spread, 1 sigma                   0.267°                0.266°                0.261°
+XOR zero, code                              10.48                 16.54                 11.62
+trim slope at the zero                      0.615° a code         0.413° a code         0.645° a code
+zero with 4 sigma either way, codes         8.74 to 12.23         14.12 to 19.18        10.04 to 13.30
+margin to codes 0 and 31                    6.13°, 8.97°          7.75°, 3.97°          7.24°, 9.47°
+margin to codes 8 and 23                    0.46°, 5.57°          2.96°, 1.41°          1.35°, 5.53°
+==========================================  ====================  ====================  ====================
+
+The zero stays inside the middle half of the codes with 4 sigma of network mismatch at every
+corner, with the least margin at tt (0.74 code above code 8). At the crossings the zero sits at
+code 8.98 with slow models at -40 °C and 1.425 V and at 12.30 with fast models at 125 °C and
+1.575 V. With the same 4 sigma (0.267° a sigma, not rerun there) the first reaches down to code
+7.17, which is 0.52° outside the middle half but 4.84° inside code 0, and the second spans codes
+10.56 to 14.14. Between 125 °C and -40 °C at slow the zero moves by 7.6 codes (4.2° of I-Q
+phase), so a trim found at one temperature does not hold at the other. A hand calculation from the kit's
+matching figures agrees. The rppd of the I branch (2 by 1.39 µm) and of the Q branch (2 by
+0.54 µm) draw 0.97% and 1.43% in 40 seeds of the kit's model, the capacitors 1% over the square
+root of their area in µm², and each branch's phase moves by at most 0.5 rad per unit of relative
+RC change. Averaged over the two sides this gives at most 0.35°. Without mismatch the I-Q phase
+at tt reads 77.03° against a mean of 76.93° over the seeds. The span of the trim is still short
+of ±9°.

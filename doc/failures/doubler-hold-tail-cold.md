@@ -1,0 +1,21 @@
+# doubler: limiter tail under 0.2 V while held, slow and cold
+
+## 1. Failure
+
+`benches/blocks/doubler_headroom.sp` reads the drain of every tail source of the doubler (followers, both limiters, XOR, limiter bias) at mid codes and with each limiter held at both polarities. With slow models at -40 °C and vcc 1.425 V every tail keeps 0.2 V at mid codes, but with a limiter held at oi5 or oq5 low its tail source falls to 0.165 V (I) and 0.181 V (Q). The rule is at least 0.2 V on every tail. With fast models at 125 °C and 1.425 V the least tail is 0.308 V.
+
+## 2. Cause
+
+A held limiter sends its whole tail through one Nx=1 device of its hold pair. At polarity 0 the conducting device has its base on lim_bias, the same node as the input pair's common mode, but it carries 1.6 mA (I) or 1.2 mA (Q) alone, where the input pair at its crossing carries a quarter of that in each of four unit devices. The higher current density and the base resistance drop the emitter by about 60 mV against the running limiter. At polarity 1 the hold base sits above lim_bias and the tail keeps 0.27 V or more.
+
+## 3. Fix
+
+The proposed fix is a hold pair of unit instances in parallel, as in the input pairs, so that the held emitter sits close to the running one. The fix has not been drawn into the schematic, because the doubler cell is being changed for the offset DAC. Runs of the same deck on copies of the netlist are given in the following table (slow models, -40 °C, vcc 1.425 V).
+
+| Netlist                                | I tail held at code 0 | Q tail held at code 0 | XOR tail, least |
+|----------------------------------------|-----------------------|-----------------------|-----------------|
+| schematic, commit 33650c9              | 0.165 V               | 0.181 V               | 0.206 V         |
+| hold pairs of two unit devices a side  | 0.1997 V              | 0.211 V               | 0.206 V         |
+| hold pairs of three unit devices a side| 0.215 V               | 0.224 V               | 0.207 V         |
+
+Each added device loads the limiter output with its collector capacitance. A run of `benches/blocks/doubler_nodes.sp` at slow on the copy with three devices a side gave 0.221 V at 10 GHz into the outbuf input against 0.228 V on the schematic, and delayed the limiter outputs by 1.5° (I) and 2.8° (Q), which moves the XOR's zero by about three trim codes. The swing at slow is already short (listed as doubler_swing), so the fix is proposed together with the redesign of the lower pair (review finding D1), not on its own.
