@@ -10,12 +10,20 @@ While a limiter runs, its hold switch is off and the emitters of its hold pair h
 
 ## 3. Fix
 
-The proposed fix is a 0.5 pF cap_cmim (18.3 µm square) from each hold pair's emitter node to ground, which cuts the kick to about a tenth and adds no MOSFET. The tail current discharges it to the held level in about 0.3 ns. The fix has not been drawn into the schematic, because the doubler cell is being changed for the offset DAC. A run of the same deck on a copy of the netlist with the two capacitors is given below.
+A 0.5 pF cap_cmim from each hold pair's emitter node to ground was tried first. It cuts the kick to about a tenth, but with slow models at 125 °C and vcc 1.575 V the node already floats at 1.310 V before the hold, so the drain still reached 1.333 V (1.322 V with 1 pF). The proposed fix is therefore a bleed of 100 kΩ rppd (0.5 µm by 192 µm) from each hold pair's emitter node to ground, which holds the node at a Vbe below the higher hold base (0.87 V before the hold at both hot crossings). The bleed's 9 µA flows through the hold pair into one limiter load, a static 2.6 mV at the limiter output (about 0.3 mV at its input), which the offset calibration takes out. The fix has not been drawn into the schematic, because the doubler cell is being changed for the offset DAC. Runs of the same deck on copies of the netlist are given in the following table (34 ns runs read the I hold switch only).
 
-| Netlist                         | Crossing                         | Peak     | Device     |
-|---------------------------------|----------------------------------|----------|------------|
-| schematic, commit 33650c9       | tt                               | 1.379 V  | XM30       |
-| schematic, commit 33650c9       | fast models, 125 °C, 1.575 V     | 1.623 V  | XM30       |
-| copy with 0.5 pF on each node   | fast models, 125 °C, 1.575 V     | 1.294 V  | XM2        |
+| Netlist                             | Crossing                         | Run    | Peak      | Device |
+|-------------------------------------|----------------------------------|--------|-----------|--------|
+| schematic, commit 33650c9           | tt                               | whole  | 1.379 V   | XM30   |
+| schematic, commit 33650c9           | fast models, 125 °C, 1.575 V     | whole  | 1.623 V   | XM30   |
+| schematic, commit 33650c9           | fast models, -40 °C, 1.575 V     | whole  | 1.365 V   | XM30   |
+| schematic, commit 33650c9           | slow models, 125 °C, 1.575 V     | whole  | 1.625 V   | XM30   |
+| 0.5 pF on each node                 | fast models, 125 °C, 1.575 V     | whole  | 1.294 V   | XM2    |
+| 0.5 pF on each node                 | slow models, 125 °C, 1.575 V     | whole  | 1.333 V   | XM27   |
+| 1 pF on each node                   | slow models, 125 °C, 1.575 V     | 23 ns  | 1.322 V   | XM27   |
+| 100 kΩ bleed on each node           | fast models, 125 °C, 1.575 V     | 34 ns  | 1.160 V   | XM27   |
+| 100 kΩ bleed on each node           | slow models, 125 °C, 1.575 V     | 34 ns  | 1.113 V   | XM27   |
+| 100 kΩ bleed on each node           | fast models, 125 °C, 1.575 V     | whole  | 1.294 V   | XM2    |
+| 100 kΩ bleed on each node           | slow models, 125 °C, 1.575 V     | whole  | 1.302 V   | XM2    |
 
-With the capacitors the hold switches read 1.284 V (XM27) and 1.285 V (XM30). The peak of the copy is then XM2, the gate of the bias switch on mode_b, at the change to doubled mode, where the kit buffer that drives the line overshoots vdd by about 35 mV.
+With the bleed the hold switches read at most 1.275 V at both crossings over the whole run. XM2 is the gate of the bias switch on mode_b, where the kit buffer that drives the line in the deck overshoots vdd by 34 to 42 mV at the change to doubled mode.
