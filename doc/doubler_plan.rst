@@ -131,7 +131,8 @@ Deck (benches/blocks)      Run                                                  
 The crossings are fast models at 125 °C with vcc 1.575 V (fast_hot), slow models at 125 °C with
 vcc 1.575 V (slow_high), slow models at -40 °C with vcc 1.425 V (slow_cold) and fast models at
 125 °C with vcc 1.425 V (fast_hot_low), each with its vdd at the same end of its range. The
-results are given in the following table.
+block benches' own fast and slow corners are fast models at -40 °C with vcc 1.575 V and slow
+models at 125 °C with vcc 1.425 V. The step results are given in the following table.
 
 ===============================================  =========  ==========  ==========  ==========  ============
 Figure                                           tt         fast_hot    fast        slow_high   Limit
@@ -166,7 +167,7 @@ at slow_cold and 1.154 V at fast_hot_low. Every tail keeps 0.2 V at mid codes, b
 at polarity 0 at slow_cold leaves 0.165 V (I) and 0.181 V (Q)
 (``doc/failures/doubler-hold-tail-cold.md``). Hold pairs of three unit devices a side keep
 0.215 V and 0.224 V in a run of a copy of the netlist. The lower pair's drain to source is only
-0.08 to 0.16 V in every case, so its on device runs in triode, as review finding D1 says.
+0.08 to 0.14 V at mid codes, so its on device runs in triode, as review finding D1 says.
 
 The trim's reach against the quadrature error of passive mismatch is given in the following
 table. The spread is the sample standard deviation of the I-Q phase at the limiter inputs over
@@ -184,16 +185,17 @@ margin to codes 0 and 31                    6.13°, 8.97°          7.75°, 3.97
 margin to codes 8 and 23                    0.46°, 5.57°          2.96°, 1.41°          1.35°, 5.53°
 ==========================================  ====================  ====================  ====================
 
-The zero stays inside the middle half of the codes with 4 sigma of network mismatch at every
-corner, with the least margin at tt (0.74 code above code 8). At the crossings the zero sits at
-code 8.98 with slow models at -40 °C and 1.425 V and at 12.30 with fast models at 125 °C and
-1.575 V. With the same 4 sigma (0.267° a sigma, not rerun there) the first reaches down to code
-7.17, which is 0.52° outside the middle half but 4.84° inside code 0, and the second spans codes
-10.56 to 14.14. Between 125 °C and -40 °C at slow the zero moves by 7.6 codes (4.2° of I-Q
-phase), so a trim found at one temperature does not hold at the other. A hand calculation from the kit's
-matching figures agrees. The rppd of the I branch (2 by 1.39 µm) and of the Q branch (2 by
-0.54 µm) draw 0.97% and 1.43% in 40 seeds of the kit's model, the capacitors 1% over the square
-root of their area in µm², and each branch's phase moves by at most 0.5 rad per unit of relative
-RC change. Averaged over the two sides this gives at most 0.35°. Without mismatch the I-Q phase
-at tt reads 77.03° against a mean of 76.93° over the seeds. The span of the trim is still short
-of ±9°.
+The zero stays inside the middle half of the codes with 4 sigma of network mismatch at tt, slow
+and fast, with the least margin at tt (0.74 code above code 8). A hand calculation from the
+kit's matching figures agrees with the spread. The rppd of the I branch (2 by 1.39 µm) and of the
+Q branch (2 by 0.54 µm) draw 0.97% and 1.43% in 40 seeds of the kit's model, the capacitors 1%
+over the square root of their area in µm², and each branch's phase moves by at most 0.5 rad per
+unit of relative RC change. Averaged over the two sides this gives at most 0.35°. Without
+mismatch the I-Q phase at tt reads 77.03° against a mean of 76.93° over the seeds.
+
+At the crossings the zero sits at code 8.98 with slow models at -40 °C and 1.425 V and at 12.30
+with fast models at 125 °C and 1.575 V. With the same 4 sigma (0.267° a sigma, not rerun there)
+the first reaches down to code 7.17, which is 0.52° outside the middle half but 4.84° inside
+code 0, and the second spans codes 10.56 to 14.14. Between 125 °C and -40 °C at slow the zero
+moves by 7.6 codes (4.2° of I-Q phase), so a trim found at one temperature does not hold at the
+other. The span of the trim is still short of ±9°.
