@@ -112,7 +112,10 @@ foreach case 1 2 3 4 5
     set failures = "$&failed"
   end
 
-  * tail current sources, drain to source
+  * tail current sources, drain to source; a missing node leaves -1, a miss
+  foreach tail follower_p follower_n limiter_i limiter_q xor bias_sink
+    let $tail = -1
+  end
   let follower_p = vecmin(v(xdbl.follow_p))
   let follower_n = vecmin(v(xdbl.follow_n))
   let limiter_i = vecmin(v(xdbl.tail_src_i))

@@ -99,6 +99,7 @@ foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
 
   * 5 GHz phase of each limiter input from a coherent DFT, I later than Q
+  let iq = -1000
   linearize
   let last = length(time) - 2
   let w = 2*pi*fin*time[0,$&last]
@@ -113,6 +114,10 @@ foreach seed 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let iq = phase_i - phase_q
   let iq = iq - 360*(iq gt 180) + 360*(iq le -180)
   let out_mean = mean((v(dp) - v(dn))[0,$&last])*1e3
+  if iq < -360
+    let failed = $failures + 1
+    set failures = "$&failed"
+  end
   echo "iq_phase_deg_$seed = $&iq"
   echo "out_mean_mv_$seed = $&out_mean"
 

@@ -107,13 +107,19 @@ tran 2p 104n 0 2p
 rusage trantime tranpoints
 
 * ------------------------------------------------------------------ every sg13_lv device of the doubler
-* Largest voltage across any two of the four terminals, device by device.
+* Largest voltage across any two of the four terminals, device by device. A
+* device whose nodes are missing keeps -1 and counts as a failed measure.
 let envelope = 0*time
 let worst = 0
 set device = none
 * xm1: vbt mode vbt_on vss
+let dev = -1
 let dev = up(up(up(up(up(abs(v(vbt)-v(mode)), abs(v(vbt)-v(xdbl.vbt_on))), abs(v(vbt))), abs(v(mode)-v(xdbl.vbt_on))), abs(v(mode))), abs(v(xdbl.vbt_on)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm1_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -121,8 +127,13 @@ if peak > worst
   set device = xdbl.xm1
 end
 * xm2: vbt_on mode_b vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.vbt_on)-v(mode_b)), abs(v(xdbl.vbt_on))), abs(v(mode_b)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm2_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -130,8 +141,13 @@ if peak > worst
   set device = xdbl.xm2
 end
 * xm3: lim_bias_sink vbt_on vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.lim_bias_sink)-v(xdbl.vbt_on)), abs(v(xdbl.lim_bias_sink))), abs(v(xdbl.vbt_on)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm3_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -139,8 +155,13 @@ if peak > worst
   set device = xdbl.xm3
 end
 * xm4: follow_p vbt_on vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.follow_p)-v(xdbl.vbt_on)), abs(v(xdbl.follow_p))), abs(v(xdbl.vbt_on)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm4_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -148,8 +169,13 @@ if peak > worst
   set device = xdbl.xm4
 end
 * xm5: follow_n vbt_on vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.follow_n)-v(xdbl.vbt_on)), abs(v(xdbl.follow_n))), abs(v(xdbl.vbt_on)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm5_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -157,8 +183,13 @@ if peak > worst
   set device = xdbl.xm5
 end
 * xm6: trim_iphase_p0 t0 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_p0)-v(t0)), abs(v(xdbl.trim_iphase_p0))), abs(v(t0)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm6_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -166,8 +197,13 @@ if peak > worst
   set device = xdbl.xm6
 end
 * xm7: trim_qphase_p0 t0 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_p0)-v(t0)), abs(v(xdbl.trim_qphase_p0)-v(vddd))), abs(v(t0)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm7_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -175,8 +211,13 @@ if peak > worst
   set device = xdbl.xm7
 end
 * xm8: trim_iphase_n0 t0 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_n0)-v(t0)), abs(v(xdbl.trim_iphase_n0))), abs(v(t0)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm8_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -184,8 +225,13 @@ if peak > worst
   set device = xdbl.xm8
 end
 * xm9: trim_qphase_n0 t0 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_n0)-v(t0)), abs(v(xdbl.trim_qphase_n0)-v(vddd))), abs(v(t0)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm9_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -193,8 +239,13 @@ if peak > worst
   set device = xdbl.xm9
 end
 * xm10: trim_iphase_p1 t1 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_p1)-v(t1)), abs(v(xdbl.trim_iphase_p1))), abs(v(t1)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm10_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -202,8 +253,13 @@ if peak > worst
   set device = xdbl.xm10
 end
 * xm11: trim_qphase_p1 t1 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_p1)-v(t1)), abs(v(xdbl.trim_qphase_p1)-v(vddd))), abs(v(t1)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm11_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -211,8 +267,13 @@ if peak > worst
   set device = xdbl.xm11
 end
 * xm12: trim_iphase_n1 t1 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_n1)-v(t1)), abs(v(xdbl.trim_iphase_n1))), abs(v(t1)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm12_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -220,8 +281,13 @@ if peak > worst
   set device = xdbl.xm12
 end
 * xm13: trim_qphase_n1 t1 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_n1)-v(t1)), abs(v(xdbl.trim_qphase_n1)-v(vddd))), abs(v(t1)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm13_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -229,8 +295,13 @@ if peak > worst
   set device = xdbl.xm13
 end
 * xm14: trim_iphase_p2 t2 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_p2)-v(t2)), abs(v(xdbl.trim_iphase_p2))), abs(v(t2)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm14_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -238,8 +309,13 @@ if peak > worst
   set device = xdbl.xm14
 end
 * xm15: trim_qphase_p2 t2 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_p2)-v(t2)), abs(v(xdbl.trim_qphase_p2)-v(vddd))), abs(v(t2)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm15_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -247,8 +323,13 @@ if peak > worst
   set device = xdbl.xm15
 end
 * xm16: trim_iphase_n2 t2 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_n2)-v(t2)), abs(v(xdbl.trim_iphase_n2))), abs(v(t2)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm16_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -256,8 +337,13 @@ if peak > worst
   set device = xdbl.xm16
 end
 * xm17: trim_qphase_n2 t2 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_n2)-v(t2)), abs(v(xdbl.trim_qphase_n2)-v(vddd))), abs(v(t2)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm17_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -265,8 +351,13 @@ if peak > worst
   set device = xdbl.xm17
 end
 * xm18: trim_iphase_p3 t3 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_p3)-v(t3)), abs(v(xdbl.trim_iphase_p3))), abs(v(t3)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm18_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -274,8 +365,13 @@ if peak > worst
   set device = xdbl.xm18
 end
 * xm19: trim_qphase_p3 t3 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_p3)-v(t3)), abs(v(xdbl.trim_qphase_p3)-v(vddd))), abs(v(t3)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm19_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -283,8 +379,13 @@ if peak > worst
   set device = xdbl.xm19
 end
 * xm20: trim_iphase_n3 t3 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_n3)-v(t3)), abs(v(xdbl.trim_iphase_n3))), abs(v(t3)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm20_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -292,8 +393,13 @@ if peak > worst
   set device = xdbl.xm20
 end
 * xm21: trim_qphase_n3 t3 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_n3)-v(t3)), abs(v(xdbl.trim_qphase_n3)-v(vddd))), abs(v(t3)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm21_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -301,8 +407,13 @@ if peak > worst
   set device = xdbl.xm21
 end
 * xm22: trim_iphase_p4 t4 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_p4)-v(t4)), abs(v(xdbl.trim_iphase_p4))), abs(v(t4)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm22_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -310,8 +421,13 @@ if peak > worst
   set device = xdbl.xm22
 end
 * xm23: trim_qphase_p4 t4 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_p4)-v(t4)), abs(v(xdbl.trim_qphase_p4)-v(vddd))), abs(v(t4)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm23_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -319,8 +435,13 @@ if peak > worst
   set device = xdbl.xm23
 end
 * xm24: trim_iphase_n4 t4 vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_iphase_n4)-v(t4)), abs(v(xdbl.trim_iphase_n4))), abs(v(t4)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm24_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -328,8 +449,13 @@ if peak > worst
   set device = xdbl.xm24
 end
 * xm25: trim_qphase_n4 t4 vdd vdd
+let dev = -1
 let dev = up(up(abs(v(xdbl.trim_qphase_n4)-v(t4)), abs(v(xdbl.trim_qphase_n4)-v(vddd))), abs(v(t4)-v(vddd)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm25_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -337,8 +463,13 @@ if peak > worst
   set device = xdbl.xm25
 end
 * xm26: tail_i hold_i_b tail_src_i vss
+let dev = -1
 let dev = up(up(up(up(up(abs(v(xdbl.tail_i)-v(hold_i_b)), abs(v(xdbl.tail_i)-v(xdbl.tail_src_i))), abs(v(xdbl.tail_i))), abs(v(hold_i_b)-v(xdbl.tail_src_i))), abs(v(hold_i_b))), abs(v(xdbl.tail_src_i)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm26_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -346,8 +477,13 @@ if peak > worst
   set device = xdbl.xm26
 end
 * xm27: hold_tail_i hold_i tail_src_i vss
+let dev = -1
 let dev = up(up(up(up(up(abs(v(xdbl.hold_tail_i)-v(hold_i)), abs(v(xdbl.hold_tail_i)-v(xdbl.tail_src_i))), abs(v(xdbl.hold_tail_i))), abs(v(hold_i)-v(xdbl.tail_src_i))), abs(v(hold_i))), abs(v(xdbl.tail_src_i)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm27_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -355,8 +491,13 @@ if peak > worst
   set device = xdbl.xm27
 end
 * xm28: tail_src_i vbt_on vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.tail_src_i)-v(xdbl.vbt_on)), abs(v(xdbl.tail_src_i))), abs(v(xdbl.vbt_on)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm28_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -364,8 +505,13 @@ if peak > worst
   set device = xdbl.xm28
 end
 * xm29: tail_q hold_q_b tail_src_q vss
+let dev = -1
 let dev = up(up(up(up(up(abs(v(xdbl.tail_q)-v(hold_q_b)), abs(v(xdbl.tail_q)-v(xdbl.tail_src_q))), abs(v(xdbl.tail_q))), abs(v(hold_q_b)-v(xdbl.tail_src_q))), abs(v(hold_q_b))), abs(v(xdbl.tail_src_q)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm29_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -373,8 +519,13 @@ if peak > worst
   set device = xdbl.xm29
 end
 * xm30: hold_tail_q hold_q tail_src_q vss
+let dev = -1
 let dev = up(up(up(up(up(abs(v(xdbl.hold_tail_q)-v(hold_q)), abs(v(xdbl.hold_tail_q)-v(xdbl.tail_src_q))), abs(v(xdbl.hold_tail_q))), abs(v(hold_q)-v(xdbl.tail_src_q))), abs(v(hold_q))), abs(v(xdbl.tail_src_q)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm30_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -382,8 +533,13 @@ if peak > worst
   set device = xdbl.xm30
 end
 * xm31: tail_src_q vbt_on vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.tail_src_q)-v(xdbl.vbt_on)), abs(v(xdbl.tail_src_q))), abs(v(xdbl.vbt_on)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm31_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -391,8 +547,13 @@ if peak > worst
   set device = xdbl.xm31
 end
 * xm32: xor_left xor_gate_p xor_tail vss
+let dev = -1
 let dev = up(up(up(up(up(abs(v(xdbl.xor_left)-v(xdbl.xor_gate_p)), abs(v(xdbl.xor_left)-v(xdbl.xor_tail))), abs(v(xdbl.xor_left))), abs(v(xdbl.xor_gate_p)-v(xdbl.xor_tail))), abs(v(xdbl.xor_gate_p))), abs(v(xdbl.xor_tail)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm32_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -400,8 +561,13 @@ if peak > worst
   set device = xdbl.xm32
 end
 * xm33: xor_right xor_gate_n xor_tail vss
+let dev = -1
 let dev = up(up(up(up(up(abs(v(xdbl.xor_right)-v(xdbl.xor_gate_n)), abs(v(xdbl.xor_right)-v(xdbl.xor_tail))), abs(v(xdbl.xor_right))), abs(v(xdbl.xor_gate_n)-v(xdbl.xor_tail))), abs(v(xdbl.xor_gate_n))), abs(v(xdbl.xor_tail)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm33_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
@@ -409,8 +575,13 @@ if peak > worst
   set device = xdbl.xm33
 end
 * xm34: xor_tail vbt_on vss vss
+let dev = -1
 let dev = up(up(abs(v(xdbl.xor_tail)-v(xdbl.vbt_on)), abs(v(xdbl.xor_tail))), abs(v(xdbl.vbt_on)))
 let peak = vecmax(dev)
+if peak < 0
+  let failed = $failures + 1
+  set failures = "$&failed"
+end
 echo "peak_xm34_v = $&peak"
 let envelope = up(envelope, dev)
 if peak > worst
