@@ -76,10 +76,10 @@ block-%: osdi
 # Doubler runs of its design review, two at a time: make doubler-runs, or one
 # of them as make corner-NAME@CORNER, which runs benches/blocks/NAME.sp with
 # CORNER.inc (or CORNER_mismatch.inc) in place of tt.inc in build/blocks/NAME-CORNER.
-DOUBLER_RUNS := doubler_step@tt doubler_step@fast_hot doubler_step@fast doubler_step@slow_high \
+DOUBLER_RUNS := doubler_step@tt doubler_step@fast_hot doubler_step@fast doubler_step@slow_high doubler_step@slow_cold_high \
                 doubler_headroom@slow_cold doubler_headroom@fast_hot_low \
                 doubler_headroom@tt doubler_headroom@slow doubler_headroom@fast \
-                doubler_quadrature@tt doubler_quadrature@slow doubler_quadrature@fast \
+                doubler_quadrature@tt doubler_quadrature@slow doubler_quadrature@fast doubler_quadrature@slow_cold \
                 doubler_trim@tt doubler_trim@slow doubler_trim@fast \
                 doubler_trim@slow_cold doubler_trim@fast_hot
 DOUBLER_CELLS := $(addprefix build/xschem/,vcobuf.spice doubler.spice bypass.spice outbuf.spice)

@@ -117,30 +117,30 @@ time, and ``make corner-NAME@CORNER`` makes one.
 =========================  =====================================================  ===================================
 Deck (benches/blocks)      Run                                                    Corners
 =========================  =====================================================  ===================================
-``doubler_step.sp``        bypass to doubled and back, each hold on, a polarity   tt, fast_hot, fast, slow_high
-                           change while held and each release, with the bits
+``doubler_step.sp``        bypass to doubled and back, each hold on, a polarity   tt, fast_hot, fast, slow_high,
+                           change while held and each release, with the bits      slow_cold_high
                            driven by kit buffers; peak across any two terminals
                            of every sg13_lv device
 ``doubler_headroom.sp``    drain of every tail source at mid codes and with each  slow_cold, fast_hot_low, tt, slow,
                            limiter held at both polarities                        fast
-``doubler_quadrature.sp``  I-Q phase at the limiter inputs over 25 fixed seeds    tt, slow, fast
+``doubler_quadrature.sp``  I-Q phase at the limiter inputs over 25 fixed seeds    tt, slow, fast, slow_cold
                            of the kit's rppd and cap_cmim mismatch
 ``doubler_trim.sp``        XOR zero over the trim codes, no mismatch              tt, slow, fast, slow_cold, fast_hot
 =========================  =====================================================  ===================================
 
-The crossings are fast models at 125 °C with vcc 1.575 V (fast_hot), slow models at 125 °C with
-vcc 1.575 V (slow_high), slow models at -40 °C with vcc 1.425 V (slow_cold) and fast models at
-125 °C with vcc 1.425 V (fast_hot_low), each with its vdd at the same end of its range. The
-block benches' own fast and slow corners are fast models at -40 °C with vcc 1.575 V and slow
-models at 125 °C with vcc 1.425 V. The step results are given in the following table.
+The crossings are fast models at 125 °C with vcc 1.575 V (fast_hot), slow models at 125 °C and
+at -40 °C with vcc 1.575 V (slow_high, slow_cold_high), slow models at -40 °C with vcc 1.425 V
+(slow_cold) and fast models at 125 °C with vcc 1.425 V (fast_hot_low), each with its vdd at the
+same end of its range. The block benches' own fast and slow corners are fast models at -40 °C
+with vcc 1.575 V and slow models at 125 °C with vcc 1.425 V. The step results are given in the following table.
 
-===============================================  =========  ==========  ==========  ==========  ============
-Figure                                           tt         fast_hot    fast        slow_high   Limit
-===============================================  =========  ==========  ==========  ==========  ============
-peak sg13_lv voltage (hold switch XM30)          1.379 V    1.623 V     1.365 V     1.625 V     at most 1.32 V
-peak of every other device (XM2, at mode on)     1.244 V    1.294 V     1.304 V     1.302 V     at most 1.32 V
-lower-pair gates, highest                        1.185 V    1.240 V     1.248 V     1.229 V
-===============================================  =========  ==========  ==========  ==========  ============
+===============================================  =========  ==========  ==========  ==========  ==============  ============
+Figure                                           tt         fast_hot    fast        slow_high   slow_cold_high  Limit
+===============================================  =========  ==========  ==========  ==========  ==============  ============
+peak sg13_lv voltage (hold switch XM27 or XM30)  1.379 V    1.623 V     1.365 V     1.625 V     1.379 V         at most 1.32 V
+peak of every other device (XM2, at mode on)     1.244 V    1.294 V     1.304 V     1.302 V     1.313 V         at most 1.32 V
+lower-pair gates, highest                        1.185 V    1.240 V     1.248 V     1.229 V     1.240 V
+===============================================  =========  ==========  ==========  ==========  ==============  ============
 
 The lower pair's gates stay at least 70 mV under the rule through every step, so the hand
 estimate of 1.305 V does not occur. The hold switches fail the rule, because the gate edge
@@ -194,8 +194,8 @@ unit of relative RC change. Averaged over the two sides this gives at most 0.35�
 mismatch the I-Q phase at tt reads 77.03° against a mean of 76.93° over the seeds.
 
 At the crossings the zero sits at code 8.98 with slow models at -40 °C and 1.425 V and at 12.30
-with fast models at 125 °C and 1.575 V. With the same 4 sigma (0.267° a sigma, not rerun there)
-the first reaches down to code 7.17, which is 0.52° outside the middle half but 4.84° inside
-code 0, and the second spans codes 10.56 to 14.14. Between 125 °C and -40 °C at slow the zero
+with fast models at 125 °C and 1.575 V. At the first the spread is 0.255° a sigma, and the zero
+with 4 sigma reaches down to code 7.24, which is 0.48° outside the middle half but 4.88° inside
+code 0. At the second, with 0.267° a sigma (not run there), it spans codes 10.56 to 14.14. Between 125 °C and -40 °C at slow the zero
 moves by 7.6 codes (4.2° of I-Q phase), so a trim found at one temperature does not hold at the
 other. The span of the trim is still short of ±9°.
