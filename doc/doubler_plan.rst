@@ -145,8 +145,10 @@ lower-pair gates, highest                        1.185 V    1.240 V     1.248 V 
 The lower pair's gates stay at least 70 mV under the rule through every step, so the hand
 estimate of 1.305 V does not occur. The hold switches fail the rule, because the gate edge
 kicks their floating drains (``doc/failures/doubler-hold-switch-kick.md``). A 100 kΩ bleed from
-each hold pair's emitter node to ground brings the peak to 1.294 V at fast_hot and 1.302 V at
-slow_high in runs of a copy of the netlist, with the hold switches at 1.275 V or less.
+each hold pair's emitter node to ground brings the peak to 1.294 V at fast_hot, 1.302 V at
+slow_high and 1.313 V at slow_cold_high in runs of a copy of the netlist, with the hold switches
+at 1.275 V or less. The peak that remains is the mode_b line's overshoot above vdd from the kit
+buffer that drives it in the deck.
 
 The tail sources are given in the following table, as the least drain voltage at mid codes and,
 in parentheses, over both hold polarities of each limiter.

@@ -18,6 +18,7 @@ A 0.5 pF cap_cmim from each hold pair's emitter node to ground was tried first. 
 | schematic, commit 33650c9           | fast models, 125 °C, 1.575 V     | whole  | 1.623 V   | XM30   |
 | schematic, commit 33650c9           | fast models, -40 °C, 1.575 V     | whole  | 1.365 V   | XM30   |
 | schematic, commit 33650c9           | slow models, 125 °C, 1.575 V     | whole  | 1.625 V   | XM30   |
+| schematic, commit 33650c9           | slow models, -40 °C, 1.575 V     | whole  | 1.379 V   | XM27   |
 | 0.5 pF on each node                 | fast models, 125 °C, 1.575 V     | whole  | 1.294 V   | XM2    |
 | 0.5 pF on each node                 | slow models, 125 °C, 1.575 V     | whole  | 1.333 V   | XM27   |
 | 1 pF on each node                   | slow models, 125 °C, 1.575 V     | 23 ns  | 1.322 V   | XM27   |
@@ -25,5 +26,6 @@ A 0.5 pF cap_cmim from each hold pair's emitter node to ground was tried first. 
 | 100 kΩ bleed on each node           | slow models, 125 °C, 1.575 V     | 34 ns  | 1.113 V   | XM27   |
 | 100 kΩ bleed on each node           | fast models, 125 °C, 1.575 V     | whole  | 1.294 V   | XM2    |
 | 100 kΩ bleed on each node           | slow models, 125 °C, 1.575 V     | whole  | 1.302 V   | XM2    |
+| 100 kΩ bleed on each node           | slow models, -40 °C, 1.575 V     | whole  | 1.313 V   | XM2    |
 
-With the bleed the hold switches read at most 1.275 V at both crossings over the whole run. XM2 is the gate of the bias switch on mode_b, where the kit buffer that drives the line in the deck overshoots vdd by 34 to 42 mV at the change to doubled mode.
+With the bleed the hold switches read at most 1.275 V at the three crossings over the whole run. XM2 is the gate of the bias switch on mode_b, where the kit buffer that drives the line in the deck overshoots vdd by 34 to 53 mV at the change to doubled mode. At slow models and -40 °C that leaves 7 mV to the rule, which depends on the logic's own driver and wire on mode_b rather than on the doubler.
