@@ -180,12 +180,13 @@ A second reading of the plan found the cases below. They are kept with their out
      - serious
      - Offset DAC of 6 bits a path, range sized for 4 sigma of comparator and limiter offset.
        Each offset code gets its own register, and the pass rule follows the DAC range.
-     - The doubler block bench prints the DAC step and range: 0.117 and 0.125 deg a step,
-       +-13.2 mV (I) and +-10.9 mV (Q) at the limiter input at tt, short of the 19 mV that
-       4 sigma asks. The range is *open* and listed in ``signoff/pending``. Each offset code
-       has its own register (0x3, 0x6). At 4 sigma of level-shift and comparator offset the
-       passes end on a rail and offset_error is set (logic-bench case ``offsets_4sigma``), so
-       the DAC range stays open.
+     - The doubler block bench prints the DAC step and range. With 8-bit codes (runs
+       dac-8bit-1, schematic) a step is 0.098 and 0.097 deg and the range +-39.1 mV (I) and
+       +-29.0 mV (Q) at the limiter input at tt, and at least +-27.2 mV at every corner. Each
+       offset code has its own 8-bit register (0x3, 0x6). The pass-difference limit is 230
+       codes, 4 sigma of each part of the offset after the XOR added with one sign at the fast
+       step (``doc/logic.rst`` section 8), and the logic-bench case ``offsets_4sigma`` covers
+       it. *Met* on the schematic.
 
 3. Review of the first loop
 ===========================
@@ -451,8 +452,11 @@ calculation and five short kit runs of single devices. Its findings are kept bel
      - serious
      - An 8-bit code, or a DAC step that tracks the limiter's input amplitude, decided before
        the logic's ports are changed.
-     - Doubler block bench prints step and range at every corner. *Open* as
-       ``doubler_offset_range`` and ``offset_calibration_range``.
+     - Doubler block bench prints step and range at every corner. With 8-bit codes and
+       injection of 84.0 um (I) and 25.3 um (Q) of rppd (runs dac-8bit-1, schematic) the
+       largest step is 0.098/0.097 deg (I/Q) at tt, 0.107/0.111 at slow and 0.097/0.089 at
+       fast, and the range +-39.1/+-29.0, +-34.2/+-31.9 and +-43.7/+-27.2 mV. *Met* on the
+       schematic. A 7-bit code (runs dac-7bit-2) left Q at +-17.5 mV at fast.
    * - D3
      - The only subharmonic figure of the plan is at mid codes without mismatch, while the row
        is judged after calibration with fixed-seed mismatch.
@@ -467,24 +471,36 @@ calculation and five short kit runs of single devices. Its findings are kept bel
      - minor
      - Widen the trim bank, or state the shortfall, and run the zero at the crossings and with
        mismatch.
-     - ``doubler_trim.sp`` at tt, slow and fast (zero at codes 10.5, 16.6 and 11.7). *Open* as
-       ``doubler_trim_range``.
+     - ``doubler_trim.sp`` at tt, slow and fast (zero at codes 10.48, 16.54 and 11.62, 8.98 with
+       slow models at -40 C and 12.30 with fast models at 125 C), and
+       ``doubler_quadrature.sp`` with 25 seeds of the kit's rppd and cap_cmim mismatch (0.255 to
+       0.267 deg a sigma): the zero plus and minus 4 sigma stays inside codes 8 to 23 except with
+       slow models at -40 C (code 7.24). *Open* as ``doubler_trim_range``.
    * - D5
      - When a limiter output steps up (power-down or release from a hold), the lower pair's gate
        overshoots to about 1.305 V for 2 ns at 1.575 V, 15 mV under the 1.32 V rule, and no run
-       covers that step at 125 C.
-     - minor
-     - Run the mode change and both hold releases at ff and ss, 1.575 V, -40 and 125 C, and log
-       every sg13_lv device's largest voltage.
-     - ``devices`` bench covers both modes in steady state only. *Open* as
-       ``doubler_step_voltage``.
+       covers that step at 125 C. The run found the lower pair's gates at 1.248 V at most, but
+       the limiter hold switches (XM27, XM30) at 1.365 to 1.625 V: their drains float while the
+       hold pair carries no current, and the hold edge kicks them.
+     - serious
+     - A 100 kohm rppd bleed from each hold pair's emitter node to ground (1.294 to 1.313 V in
+       netlist copies), not yet drawn.
+     - ``benches/blocks/doubler_step.sp`` (mode change, hold, polarity change while held and
+       release of each limiter) at tt, fast, and fast and slow models at 125 C and slow models at
+       -40 C, all at 1.575 V (``make doubler-runs``, schematic, on the 6-bit doubler of commit 33650c9). *Open* as ``doubler_step_voltage``
+       (``doc/failures/doubler-hold-switch-kick.md``).
    * - D6
      - At 1.425 V and -40 C the follower's emitter sits at most 0.47 V, while a limiter that
        keeps 0.2 V on its tail needs its base at 1.16 V or more, and the plan names no re-bias
        of the limiter inputs or their tail voltages.
      - minor
-     - State the limiter input bias and add each limiter and follower tail to the tail row.
-     - *Open* as ``doubler_limiter_headroom``.
+     - The limiter inputs are re-biased at lim_bias (1.147 V with slow models at -40 C) after
+       the followers' 3 pF coupling. Hold pairs of three unit devices a side are proposed for
+       the held case (0.215 and 0.224 V in a netlist copy), not yet drawn.
+     - ``benches/blocks/doubler_headroom.sp`` at 1.425 V with slow models at -40 C and fast
+       models at 125 C (schematic, commit 33650c9): every tail at least 0.212 V at mid codes, but a limiter held at
+       polarity 0 leaves 0.165 V (I) and 0.181 V (Q) at slow-cold. *Open* as
+       ``doubler_limiter_headroom`` (``doc/failures/doubler-hold-tail-cold.md``).
 
 The reviewer found the current sound (7.1 mA by the plan's table against 7.21 mA measured), the
 divider ratio and the DAC arithmetic consistent, and the hold states of the right sign at both

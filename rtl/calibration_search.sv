@@ -4,13 +4,14 @@
 
 `timescale 1ps/1ps
 
-// The pass limits hold 4 sigma of the offset after the XOR (offsets) and of the comparator
-// (trim), in codes at the finest offset step of the tt corner and the smallest CML swing.
+// The offset limit holds 4 sigma of each part of the offset after the XOR added with one sign,
+// at the finest offset step; the trim limit holds 4 sigma of the comparator. Both are in codes
+// at the smallest CML swing.
 module calibration_search #(
     parameter int SETTLE_CLOCKS = 16,
     parameter int DECIDE_CLOCKS = 2,
     parameter int READ_CLOCKS   = 3,
-    parameter int OFFSET_LIMIT  = 150,
+    parameter int OFFSET_LIMIT  = 230,
     parameter int TRIM_LIMIT    = 17
 ) (
     input  logic       clk,

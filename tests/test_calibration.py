@@ -11,7 +11,7 @@ from windoubler.calibration import CalibrationError, Limits, Widths
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 WIDTHS = Widths(offset=8, trim=5)
-LIMITS = Limits(offset=150, trim=17)
+LIMITS = Limits(offset=230, trim=17)
 
 PORTS = ("inp inn outp outn mode mode_b t0 t1 t2 t3 t4 oi0 oi1 oi2 oi3 oi4 oi5 oi6 oi7 "
          "oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b vbt vcc vdd vss").split()
@@ -87,7 +87,7 @@ def test_pass_on_a_rail_sets_the_error_and_keeps_mid_code():
     assert (result.error, result.code) == (1, 128)
 
 
-@pytest.mark.parametrize("after_xor, passes, error", [(75.0, (203, 53), 0), (76.0, (204, 52), 1)])
+@pytest.mark.parametrize("after_xor, passes, error", [(115.0, (243, 13), 0), (116.0, (244, 12), 1)])
 def test_offset_pass_difference_limit(after_xor, passes, error):
     doubler = Doubler(128.3, 128.3, 16.0, after_xor=after_xor)
     result = calibration.search(calibration.OFFSET_Q, WIDTHS, LIMITS, doubler.decide,

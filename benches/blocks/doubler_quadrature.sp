@@ -12,7 +12,7 @@ doubler_quadrature testbench
 .include outbuf.spice
 
 .param fin=5e9 tank=0.207 rtank=125 ramp=1n
-.param trim=16 offi=32 offq=32 holdi=0 holdq=0 doubled=1
+.param trim=16 offi=128 offq=128 holdi=0 holdq=0 doubled=1
 
 * ------------------------------------------------------------------ supplies and bias
 * Each cell has its own vcc so that its current can be read.
@@ -50,12 +50,16 @@ voi2   oi2     0  {vdd*(floor(offi/4)-2*floor(offi/8))}
 voi3   oi3     0  {vdd*(floor(offi/8)-2*floor(offi/16))}
 voi4   oi4     0  {vdd*(floor(offi/16)-2*floor(offi/32))}
 voi5   oi5     0  {vdd*(floor(offi/32)-2*floor(offi/64))}
+voi6   oi6     0  {vdd*(floor(offi/64)-2*floor(offi/128))}
+voi7   oi7     0  {vdd*(floor(offi/128)-2*floor(offi/256))}
 voq0   oq0     0  {vdd*(floor(offq/1)-2*floor(offq/2))}
 voq1   oq1     0  {vdd*(floor(offq/2)-2*floor(offq/4))}
 voq2   oq2     0  {vdd*(floor(offq/4)-2*floor(offq/8))}
 voq3   oq3     0  {vdd*(floor(offq/8)-2*floor(offq/16))}
 voq4   oq4     0  {vdd*(floor(offq/16)-2*floor(offq/32))}
 voq5   oq5     0  {vdd*(floor(offq/32)-2*floor(offq/64))}
+voq6   oq6     0  {vdd*(floor(offq/64)-2*floor(offq/128))}
+voq7   oq7     0  {vdd*(floor(offq/128)-2*floor(offq/256))}
 vhi    hold_i    0  {vdd*holdi}
 vhib   hold_i_b  0  {vdd*(1-holdi)}
 vhq    hold_q    0  {vdd*holdq}
@@ -64,7 +68,7 @@ vhqb   hold_q_b  0  {vdd*(1-holdq)}
 * ------------------------------------------------------------------ cells as in the core
 xbuf   tankp tankn fxp fxn vbt vccv 0 vcobuf
 xdbl   fxp fxn dp dn mode mode_b t0 t1 t2 t3 t4 oi0 oi1 oi2 oi3 oi4 oi5
-+      oq0 oq1 oq2 oq3 oq4 oq5 hold_i hold_i_b hold_q hold_q_b vbt vccd vddd 0 doubler
++      oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b vbt vccd vddd 0 doubler
 xbyp   fxp fxn bp bn mode vbt vccy vdd 0 bypass
 xout   dp dn bp bn mode outp outn vbt vcco vdd 0 outbuf
 cadcp  outp  0  200f

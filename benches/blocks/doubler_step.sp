@@ -11,7 +11,7 @@ doubler_step testbench
 .include outbuf.spice
 
 .param fin=5e9 tank=0.207 rtank=125 ramp=1n
-.param trim=16 offi=32 offq=32
+.param trim=16 offi=128 offq=128
 .param edge=50p
 
 * ------------------------------------------------------------------ supplies and bias
@@ -42,19 +42,23 @@ voi1   oi1     0  {vdd*(floor(offi/2)-2*floor(offi/4))}
 voi2   oi2     0  {vdd*(floor(offi/4)-2*floor(offi/8))}
 voi3   oi3     0  {vdd*(floor(offi/8)-2*floor(offi/16))}
 voi4   oi4     0  {vdd*(floor(offi/16)-2*floor(offi/32))}
+voi5   oi5     0  {vdd*(floor(offi/32)-2*floor(offi/64))}
+voi6   oi6     0  {vdd*(floor(offi/64)-2*floor(offi/128))}
 voq0   oq0     0  {vdd*(floor(offq/1)-2*floor(offq/2))}
 voq1   oq1     0  {vdd*(floor(offq/2)-2*floor(offq/4))}
 voq2   oq2     0  {vdd*(floor(offq/4)-2*floor(offq/8))}
 voq3   oq3     0  {vdd*(floor(offq/8)-2*floor(offq/16))}
 voq4   oq4     0  {vdd*(floor(offq/16)-2*floor(offq/32))}
+voq5   oq5     0  {vdd*(floor(offq/32)-2*floor(offq/64))}
+voq6   oq6     0  {vdd*(floor(offq/64)-2*floor(offq/128))}
 
 * ------------------------------------------------------------------ stepped controls
 * Each stepped bit comes through a kit buffer and 20 fF of wire, as from the
 * logic's register outputs. Event times in ns:
 *   5          bypass to doubled
-*   20 26 32   hold_i on at oi5 = 1, oi5 to 0 while held, release
-*   38 44 50   hold_i on at oi5 = 0, oi5 to 1 while held, release
-*   56 62 68   the same for hold_q and oq5
+*   20 26 32   hold_i on at oi7 = 1, oi7 to 0 while held, release
+*   38 44 50   hold_i on at oi7 = 0, oi7 to 1 while held, release
+*   56 62 68   the same for hold_q and oq7
 *   74 80 86
 *   92         doubled to bypass
 vmodes   modes   0 pwl(0 0 5n 0 {5n+edge} {vdd} 92n {vdd} {92n+edge} 0)
@@ -63,33 +67,33 @@ vhis     his     0 pwl(0 0 20n 0 {20n+edge} {vdd} 32n {vdd} {32n+edge} 0
 +                      38n 0 {38n+edge} {vdd} 50n {vdd} {50n+edge} 0)
 vhibs    hibs    0 pwl(0 {vdd} 20n {vdd} {20n+edge} 0 32n 0 {32n+edge} {vdd}
 +                      38n {vdd} {38n+edge} 0 50n 0 {50n+edge} {vdd})
-voi5s    oi5s    0 pwl(0 {vdd} 26n {vdd} {26n+edge} 0 44n 0 {44n+edge} {vdd})
+voi7s    oi7s    0 pwl(0 {vdd} 26n {vdd} {26n+edge} 0 44n 0 {44n+edge} {vdd})
 vhqs     hqs     0 pwl(0 0 56n 0 {56n+edge} {vdd} 68n {vdd} {68n+edge} 0
 +                      74n 0 {74n+edge} {vdd} 86n {vdd} {86n+edge} 0)
 vhqbs    hqbs    0 pwl(0 {vdd} 56n {vdd} {56n+edge} 0 68n 0 {68n+edge} {vdd}
 +                      74n {vdd} {74n+edge} 0 86n 0 {86n+edge} {vdd})
-voq5s    oq5s    0 pwl(0 {vdd} 62n {vdd} {62n+edge} 0 80n 0 {80n+edge} {vdd})
+voq7s    oq7s    0 pwl(0 {vdd} 62n {vdd} {62n+edge} 0 80n 0 {80n+edge} {vdd})
 xdmode   mode     modes   vdd 0 sg13g2_buf_2
 xdmodeb  mode_b   modebs  vdd 0 sg13g2_buf_2
 xdhi     hold_i   his     vdd 0 sg13g2_buf_2
 xdhib    hold_i_b hibs    vdd 0 sg13g2_buf_2
-xdoi5    oi5      oi5s    vdd 0 sg13g2_buf_2
+xdoi7    oi7      oi7s    vdd 0 sg13g2_buf_2
 xdhq     hold_q   hqs     vdd 0 sg13g2_buf_2
 xdhqb    hold_q_b hqbs    vdd 0 sg13g2_buf_2
-xdoq5    oq5      oq5s    vdd 0 sg13g2_buf_2
+xdoq7    oq7      oq7s    vdd 0 sg13g2_buf_2
 cwmode   mode     0 20f
 cwmodeb  mode_b   0 20f
 cwhi     hold_i   0 20f
 cwhib    hold_i_b 0 20f
-cwoi5    oi5      0 20f
+cwoi7    oi7      0 20f
 cwhq     hold_q   0 20f
 cwhqb    hold_q_b 0 20f
-cwoq5    oq5      0 20f
+cwoq7    oq7      0 20f
 
 * ------------------------------------------------------------------ cells as in the core
 xbuf   tankp tankn fxp fxn vbt vccv 0 vcobuf
 xdbl   fxp fxn dp dn mode mode_b t0 t1 t2 t3 t4 oi0 oi1 oi2 oi3 oi4 oi5
-+      oq0 oq1 oq2 oq3 oq4 oq5 hold_i hold_i_b hold_q hold_q_b vbt vccd vddd 0 doubler
++      oi6 oi7 oq0 oq1 oq2 oq3 oq4 oq5 oq6 oq7 hold_i hold_i_b hold_q hold_q_b vbt vccd vddd 0 doubler
 xbyp   fxp fxn bp bn mode vbt vccy vdd 0 bypass
 xout   dp dn bp bn mode outp outn vbt vcco vdd 0 outbuf
 cadcp  outp  0  200f
