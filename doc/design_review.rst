@@ -499,7 +499,9 @@ calculation and five short kit runs of single devices. Its findings are kept bel
        the held case (0.215 and 0.224 V in a netlist copy), not yet drawn.
      - ``benches/blocks/doubler_headroom.sp`` at 1.425 V with slow models at -40 C and fast
        models at 125 C (schematic, commit 33650c9): every tail at least 0.212 V at mid codes, but a limiter held at
-       polarity 0 leaves 0.165 V (I) and 0.181 V (Q) at slow-cold. *Open* as
+       polarity 0 leaves 0.165 V (I) and 0.181 V (Q) at slow-cold. On the 8-bit doubler the
+       larger DAC injection lowers the limiter inputs, and at slow-cold the limiter tails keep
+       0.163 V (I) and 0.154 V (Q) at mid codes. *Open* as
        ``doubler_limiter_headroom`` (``doc/failures/doubler-hold-tail-cold.md``).
 
 The reviewer found the current sound (7.1 mA by the plan's table against 7.21 mA measured), the

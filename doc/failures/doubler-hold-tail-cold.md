@@ -19,3 +19,7 @@ The proposed fix is a hold pair of unit instances in parallel, as in the input p
 | hold pairs of three unit devices a side| 0.215 V               | 0.224 V               | 0.207 V         |
 
 Each added device loads the limiter output with its collector capacitance. A run of `benches/blocks/doubler_nodes.sp` at slow on the copy with three devices a side gave 0.221 V at 10 GHz into the outbuf input against 0.228 V on the schematic, and delayed the limiter outputs by 1.5° (I) and 2.8° (Q), which moves the XOR's zero by about three trim codes. The swing at slow is already short (listed as doubler_swing), so the fix is proposed together with the redesign of the lower pair (review finding D1), not on its own.
+
+## 4. After the 8-bit offset DACs
+
+With the 8-bit DACs the injection resistors fell to 84.0 um (I) and 25.3 um (Q), and each pulls its limiter input toward the ladder's mid level, about half of vdd. With slow models at -40 C and vcc 1.425 V, `lim_bias` reads 1.091 V against 1.147 V before, and the limiter tails keep 0.163 V (I) and 0.154 V (Q) at mid codes and 0.112 V with I held (`make corner-doubler_headroom@slow_cold`, schematic). At slow (125 C) the tails keep 0.247 V at mid codes and 0.190 V with I held at polarity 0. A return of the injection's common-mode current to the limiter inputs, or a ladder referred to the limiter bias, would remove the shift; neither is drawn yet.
