@@ -188,15 +188,19 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
 
     # The whole deck to lock is the run at tt (make lock-corners asks for it at
-    # slow and fast too). Every whole deck and the lock search ahead of it run
-    # at full priority, because they set the length of the sign-off run.
+    # slow and fast too). It and the lock search ahead of it set the length of
+    # the sign-off run, so they take the first simulator slots. The lock
+    # search and fit at the other corners come next, with the block runs that
+    # the model bench waits for.
     full = corner == "tt" or os.environ.get("LOOP_WHOLE_DECK") == "1"
-    whole_niceness = 0
+    chain = slots.URGENT if full else slots.SHARED
+    whole_deck_class = slots.URGENT if full else slots.BACKGROUND
 
     print(f"mosfets = {devices.mosfet_count(core.subcircuits(includes), 'core')}")
 
     # band and lock voltage from oscillator runs at the deck's own step
-    lock = tune.find_lock(run_dir, env, includes, TARGET, niceness=whole_niceness)
+    with slots.level(chain):
+        lock = tune.find_lock(run_dir, env, includes, TARGET)
     print(f"band = {lock.band}")
     print(f"vpreset = {lock.vpreset:.4f}")
     print(f"vlock = {lock.vlock:.4f}")
@@ -205,19 +209,17 @@ def main():
     # The whole deck needs only the band and lock voltage, so it starts ahead
     # of the fit at lock. The settling run, the ten cycles of both modes and
     # the block runs need nothing of each other but that fit, so they run side
-    # by side. The whole deck and the settling run are the long serial chains
-    # and run at full priority.
+    # by side.
     with ThreadPoolExecutor(3) as pool:
-        whole = pool.submit(run_whole, run_dir, env, includes, lock, vdd,
-                            WHOLE_DECK_CYCLES if full else STEP_CYCLES, whole_niceness)
-        fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd, niceness=whole_niceness)
+        whole = pool.submit(slots.run_at, whole_deck_class, run_whole, run_dir, env, includes,
+                            lock, vdd, WHOLE_DECK_CYCLES if full else STEP_CYCLES, None)
+        with slots.level(slots.SHARED):
+            fit = tune.fit_at_lock(run_dir, env, includes, lock, vdd)
         print(f"f_fit_ghz = {fit.frequency / 1e9:.5f}")
         print(f"ctune_pf = {fit.ctune * 1e12:.3f}")
         print(f"divider_delay_ps = {fit.delay * 1e12:.1f}")
-        settle_run = pool.submit(run_settling, run_dir, env, includes, lock, fit, vdd,
-                                 whole_niceness)
-        counted = pool.submit(slots.run_at, slots.SHARED, ten_cycles, run_dir, env, includes,
-                              lock, vdd, vcc)
+        settle_run = pool.submit(run_settling, run_dir, env, includes, lock, fit, vdd)
+        counted = pool.submit(ten_cycles, run_dir, env, includes, lock, vdd, vcc)
         with slots.level(slots.SHARED):
             found = blocks.collect(run_dir, env, includes, vdd, temp, lock=lock, fit=fit)
             blocks.save(found, run_dir / blocks.SHARED)

@@ -164,8 +164,7 @@ def main():
     # The lock-time runs and the noise runs are independent, so they run side by side.
     with ThreadPoolExecutor(2) as pool:
         locking = pool.submit(lock_figures, run_dir, params)
-        jitter = pool.submit(slots.run_at, slots.SHARED, noise.jitter_estimates, run_dir, env,
-                             includes, found.lock,
+        jitter = pool.submit(noise.jitter_estimates, run_dir, env, includes, found.lock,
                              lambda freq: model.open_loop(freq, params, found.lock.vlock),
                              vdd, ctune=params.ctune)
         lock_s = locking.result()

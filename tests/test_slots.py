@@ -96,3 +96,29 @@ def test_thread_class(three_slots):
         assert slots.current() == slots.SHARED
         assert slots.run_at(slots.URGENT, slots.current) == slots.URGENT
     assert slots.current() == slots.BACKGROUND
+
+
+def test_bench_with_fewer_slots_goes_first(three_slots):
+    queue = three_slots / "queue"
+    queue.mkdir()
+    other = subprocess.Popen([sys.executable, "-c", "import sys; sys.stdin.read()"],
+                             stdin=subprocess.PIPE)
+    try:
+        busy = queue / f"{slots.BACKGROUND}-100-{os.getpid()}-1"
+        idle = queue / f"{slots.BACKGROUND}-200-{other.pid}-1"
+        urgent = queue / f"{slots.URGENT}-300-{os.getpid()}-2"
+        ended = queue / f"{slots.BACKGROUND}-50-999999999-1"
+        for path in (busy, idle, urgent, ended):
+            path.touch()
+        order = slots._waiting(queue, {os.getpid(): 2})
+        assert order == [urgent, idle, busy]
+        assert not ended.exists()
+    finally:
+        other.communicate(b"")
+
+
+def test_taken_slot_names_its_bench(three_slots):
+    handle = slots.acquire(slots.BACKGROUND)
+    free, holders = slots._survey()
+    assert (free, holders) == (2, {os.getpid(): 1})
+    os.close(handle)

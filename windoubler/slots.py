@@ -17,10 +17,13 @@ from pathlib import Path
 FOLDER = Path(os.environ.get("WINDOUBLER_SLOTS", f"/tmp/windoubler-slots-{os.getuid()}"))
 COUNT = int(os.environ.get("WINDOUBLER_SLOT_COUNT", os.cpu_count() or 1))
 
-# Waiting runs take free slots in order of class and then of arrival. Class 0
-# is the serial chains that set the length of a sign-off run, class 1 the runs
-# that another bench waits for, class 2 the rest. One slot is kept for class 0,
-# so that a chain never waits behind a long run of a lower class.
+# Waiting runs take free slots in order of class, then of the slots that their
+# bench already holds, then of arrival. Class 0 is the serial chains that set
+# the length of a sign-off run, class 1 the runs that another bench waits for,
+# class 2 the rest. Within a class a bench that holds fewer slots goes first,
+# so that a bench running one deck after another is never starved by one that
+# runs many side by side. One slot is kept for class 0, so that a chain never
+# waits behind a long run of a lower class.
 URGENT, SHARED, BACKGROUND = 0, 1, 2
 NICENESS = {URGENT: 0, SHARED: 5, BACKGROUND: 10}
 RESERVED = 1
@@ -55,43 +58,52 @@ def _alive(pid):
     return True
 
 
-def _waiting(queue):
+def _survey():
+    """Free slot count and the slots held by each bench process."""
+    free, holders = 0, {}
+    for index in range(COUNT):
+        handle = os.open(FOLDER / f"slot{index}", os.O_RDWR | os.O_CREAT, 0o666)
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            free += 1
+        except BlockingIOError:
+            owner = os.pread(handle, 32, 0).decode(errors="replace").strip()
+            if owner.isdigit():
+                holders[int(owner)] = holders.get(int(owner), 0) + 1
+        finally:
+            os.close(handle)
+    return free, holders
+
+
+def _waiting(queue, holders):
     """Live requests in order, removing those of processes that have ended."""
     entries = []
     for path in queue.iterdir():
         try:
             rank, arrival, pid, _ = path.name.split("-")
-            entry = (int(rank), int(arrival), int(pid), path)
+            entry = (int(rank), holders.get(int(pid), 0), int(arrival), int(pid), path)
         except ValueError:
             continue
-        if _alive(entry[2]):
+        if _alive(entry[3]):
             entries.append(entry)
         else:
             path.unlink(missing_ok=True)
-    return [entry[3] for entry in sorted(entries)]
+    return [entry[4] for entry in sorted(entries)]
 
 
-def _free_slot():
-    """A locked slot file descriptor, or None when every slot is held."""
+def _take():
+    """A locked slot file descriptor marked with this process, or None."""
     for index in range(COUNT):
         handle = os.open(FOLDER / f"slot{index}", os.O_RDWR | os.O_CREAT, 0o666)
         try:
             fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            return handle
         except BlockingIOError:
             os.close(handle)
+            continue
+        os.ftruncate(handle, 0)
+        os.pwrite(handle, f"{os.getpid()}\n".encode(), 0)
+        return handle
     return None
-
-
-def _free_count():
-    held = []
-    try:
-        while (handle := _free_slot()) is not None:
-            held.append(handle)
-        return len(held)
-    finally:
-        for handle in held:
-            os.close(handle)
 
 
 def acquire(rank):
@@ -109,10 +121,11 @@ def acquire(rank):
         while True:
             fcntl.flock(guard, fcntl.LOCK_EX)
             try:
-                ahead = _waiting(queue).index(request)
-                spare = _free_count() - (0 if rank == URGENT else RESERVED)
+                free, holders = _survey()
+                ahead = _waiting(queue, holders).index(request)
+                spare = free - (0 if rank == URGENT else RESERVED)
                 if ahead < spare:
-                    handle = _free_slot()
+                    handle = _take()
                     if handle is not None:
                         request.unlink()
                         return handle
