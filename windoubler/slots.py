@@ -22,11 +22,12 @@ COUNT = int(os.environ.get("WINDOUBLER_SLOT_COUNT", os.cpu_count() or 1))
 # the length of a sign-off run, class 1 the runs that another bench waits for,
 # class 2 the rest. Within a class a bench that holds fewer slots goes first,
 # so that a bench running one deck after another is never starved by one that
-# runs many side by side. One slot is kept for class 0, so that a chain never
-# waits behind a long run of a lower class.
+# runs many side by side. No slot is kept free for class 0: a kept slot stood
+# idle through the whole deck at tt, and a chain's next run waits only for the
+# next slot to free.
 URGENT, SHARED, BACKGROUND = 0, 1, 2
 NICENESS = {URGENT: 0, SHARED: 5, BACKGROUND: 10}
-RESERVED = 1
+RESERVED = 0
 POLL_S = 0.5
 
 _thread = threading.local()
