@@ -24,12 +24,12 @@ def found():
         runs={"phase": {"static_s": np.float64(-2.0e-11), "charges": np.array([1.0, 2.0])}})
 
 
-def bench_folders(root, loop_text="cells", model_text="cells"):
+def bench_folders(root, loop_text="r1 a b 1k", model_text="r1 a b 1k"):
     loop, own = root / "spec" / "loop" / "tt", root / "spec" / "model" / "tt"
     for folder, text in ((loop, loop_text), (own, model_text)):
         folder.mkdir(parents=True)
-        (folder / "cells.spice").write_text(text)
-        (folder / "header.spice").write_text("* tt")
+        (folder / "cells.spice").write_text(f"* The cells of bench {folder.parent.name}\n{text}\n")
+        (folder / "header.spice").write_text("* tt\n.temp 27\n")
     return loop, own
 
 
@@ -50,7 +50,7 @@ def test_same_circuits_take_the_loop_runs(tmp_path, found):
 
 
 def test_other_circuits_make_own_runs(tmp_path):
-    _, own = bench_folders(tmp_path, model_text="cells with a planted fault")
+    _, own = bench_folders(tmp_path, model_text="r1 a b 2k")
     assert blocks.loop_folder(own) is None
 
 

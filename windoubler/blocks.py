@@ -647,12 +647,19 @@ def load(path):
         raise spicerun.RunError(f"{path}: {error}") from None
 
 
+def _circuit_lines(path):
+    """A netlist's lines without comments, which name the bench that wrote it."""
+    return [line for line in path.read_text(errors="replace").splitlines()
+            if not line.lstrip().startswith("*")]
+
+
 def loop_folder(run_dir):
     """The loop bench's run folder at the same corner, where it holds the same circuits."""
     folder = Path(run_dir).parent.parent / "loop" / Path(run_dir).name
     for name in SAME_FILES:
         mine, theirs = Path(run_dir) / name, folder / name
-        if not mine.is_file() or not theirs.is_file() or mine.read_bytes() != theirs.read_bytes():
+        if not mine.is_file() or not theirs.is_file() or \
+                _circuit_lines(mine) != _circuit_lines(theirs):
             return None
     return folder
 
