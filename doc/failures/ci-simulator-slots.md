@@ -13,3 +13,7 @@ Run E held every ngspice process to one of eight slots, but a freed slot went to
 ## 3. Fix
 
 Runs now wait for a slot in order of class, then of the slots that their bench already holds, then of arrival (`windoubler/slots.py`). Class 0 holds the loop bench's lock search and whole deck at tt. Class 1 holds the lock search and fit at the other corners and the block runs at every corner, which the model bench waits for. Class 2 holds everything else. Within a class the bench holding fewer slots goes first, so that the vco bench, which runs one deck after another, is not starved by the loop bench's side-by-side runs. No slot is kept free for class 0, because a kept slot stood idle through the whole deck at tt in the first minutes of a clean-clone run with one (run F, stopped after five minutes). The model bench takes the loop bench's block runs from its run folder at the same corner where both folders hold the same cells and header, and makes its own runs where they differ, as in a fault planted in a copy (`blocks.loop_folder`).
+
+## 4. Shared block runs not taken
+
+In run G (clean clone of commit 308aa39) the model bench made its own block runs at every corner, because the first line of each bench's `cells.spice` names the bench, so the loop bench's copy never equalled its own. The comparison now skips comment lines. Read against run G's folders, the model bench's check found the loop bench's folder at tt, slow and fast and loaded its block runs (bands 15, 8 and 22).
