@@ -91,8 +91,12 @@ def settling(run_dir, env, includes, found, settled, vdd):
 # ---------------------------------------------------------------- ten transistor cycles
 
 def ten_cycles(run_dir, env, includes, lock, vdd, vcc):
-    return {mode: cycles.run_mode(run_dir, env, includes, lock.band, lock.vpreset, mode, vdd,
-                                  vcc)[1] for mode in (1, 0)}
+    """Both modes side by side, because each is a chain of two runs that ends the bench."""
+    with ThreadPoolExecutor(2) as pool:
+        runs = {mode: pool.submit(slots.run_at, slots.current(), cycles.run_mode, run_dir, env,
+                                  includes, lock.band, lock.vpreset, mode, vdd, vcc)
+                for mode in (1, 0)}
+        return {mode: run.result()[1] for mode, run in runs.items()}
 
 
 # ---------------------------------------------------------------- bench
