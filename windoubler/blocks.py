@@ -44,7 +44,9 @@ PUMP_STEP = 0.10
 FILTER_FREQ = 2e6
 FILTER_BIAS = 0.5
 
-BATCH = 6
+# The simulator slots set how many run at once, so a batch only bounds the
+# decks written ahead of their runs.
+BATCH = 24
 
 # block runs shared by the loop and model benches
 SHARED = "blocks.json"

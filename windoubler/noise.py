@@ -703,9 +703,8 @@ def _spectrum(path):
 
 
 def _run(run_dir, env, decks):
-    names = list(decks)
-    for start in range(0, len(names), 3):
-        spicerun.run(run_dir, env, {name: decks[name] for name in names[start:start + 3]})
+    """Every deck side by side, as many at once as the simulator slots allow."""
+    spicerun.run(run_dir, env, decks)
 
 
 def bias_points(data, period, count=BIAS_POINTS):
