@@ -12,7 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from windoubler import (blocks, core, cycles, devices, measure, model, slots,  # noqa: E402
                         spicerun, tune)
 from windoubler.settle import (FIND_AFTER, PHASE_STEP, RELEASE_BEFORE, TARGET,  # noqa: E402
-                               edges, first_feedback, lock_figures, run_model, run_settling)
+                               edges, first_feedback, lock_figures, run_model, run_settling,
+                               tuning_offset)
 
 START_WINDOW = 20e-9
 
@@ -69,6 +70,12 @@ def run_whole(run_dir, env, includes, lock, vdd, cycles_after, niceness):
         raise measure.MeasureError(f"{early.size} oscillator edges before the first reference edge")
     result["f_start"] = (early.size - 1) / (early[-1] - early[0])
     result["vtune_final"] = float(data["v(xcore.vtune)"][-1])
+
+    # The filter starts at the lock voltage of the oscillator runs, a few mV from
+    # where the loop settles, so the model starts with the same frequency error.
+    window = model.STATIC_CYCLES if cycles_after >= WHOLE_DECK_CYCLES else STEP_WINDOW
+    result["tuning_offset"] = tuning_offset(data["time"], data["v(xcore.vtune)"], start,
+                                            result["ref"], window)
     result["cpu"] = spicerun.cpu((run_dir / "loop.log").read_text(errors="replace"))
     return result
 
@@ -172,12 +179,15 @@ def print_whole(result, found, lock, full):
     # cycles, the window is the last 20 of them.
     window = model.STATIC_CYCLES if full else STEP_WINDOW
     error, run, own, settled = model.compare_step(result["ref"], result["fb"], found.params,
-                                                  lock.band, window=window)
+                                                  lock.band, window=window,
+                                                  tuning_offset=result["tuning_offset"])
     print(f"loop: step_error_pct from the whole transistor deck against the model over cycles "
           f"1 to {run.size} after the step, each response about its mean over cycles "
-          f"{run.size - window + 1} to {run.size}", file=sys.stderr)
+          f"{run.size - window + 1} to {run.size}, the model started at the deck's tuning "
+          f"offset", file=sys.stderr)
     print(f"step_cycles = {run.size}")
     print(f"step_window_cycles = {window}")
+    print(f"step_tuning_offset_mv = {result['tuning_offset'] * 1e3:.3f}")
     print(f"step_first_error_ps = {run[0] * 1e12:.2f}")
     print(f"step_settled_error_ps = {settled[0] * 1e12:.3f}")
     print(f"model_static_error_ps = {settled[1] * 1e12:.3f}")

@@ -131,13 +131,13 @@ def start_frequency(osc, start):
     return (early.size - 1) / (early[-1] - early[0])
 
 
-def tuning_offset(time, vtune, start, ref):
-    """vtune at the step less its mean over the last WINDOW reference cycles."""
-    if len(ref) < WINDOW:
-        raise measure.MeasureError(f"{len(ref)} reference edges, {WINDOW} needed")
+def tuning_offset(time, vtune, start, ref, window=WINDOW):
+    """vtune at the step less its mean over the last window reference cycles."""
+    if len(ref) < window:
+        raise measure.MeasureError(f"{len(ref)} reference edges, {window} needed")
     if not time[0] <= start <= time[-1]:
         raise measure.MeasureError(f"the step at {start:g} s lies outside the run")
-    settled = measure.average_power(time, vtune, 1.0, ref[-WINDOW], time[-1])
+    settled = measure.average_power(time, vtune, 1.0, ref[-window], time[-1])
     return float(np.interp(start, time, vtune)) - settled
 
 
