@@ -372,15 +372,20 @@ and four short single-block runs. Its findings are kept below.
        after the step, beside the settling run, and compares the model over those cycles,
        each response about its mean over the last 20.
      - ``loop`` bench prints ``step_error_pct`` with ``step_cycles`` and
-       ``step_window_cycles`` at every corner (row ``model_vs_transistors``). *Met*.
+       ``step_window_cycles`` at every corner (row ``model_vs_transistors``). Run G read
+       16.11, 4.39 and 20.07 % at tt, slow and fast, because the model started with no
+       frequency error while the deck started a few mV off its settled vtune. The model now
+       starts at the deck's tuning offset: 7.08, 5.61 and 3.46 % from run G's waveforms
+       (``doc/failures/step-comparison-tuning-offset.md``). *Met* by that reading, with no
+       whole run since.
    * - H5
      - The model settled at -11.7 ps at tt where the whole deck settled at -27.9 ps.
      - minor
      - The model's pump and PFD figures are taken on the MMD's own feedback edge, whose slower
        rise makes UP 5 ps longer than DN where a kit inverter made DN 19 ps longer.
-     - Worked from the phase-path runs, the model is expected at -30.6 ps against the deck's
-       -27.9 ps (``doc/failures/model-step-static-offset.md``). The loop bench prints both
-       settled errors. *Met* by analysis, to be read in the next whole-deck run.
+     - The loop bench prints both settled errors. Run G's whole deck at tt settled at
+       -19.09 ps and the model at -23.03 ps, or -21.44 ps when started at the deck's tuning
+       offset (``doc/failures/model-step-static-offset.md``). *Met*.
    * - H6
      - The oscillator's thinnest margins lie at corner crossings: start-up at slow models and
        -40 C, and the varactor's reach at fast models, 125 C and vdd 1.14 V.
@@ -404,12 +409,12 @@ and four short single-block runs. Its findings are kept below.
      - The loop bench makes the settling run and the ten cycles of both modes at every corner,
        beside its whole deck, the cycles bench is gone and the model bench has no settling
        run. Every bench's limit is at least twice its longest wall time seen in CI.
-     - ``.ci/run`` prints every bench's wall time, recorded in the README. *Open*: run D was
-       stopped at 72 minutes with the loop bench at slow and fast still in its settling run,
-       which then waited for the block runs; the bench now starts it beside the whole deck at
-       full priority, the block runs go six at a time, and the filter fault reruns the model
-       bench, so the ``loopgain`` bench, which repeated its block runs, is gone. No whole run
-       has shown the time since.
+     - ``.ci/run`` prints every bench's wall time, recorded in the README. Every ngspice
+       process now holds one of as many simulator slots as the machine has cores, taken by
+       class, by the slots that its bench holds and by arrival, and the model bench takes the
+       loop bench's block runs (``doc/failures/ci-simulator-slots.md``). Run G ended in
+       5,969 s, with the model bench still repeating the block runs. *Open* until a whole run
+       of the present commit shows the time.
 
 The minor findings on the lock window are handled with H1. The model's windows are now 125 and
 97 ps at tt (reference and feedback lead), 215 and 175 ps at slow and 98 and 77 ps at fast, from

@@ -42,49 +42,48 @@ Every figure below is from the schematic netlists (with estimated wire loads), n
 extracted layout. Figures of the model bench and the logic bench come from the model with
 parameters taken from schematic runs, and say so. Each names the run that made it.
 
-The sign-off figures are from a clean-clone `.ci/run` of 21 December 2026 (run D, commit
-512eb8e, empty HOME, 8 cores, nothing else running), which was stopped after 72 minutes, before
-its loop and model benches and the two crossing runs of the vco bench had ended. At
-slow and fast the loop bench's settling run waited for the block runs, at a low priority, and
-would have taken the run past 120 minutes. The loop bench was then changed to start the
-settling run beside the whole deck at full priority, and a shortened run of the loop bench
-checked the change (section 2.2). No whole `.ci/run` was made after that change. The block
-figures are from the block benches.
+The sign-off figures are from a clean-clone `.ci/run` of 21 December 2026 (run G, commit
+308aa39, empty HOME, 8 cores, nothing else running), which ended in 5,969 s with every row met
+or listed except model_vs_transistors at fast (20.07 % against 20 %). The whole deck had started
+its filter at the lock voltage of the oscillator runs, a few mV from where the loop settles,
+while the model started with no frequency error. The loop bench now starts the model at the
+deck's tuning offset, as the settling comparison does; run G's own waveforms then give 7.08,
+5.61 and 3.46 % at tt, slow and fast (doc/failures/step-comparison-tuning-offset.md). The model
+bench also repeated the loop bench's block runs in run G, which the commits after it mend, and
+no whole `.ci/run` has been made since. The block figures are from the block benches.
 
 ### 2.1 Sign-off rows
 
-The following table gives every row of this configuration at each corner from the benches that
-run D completed (schematic; model rows from the model). A range gives the least and greatest of
-the five mismatch samples. A dash marks a row whose bench did not end in run D, or a corner that
-the row does not name; sections 2.2 and 2.3 give the latest figures of those rows and the runs
-that made them. Rows of the logic's flow have no bench yet, and they and every missed row stand
-in `signoff/pending`.
+The following table gives every row of this configuration at each corner from run G
+(schematic; model rows from the model). A range gives the least and greatest of the five
+mismatch samples, and a dash a corner that the row does not name. Rows of the logic's flow have
+no bench yet, and they and every missed row stand in `signoff/pending`.
 
 | Row | Figure | tt | slow | fast | Limit |
 |---|---|---|---|---|---|
-| lock_typical | loop.locked | - | - | - | at least 1 at tt |
-| lock_corners | loop.locked | - | - | - | at least 1 |
-| model_vs_transistors | loop.step_error_pct | - | - | - | at most 20 % of the step |
-| count | loop.count | - | - | - | exactly 20 |
-| correction_sign | loop.sign_ok | - | - | - | at least 1 |
-| power | loop.power_mw | - | - | - | at most 34.5 mW at tt |
-| power_bypass | loop.power_bypass_mw | - | - | - | at most 34.5 mW at tt |
+| lock_typical | loop.locked | 1 | - | - | at least 1 at tt |
+| lock_corners | loop.locked | 1 | 1 | 1 | at least 1 |
+| model_vs_transistors | loop.step_error_pct | 16.11 | 4.39 | 20.07 | at most 20 % of the step |
+| count | loop.count | 20 | 20 | 20 | exactly 20 |
+| correction_sign | loop.sign_ok | 1 | 1 | 1 | at least 1 |
+| power | loop.power_mw | 32.99 | - | - | at most 34.5 mW at tt |
+| power_bypass | loop.power_bypass_mw | 25.15 | - | - | at most 34.5 mW at tt |
 | osc_low | vco.f_low_ghz | 4.484 | 4.283 | 4.711 | at most 4.88 GHz |
 | osc_high | vco.f_high_ghz | 5.666 | 5.439 | 5.919 | at least 5.12 GHz |
 | band_overlap | vco.overlap_min_pct | 73.4 | 73.1 | 74.2 | at least 30 % of a band |
-| subharmonic | doubler.subharmonic_dbc | -30.13 to -25.59 | - | - | at most -35 dBc, 5 samples |
-| subharmonic_stretch | doubler.subharmonic_dbc | -30.13 to -25.59 | - | - | at most -45 dBc (stretch), 5 samples |
-| ref_spur | pump.ref_spur_dbc | -77.43 | -71.89 | -69.99 | at most -38 dBc |
-| jitter | model.jitter_ps | - | - | - | at most 1.5 ps rms |
-| jitter_stretch | model.jitter_ps | - | - | - | at most 1 ps rms (stretch) |
-| jitter_bypass | model.jitter_bypass_ps | - | - | - | at most 1.5 ps rms |
-| bandwidth_min | model.bw_min_mhz | - | - | - | at least 1.5 MHz |
-| bandwidth_max | model.bw_max_mhz | - | - | - | at most 2.5 MHz |
-| phase_margin | model.pm_min_deg | - | - | - | at least 55 deg |
-| lock_time | model.lock_us | - | - | - | at most 30 us |
-| lock_time_bypass | model.lock_bypass_us | - | - | - | at most 30 us |
-| settle_lock | loop.settle_locked | - | - | - | at least 1 |
-| model_agreement | loop.settle_error_pct | - | - | - | at most 20 % of the step |
+| subharmonic | doubler.subharmonic_dbc | -29.15 to -15.92 | - | - | at most -35 dBc, 5 samples |
+| subharmonic_stretch | doubler.subharmonic_dbc | -29.15 to -15.92 | - | - | at most -45 dBc (stretch), 5 samples |
+| ref_spur | pump.ref_spur_dbc | -77.38 | -71.89 | -70.03 | at most -38 dBc |
+| jitter | model.jitter_ps | 0.157 | 0.2163 | 0.181 | at most 1.5 ps rms |
+| jitter_stretch | model.jitter_ps | 0.157 | 0.2163 | 0.181 | at most 1 ps rms (stretch) |
+| jitter_bypass | model.jitter_bypass_ps | 0.1568 | 0.2161 | 0.1806 | at most 1.5 ps rms |
+| bandwidth_min | model.bw_min_mhz | 1.864 | 2.116 | 1.54 | at least 1.5 MHz |
+| bandwidth_max | model.bw_max_mhz | 2.408 | 2.425 | 2.246 | at most 2.5 MHz |
+| phase_margin | model.pm_min_deg | 61.68 | 60.39 | 58.87 | at least 55 deg |
+| lock_time | model.lock_us | 18.66 | 18.66 | 18.66 | at most 30 us |
+| lock_time_bypass | model.lock_bypass_us | 16.91 | 16.91 | 16.91 | at most 30 us |
+| settle_lock | loop.settle_locked | 1 | 1 | 1 | at least 1 |
+| model_agreement | loop.settle_error_pct | 5.89 | 4.82 | 15.83 | at most 20 % of the step |
 | logic_bench | logic.failures | 0 | - | - | at most 0 at tt |
 | logic_cases | logic.cases | 17 | - | - | at least 8 at tt |
 | logic_reset | logic.reset_unknowns | 0 | - | - | at most 0 at tt |
@@ -94,24 +93,24 @@ in `signoff/pending`.
 | logic_power | flow.power_mw | - | - | - | at most 1.5 mW at tt |
 | vco_device_voltage | vco.vmax_lv | 1.233 | 1.2 | 1.292 | at most 1.32 V |
 | outbuf_leakage | outbuf.leak_dbc | -91.74 | -87.59 | -97 | at most -55 dBc |
-| output_swing | output.swing_10g_mv | 378 | 317.8 | 393.7 | at least 300 mV |
+| output_swing | output.swing_10g_mv | 376.8 | 314.3 | 393.1 | at least 300 mV |
 | dutycmp_device_voltage | dutycmp.vmax_lv | 1.223 | 1.165 | 1.285 | at most 1.32 V |
 | dutycmp_decision | dutycmp.decisions_ok | 1 | 1 | 1 | at least 1 |
 | bias_device_voltage | devices.vmax_bias | 1.2 | 1.14 | 1.26 | at most 1.32 V |
 | vcobuf_device_voltage | devices.vmax_vcobuf | 0.9906 | 0.9811 | 1.031 | at most 1.32 V |
 | div2_device_voltage | devices.vmax_div2 | 1.09 | 1.028 | 1.143 | at most 1.32 V |
-| cml2cmos_device_voltage | devices.vmax_cml2cmos | 1.242 | 1.172 | 1.305 | at most 1.32 V |
-| doubler_device_voltage | devices.vmax_doubler | 1.219 | 1.159 | 1.277 | at most 1.32 V |
+| cml2cmos_device_voltage | devices.vmax_cml2cmos | 1.242 | 1.172 | 1.304 | at most 1.32 V |
+| doubler_device_voltage | devices.vmax_doubler | 1.218 | 1.159 | 1.277 | at most 1.32 V |
 | bypass_device_voltage | devices.vmax_bypass | 1.202 | 1.142 | 1.262 | at most 1.32 V |
-| outbuf_device_voltage | devices.vmax_outbuf | 1.203 | 1.142 | 1.263 | at most 1.32 V |
+| outbuf_device_voltage | devices.vmax_outbuf | 1.203 | 1.142 | 1.264 | at most 1.32 V |
 | pump_sign | pump.sign_ok | 1 | 1 | 1 | at least 1 |
 | pump_release_step | pump.release_step_mv | 1.26 | 1.043 | 0.719 | at most 5 mV |
 | pump_match | pump.match_worst_pct | 2.037 | 1.302 | 0.665 | at most 3 % |
 | vco_range | vco.range_margin_steps | 0.28 | 0.29 | 0.21 | at least 0 band steps |
-| vco_range_cold_slow | vco.range_margin_steps | - | - | - | at least 0 band steps at slow (temp -40) |
-| vco_startup_cold_slow | vco.loop_gain_code31 | - | - | - | at least 3 at slow (temp -40) |
-| vco_range_hot_fast | vco.range_margin_steps | - | - | - | at least 0 band steps at fast (temp 125, vdd 1.14) |
-| bandwidth_typical | model.bw_min_mhz | - | - | - | at least 1.5 MHz at tt |
+| vco_range_cold_slow | vco.range_margin_steps | - | 0.17 | - | at least 0 band steps at slow (temp -40) |
+| vco_startup_cold_slow | vco.loop_gain_code31 | - | 3.21 | - | at least 3 at slow (temp -40) |
+| vco_range_hot_fast | vco.range_margin_steps | - | - | 0.33 | at least 0 band steps at fast (temp 125, vdd 1.14) |
+| bandwidth_typical | model.bw_min_mhz | 1.864 | - | - | at least 1.5 MHz at tt |
 | logic_calibration | logic.calibration_failures | 0 | - | - | at most 0 at tt |
 
 The power rows bind at tt only. The row bandwidth_typical is the target of the planted filter
@@ -155,38 +154,35 @@ cycles of its run (100 of 220 at tt, 20 of 80 at slow and fast), so that a stati
 pump and PFD is not counted as loop dynamics. The whole deck and its lock search run at full
 priority, and every other run at a lower one.
 
-Run D was stopped before its loop bench ended. The following table gives the loop bench at fast
-from a run of that bench alone (`signoff sim signoff/pll.toml loop --corner fast`, schematic,
-commit 86a9fd6's bench on the circuits of run C, before the pump, oscillator taps, filter and
-doubler were changed, with runs of other benches beside it), beside the whole deck at tt of run
-C.
+The following table gives the loop bench of run G at each corner (schematic). The step
+comparison of run G started the model with no frequency error; the figures in parentheses come
+from run G's own waveforms with the model started at the deck's tuning offset, as the bench now
+does.
 
-| Figure                                         | tt, run C (whole deck) | fast, loop bench alone |
-|------------------------------------------------|------------------------|------------------------|
-| band, vpreset, lock voltage                    | 15, 0.450 V, 0.469 V   | 23, 0.443 V, 0.560 V   |
-| Kvco at the lock voltage                       | 143.7 MHz/V            | 159.1 MHz/V            |
-| oscillator over 20 ns before the step          | 5.00033 GHz            | 4.99972 GHz            |
-| whole deck: locked, drift, slips               | 1, 1.13 ps, 0          | -                      |
-| whole deck: first error, mean of the last cycles | 29.8, -27.9 ps       | 33.4, -9.2 ps          |
-| model against the deck (step_error_pct), cycles | 5.94 %, 220           | 3.35 %, 80             |
-| whole deck: time points, ms a point            | 144,907, 24.0 ms       | 54,268, 66.9 ms        |
-| settling run: locked, drift, static error      | 1, -, +0.89 ps (model bench) | 1, 0.63 ps, 10.8 ps |
-| model against the settling run                 | 2.92 %                 | 5.71 %                 |
-| ten cycles of both modes: count, sign          | 20, 1 (cycles bench)   | 20, 1                  |
-| power, doubled / bypass                        | 31.10 / 24.41 mW (cycles bench) | 38.12 / 30.13 mW |
-| locked                                         | 1 (whole deck)         | 1 (settling run and ten cycles) |
+| Figure                                           | tt                     | slow                   | fast                   |
+|--------------------------------------------------|------------------------|------------------------|------------------------|
+| band, lock voltage, Kvco at it                   | 15, 0.512 V, 143.7 MHz/V | 8, 0.366 V, 191.1 MHz/V | 22, 0.387 V, 124.8 MHz/V |
+| oscillator over 20 ns before the step            | 5.00011 GHz            | 5.00093 GHz            | 4.99973 GHz            |
+| whole deck: cycles after the step                | 220                    | 80                     | 80                     |
+| whole deck: locked, drift, slips                 | 1, 1.345 ps, 0         | -                      | -                      |
+| whole deck: first error, mean of the last cycles | 29.77, -19.09 ps       | 25.33, -40.88 ps       | 33.38, 6.53 ps         |
+| model's settled error                            | -23.03 ps              | -43.66 ps              | -0.46 ps               |
+| step_error_pct (with tuning offset)              | 16.11 % (7.08 %)       | 4.39 % (5.61 %)        | 20.07 % (3.46 %)       |
+| whole deck: time points, ms a point              | 145,325, 21.6 ms       | 53,905, 28.3 ms        | 65,450, 35.4 ms        |
+| settling run: locked, drift, static error        | 1, 0.73 ps, 8.07 ps    | 1, 0.50 ps, 2.43 ps    | 1, 0.45 ps, 22.56 ps   |
+| settling run: time points, ms a point            | 187,764, 3.08 ms       | 185,832, 3.14 ms       | 186,718, 2.96 ms       |
+| model against the settling run                   | 5.89 %                 | 4.82 %                 | 15.83 %                |
+| ten cycles of both modes: count, sign            | 20, 1                  | 20, 1                  | 20, 1                  |
+| power, doubled / bypass                          | 32.99 / 25.15 mW       | 27.13 / 20.58 mW       | 40.42 / 31.01 mW       |
+| locked                                           | 1 (whole deck)         | 1 (settling run and ten cycles) | 1 (settling run and ten cycles) |
 
-A shortened run of the present loop bench at slow (settling run of 40 cycles, whole deck of 30
-cycles after the step and ten cycles cut to four, `signoff sim` of a copy with those counts)
-stopped on a missing argument of the block runs, which was mended; the bench's script was then
-run again in the same folder, reusing the runs already made, and reached every figure (locked
-1, step_error_pct 5.05% over 30 cycles). These are not sign-off figures, because the runs were
-cut short.
+At tt the whole deck settles at -19.09 ps and the model at -23.03 ps (-21.44 ps with the tuning
+offset), within 5 ps.
 
 The step reaches the PFD smaller than 50 ps, because the reference's inverter delays the
 reference edge (listed as settle_step). The lock transient is plotted in
 `doc/img/lock_transient.png` from the whole deck at tt of run C, before the pump, filter,
-oscillator and doubler changes of run D.
+oscillator and doubler changes, and has not been redrawn from run G.
 
 The whole transistor deck to lock at slow and fast (`make lock-corners`) was last run before
 those changes. At slow it did not meet the criterion: no slip and 20 cycles in every feedback
@@ -279,7 +275,7 @@ every reference cycle through synchronisers on both edges of the halved referenc
 Yosys synthesises the logic to 1,300 generic cells, 205 of them flip-flops. The Icarus reset
 test reads no unknown output bit after reset, with or without the reference running. The logic
 bench (`benches/logic.py`) runs 17 cases around the model, listed in
-`doc/logic.rst`, with 0 failures in run D. The cosim drives the lock samples
+`doc/logic.rst`, with 0 failures in run G. The cosim drives the lock samples
 with the PFD's own clear and set instants (the extremes of the pfd bench at tt, slow and fast)
 and delays the logic's reference by a clock-to-Q of 0.1 to 0.5 ns. The locked flag rises 1.04 us after the detector can first count a clean
 sample, against a bound of 1.11 us, and the band sweep finds every picked band's lock voltage at
@@ -350,25 +346,28 @@ over eight input periods from 16 ns. The residual of each path is its duty error
 of crossing shift at its picked code, fitted from the held-path runs of its own search
 (doc/failures/doubler-bench-dac-settling.md describes the limits of this timing).
 
-The following table gives the doubler bench of run D at tt, on the redesigned schematic doubler
-with its 6-bit offset DACs (doc/doubler_plan.rst). Each sample took 55752 time points (sample 1).
+The following table gives the doubler bench of run G at tt, on the redesigned schematic doubler
+with its 8-bit offset DACs (doc/doubler_plan.rst). Each sample took 65,968 time points and 42
+decisions.
 
 | Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) | CPU s |
 |------|-----------------|----------|----------|------|--------------|------------|---------------------|-------|
-| 1    | -26.858 | 32 | 24 | 9 | 1 | 0 | -7.3284, -0.2502 | 1019.5 |
-| 2    | -30.133 | 38 | 40 | 9 | 0 | 0 | -0.0490, 0.1346 | 993.1 |
-| 3    | -25.837 | 41 | 30 | 10 | 0 | 0 | 0.3476, 0.0911 | 1514.5 |
-| 4    | -29.916 | 32 | 37 | 9 | 1 | 0 | -4.4526, -0.1837 | 1481.9 |
-| 5    | -25.589 | 32 | 37 | 10 | 1 | 0 | 6.5266, -0.3162 | 1464.6 |
+| 1    | -16.673 | 34  | 118 | 10 | 0 | 0 | 0.5219, -0.0827  | 312.9 |
+| 2    | -29.151 | 135 | 139 | 14 | 0 | 0 | -0.0013, 0.0141  | 314.0 |
+| 3    | -28.493 | 133 | 127 | 13 | 0 | 0 | 0.2938, 0.1480   | 327.7 |
+| 4    | -15.922 | 64  | 133 | 11 | 0 | 0 | 0.1475, 0.0108   | 315.2 |
+| 5    | -17.814 | 216 | 136 | 11 | 0 | 0 | -0.0344, -0.3587 | 299.5 |
 
-Every sample that misses the -35 dBc row is listed under the row subharmonic. A sample with
-offset_error set ended a pass on a rail, because the offset DAC spans less than 4 sigma of the
-path and comparator offsets (`doubler_offset_range` and `offset_calibration_range`). On the
-first-cut doubler (commit f563d59, `signoff sim`, outside CI) seeds that calibrated without an
-error bit left held-path residuals of at most 0.25 deg, yet the running doubler drifted to -30.6
-and -26.4 dBc over about 10 ns, which the held configuration does not show
-(doc/failures/doubler-subharmonic-after-calibration.md). A run without mismatch (`--samples 0`)
-picked offset codes 32 and 32 and trim 13, which gave -69.9 dBc on that doubler.
+Every sample misses the -35 dBc row, which stays listed under subharmonic. With the 8-bit DACs no
+pass ends on a rail, but at seeds 1, 4 and 5 the I offset calibration ends 64 to 94 codes (6 to
+9 deg) from the mid code while the held-path residuals stay under 0.6 deg, and the running
+doubler reads -16 to -18 dBc. The held readings that the searches decide on therefore do not
+describe the running doubler (`doubler_held_calibration`). On the 6-bit DACs (run D) the same
+seeds set offset_error and kept the mid code, at -25.6 to -29.9 dBc. On the first-cut doubler
+(commit f563d59, `signoff sim`, outside CI) seeds that calibrated without an error bit left
+held-path residuals of at most 0.25 deg, yet the running doubler drifted to -30.6 and -26.4 dBc
+over about 10 ns (doc/failures/doubler-subharmonic-after-calibration.md). A run without mismatch
+(`--samples 0`) picked offset codes 32 and 32 and trim 13, which gave -69.9 dBc on that doubler.
 
 Sign-off runs the bench at tt alone, because the row's samples are drawn at the typical corner.
 The following table gives the first-cut doubler at slow and fast from `signoff sim` with
@@ -394,29 +393,45 @@ Only seed 2 at fast met the row there. At slow the trim ended low in its range a
 ## 3. Simulation time
 
 The CPU time of a transistor deck is set by its number of PSP MOSFETs, about 0.055 ms each a
-time point with one run alone and more with eight runs side by side. The core holds 279
-(`python3 ../shared/tools/mosfet_count.py` and the loop bench's `mosfets`). The following table
-gives the wall time of every bench run of run D, as the run folders show it, with the time points
-and milliseconds a point of its longest transistor run.
+time point with one run alone. The core holds 279 (`python3 ../shared/tools/mosfet_count.py`
+and the loop bench's `mosfets`). With more simulator processes than cores every run took two to
+eight times its CPU time alone, so every ngspice process of a command bench holds one of as many
+slots as the machine has cores (`windoubler/slots.py`, doc/failures/ci-simulator-slots.md). The
+slots are lock files in one folder outside the project, shared by every bench and every copy of
+the project on the machine.
 
-| Bench    | Longest run, points and ms a point        | Wall time in run D, tt / slow / fast |
-|----------|-------------------------------------------|--------------------------------------|
-| loop     | whole deck at tt, 144,907 points in run C | stopped at 4,233 s at every corner   |
-| model    | block runs, lock time and noise           | stopped at 1,939 / 1,917 / 1,915 s   |
-| vco      | oscillator over every band                | 418 / 456 / 465 s; slow at -40 C 284 s |
-| doubler  | a mismatch sample, 55,752 points, 19 to 28 ms | 1,221 to 1,898 s a sample at tt  |
-| pump     | lock run with real edges                  | 1,186 / 1,045 / 1,504 s              |
-| devices  | whole core in both modes                  | 272 / 238 / 439 s                    |
-| output, outbuf, dutycmp | short decks                | 86 s each or less                    |
-| logic    | no corner                                 | 530 s                                |
+A waiting run takes a freed slot in order of class, then of the slots that its bench already
+holds, then of arrival. The classes are given in the following table.
 
-Run D ran every bench at once on 8 cores with a load of 20 to 30 processes, and every transistor
-run took two to four times its CPU time alone. Its loop bench at slow and fast started the
-settling run only after the block runs, at 56 minutes at slow, and the settling run at slow
-had covered 0.40 of its 1.09 us at 72 minutes, when the run was stopped. The bench now starts
-the settling run at once, beside the whole deck, both at full priority, and the block runs go
-six at a time. The doubler, pump and devices benches' limits were raised to twice their wall
-times in run D. Whether a whole `.ci/run` now ends within 100 minutes has not been shown.
+| Class | Runs                                                                             | Niceness |
+|-------|----------------------------------------------------------------------------------|----------|
+| 0     | loop bench at tt: lock search and whole deck                                     | 0        |
+| 1     | loop bench: lock search and fit at slow and fast, block runs at every corner     | 5        |
+| 2     | everything else                                                                  | 10       |
+
+The model bench takes the loop bench's block runs from the loop bench's folder at the same
+corner, where both hold the same cells and header, so no block run is made twice. In a copy with
+a planted fault the cells differ, and the model bench makes its own runs.
+
+The following table gives the wall time of every bench run of run G (commit 308aa39, where the
+model bench still repeated the block runs), from its run folder.
+
+| Bench    | Longest run                                   | Wall time in run G, tt / slow / fast   |
+|----------|-----------------------------------------------|----------------------------------------|
+| loop     | whole deck at tt, 145,325 points, 21.6 ms     | 4,553 / 4,437 / 5,012 s                |
+| model    | block runs, lock time and noise               | 2,029 / 1,694 / 2,184 s                |
+| vco      | oscillator over every band                    | 1,272 / 1,266 / 1,273 s; crossings 810 and 718 s |
+| doubler  | a mismatch sample, 65,968 points              | 394 to 829 s a sample at tt            |
+| pump     | lock run with real edges                      | 482 / 547 / 1,108 s                    |
+| devices  | whole core in both modes                      | 329 / 299 / 215 s                      |
+| output, outbuf, dutycmp | short decks                    | 78 s each or less                      |
+| logic    | no corner                                     | 452 s                                  |
+
+The sign-off run began 85 s into run G's 5,969 s. Its benches took 5,012 s, ending with the loop
+bench at fast, whose settling run and ten cycles waited in class 2, and its three planted faults
+took 870 s more, the filter fault's model bench the longest. The commits after run G take the
+model bench's block runs from the loop bench, run the ten cycles of both modes side by side and
+hand the block and noise runs to the slots whole; no whole `.ci/run` has been made with them.
 
 ## 4. Tools
 
