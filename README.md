@@ -48,7 +48,8 @@ or listed except model_vs_transistors at fast (20.07 % against 20 %). The whole 
 its filter at the lock voltage of the oscillator runs, a few mV from where the loop settles,
 while the model started with no frequency error. The loop bench now starts the model at the
 deck's tuning offset, as the settling comparison does; run G's own waveforms then give 7.08,
-5.61 and 3.46 % at tt, slow and fast (doc/failures/step-comparison-tuning-offset.md). The model
+5.61 and 3.46 % at tt, slow and fast (doc/failures/step-comparison-tuning-offset.md), and a run of
+the loop bench alone at fast with the change (`signoff sim`, commit 6dea108) read 3.46 %. The model
 bench also repeated the loop bench's block runs in run G, which the commits after it mend, and
 no whole `.ci/run` has been made since. The block figures are from the block benches.
 

@@ -10,4 +10,4 @@ The whole deck starts every filter node at the lock voltage of the oscillator ru
 
 ## 3. Fix
 
-The loop bench takes the whole deck's tuning offset (vtune at the step less its mean over the comparison's window) and starts the model there, as for the settling run, and prints it as `step_tuning_offset_mv`. With run G's own waveforms and block runs, read again through the bench's code with the simulator runs left out, the figure is 7.08 % at tt, 5.61 % at slow and 3.46 % at fast. No whole `.ci/run` has been made with the change.
+The loop bench takes the whole deck's tuning offset (vtune at the step less its mean over the comparison's window) and starts the model there, as for the settling run, and prints it as `step_tuning_offset_mv`. With run G's own waveforms and block runs, read again through the bench's code with the simulator runs left out, the figure is 7.08 % at tt, 5.61 % at slow and 3.46 % at fast. A run of the loop bench alone at fast with the change (`signoff sim signoff/pll.toml loop --corner fast`, commit 6dea108, schematic) read 3.46 % with a tuning offset of -6.14 mV. No whole `.ci/run` has been made with the change.
