@@ -299,7 +299,7 @@ block-NAME` or the block bench run by hand at each corner).
 | cml2cmos | 10      | 0.10 to 0.13 mA vdd           | duty 49.1 to 50.7% from 1.075 to 1.5 GHz                        |
 | div23    | 18      | 0.27 to 0.30 mA vdd, the pair | MMD divides by 16 to 28 at 5 GHz and by 28 at 6 GHz at every corner |
 | fcount   | 40      | 0.27 mA vdd counting          | five bits, exact modulo 32 at 1.25 and 1.5 GHz at every corner  |
-| doubler  | 34      | 7.1 mA vcc, 0.02 mA vdd       | 0.340 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.223 V at slow); subharmonic -66 dBc at mid codes without mismatch; trim 17.3 deg in 0.56 deg steps, XOR zero at code 11.8; 8-bit offset DACs of 0.098 and 0.097 deg a step, +-39.1 and +-29.0 mV (I, Q; +-27.2 mV on Q at fast; doc/doubler_plan.rst) |
+| doubler  | 34      | 7.1 mA vcc, 0.02 mA vdd       | 0.340 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.223 V at slow); subharmonic -66 dBc at mid codes without mismatch; trim 17.3 deg in 0.56 deg steps, XOR zero at code 11.8; 8-bit offset DACs of 0.098 and 0.097 deg a step, +-39.1 and +-29.0 mV (I, Q; +-27.2 mV on Q at fast; runs dac-8bit-1, schematic, doc/doubler_plan.rst) |
 | bypass   | 5       | 1.05 mA vcc in bypass only    | loads the vcobuf by 0.009 dB in doubled mode                    |
 | outbuf   | 10      | 5.9 mA vcc                    | see the sign-off rows                                           |
 | dutycmp  | 21      | 0.03 mA vcc, 0.007 mA vdd     | one trim code of duty is +-1.68 mV at the comparator            |
