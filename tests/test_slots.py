@@ -18,7 +18,6 @@ from windoubler import slots
 def three_slots(tmp_path, monkeypatch):
     monkeypatch.setattr(slots, "FOLDER", tmp_path)
     monkeypatch.setattr(slots, "COUNT", 3)
-    monkeypatch.setattr(slots, "RESERVED", 1)
     monkeypatch.setattr(slots, "POLL_S", 0.01)
     return tmp_path
 
@@ -45,29 +44,7 @@ def test_child_holds_slot_until_it_exits(three_slots):
     assert list((three_slots / "queue").iterdir()) == []
 
 
-def test_last_slot_is_kept_for_urgent_runs(three_slots):
-    background = [slots.acquire(slots.BACKGROUND) for _ in range(2)]
-    taken = []
-    waiter = threading.Thread(target=lambda: taken.append(slots.acquire(slots.SHARED)))
-    waiter.start()
-    time.sleep(0.2)
-    assert taken == []
-
-    urgent = slots.acquire(slots.URGENT)
-    assert [held(three_slots, index) for index in range(3)] == [True, True, True]
-    os.close(background.pop())
-    time.sleep(0.2)
-    assert taken == []
-
-    os.close(background.pop())
-    waiter.join(5)
-    assert len(taken) == 1
-    for handle in [urgent, *taken]:
-        os.close(handle)
-
-
 def test_higher_class_goes_first(three_slots, monkeypatch):
-    monkeypatch.setattr(slots, "RESERVED", 0)
     holding = [slots.acquire(slots.BACKGROUND) for _ in range(3)]
     order = []
 

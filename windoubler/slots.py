@@ -27,7 +27,6 @@ COUNT = int(os.environ.get("WINDOUBLER_SLOT_COUNT", os.cpu_count() or 1))
 # next slot to free.
 URGENT, SHARED, BACKGROUND = 0, 1, 2
 NICENESS = {URGENT: 0, SHARED: 5, BACKGROUND: 10}
-RESERVED = 0
 POLL_S = 0.5
 
 _thread = threading.local()
@@ -124,8 +123,7 @@ def acquire(rank):
             try:
                 free, holders = _survey()
                 ahead = _waiting(queue, holders).index(request)
-                spare = free - (0 if rank == URGENT else RESERVED)
-                if ahead < spare:
+                if ahead < free:
                     handle = _take()
                     if handle is not None:
                         request.unlink()
