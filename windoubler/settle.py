@@ -28,6 +28,10 @@ def edges(data, loop_path, tank_path, start, vdd):
     fb = measure.crossings(time, data[f"v({loop_path}fb)"], vdd / 2)
     osc = measure.crossings(time, data[f"v({tank_path}lp)"] - data[f"v({tank_path}ln)"], 0.0)
     ref = ref[ref >= start - core.REFERENCE_PERIOD / 4]
+
+    # Feedback edges before the PFD's release come from the divider starting
+    # out of its operating point, so they count no oscillator cycles.
+    fb = fb[fb >= start - RELEASE_BEFORE]
     return ref, fb, osc
 
 

@@ -185,13 +185,21 @@ reference edge (listed as settle_step). The lock transient is plotted in
 `doc/img/lock_transient.png` from the whole deck at tt of run C, before the pump, filter,
 oscillator and doubler changes, and has not been redrawn from run G.
 
-The whole transistor deck to lock at slow and fast (`make lock-corners`) was last run before
-those changes. At slow it did not meet the criterion: no slip and 20 cycles in every feedback
-period, but a drift of 2.15 ps over the last 100 cycles against 2 ps, with a static error of
--66.9 ps (177,784 points, 24.8 ms a point with other runs beside it). At fast every attempt was
-stopped by the bench's time limit with CI runs beside it, so the whole deck to lock at fast has
-no result. It has not been run since, because it needs the machine alone for about 75 minutes
-(listed as lock_whole_corners).
+The whole transistor deck to lock at slow and fast (`make lock-corners`, commit fabdb47,
+schematic) ran for 88 minutes, beside at most four shorter runs at lower priority. The
+following table gives its figures. At fast the bench printed `locked = 0`, because it counted
+19 oscillator cycles in a feedback interval that ended before the PFD's release; the figures
+below for fast are the same waveforms read again after that count was mended
+(doc/failures/loop-whole-deck-startup-count.md).
+
+| Figure | slow | fast |
+|---|---|---|
+| locked, 220 cycles after the step | 1 | 1 |
+| static error, deck / model | -37.42 / -37.75 ps | 3.86 / 3.64 ps |
+| drift over the last 100 cycles | 1.28 ps | 0.77 ps |
+| settled within 2 ps | 0.320 us | 0.304 us |
+| step_error_pct | 8.02 % | 5.69 % |
+| time points, CPU a point | 145,185, 20.6 ms | 175,629, 26.7 ms |
 
 ### 2.3 Model
 

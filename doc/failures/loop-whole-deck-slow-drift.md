@@ -33,3 +33,10 @@ bench's limit of 110 minutes stopped them at about 0.45 us (slow) and 0.41 us (f
 A further start of both corners side by side with nothing else running advanced about 15 ns of
 simulated time a minute at slow and 12 ns a minute at fast, so each needs about 60 and 75
 minutes for its 0.91 us. It was stopped at 0.22 us and 0.15 us to free the machine.
+
+## Run after the pump, filter and oscillator changes
+
+`make lock-corners` on commit fabdb47 ran both corners to their 220 cycles with no other long
+run beside them. At slow the deck locked with a drift of 1.28 ps and a static error of
+-37.42 ps (the model -37.75 ps), settling within 2 ps in 0.320 us, so the drift of the earlier
+run is not seen on the present loop. Fast is given in loop-whole-deck-startup-count.md.
