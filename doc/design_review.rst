@@ -460,8 +460,11 @@ calculation and five short kit runs of single devices. Its findings are kept bel
      - Doubler block bench prints step and range at every corner. With 8-bit codes and
        injection of 84.0 um (I) and 25.3 um (Q) of rppd (runs dac-8bit-1, schematic) the
        largest step is 0.098/0.097 deg (I/Q) at tt, 0.107/0.111 at slow and 0.097/0.089 at
-       fast, and the range +-39.1/+-29.0, +-34.2/+-31.9 and +-43.7/+-27.2 mV. *Met* on the
-       schematic. A 7-bit code (runs dac-7bit-2) left Q at +-17.5 mV at fast.
+       fast, and the range +-39.1/+-29.0, +-34.2/+-31.9 and +-43.7/+-27.2 mV. With the injection
+       returned from vcc and shortened to 70.5 and 12.1 um (run hold-2, commit 7c80ec0) the
+       largest step is 0.113/0.104, 0.116/0.120 and 0.116/0.095 deg and the range
+       +-40.1/+-29.8, +-35.5/+-33.4 and +-44.2/+-27.5 mV. *Met* on the schematic. A 7-bit code
+       (runs dac-7bit-2) left Q at +-17.5 mV at fast.
    * - D3
      - The only subharmonic figure of the plan is at mid codes without mismatch, while the row
        is judged after calibration with fixed-seed mismatch.
@@ -488,26 +491,30 @@ calculation and five short kit runs of single devices. Its findings are kept bel
        the limiter hold switches (XM27, XM30) at 1.365 to 1.625 V: their drains float while the
        hold pair carries no current, and the hold edge kicks them.
      - serious
-     - A 100 kohm rppd bleed from each hold pair's emitter node to ground (1.294 to 1.313 V in
-       netlist copies), not yet drawn.
+     - A 100 kohm rppd bleed from each hold pair's emitter node to ground, and a balance pair
+       that draws the same current from the other limiter load, so that the top code bit, which
+       sets the hold polarity, adds no step at code 128 (commit 7c80ec0).
      - ``benches/blocks/doubler_step.sp`` (mode change, hold, polarity change while held and
-       release of each limiter) at tt, fast, and fast and slow models at 125 C and slow models at
-       -40 C, all at 1.575 V (``make doubler-runs``, schematic, on the 6-bit doubler of commit 33650c9). *Open* as ``doubler_step_voltage``
-       (``doc/failures/doubler-hold-switch-kick.md``).
+       release of each limiter) at tt, and fast and slow models at 125 C and slow models at
+       -40 C, all at 1.575 V (run hold-2, schematic, commit 7c80ec0): at most 1.313 V (XM2 at the
+       mode change), hold switches at most 1.272 V, against 1.365 to 1.625 V before. *Met* on
+       the schematic (``doc/failures/doubler-hold-switch-kick.md``).
    * - D6
      - At 1.425 V and -40 C the follower's emitter sits at most 0.47 V, while a limiter that
        keeps 0.2 V on its tail needs its base at 1.16 V or more, and the plan names no re-bias
        of the limiter inputs or their tail voltages.
      - minor
-     - The limiter inputs are re-biased at lim_bias (1.147 V with slow models at -40 C) after
-       the followers' 3 pF coupling. Hold pairs of three unit devices a side are proposed for
-       the held case (0.215 and 0.224 V in a netlist copy), not yet drawn.
-     - ``benches/blocks/doubler_headroom.sp`` at 1.425 V with slow models at -40 C and fast
-       models at 125 C (schematic, commit 33650c9): every tail at least 0.212 V at mid codes, but a limiter held at
-       polarity 0 leaves 0.165 V (I) and 0.181 V (Q) at slow-cold. On the 8-bit doubler the
-       larger DAC injection lowers the limiter inputs, and at slow-cold the limiter tails keep
-       0.163 V (I) and 0.154 V (Q) at mid codes. *Open* as
-       ``doubler_limiter_headroom`` (``doc/failures/doubler-hold-tail-cold.md``).
+     - The limiter inputs are re-biased at lim_bias after the followers' 3 pF coupling. Each
+       hold pair has two unit devices a side, and the offset DACs' mid-code injection is
+       returned from vcc by rppd into each injected node (47.8 um for I, 22.1 um for Q), with
+       the injection resistors shortened to 70.5 and 12.1 um for the same step and range
+       (commit 7c80ec0).
+     - ``benches/blocks/doubler_headroom.sp`` at 1.425 V with slow models at -40 C and at 125 C
+       and fast models at 125 C (run hold-2, schematic, commit 7c80ec0): every tail at least
+       0.203 V (XOR, Q held, slow-cold), the limiter tails at least 0.261 V (I) and 0.269 V (Q)
+       at mid codes and 0.221 and 0.228 V held. Before, at slow-cold, they kept 0.163 and
+       0.154 V at mid codes and 0.112 V held. *Met* on the schematic
+       (``doc/failures/doubler-hold-tail-cold.md``).
 
 The reviewer found the current sound (7.1 mA by the plan's table against 7.21 mA measured), the
 divider ratio and the DAC arithmetic consistent, and the hold states of the right sign at both

@@ -14,8 +14,9 @@ side is AC-coupled to an npn13G2 emitter follower, which drives an RC-CR network
 cap_cmim with a 5-bit switched-capacitor trim, as in the first cut. A limiter in each phase
 squares the network's output, and a CML XOR of an HBT quad over an sg13_lv lower pair
 multiplies the two phases. Each limiter has unit-instance input pairs, an offset DAC and a hold
-pair that holds its output static at either polarity for the offset calibration. The cell is
-powered down in bypass.
+pair that holds its output static at either polarity for the offset calibration. A bleed keeps
+each hold pair's emitters a Vbe down while the limiter runs, and a balance pair draws the same
+current from the other load. The cell is powered down in bypass.
 
 Two things change against the architecture's doubler row. The XOR's inputs are swapped, so the
 Q limiter drives the HBT quad and the I limiter drives the MOS lower pair. The lower pair is
@@ -33,10 +34,12 @@ input followers      npn13G2 Nx=4 each side, 1 pF coupling, 10 kΩ base bias    
 RC-CR network, trim  as in the first cut, I bank on the code, Q on its complement  none
 I limiter            2 Nx=1 a side, 300 Ω loads, 0.48 V swing                      1.6 mA
 Q limiter            2 Nx=1 a side, 300 Ω loads, 0.36 V swing                      1.2 mA
+hold and balance     hold pair of 2 Nx=1 a side, balance pair of Nx=1, 100 kΩ      4 x 9 µA
+                     bleeds to ground
 lower-pair drive     2.4 kΩ with 1 pF across, over 8.5 kΩ to ground, a side        0.2 mA
 quad drive           0.98 kΩ in series with each quad base                         none
 XOR                  quad of Nx=1 over a 60 µm lower pair, 200 Ω loads             2.0 mA
-limiter bias, DACs   as in the first cut                                           0.1 mA
+limiter bias, DACs   as in the first cut, injection returned from vcc              0.16 mA
 ===================  ============================================================  ==========
 
 The divider passes DC and a held limiter level at 0.78, which puts the gates at about 0.90 V at
@@ -50,10 +53,10 @@ XOR's zero falls where the quad leads the gates by about 80°, not 90°.
 
 The budgets that the change touches are these.
 
-- **Current.** The doubler draws 7.2 mA from vcc at tt against the 3.5 mA of the
+- **Current.** The doubler draws 7.3 mA from vcc at tt against the 3.5 mA of the
   architecture's row, which keeps the power row met with at least 1 mW to spare only if the
-  doubler stays at or below 7.6 mA at tt. The whole core then takes about 32.9 mW against
-  34.5 mW.
+  doubler stays at or below 7.6 mA at tt. The whole core took 32.99 mW in run G with 7.12 mA
+  in the doubler, so about 33.3 mW is expected (an estimate, not a run) against 34.5 mW.
 - **Headroom.** Every CML stage stays one HBT pair over a MOS tail. The XOR tail must keep at
   least 0.2 V at 1.425 V both at 125 °C, where the gates sit lowest, and at -40 °C, where the
   lower pair needs the most gate voltage.
@@ -67,55 +70,67 @@ The budgets that the change touches are these.
   scales alike at every corner. A 7-bit code at 0.15° a step at slow therefore spans only about
   ±17 mV on the Q path at fast. Each DAC is an 8-bit R-2R ladder of rppd, driven by its code
   bits at vdd and set against a vdd/2 divider of the same resistance, and the difference
-  reaches the limiter's input bias through a pair of injection resistors (84.0 µm for I and
-  25.3 µm for Q). The ladder's output resistance of one rung (38.3 µm) is in series with each
+  reaches the limiter's input bias through a pair of injection resistors (70.5 µm for I and
+  12.1 µm for Q). The ladder's output resistance of one rung (38.3 µm) is in series with each
   injection resistor, and the pair sets 1.5 times the range of the 7-bit DAC, so the step is
-  about 0.75 times the 7-bit step. Code 128 injects nothing, and the top bit also sets the hold
-  polarity.
+  about 0.75 times the 7-bit step. Code 128 injects no differential current, and the top bit
+  also sets the hold polarity.
+- **Injection return.** At mid code each injection path pulls its node toward vdd/2, about
+  0.6 V below lim_bias, which dragged lim_bias and the limiter inputs down by up to 0.1 V at
+  slow models and -40 °C. A return resistor of rppd from vcc into each injected node (47.8 µm
+  for I and 22.1 µm for Q, 0.44 times the injection path) brings in about the same current.
+  It lies in parallel with the 3.0 kΩ bias resistor, which is why the injection resistors are
+  shorter than the 84.0 µm and 25.3 µm that gave the same range without it.
 
 3. Results
 ==========
 
 The figures below come from the block benches ``benches/blocks/doubler.sp`` and
 ``benches/blocks/doubler_trim.sp`` on the schematic with estimated wire loads, driven from the
-vcobuf with the bypass attached and the output mux as load (runs dac-8bit-1, 8-bit offset
-DACs, commit b7c1fdf), and from the output bench (``signoff sim``, same commit). The following
-table gives them at each corner.
+vcobuf with the bypass attached and the output mux as load (run hold-2, commit 7c80ec0, with
+the hold bleeds, balance pairs and injection return), and from the output bench
+(``signoff sim``, same commit). The following table gives them at each corner.
 
 =====================================================  ==============  ===============  ==============  ===============
 Figure                                                 tt              slow             fast            Target
 =====================================================  ==============  ===============  ==============  ===============
-10 GHz into the outbuf input, peak differential        0.340 V         0.223 V          0.392 V         at least 0.30 V
-IP output at 10 GHz into 200 fF a side (output bench)  377 mV          314 mV           393 mV          at least 300 mV
-supply current from vcc, doubled mode                  7.12 mA         6.74 mA          7.54 mA         7.6 mA at tt
-supply current from vcc, bypass                        0.34 mA         0.29 mA          0.40 mA
-XOR tail, least                                        0.332 V         0.278 V          0.400 V         at least 0.2 V
+10 GHz into the outbuf input, peak differential        0.341 V         0.225 V          0.394 V         at least 0.30 V
+IP output at 10 GHz into 200 fF a side (output bench)  377 mV          316 mV           393 mV          at least 300 mV
+supply current from vcc, doubled mode                  7.32 mA         6.95 mA          7.74 mA         7.6 mA at tt
+supply current from vcc, bypass                        0.39 mA         0.34 mA          0.46 mA
+XOR tail, least                                        0.325 V         0.267 V          0.394 V         at least 0.2 V
 peak sg13_lv device voltage, both modes                1.218 V         1.159 V          1.276 V         at most 1.32 V
-limiter input, peak differential, I and Q              0.180, 0.134 V  0.143, 0.129 V   0.212, 0.137 V
-offset DAC step, I and Q (largest read)                0.098, 0.097°   0.107, 0.111°    0.097, 0.089°   at most 0.15°
-offset DAC range at the limiter input, I and Q         ±39.1, ±29.0    ±34.2, ±31.9     ±43.7, ±27.2    ±19 mV
+limiter input, peak differential, I and Q              0.178, 0.134 V  0.142, 0.129 V   0.211, 0.136 V
+offset DAC step, I and Q (largest read)                0.113, 0.104°   0.116, 0.120°    0.116, 0.095°   at most 0.15°
+offset DAC range at the limiter input, I and Q         ±40.1, ±29.8    ±35.5, ±33.4     ±44.2, ±27.5    ±19 mV
                                                        mV              mV               mV
-trim span and step                                     17.3°, 0.557°   13.9°, 0.447°    18.9°, 0.608°   ±9°, 0.6°
-XOR zero, trim code (doubler_trim.sp)                  11.8            18.2             13.2            8 to 23
-I-Q phase at the limiter inputs, mid trim              75.0°           78.0°            70.0°
-5 GHz subharmonic at mid codes, no mismatch            -65.8 dBc       -63.7 dBc        -65.1 dBc
+trim span and step                                     17.2°, 0.556°   13.8°, 0.446°    18.9°, 0.608°   ±9°, 0.6°
+XOR zero, trim code (doubler_trim.sp)                  11.7            19.2             12.5            8 to 23
+I-Q phase at the limiter inputs, mid trim              75.0°           78.1°            70.0°
+5 GHz subharmonic at mid codes, no mismatch            -57.4 dBc       -59.4 dBc        -55.4 dBc
 =====================================================  ==============  ===============  ==============  ===============
 
 The DAC step is read three ways at each corner: from code 128 to 129, from 127 to 128, where
-every bit of the ladder turns over, and as the mean over the whole range. The table gives the
-largest. The mean is the largest reading on Q at every corner and lies up to 11% above the
-step at mid code (Q at fast, 0.089° against 0.080°). The range is the crossing shift from
-code 0 to 255 times the limiter input amplitude. The swing into the outbuf input misses
-0.30 V at slow. The 7-bit DACs gave ±26.2 and ±19.0 mV at tt, ±22.9 and ±21.2 mV at slow and
+every bit of the ladder and the hold polarity turn over, and as the mean over the whole range.
+The table gives the largest, which is now the step from 127 to 128 at every corner. The balance
+pair matches the hold bleed's current to within about 3%, and the remainder moves the crossing by
+0.01 to 0.04° when the top bit changes (0.113° against a mean of 0.101° on I at tt). The same
+remainder leaves the crossings 0.035° (I) and 0.012° (Q) off at mid code, which sets the
+subharmonic at mid codes without mismatch. The offset calibration takes it out. The range is
+the crossing shift from code 0 to 255 times the limiter input amplitude. The swing into the
+outbuf input misses 0.30 V at slow.
+
+Against runs dac-8bit-1 (commit b7c1fdf, before the hold changes) the swing moved by less than
+3 mV and the supply current rose by 0.20 mA at every corner. The XOR zero moved by 0.1 code
+down at tt, 1.0 code up at slow and 0.7 code down at fast, and the subharmonic at mid codes
+was then -65.8, -63.7 and -65.1 dBc. The 7-bit DACs gave ±26.2 and ±19.0 mV at tt, ±22.9 and ±21.2 mV at slow and
 ±29.2 and ±17.5 mV at fast, in steps of up to 0.148°. With the 7-bit injection resistors kept,
 the 8-bit ladder gave ±26.3 and ±19.1 mV at tt in steps of 0.066 and 0.064° (run dac-8bit-2),
 so the eighth bit alone does not widen the range (``doc/failures/doubler-dac-q-range-fast.md``).
-The lower injection resistors load the Q network a little more, so the
-XOR zero moved by 0.6 to 0.8 codes against the 7-bit DAC, and the supply current fell by up to
-0.04 mA. The XOR zero comes from ``benches/blocks/doubler_trim.sp`` with the offset DACs at mid
-code, where their injection is zero. The first cut gave 0.202 V and 0.123 V at tt and slow,
-6.0 mA, and its XOR zero at codes 5 (slow) to 23 (fast). Each block bench takes 3 to 4 minutes
-a corner beside other runs, and the output bench 17 to 20 s.
+The XOR zero comes from ``benches/blocks/doubler_trim.sp`` with the offset DACs at mid code,
+where their differential injection is zero. The first cut gave 0.202 V and 0.123 V at tt and
+slow, 6.0 mA, and its XOR zero at codes 5 (slow) to 23 (fast). Each block bench takes 3 to 4
+minutes a corner beside other runs, and the output bench 17 to 20 s.
 
 4. Open points
 ==============
@@ -129,8 +144,9 @@ is 0.287 V, short of 0.30 V. The gate divider ratio cannot rise much above 0.78,
 gates would then pass 1.3 V at fast.
 
 The review's step, headroom and trim runs (D4 to D6) are made by the decks in the following
-table, on the schematic with estimated wire loads of commit 33650c9, driven from the vcobuf with
-the bypass attached and the output mux as load. ``make doubler-runs`` makes every run, two at a
+table, on the schematic with estimated wire loads, driven from the vcobuf with the bypass
+attached and the output mux as load. The figures below are from commit 7c80ec0 (run hold-2),
+and the figures before it from commit 33650c9. ``make doubler-runs`` makes every run, two at a
 time, and ``make corner-NAME@CORNER`` makes one.
 
 =========================  =====================================================  ===================================
@@ -156,39 +172,38 @@ with vcc 1.575 V and slow models at 125 °C with vcc 1.425 V. The step results a
 ===============================================  =========  ==========  ==========  ==========  ==============  ============
 Figure                                           tt         fast_hot    fast        slow_high   slow_cold_high  Limit
 ===============================================  =========  ==========  ==========  ==========  ==============  ============
-peak sg13_lv voltage (hold switch XM27 or XM30)  1.379 V    1.623 V     1.365 V     1.625 V     1.379 V         at most 1.32 V
-peak of every other device (XM2, at mode on)     1.244 V    1.294 V     1.304 V     1.302 V     1.313 V         at most 1.32 V
-lower-pair gates, highest                        1.185 V    1.240 V     1.248 V     1.229 V     1.240 V
+peak sg13_lv voltage (XM2, at mode on)           1.244 V    1.294 V     1.304 V     1.302 V     1.313 V         at most 1.32 V
+hold switches XM27 and XM30, highest             1.211 V    1.271 V     1.272 V     1.270 V     1.272 V         at most 1.32 V
+lower-pair gates, highest                        1.186 V    1.239 V     1.247 V     1.231 V     1.239 V
 ===============================================  =========  ==========  ==========  ==========  ==============  ============
 
-The lower pair's gates stay at least 70 mV under the rule through every step, so the hand
-estimate of 1.305 V does not occur. The hold switches fail the rule, because the gate edge
-kicks their floating drains (``doc/failures/doubler-hold-switch-kick.md``). A 100 kΩ bleed from
-each hold pair's emitter node to ground brings the peak to 1.294 V at fast_hot, 1.302 V at
-slow_high and 1.313 V at slow_cold_high in runs of a copy of the netlist, with the hold switches
-at 1.275 V or less. The peak that remains is the mode_b line's overshoot above vdd from the kit
-buffer that drives it in the deck.
+Every device keeps the rule through every step. Before the bleed the hold switches reached
+1.379 V at tt and 1.623 and 1.625 V at fast_hot and slow_high, because the gate edge kicked
+their floating drains (``doc/failures/doubler-hold-switch-kick.md``). The peak that remains is
+the mode_b line's overshoot above vdd from the kit buffer that drives it in the deck, which
+leaves 7 mV at slow_cold_high.
 
 The tail sources are given in the following table, as the least drain voltage at mid codes and,
-in parentheses, over both hold polarities of each limiter.
+in parentheses, with either limiter held at either polarity.
 
 ===================  ================  ================  ================  ================  ================
 Tail source          slow_cold         fast_hot_low      tt                slow              fast
 ===================  ================  ================  ================  ================  ================
-followers            0.423 (0.423) V   0.578 (0.575) V   0.552 (0.549) V   0.543 (0.541) V   0.569 (0.566) V
-I limiter            0.228 (0.165) V   0.385 (0.308) V   0.354 (0.285) V   0.304 (0.234) V   0.410 (0.347) V
-Q limiter            0.231 (0.181) V   0.384 (0.327) V   0.354 (0.302) V   0.315 (0.255) V   0.399 (0.359) V
-XOR                  0.212 (0.206) V   0.374 (0.364) V   0.327 (0.318) V   0.272 (0.265) V   0.395 (0.385) V
-limiter bias sink    0.289 (0.278) V   0.471 (0.459) V   0.426 (0.413) V   0.405 (0.392) V   0.462 (0.449) V
+followers            0.422 (0.421) V   0.577 (0.573) V   0.550 (0.547) V   0.542 (0.540) V   0.568 (0.565) V
+I limiter            0.261 (0.221) V   0.416 (0.365) V   0.386 (0.341) V   0.351 (0.307) V   0.432 (0.387) V
+Q limiter            0.269 (0.228) V   0.420 (0.377) V   0.391 (0.350) V   0.370 (0.321) V   0.424 (0.391) V
+XOR                  0.209 (0.203) V   0.371 (0.362) V   0.325 (0.316) V   0.267 (0.260) V   0.394 (0.383) V
+limiter bias sink    0.319 (0.298) V   0.501 (0.478) V   0.456 (0.432) V   0.451 (0.428) V   0.481 (0.456) V
+lim_bias             1.178 V           1.184 V           1.246 V           1.152 V           1.331 V
 ===================  ================  ================  ================  ================  ================
 
 The limiter inputs are re-biased at lim_bias after the 3 pF coupling from the followers, so the
-followers' emitters (0.42 V at slow_cold) do not set the limiter tails. lim_bias sits at 1.147 V
-at slow_cold and 1.154 V at fast_hot_low. Every tail keeps 0.2 V at mid codes, but a limiter held
-at polarity 0 at slow_cold leaves 0.165 V (I) and 0.181 V (Q)
-(``doc/failures/doubler-hold-tail-cold.md``). Hold pairs of three unit devices a side keep
-0.215 V and 0.224 V in a run of a copy of the netlist. The lower pair's drain to source is only
-0.08 to 0.14 V at mid codes, so its on device runs in triode, as review finding D1 says.
+followers' emitters (0.42 V at slow_cold) do not set the limiter tails. Every tail keeps 0.2 V.
+The XOR tail is the closest, with 3 mV to spare at slow_cold while the Q limiter is held. Before
+the injection return the 8-bit DACs pulled lim_bias to 1.091 V at slow_cold and left the
+limiter tails at 0.163 V (I) and 0.154 V (Q) at mid codes and 0.112 V held
+(``doc/failures/doubler-hold-tail-cold.md``). The lower pair's drain to source is only 0.08 to
+0.14 V at mid codes, so its on device runs in triode, as review finding D1 says.
 
 The trim's reach against the quadrature error of passive mismatch is given in the following
 table. The spread is the sample standard deviation of the I-Q phase at the limiter inputs over
@@ -198,25 +213,24 @@ the code at which the XOR's zero lands with the I-Q phase moved by 4 sigma eithe
 ==========================================  ====================  ====================  ====================
 Figure                                      tt                    slow                  fast
 ==========================================  ====================  ====================  ====================
-I-Q phase spread, 1 sigma                   0.267°                0.266°                0.261°
-XOR zero, code                              10.48                 16.54                 11.62
-trim slope at the zero                      0.615° a code         0.413° a code         0.645° a code
-zero with 4 sigma either way, codes         8.74 to 12.23         14.12 to 19.18        10.04 to 13.30
-margin to codes 0 and 31                    6.13°, 8.97°          7.75°, 3.97°          7.24°, 9.47°
-margin to codes 8 and 23                    0.46°, 5.57°          2.96°, 1.41°          1.35°, 5.53°
+I-Q phase spread, 1 sigma                   0.266°                0.265°                0.261°
+XOR zero, code                              11.74                 19.24                 12.47
+trim slope at the zero                      0.614° a code         0.402° a code         0.613° a code
+zero with 4 sigma either way, codes         10.01 to 13.62        16.60 to 22.09        10.85 to 14.17
+margin to codes 0 and 31                    6.90°, 8.21°          8.81°, 2.89°          7.77°, 9.00°
+margin to codes 8 and 23                    1.23°, 4.79°          4.04°, 0.33°          1.88°, 5.02°
 ==========================================  ====================  ====================  ====================
 
 The zero stays inside the middle half of the codes with 4 sigma of network mismatch at tt, slow
-and fast, with the least margin at tt (0.74 code above code 8). A hand calculation from the
-kit's matching figures agrees with the spread. The rppd of the I branch (2 by 1.39 µm) and of the
+and fast, with the least margin at slow (0.8 code below code 23). The zero was at codes 10.48, 16.54 and
+11.62 on commit 33650c9 and at 11.8, 18.2 and 13.2 in runs dac-8bit-1. A hand calculation from the kit's
+matching figures agrees with the spread. The rppd of the I branch (2 by 1.39 µm) and of the
 Q branch (2 by 0.54 µm) draw 0.97% and 1.43% in 40 seeds of the kit's model, the capacitors 1%
 over the square root of their area in µm², and each branch's phase moves by at most 0.5 rad per
-unit of relative RC change. Averaged over the two sides this gives at most 0.35°. Without
-mismatch the I-Q phase at tt reads 77.03° against a mean of 76.93° over the seeds.
+unit of relative RC change. Averaged over the two sides this gives at most 0.35°.
 
-At the crossings the zero sits at code 8.98 with slow models at -40 °C and 1.425 V and at 12.30
+At the crossings the zero sits at code 10.85 with slow models at -40 °C and 1.425 V and at 13.27
 with fast models at 125 °C and 1.575 V. At the first the spread is 0.255° a sigma, and the zero
-with 4 sigma reaches down to code 7.24, which is 0.48° outside the middle half but 4.88° inside
-code 0. At the second, with 0.267° a sigma (not run there), it spans codes 10.56 to 14.14. Between 125 °C and -40 °C at slow the zero
-moves by 7.6 codes (4.2° of I-Q phase), so a trim found at one temperature does not hold at the
-other. The span of the trim is still short of ±9°.
+with 4 sigma spans codes 9.01 to 12.77, 0.56° inside code 8 (code 7.24 on commit 33650c9).
+Between 125 °C and -40 °C at slow the zero moves by 8.4 codes, so a trim found at one
+temperature does not hold at the other. The span of the trim is still short of ±9°.

@@ -29,3 +29,17 @@ A 0.5 pF cap_cmim from each hold pair's emitter node to ground was tried first. 
 | 100 kΩ bleed on each node           | slow models, -40 °C, 1.575 V     | whole  | 1.313 V   | XM2    |
 
 With the bleed the hold switches read at most 1.275 V at the three crossings over the whole run. XM2 is the gate of the bias switch on mode_b, where the kit buffer that drives the line in the deck overshoots vdd by 34 to 53 mV at the change to doubled mode. At slow models and -40 °C that leaves 7 mV to the rule, which depends on the logic's own driver and wire on mode_b rather than on the doubler.
+
+## 4. Drawn fix
+
+The bleed is drawn into the schematic (commit 7c80ec0) as `Ri_bleed` and `Rq_bleed`, 100 kΩ of rppd (0.5 µm by 192 µm) from `hold_tail_i` and `hold_tail_q` to ground. Each hold pair now has two unit devices a side (`doc/failures/doubler-hold-tail-cold.md`). Because the top code bit sets which hold device carries the bleed, each limiter also has a balance pair that draws the same current from the other load (`doc/failures/doubler-bleed-polarity-step.md`). The balance pair's emitter node has no switch on it. Runs of `benches/blocks/doubler_step.sp` on the schematic of that commit (run hold-2, `make corner-doubler_step@CORNER`) are given in the following table.
+
+| Crossing                                      | Peak    | Device | Hold switches XM27, XM30 | Lower-pair gates, highest |
+|-----------------------------------------------|---------|--------|--------------------------|---------------------------|
+| tt                                            | 1.244 V | XM2    | 1.210, 1.211 V           | 1.186 V                   |
+| fast models, 125 °C, 1.575 V (fast_hot)       | 1.294 V | XM2    | 1.269, 1.271 V           | 1.239 V                   |
+| fast models, -40 °C, 1.575 V (fast)           | 1.304 V | XM2    | 1.271, 1.272 V           | 1.247 V                   |
+| slow models, 125 °C, 1.575 V (slow_high)      | 1.302 V | XM2    | 1.270, 1.270 V           | 1.231 V                   |
+| slow models, -40 °C, 1.575 V (slow_cold_high) | 1.313 V | XM2    | 1.272, 1.271 V           | 1.239 V                   |
+
+Every sg13_lv device of the doubler stays at or below 1.32 V through every step. The highest peak is still XM2 at the change to doubled mode, from the kit buffer's overshoot on mode_b, as in section 3.
