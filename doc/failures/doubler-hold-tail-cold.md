@@ -39,4 +39,4 @@ The following table gives runs of `benches/blocks/doubler_headroom.sp` on the sc
 | limiter bias sink  | 0.319 (0.298) V  | 0.451 (0.428) V  | 0.501 (0.478) V  |
 | lim_bias           | 1.178 V          | 1.152 V          | 1.184 V          |
 
-Every tail keeps 0.2 V. The XOR tail is now the closest, with 3 mV to spare at slow_cold while the Q limiter is held at code 128. It lost about 10 mV against run dac-8bit-1 (0.219 V at mid codes), because the limiter tail sources there were starved of drain voltage and carried less current, which raised the limiter outputs and the lower pair's gates. With three-unit hold pairs and no balance pair (run hold-1) the same deck read 0.261 (0.236) V on I, 0.269 (0.242) V on Q and 0.210 (0.204) V on the XOR at slow_cold.
+Every tail keeps 0.2 V. The XOR tail is now the closest, with 3 mV to spare at slow_cold while the Q limiter is held at code 128. It lost about 10 mV against the 8-bit doubler before the change (0.219 V at mid codes and 0.214 V held, same deck at commit fabdb47), because the limiter tail sources there were starved of drain voltage and carried less current, which raised the limiter outputs and the lower pair's gates. With three-unit hold pairs and no balance pair (run hold-1) the same deck read 0.261 (0.236) V on I, 0.269 (0.242) V on Q and 0.210 (0.204) V on the XOR at slow_cold.
