@@ -34,7 +34,7 @@ input followers      npn13G2 Nx=4 each side, 1 pF coupling, 10 kΩ base bias    
 RC-CR network, trim  as in the first cut, I bank on the code, Q on its complement  none
 I limiter            2 Nx=1 a side, 300 Ω loads, 0.48 V swing                      1.6 mA
 Q limiter            2 Nx=1 a side, 300 Ω loads, 0.36 V swing                      1.2 mA
-hold and balance     hold pair of 2 Nx=1 a side, balance pair of Nx=1, 100 kΩ      4 x 9 µA
+hold and balance     hold pair of 2 Nx=1 a side, balance pair of Nx=1, 100 kΩ      4 x 7 µA
                      bleeds to ground
 lower-pair drive     2.4 kΩ with 1 pF across, over 8.5 kΩ to ground, a side        0.2 mA
 quad drive           0.98 kΩ in series with each quad base                         none
