@@ -495,8 +495,8 @@ calculation and five short kit runs of single devices. Its findings are kept bel
        that draws the same current from the other limiter load, so that the top code bit, which
        sets the hold polarity, adds no step at code 128 (commit 7c80ec0).
      - ``benches/blocks/doubler_step.sp`` (mode change, hold, polarity change while held and
-       release of each limiter) at tt, and fast and slow models at 125 C and slow models at
-       -40 C, all at 1.575 V (run hold-2, schematic, commit 7c80ec0): at most 1.313 V (XM2 at the
+       release of each limiter) at tt, fast, and fast and slow models at 125 C and slow models
+       at -40 C, all at 1.575 V (run hold-2, schematic, commit 7c80ec0): at most 1.313 V (XM2 at the
        mode change), hold switches at most 1.272 V, against 1.365 to 1.625 V before. *Met* on
        the schematic (``doc/failures/doubler-hold-switch-kick.md``).
    * - D6
