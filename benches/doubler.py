@@ -38,7 +38,23 @@ RAMP = 0.6e-9
 # A decision starts from the operating point at its codes, which settles the
 # offset DAC's slow filter at once, and reads the XOR mean over whole input
 # periods. The comparator is then clocked from that mean with the doubler idle.
+# At the operating point the vcobuf's pair is balanced and puts out its own
+# offset amplified, about 15 mV more than its mean while it switches, and that
+# step decays through the doubler's input couplings over about 5 ns. Each
+# operating point therefore holds the nodes ahead of both couplings at their
+# running means, taken once a sample from a run that has settled, and none of
+# them sees the offset or trim codes. The vcobuf is balanced again until the
+# input has risen, so the followers' hold is then split apart until the
+# limiter input's differential in the decision's window matches the settled
+# one. A follower's emitter returns to its own level when released and pulls
+# the limiter input the other way through the coupling, hence the secant.
 MEASURE_START = 1.2e-9
+INPUT_SETTLE = 16e-9
+INPUT_NODES = ("fxp", "fxn", "xdbl.base_p", "xdbl.base_n", "xdbl.follow_p", "xdbl.follow_n")
+FOLLOWERS = ("xdbl.follow_p", "xdbl.follow_n")
+INPUT_TRIES = 4
+INPUT_TOLERANCE = 0.05e-3
+LIMITER_INPUTS = ("xdbl.split_p", "xdbl.split_n")
 MEASURE_PERIODS = 4
 DECISION_STEP = 20e-12
 CLOCK_FALL = 50e-12
@@ -143,6 +159,7 @@ def doubler_deck(includes, ports, amplitude, common):
            f".param rtank = {rtank:.2f} ramp = {RAMP:.3e}",
            f".param trim = 16 offi = {mid} offq = {mid} holdi = 0 holdq = 0 swap = 0",
            f".param fall = {NO_FALL:.3e} avgp = 1.2 avgn = 1.2",
+           ".param " + " ".join(f"{input_param(node)} = 1.2" for node in INPUT_NODES),
            ".func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}",
            "",
            "* ---------------------------------------------------------------- supplies and bias",
@@ -150,9 +167,8 @@ def doubler_deck(includes, ports, amplitude, common):
            "ibias  vcc  vbt 100u", "xmbias vbt  vbt 0 0 sg13_lv_nmos w=5u l=0.3u ng=2 m=1",
            "",
            "* ---------------------------------------------------------------- tank stand-in",
-           "* The tank's differential swing at the corner behind its own impedance. The",
-           "* amplitude rises over the ramp, so the input couplings start with no",
-           "* differential charge.",
+           "* The tank's differential swing at the corner behind its own impedance,",
+           "* rising over the ramp.",
            "btankp tankp0 0 v = {common} + 0.5*{amplitude}*sin(2*pi*{fin}*time)"
            "*(time < {ramp} ? 0.5-0.5*cos(pi*time/{ramp}) : 1)",
            "btankn tankn0 0 v = {common} - 0.5*{amplitude}*sin(2*pi*{fin}*time)"
@@ -181,6 +197,7 @@ def doubler_deck(includes, ports, amplitude, common):
            "* measuring run gives, so a decision needs no 128 ns of settling. The hold",
            "* latch has no reset and starts low.",
            ".ic v(xdc.avgp)={avgp} v(xdc.avgn)={avgn} v(dc_dec)=0 v(xdc.held_b)={vdd}",
+           ".ic " + " ".join(f"v({node})={{{input_param(node)}}}" for node in INPUT_NODES),
            ".options method=trap",
            ".end", ""])
 
@@ -265,10 +282,16 @@ class Session:
 
 # ---------------------------------------------------------------- runs on the doubler
 
-def code_params(setting, amplitude):
-    return {"trim": setting.trim, "offi": setting.offset_i, "offq": setting.offset_q,
-            "holdi": setting.hold_i, "holdq": setting.hold_q, "swap": setting.swap,
-            "amplitude": f"{amplitude:.6f}"}
+def input_param(node):
+    return "ic_" + node.replace("xdbl.", "")
+
+
+def code_params(setting, amplitude, inputs):
+    params = {"trim": setting.trim, "offi": setting.offset_i, "offq": setting.offset_q,
+              "holdi": setting.hold_i, "holdq": setting.hold_q, "swap": setting.swap,
+              "amplitude": f"{amplitude:.6f}"}
+    params.update({input_param(node): f"{value:.9f}" for node, value in zip(INPUT_NODES, inputs)})
+    return params
 
 
 class Bench:
@@ -280,11 +303,67 @@ class Bench:
         self.top = 1 << (widths.offset - 1)
         self.decisions = 0
         self.readings = {"i": [], "q": []}
+        self.inputs = self.operating_inputs()
+
+    def operating_inputs(self):
+        vectors = " ".join(f"v({node})" for node in INPUT_NODES)
+        text = self.session.ask(["op", f"print {vectors}", "destroy all"])
+        values = []
+        for node in INPUT_NODES:
+            match = re.search(rf"^v\({re.escape(node)}\)\s*=\s*([-+0-9.eE]+)", text, re.M)
+            if not match:
+                raise BenchError(f"no operating point of {node} (see doubler.log)")
+            values.append(float(match.group(1)))
+        return tuple(values)
+
+    def input_means(self, setting, start, name):
+        stop = start + MEASURE_PERIODS * PERIOD
+        params = dict(code_params(setting, self.amplitude, self.inputs), fall=f"{NO_FALL:.3e}")
+        vectors = [f"v({node})" for node in INPUT_NODES + LIMITER_INPUTS]
+        self.session.transient(params, stop + 10e-12, start - 0.1e-9,
+                               write=(f"{name}.txt", vectors))
+        data = measure.read_wrdata(self.run_dir / f"{name}.txt", vectors)
+        return [measure.window_mean(data["time"], data[vector], start, stop)
+                for vector in vectors]
+
+    def settle_inputs(self, setting):
+        """Holds that start a decision as the doubler runs once its input has settled."""
+        settled = self.input_means(setting, INPUT_SETTLE, "inputs_settled")
+        self.inputs = tuple(settled[:len(INPUT_NODES)])
+        target = settled[len(INPUT_NODES):]
+
+        want = target[0] - target[1]
+        positive, negative = (INPUT_NODES.index(node) for node in FOLLOWERS)
+        base = list(self.inputs)
+        tried = []
+        for attempt in range(INPUT_TRIES):
+            if len(tried) < 2:
+                shift = 0.0 if not tried else -tried[0][1]
+            else:
+                (shift_a, error_a), (shift_b, error_b) = tried[-2:]
+                if error_b == error_a:
+                    break
+                shift = shift_b - error_b * (shift_b - shift_a) / (error_b - error_a)
+            held = list(base)
+            held[positive] += shift / 2
+            held[negative] -= shift / 2
+            self.inputs = tuple(held)
+            early = self.input_means(setting, MEASURE_START, f"inputs_early{attempt}")
+            error = (early[-2] - early[-1]) - want
+            tried.append((shift, error))
+            if abs(error) < INPUT_TOLERANCE:
+                break
+        shift, error = min(tried, key=lambda pair: abs(pair[1]))
+        held = list(base)
+        held[positive] += shift / 2
+        held[negative] -= shift / 2
+        self.inputs = tuple(held)
+        return shift, error
 
     def xor_output(self, setting, start, periods, name):
         """Time, both XOR outputs and the differential output over whole input periods."""
         stop = start + periods * PERIOD
-        params = dict(code_params(setting, self.amplitude), fall=f"{NO_FALL:.3e}")
+        params = dict(code_params(setting, self.amplitude, self.inputs), fall=f"{NO_FALL:.3e}")
         vectors = ["v(dp)", "v(dn)", "v(out_p)", "v(out_n)"]
         self.session.transient(params, stop + 10e-12, start - 0.1e-9,
                                write=(f"{name}.txt", vectors))
@@ -297,7 +376,8 @@ class Bench:
 
     def comparator(self, mean_p, mean_n, setting):
         """dc_dec clocked from a settled average of mean_p and mean_n."""
-        params = dict(code_params(setting, 0.0), avgp=f"{mean_p:.9f}", avgn=f"{mean_n:.9f}",
+        params = dict(code_params(setting, 0.0, self.inputs), avgp=f"{mean_p:.9f}",
+                      avgn=f"{mean_n:.9f}",
                       fall=f"{CLOCK_FALL:.3e}")
         for read in DECISION_READS:
             values = self.session.transient(params, read + 0.1e-9, 0.0,
@@ -356,8 +436,15 @@ def main():
 
     # calibrations, then the picked codes
     session = Session(run_dir, env, doubler_deck(includes, ports, amplitude, common))
-    bench = Bench(session, run_dir, vdd, amplitude, widths)
     try:
+        bench = Bench(session, run_dir, vdd, amplitude, widths)
+        operating = bench.inputs
+        left = bench.settle_inputs(calibration.Setting(trim=1 << (widths.trim - 1),
+                                                       offset_i=bench.top, offset_q=bench.top,
+                                                       hold_i=0, hold_q=0, swap=0))
+        print(f"vcobuf output: {(operating[0] - operating[1]) * 1e3:+.2f} mV at the operating "
+              f"point, {(bench.inputs[0] - bench.inputs[1]) * 1e3:+.2f} mV running from "
+              f"{INPUT_SETTLE * 1e9:.0f} ns", file=sys.stderr)
         codes, errors, results = calibration.calibrate(widths, limits, bench.decide)
         picked = calibration.Setting(trim=codes["trim"], offset_i=codes["offset_i"],
                                      offset_q=codes["offset_q"], hold_i=0, hold_q=0, swap=0)
@@ -374,6 +461,8 @@ def main():
     points = osc_points + session.points
 
     print(f"subharmonic_dbc = {subharmonic:.3f}")
+    print(f"start_shift_mv = {left[0] * 1e3:.3f}")
+    print(f"start_error_mv = {left[1] * 1e3:.3f}")
     print(f"offset_i = {codes['offset_i']}")
     print(f"offset_q = {codes['offset_q']}")
     print(f"trim = {codes['trim']}")
@@ -390,7 +479,8 @@ def main():
         print(f"{target}: passes {result.passes[0]} and {result.passes[1]}, code {result.code}, "
               f"error {result.error}", file=sys.stderr)
     print(f"codes picked by the logic's searches with every decision on transistors: the XOR "
-          f"mean at the codes from the operating point ({MEASURE_START * 1e9:.1f} to "
+          f"mean at the codes from the operating point with the nodes ahead of the input "
+          f"couplings held as the settled doubler has them ({MEASURE_START * 1e9:.1f} to "
           f"{stop_ns():.1f} ns), then the comparator clocked from that mean as its settled "
           f"average; seed {seed or 'none (no mismatch)'}, {widths.offset}-bit offsets, "
           f"{widths.trim}-bit trim, pass limits {limits.offset} and {limits.trim} codes, "

@@ -515,6 +515,20 @@ calculation and five short kit runs of single devices. Its findings are kept bel
        at mid codes and 0.221 and 0.228 V held. Before, at slow-cold, they kept 0.163 and
        0.154 V at mid codes and 0.112 V held. *Met* on the schematic
        (``doc/failures/doubler-hold-tail-cold.md``).
+   * - D7
+     - Each decision of the doubler bench started from an operating point, where the vcobuf's
+       balanced pair puts out its own offset amplified, about 15 mV from its running mean. The
+       step reached the I limiter through the input couplings and decayed over about 5 ns, so
+       decisions read 1.2 to 2.0 ns after the start took the I path 6 to 9 deg from its running
+       null (run G, -29.2 to -15.9 dBc).
+     - serious
+     - Each operating point holds the vcobuf's outputs, the followers' bases and their emitters
+       at the settled doubler's levels, taken once a sample from a 16 ns run, and the
+       followers' hold is split by a secant until the limiter input's differential in the
+       decision's window matches the settled one (``start_error_mv``).
+     - Doubler bench at 5 seeds (``signoff sim`` at tt, schematic): -69.05, -38.12, -40.72,
+       -35.07 and -34.07 dBc. Sample 5 misses the row by 0.93 dB with the I path 0.46 deg from
+       its held null, listed (``doc/failures/doubler-held-calibration-gap.md``).
 
 The reviewer found the current sound (7.1 mA by the plan's table against 7.21 mA measured), the
 divider ratio and the DAC arithmetic consistent, and the hold states of the right sign at both
