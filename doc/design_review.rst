@@ -446,9 +446,9 @@ calculation and five short kit runs of single devices. Its findings are kept bel
      - serious
      - Move the lower pair's operating point (wider pair or lower current density, or a gate
        centre set from a tail replica) rather than add limiter swing.
-     - Doubler block benches at tt, slow, fast and both crossings: 0.345, 0.228 and 0.398 V into
-       the outbuf input, 0.287 V at fast models, 125 C and 1.425 V. *Open* as
-       ``doubler_swing``.
+     - Doubler block benches at tt, slow and fast (run hold-2, schematic, commit 7c80ec0):
+       0.341, 0.225 and 0.394 V into the outbuf input; 0.287 V at fast models, 125 C and
+       1.425 V before the 8-bit offset DACs. *Open* as ``doubler_swing``.
    * - D2
      - Neither a 6-bit nor a 7-bit offset code covers 19 mV on the Q path. The Q step is 0.281,
        0.316 and 0.253 mV (tt, slow, fast), so 7 bits span +-18.0, +-20.2 and +-16.2 mV, and

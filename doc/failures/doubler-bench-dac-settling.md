@@ -30,3 +30,11 @@ A decision run that waits for either would take 40 to 60 ns, about 25,000 time p
 Each decision starts from the operating point at its codes (alterparam and reset, which keep the sample's mismatch), with the input amplitude raised over 0.6 ns, and reads the XOR mean from 1.2 to 2.0 ns at a 2 ps step. The comparator is then clocked from that mean as its settled average. Decisions therefore see about 9% less DAC effect than the settled doubler, so a path whose null lies k codes from the mid code is picked about 0.09 k codes too far out. The subharmonic is read at the picked codes from 16 ns, where the DAC effect is within 2% of its settled value, so the figure includes that error.
 
 The time-step dependence was measured at one code only. A part of it that is the same at every code acts as an offset after the XOR, which the two offset passes cancel, but whether it is the same at every code was not checked. It remains a limit of the schematic transient at a 2 ps step.
+
+## 4. Later change
+
+With fixed-seed mismatch the early read also caught the vcobuf's offset step on its way through
+the doubler's input couplings, which put the I offset up to 94 codes from the settled null
+(`doubler-held-calibration-gap.md`). Each decision still reads from 1.2 to 2.0 ns, but its
+operating point now holds the nodes ahead of the input couplings at the settled doubler's
+levels. The DAC's own 9% is unchanged.
