@@ -376,8 +376,8 @@ and four short single-block runs. Its findings are kept below.
        16.11, 4.39 and 20.07 % at tt, slow and fast, because the model started with no
        frequency error while the deck started a few mV off its settled vtune. The model now
        starts at the deck's tuning offset: 7.08, 5.61 and 3.46 % from run G's waveforms
-       (``doc/failures/step-comparison-tuning-offset.md``). *Met* by that reading, with no
-       whole run since.
+       (``doc/failures/step-comparison-tuning-offset.md``). Run H read 6.53, 5.61 and 3.04 %.
+       *Met*.
    * - H5
      - The model settled at -11.7 ps at tt where the whole deck settled at -27.9 ps.
      - minor
@@ -385,7 +385,9 @@ and four short single-block runs. Its findings are kept below.
        rise makes UP 5 ps longer than DN where a kit inverter made DN 19 ps longer.
      - The loop bench prints both settled errors. Run G's whole deck at tt settled at
        -19.09 ps and the model at -23.03 ps, or -21.44 ps when started at the deck's tuning
-       offset (``doc/failures/model-step-static-offset.md``). *Met*.
+       offset (``doc/failures/model-step-static-offset.md``). Run H: -19.68 and -21.84 ps at
+       tt; ``make lock-corners`` (commit fabdb47): -37.42 and -37.75 ps at slow, 3.86 and
+       3.64 ps at fast. *Met*.
    * - H6
      - The oscillator's thinnest margins lie at corner crossings: start-up at slow models and
        -40 C, and the varactor's reach at fast models, 125 C and vdd 1.14 V.
@@ -394,8 +396,11 @@ and four short single-block runs. Its findings are kept below.
        taps were raised by 60 mV. Start-up there reads 3.21.
      - ``vco`` bench at the two crossings: rows ``vco_range_cold_slow``,
        ``vco_startup_cold_slow`` and ``vco_range_hot_fast``, and ``vco_range`` at every corner
-       (``doc/failures/vco-range-cold-slow.md``). *Met*. The whole deck to lock at slow and
-       fast has not been rerun since (listed).
+       (``doc/failures/vco-range-cold-slow.md``). *Met*. ``make lock-corners`` (commit
+       fabdb47, alone on the machine but for four shorter runs at lower priority) locked the
+       whole deck at slow and fast within 220 cycles, drift 1.28 and 0.77 ps, the fast figures
+       read again after a start-up count was mended
+       (``doc/failures/loop-whole-deck-startup-count.md``).
    * - H7
      - numpy's OpenBLAS started a spinning thread per core, so one pytest process took 36
        CPU-minutes beside a running CI.
@@ -526,8 +531,8 @@ calculation and five short kit runs of single devices. Its findings are kept bel
        at the settled doubler's levels, taken once a sample from a 16 ns run, and the
        followers' hold is split by a secant until the limiter input's differential in the
        decision's window matches the settled one (``start_error_mv``).
-     - Doubler bench at 5 seeds (``signoff sim`` at tt, schematic): -69.05, -38.12, -40.72,
-       -35.07 and -34.07 dBc. Sample 5 misses the row by 0.93 dB with the I path 0.46 deg from
+     - Doubler bench at 5 seeds (run H, a clean-clone ``.ci/run`` of commit 37fe4fb, tt,
+       schematic): -69.05, -38.12, -40.72, -35.07 and -34.07 dBc. Sample 5 misses the row by 0.93 dB with the I path 0.46 deg from
        its held null, listed (``doc/failures/doubler-held-calibration-gap.md``).
 
 The reviewer found the current sound (7.1 mA by the plan's table against 7.21 mA measured), the

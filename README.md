@@ -42,20 +42,16 @@ Every figure below is from the schematic netlists (with estimated wire loads), n
 extracted layout. Figures of the model bench and the logic bench come from the model with
 parameters taken from schematic runs, and say so. Each names the run that made it.
 
-The sign-off figures are from a clean-clone `.ci/run` of 21 December 2026 (run G, commit
-308aa39, empty HOME, 8 cores, nothing else running), which ended in 5,969 s with every row met
-or listed except model_vs_transistors at fast (20.07 % against 20 %). The whole deck had started
-its filter at the lock voltage of the oscillator runs, a few mV from where the loop settles,
-while the model started with no frequency error. The loop bench now starts the model at the
-deck's tuning offset, as the settling comparison does; run G's own waveforms then give 7.08,
-5.61 and 3.46 % at tt, slow and fast (doc/failures/step-comparison-tuning-offset.md), and a run of
-the loop bench alone at fast with the change (`signoff sim`, commit 6dea108) read 3.46 %. The model
-bench also repeated the loop bench's block runs in run G, which the commits after it mend, and
-no whole `.ci/run` has been made since. The block figures are from the block benches.
+The sign-off figures are from a clean-clone `.ci/run` of 22 December 2026 (run H, commit
+37fe4fb, empty HOME, 8 cores, two doubler runs of another study at lower priority beside it for
+its first 25 minutes), which ended in 5,353 s with every row
+met or listed. The only row missed is subharmonic, at one of its five samples (-34.07 dBc against
+-35 dBc), and the rows of the logic's flow have no bench yet. The block figures are from the
+block benches.
 
 ### 2.1 Sign-off rows
 
-The following table gives every row of this configuration at each corner from run G
+The following table gives every row of this configuration at each corner from run H
 (schematic; model rows from the model). A range gives the least and greatest of the five
 mismatch samples, and a dash a corner that the row does not name. Rows of the logic's flow have
 no bench yet, and they and every missed row stand in `signoff/pending`.
@@ -64,27 +60,27 @@ no bench yet, and they and every missed row stand in `signoff/pending`.
 |---|---|---|---|---|---|
 | lock_typical | loop.locked | 1 | - | - | at least 1 at tt |
 | lock_corners | loop.locked | 1 | 1 | 1 | at least 1 |
-| model_vs_transistors | loop.step_error_pct | 16.11 | 4.39 | 20.07 | at most 20 % of the step |
+| model_vs_transistors | loop.step_error_pct | 6.53 | 5.61 | 3.04 | at most 20 % of the step |
 | count | loop.count | 20 | 20 | 20 | exactly 20 |
 | correction_sign | loop.sign_ok | 1 | 1 | 1 | at least 1 |
-| power | loop.power_mw | 32.99 | - | - | at most 34.5 mW at tt |
-| power_bypass | loop.power_bypass_mw | 25.15 | - | - | at most 34.5 mW at tt |
+| power | loop.power_mw | 33.29 | - | - | at most 34.5 mW at tt |
+| power_bypass | loop.power_bypass_mw | 25.22 | - | - | at most 34.5 mW at tt |
 | osc_low | vco.f_low_ghz | 4.484 | 4.283 | 4.711 | at most 4.88 GHz |
 | osc_high | vco.f_high_ghz | 5.666 | 5.439 | 5.919 | at least 5.12 GHz |
 | band_overlap | vco.overlap_min_pct | 73.4 | 73.1 | 74.2 | at least 30 % of a band |
-| subharmonic | doubler.subharmonic_dbc | -29.15 to -15.92 | - | - | at most -35 dBc, 5 samples |
-| subharmonic_stretch | doubler.subharmonic_dbc | -29.15 to -15.92 | - | - | at most -45 dBc (stretch), 5 samples |
-| ref_spur | pump.ref_spur_dbc | -77.38 | -71.89 | -70.03 | at most -38 dBc |
-| jitter | model.jitter_ps | 0.157 | 0.2163 | 0.181 | at most 1.5 ps rms |
-| jitter_stretch | model.jitter_ps | 0.157 | 0.2163 | 0.181 | at most 1 ps rms (stretch) |
-| jitter_bypass | model.jitter_bypass_ps | 0.1568 | 0.2161 | 0.1806 | at most 1.5 ps rms |
-| bandwidth_min | model.bw_min_mhz | 1.864 | 2.116 | 1.54 | at least 1.5 MHz |
-| bandwidth_max | model.bw_max_mhz | 2.408 | 2.425 | 2.246 | at most 2.5 MHz |
-| phase_margin | model.pm_min_deg | 61.68 | 60.39 | 58.87 | at least 55 deg |
+| subharmonic | doubler.subharmonic_dbc | -69.05 to -34.07 | - | - | at most -35 dBc, 5 samples |
+| subharmonic_stretch | doubler.subharmonic_dbc | -69.05 to -34.07 | - | - | at most -45 dBc (stretch), 5 samples |
+| ref_spur | pump.ref_spur_dbc | -77.39 | -71.89 | -70.12 | at most -38 dBc |
+| jitter | model.jitter_ps | 0.1567 | 0.2163 | 0.1353 | at most 1.5 ps rms |
+| jitter_stretch | model.jitter_ps | 0.1567 | 0.2163 | 0.1353 | at most 1 ps rms (stretch) |
+| jitter_bypass | model.jitter_bypass_ps | 0.1565 | 0.2161 | 0.1348 | at most 1.5 ps rms |
+| bandwidth_min | model.bw_min_mhz | 1.861 | 2.116 | 1.534 | at least 1.5 MHz |
+| bandwidth_max | model.bw_max_mhz | 2.409 | 2.425 | 2.251 | at most 2.5 MHz |
+| phase_margin | model.pm_min_deg | 61.68 | 60.39 | 58.84 | at least 55 deg |
 | lock_time | model.lock_us | 18.66 | 18.66 | 18.66 | at most 30 us |
 | lock_time_bypass | model.lock_bypass_us | 16.91 | 16.91 | 16.91 | at most 30 us |
 | settle_lock | loop.settle_locked | 1 | 1 | 1 | at least 1 |
-| model_agreement | loop.settle_error_pct | 5.89 | 4.82 | 15.83 | at most 20 % of the step |
+| model_agreement | loop.settle_error_pct | 6.12 | 5.41 | 13.52 | at most 20 % of the step |
 | logic_bench | logic.failures | 0 | - | - | at most 0 at tt |
 | logic_cases | logic.cases | 17 | - | - | at least 8 at tt |
 | logic_reset | logic.reset_unknowns | 0 | - | - | at most 0 at tt |
@@ -94,7 +90,7 @@ no bench yet, and they and every missed row stand in `signoff/pending`.
 | logic_power | flow.power_mw | - | - | - | at most 1.5 mW at tt |
 | vco_device_voltage | vco.vmax_lv | 1.233 | 1.2 | 1.292 | at most 1.32 V |
 | outbuf_leakage | outbuf.leak_dbc | -91.74 | -87.59 | -97 | at most -55 dBc |
-| output_swing | output.swing_10g_mv | 376.8 | 314.3 | 393.1 | at least 300 mV |
+| output_swing | output.swing_10g_mv | 377.4 | 315.9 | 393 | at least 300 mV |
 | dutycmp_device_voltage | dutycmp.vmax_lv | 1.223 | 1.165 | 1.285 | at most 1.32 V |
 | dutycmp_decision | dutycmp.decisions_ok | 1 | 1 | 1 | at least 1 |
 | bias_device_voltage | devices.vmax_bias | 1.2 | 1.14 | 1.26 | at most 1.32 V |
@@ -111,7 +107,7 @@ no bench yet, and they and every missed row stand in `signoff/pending`.
 | vco_range_cold_slow | vco.range_margin_steps | - | 0.17 | - | at least 0 band steps at slow (temp -40) |
 | vco_startup_cold_slow | vco.loop_gain_code31 | - | 3.21 | - | at least 3 at slow (temp -40) |
 | vco_range_hot_fast | vco.range_margin_steps | - | - | 0.33 | at least 0 band steps at fast (temp 125, vdd 1.14) |
-| bandwidth_typical | model.bw_min_mhz | 1.864 | - | - | at least 1.5 MHz at tt |
+| bandwidth_typical | model.bw_min_mhz | 1.861 | - | - | at least 1.5 MHz at tt |
 | logic_calibration | logic.calibration_failures | 0 | - | - | at most 0 at tt |
 
 The power rows bind at tt only. The row bandwidth_typical is the target of the planted filter
@@ -155,35 +151,33 @@ cycles of its run (100 of 220 at tt, 20 of 80 at slow and fast), so that a stati
 pump and PFD is not counted as loop dynamics. The whole deck and its lock search run at full
 priority, and every other run at a lower one.
 
-The following table gives the loop bench of run G at each corner (schematic). The step
-comparison of run G started the model with no frequency error; the figures in parentheses come
-from run G's own waveforms with the model started at the deck's tuning offset, as the bench now
-does.
+The following table gives the loop bench of run H at each corner (schematic).
 
 | Figure                                           | tt                     | slow                   | fast                   |
 |--------------------------------------------------|------------------------|------------------------|------------------------|
-| band, lock voltage, Kvco at it                   | 15, 0.512 V, 143.7 MHz/V | 8, 0.366 V, 191.1 MHz/V | 22, 0.387 V, 124.8 MHz/V |
-| oscillator over 20 ns before the step            | 5.00011 GHz            | 5.00093 GHz            | 4.99973 GHz            |
+| band, lock voltage, Kvco at it                   | 15, 0.512 V, 143.5 MHz/V | 8, 0.366 V, 191.1 MHz/V | 22, 0.388 V, 125.4 MHz/V |
+| oscillator over 20 ns before the step            | 5.00008 GHz            | 5.00093 GHz            | 4.99980 GHz            |
 | whole deck: cycles after the step                | 220                    | 80                     | 80                     |
-| whole deck: locked, drift, slips                 | 1, 1.345 ps, 0         | -                      | -                      |
-| whole deck: first error, mean of the last cycles | 29.77, -19.09 ps       | 25.33, -40.88 ps       | 33.38, 6.53 ps         |
-| model's settled error                            | -23.03 ps              | -43.66 ps              | -0.46 ps               |
-| step_error_pct (with tuning offset)              | 16.11 % (7.08 %)       | 4.39 % (5.61 %)        | 20.07 % (3.46 %)       |
-| whole deck: time points, ms a point              | 145,325, 21.6 ms       | 53,905, 28.3 ms        | 65,450, 35.4 ms        |
-| settling run: locked, drift, static error        | 1, 0.73 ps, 8.07 ps    | 1, 0.50 ps, 2.43 ps    | 1, 0.45 ps, 22.56 ps   |
-| settling run: time points, ms a point            | 187,764, 3.08 ms       | 185,832, 3.14 ms       | 186,718, 2.96 ms       |
-| model against the settling run                   | 5.89 %                 | 4.82 %                 | 15.83 %                |
+| whole deck: locked, drift, slips                 | 1, 0.186 ps, 0         | -                      | -                      |
+| whole deck: first error, mean of the last cycles | 29.74, -19.68 ps       | 25.34, -40.91 ps       | 33.45, 5.65 ps         |
+| model's settled error                            | -21.84 ps              | -41.95 ps              | 4.86 ps                |
+| step_error_pct                                   | 6.53 %                 | 5.61 %                 | 3.04 %                 |
+| whole deck: time points, ms a point              | 147,396, 27.7 ms       | 53,905, 27.6 ms        | 65,065, 35.4 ms        |
+| settling run: locked, drift, static error        | 1, 0.50 ps, 8.01 ps    | 1, 0.56 ps, 2.45 ps    | 1, 0.55 ps, 22.44 ps   |
+| settling run: time points, ms a point            | 187,792, 3.37 ms       | 185,765, 3.41 ms       | 186,773, 3.09 ms       |
+| model against the settling run                   | 6.12 %                 | 5.41 %                 | 13.52 %                |
 | ten cycles of both modes: count, sign            | 20, 1                  | 20, 1                  | 20, 1                  |
-| power, doubled / bypass                          | 32.99 / 25.15 mW       | 27.13 / 20.58 mW       | 40.42 / 31.01 mW       |
+| power, doubled / bypass                          | 33.29 / 25.22 mW       | 27.40 / 20.64 mW       | 40.77 / 31.09 mW       |
 | locked                                           | 1 (whole deck)         | 1 (settling run and ten cycles) | 1 (settling run and ten cycles) |
 
-At tt the whole deck settles at -19.09 ps and the model at -23.03 ps (-21.44 ps with the tuning
-offset), within 5 ps.
+At tt the whole deck settles at -19.68 ps and the model at -21.84 ps, within 5 ps. In run G,
+before the model started at the deck's tuning offset, the step comparison read 16.11, 4.39 and
+20.07 % (doc/failures/step-comparison-tuning-offset.md).
 
 The step reaches the PFD smaller than 50 ps, because the reference's inverter delays the
 reference edge (listed as settle_step). The lock transient is plotted in
-`doc/img/lock_transient.png` from the whole deck at tt of run C, before the pump, filter,
-oscillator and doubler changes, and has not been redrawn from run G.
+`doc/img/lock_transient.png` from the whole deck at tt of run H (`benches/plot_lock.py` on
+that run's waveforms; `make lock` makes its own run and draws the same plot).
 
 The whole transistor deck to lock at slow and fast (`make lock-corners`, commit fabdb47,
 schematic) ran for 88 minutes, beside at most four shorter runs at lower priority. The
@@ -213,31 +207,27 @@ the drift from runs at -40 and 125 C, the pump's charge per phase error and the 
 pulse from the phase subckt with the MMD itself on fb, the lock windows from the PFD's ramp
 time-out, the pump's static UP and DN currents from 0.1 to 0.8 V (which scale that charge at the
 pump's output voltage), the filter's values from the netlist, the tuning-node admittance from an
-AC run of the vco, and the divider's delay. Run D was stopped before its model bench ended. The following table gives the `loopgain` bench at each corner, run alone
-(`signoff sim signoff/pll.toml loopgain`, schematic parameters, commit 30b1892 at tt and fast and
-378d788 at slow, with R1 at 2.65 kohm), and in its last two lines the model's loop figures from
-the same block runs with R1 at its present 2.54 kohm (model, R1 scaled by 0.96).
+AC run of the vco, and the divider's delay. At a corner where the loop bench holds the same
+cells and header, the model bench takes the loop bench's block runs from its folder instead of
+making them again. The following table gives the model bench of run H at each corner (model,
+from the schematic block runs of run H's loop bench).
 
 | Figure                                         | tt            | slow          | fast          |
 |------------------------------------------------|---------------|---------------|---------------|
-| band, lock voltage, spline slope there         | 15, 0.516 V, 142.8 MHz/V | 8, 0.366 V, 193.4 MHz/V | 22, 0.398 V, 133.3 MHz/V |
-| pump gain UP / DN near lock, MMD edge          | 720 / 706 uA  | 610 / 595 uA  | 857 / 817 uA  |
-| PFD static error, MMD edge / kit inverter      | -21.2 / -1.7 ps | -36.6 / -9.5 ps | +3.4 / +16.4 ps |
+| band, lock voltage, spline slope there         | 15, 0.512 V, 140.6 MHz/V | 8, 0.366 V, 193.4 MHz/V | 22, 0.388 V, 123.6 MHz/V |
+| pump gain UP / DN near lock, MMD edge          | 720.5 / 706.6 uA | 610.3 / 595.2 uA | 855.7 / 814.9 uA |
+| PFD static error, MMD edge / kit inverter      | -20.87 / -1.33 ps | -36.57 / -9.53 ps | +3.80 / +16.81 ps |
 | lock windows, reference / feedback lead        | 125.6 / 97.3 ps | 215.2 / 175.8 ps | 97.7 / 76.5 ps |
-| vtune over calibration at -40 C, a swing to 125 C and back | 0.246 to 0.603 V | 0.213 to 0.561 V | 0.394 to 0.555 V |
-| bandwidth, least / greatest, R1 2.65 kohm      | 1.917 / 2.501 MHz | 2.184 / 2.501 MHz | 1.591 / 2.313 MHz |
-| phase margin, least, R1 2.65 kohm              | 61.3 deg      | 59.7 deg      | 59.5 deg      |
-| bandwidth, least / greatest, R1 2.54 kohm (model) | 1.854 / 2.422 MHz | 2.116 / 2.425 MHz | 1.543 / 2.242 MHz |
-| phase margin, least, R1 2.54 kohm (model)      | 61.7 deg      | 60.4 deg      | 58.9 deg      |
-
-The lock time and the jitter estimate were last made by the model bench of run C: 18.66 us
-(16.91 us in bypass) at every corner, and 0.154, 0.214 and 0.128 ps at tt, slow and fast
-(estimates), before the pump, oscillator and filter changes.
+| vtune over calibration at -40 C, a swing to 125 C and back | 0.240 to 0.603 V | 0.213 to 0.561 V | 0.380 to 0.554 V |
+| bandwidth, least / greatest                    | 1.861 / 2.409 MHz | 2.116 / 2.425 MHz | 1.534 / 2.251 MHz |
+| phase margin, least                            | 61.68 deg     | 60.39 deg     | 58.84 deg     |
+| lock time, doubled / bypass                    | 18.66 / 16.91 us | 18.66 / 16.91 us | 18.66 / 16.91 us |
+| jitter estimate, doubled / bypass              | 0.157 / 0.157 ps | 0.216 / 0.216 ps | 0.135 / 0.135 ps |
 
 The spline follows the ripple of the staggered varactor slices (period about 0.21 V), so the
 bandwidth follows it too. Over the three corners the greatest bandwidth is about 1.57 times the
 least, and no passive filter brings that below 1.47, so the filter is centred (R1 2.54 kohm) to
-leave about 3% to each row, less than the 10% aimed at (listed as loop_bandwidth_margin,
+leave 2.3% and 3.0% to the two rows in run H, less than the 10% aimed at (listed as loop_bandwidth_margin,
 doc/failures/lpf-bandwidth-ripple-margin.md). The lock time comes from the logic running in
 Icarus under cocotb around the model, at 244, 250 and 256 MHz, and is judged by the model's phase
 error (within 10 ps of its settled value for 100 reference cycles) and by the sequence having
@@ -284,7 +274,7 @@ every reference cycle through synchronisers on both edges of the halved referenc
 Yosys synthesises the logic to 1,300 generic cells, 205 of them flip-flops. The Icarus reset
 test reads no unknown output bit after reset, with or without the reference running. The logic
 bench (`benches/logic.py`) runs 17 cases around the model, listed in
-`doc/logic.rst`, with 0 failures in run G. The cosim drives the lock samples
+`doc/logic.rst`, with 0 failures in run H. The cosim drives the lock samples
 with the PFD's own clear and set instants (the extremes of the pfd bench at tt, slow and fast)
 and delays the logic's reference by a clock-to-Q of 0.1 to 0.5 ns. The locked flag rises 1.04 us after the detector can first count a clean
 sample, against a bound of 1.11 us, and the band sweep finds every picked band's lock voltage at
@@ -307,7 +297,7 @@ block-NAME` or the block bench run by hand at each corner).
 | cml2cmos | 10      | 0.10 to 0.13 mA vdd           | duty 49.1 to 50.7% from 1.075 to 1.5 GHz                        |
 | div23    | 18      | 0.27 to 0.30 mA vdd, the pair | MMD divides by 16 to 28 at 5 GHz and by 28 at 6 GHz at every corner |
 | fcount   | 40      | 0.27 mA vdd counting          | five bits, exact modulo 32 at 1.25 and 1.5 GHz at every corner  |
-| doubler  | 34      | 7.1 mA vcc, 0.02 mA vdd       | 0.340 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.223 V at slow); subharmonic -66 dBc at mid codes without mismatch; trim 17.3 deg in 0.56 deg steps, XOR zero at code 11.8; 8-bit offset DACs of 0.098 and 0.097 deg a step, +-39.1 and +-29.0 mV (I, Q; +-27.2 mV on Q at fast; runs dac-8bit-1, schematic, doc/doubler_plan.rst) |
+| doubler  | 34      | 7.3 mA vcc, 0.02 mA vdd       | 0.341 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.225 V at slow); subharmonic -57.4 dBc at mid codes without mismatch; trim 17.2 deg in 0.56 deg steps, XOR zero at code 11.7; 8-bit offset DACs of at most 0.113 and 0.104 deg a step, +-40.1 and +-29.8 mV (I, Q; +-27.5 mV on Q at fast); hold switches at most 1.272 V through hold and polarity changes (runs hold-2, schematic, doc/doubler_plan.rst) |
 | bypass   | 5       | 1.05 mA vcc in bypass only    | loads the vcobuf by 0.009 dB in doubled mode                    |
 | outbuf   | 10      | 5.9 mA vcc                    | see the sign-off rows                                           |
 | dutycmp  | 21      | 0.03 mA vcc, 0.007 mA vdd     | one trim code of duty is +-1.68 mV at the comparator            |
@@ -347,36 +337,44 @@ seed 1 read the same -21.023 mV in a run of the bench's first commit.
 The searches follow `rtl/calibration_search.sv` and `rtl/sequencer.sv`: the Q offset with I
 held, then the I offset with Q held, each at polarity 1 and then 0, and the trim twice with the
 comparator's inputs swapped for the second pass. That is 42 decisions with the 8-bit offset
-codes (34 with the 6-bit codes of run D). Every decision is a
-transistor run. The XOR mean at the decision's codes is read from 1.2 to 2.0 ns after the
-operating point, and the comparator is then clocked from that mean as its settled average,
+codes (34 with the 6-bit codes of run D). Every decision is a transistor run from the
+operating point at its codes. That operating point holds the vcobuf's outputs, the followers'
+bases and the followers' emitters at the settled doubler's levels, taken once a sample from a
+16 ns run at mid codes, and the followers' hold is split by a secant until the I limiter
+input's differential in the decision's window matches the settled one within 0.05 mV
+(`start_shift_mv`, `start_error_mv`). At the operating point the vcobuf's pair is balanced and
+puts out its own offset amplified, -27.8 to +19.1 mV differential at the five seeds against
+-12.1 to +6.0 mV while it switches, and without the hold that step reached the I limiter through
+the input couplings and moved the I codes of run G 6 to 9 deg from the running null
+(doc/failures/doubler-held-calibration-gap.md). The XOR mean is read from 1.2 to 2.0 ns after
+the operating point, and the comparator is then clocked from that mean as its settled average,
 with dc_dec read 4.85 ns after the clock falls. The subharmonic is read at the outbuf output
 over eight input periods from 16 ns. The residual of each path is its duty error in degrees
 of crossing shift at its picked code, fitted from the held-path runs of its own search
 (doc/failures/doubler-bench-dac-settling.md describes the limits of this timing).
 
-The following table gives the doubler bench of run G at tt, on the redesigned schematic doubler
-with its 8-bit offset DACs (doc/doubler_plan.rst). Each sample took 65,968 time points and 42
-decisions.
+The following table gives the doubler bench of run H at tt, on the schematic doubler with its
+8-bit offset DACs, hold-pair bleeds and balance pairs (doc/doubler_plan.rst). Each sample took
+77,420 time points and 42 decisions.
 
-| Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) | CPU s |
-|------|-----------------|----------|----------|------|--------------|------------|---------------------|-------|
-| 1    | -16.673 | 34  | 118 | 10 | 0 | 0 | 0.5219, -0.0827  | 312.9 |
-| 2    | -29.151 | 135 | 139 | 14 | 0 | 0 | -0.0013, 0.0141  | 314.0 |
-| 3    | -28.493 | 133 | 127 | 13 | 0 | 0 | 0.2938, 0.1480   | 327.7 |
-| 4    | -15.922 | 64  | 133 | 11 | 0 | 0 | 0.1475, 0.0108   | 315.2 |
-| 5    | -17.814 | 216 | 136 | 11 | 0 | 0 | -0.0344, -0.3587 | 299.5 |
+| Seed | subharmonic_dbc | offset_i | offset_q | trim | offset_error | trim_error | Residual I, Q (deg) | start_shift_mv | CPU s |
+|------|-----------------|----------|----------|------|--------------|------------|---------------------|----------------|-------|
+| 1    | -69.049 | 133 | 130 | 12 | 0 | 0 | 0.0191, -0.0650  | 1.558  | 533.0 |
+| 2    | -38.120 | 94  | 106 | 9  | 0 | 0 | 0.5558, -0.0696  | -0.341 | 527.6 |
+| 3    | -40.720 | 114 | 129 | 15 | 0 | 0 | 0.2797, 0.1849   | 0.201  | 407.4 |
+| 4    | -35.068 | 166 | 141 | 12 | 0 | 0 | -0.2655, -0.3177 | 3.296  | 416.1 |
+| 5    | -34.074 | 130 | 127 | 14 | 0 | 0 | 0.4586, -0.0699  | -1.655 | 501.5 |
 
-Every sample misses the -35 dBc row, which stays listed under subharmonic. With the 8-bit DACs no
-pass ends on a rail, but at seeds 1, 4 and 5 the I offset calibration ends 64 to 94 codes (6 to
-9 deg) from the mid code while the held-path residuals stay under 0.6 deg, and the running
-doubler reads -16 to -18 dBc. The held readings that the searches decide on therefore do not
-describe the running doubler (`doubler_held_calibration`). On the 6-bit DACs (run D) the same
-seeds set offset_error and kept the mid code, at -25.6 to -29.9 dBc. On the first-cut doubler
-(commit f563d59, `signoff sim`, outside CI) seeds that calibrated without an error bit left
-held-path residuals of at most 0.25 deg, yet the running doubler drifted to -30.6 and -26.4 dBc
-over about 10 ns (doc/failures/doubler-subharmonic-after-calibration.md). A run without mismatch
-(`--samples 0`) picked offset codes 32 and 32 and trim 13, which gave -69.9 dBc on that doubler.
+Four samples meet the -35 dBc row and sample 5 misses it by 0.93 dB, so the row stays listed
+under subharmonic. Sample 1 alone meets the -45 dBc stretch row. At samples 2 and 5 the held
+readings leave the I path 0.56 and 0.46 deg from its null at the picked code, which is about
+what sets -38 and -34 dBc, and the cause of that residual is not yet found
+(`doubler_calibration_residual`). In run G, with decisions started from a plain operating point,
+the same seeds read -16.7 to -29.2 dBc with the I codes of seeds 1, 4 and 5 at 34, 64 and 216.
+With decisions read from 16 ns instead (runs gap-6, one sample a run on the doubler before the
+bleeds), seeds 1, 3, 4 and 5 read -45.1 to -49.1 dBc at 27 to 30 CPU-minutes a sample. On the
+first-cut doubler (commit f563d59) a run without mismatch (`--samples 0`) picked offset codes 32
+and 32 and trim 13, which gave -69.9 dBc on that doubler.
 
 Sign-off runs the bench at tt alone, because the row's samples are drawn at the typical corner.
 The following table gives the first-cut doubler at slow and fast from `signoff sim` with
@@ -422,25 +420,24 @@ The model bench takes the loop bench's block runs from the loop bench's folder a
 corner, where both hold the same cells and header, so no block run is made twice. In a copy with
 a planted fault the cells differ, and the model bench makes its own runs.
 
-The following table gives the wall time of every bench run of run G (commit 308aa39, where the
-model bench still repeated the block runs), from its run folder.
+The following table gives the wall time of every bench run of run H (commit 37fe4fb), as
+`.ci/run` prints it from the run folders.
 
-| Bench    | Longest run                                   | Wall time in run G, tt / slow / fast   |
+| Bench    | Longest run                                   | Wall time in run H, tt / slow / fast   |
 |----------|-----------------------------------------------|----------------------------------------|
-| loop     | whole deck at tt, 145,325 points, 21.6 ms     | 4,553 / 4,437 / 5,012 s                |
-| model    | block runs, lock time and noise               | 2,029 / 1,694 / 2,184 s                |
-| vco      | oscillator over every band                    | 1,272 / 1,266 / 1,273 s; crossings 810 and 718 s |
-| doubler  | a mismatch sample, 65,968 points              | 394 to 829 s a sample at tt            |
-| pump     | lock run with real edges                      | 482 / 547 / 1,108 s                    |
-| devices  | whole core in both modes                      | 329 / 299 / 215 s                      |
-| output, outbuf, dutycmp | short decks                    | 78 s each or less                      |
-| logic    | no corner                                     | 452 s                                  |
+| loop     | whole deck at tt, 147,396 points, 27.7 ms     | 4,480 / 4,192 / 4,493 s                |
+| model    | lock time and noise; block runs from the loop bench | 864 / 614 / 1,049 s              |
+| vco      | oscillator over every band                    | 1,384 / 1,422 / 1,425 s; crossings 731 and 448 s |
+| doubler  | a mismatch sample, 77,420 points              | 630 to 924 s a sample at tt            |
+| pump     | lock run with real edges                      | 522 / 517 / 964 s                      |
+| devices  | whole core in both modes                      | 340 / 338 / 368 s                      |
+| output, outbuf, dutycmp | short decks                    | 82 s each or less                      |
+| logic    | no corner                                     | 499 s                                  |
 
-The sign-off run began 85 s into run G's 5,969 s. Its benches took 5,012 s, ending with the loop
-bench at fast, whose settling run and ten cycles waited in class 2, and its three planted faults
-took 870 s more, the filter fault's model bench the longest. The commits after run G take the
-model bench's block runs from the loop bench, run the ten cycles of both modes side by side and
-hand the block and noise runs to the slots whole; no whole `.ci/run` has been made with them.
+The sign-off run began 76 s into run H's 5,353 s. Its benches took 4,494 s, ending with the loop
+bench at fast, and its three planted faults took 782 s more, the filter fault's model bench,
+which makes its own block runs, the longest. In run G (commit 308aa39), where the model bench
+still repeated the loop bench's block runs, the benches took 5,012 s and the whole run 5,969 s.
 
 ## 4. Tools
 
