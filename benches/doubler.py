@@ -286,6 +286,14 @@ def input_param(node):
     return "ic_" + node.replace("xdbl.", "")
 
 
+def split_followers(inputs, shift):
+    """The holds with the followers' pair moved apart by shift."""
+    held = list(inputs)
+    held[INPUT_NODES.index(FOLLOWERS[0])] += shift / 2
+    held[INPUT_NODES.index(FOLLOWERS[1])] -= shift / 2
+    return tuple(held)
+
+
 def code_params(setting, amplitude, inputs):
     params = {"trim": setting.trim, "offi": setting.offset_i, "offq": setting.offset_q,
               "holdi": setting.hold_i, "holdq": setting.hold_q, "swap": setting.swap,
@@ -333,8 +341,7 @@ class Bench:
         target = settled[len(INPUT_NODES):]
 
         want = target[0] - target[1]
-        positive, negative = (INPUT_NODES.index(node) for node in FOLLOWERS)
-        base = list(self.inputs)
+        base = self.inputs
         tried = []
         for attempt in range(INPUT_TRIES):
             if len(tried) < 2:
@@ -344,20 +351,14 @@ class Bench:
                 if error_b == error_a:
                     break
                 shift = shift_b - error_b * (shift_b - shift_a) / (error_b - error_a)
-            held = list(base)
-            held[positive] += shift / 2
-            held[negative] -= shift / 2
-            self.inputs = tuple(held)
+            self.inputs = split_followers(base, shift)
             early = self.input_means(setting, MEASURE_START, f"inputs_early{attempt}")
             error = (early[-2] - early[-1]) - want
             tried.append((shift, error))
             if abs(error) < INPUT_TOLERANCE:
                 break
         shift, error = min(tried, key=lambda pair: abs(pair[1]))
-        held = list(base)
-        held[positive] += shift / 2
-        held[negative] -= shift / 2
-        self.inputs = tuple(held)
+        self.inputs = split_followers(base, shift)
         return shift, error
 
     def xor_output(self, setting, start, periods, name):
