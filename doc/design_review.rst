@@ -660,7 +660,9 @@ kept below.
        phase node, 59 fF on each split node, 16 fF on each XOR gate; 276.06, 155.12 and
        348.10 mV). Still to do: the network, the limiters and the XOR sized for the drawn
        loads and the quadrature recentred before the layout key goes into
-       ``signoff/pll.toml`` (``doc/failures/doubler-layout-wire-loads.md``).
+       ``signoff/pll.toml`` (``doc/failures/doubler-layout-wire-loads.md``). Driven as in the
+       core, the extracted doubler fails the subharmonic row at slow at any code, and its
+       quadrature zero lies outside the trim range at every corner.
      - ``doubler`` bench of ``signoff/doubler.toml`` (row ``swing``) and the ``output`` bench
        with the extracted doubler (253.5 mV at slow with run N's layout). *Open* as
        ``doubler:spec:swing`` and ``layout_doubler``.

@@ -12,7 +12,10 @@ slow and fast in the sign-off run. The core holds 293 PSP MOSFETs, as the loop b
 SystemVerilog, and an edge-by-edge model of the loop, fitted to block runs at each corner, gives
 the loop's bandwidth, margin, lock time and a jitter estimate. The doubler is drawn in Magic and
 matches its schematic, but the loop's benches still simulate its schematic, because the drawn
-wiring costs it a fifth of its swing at tt and a third at slow (section 2.7). The logic's flow, the corner crossings of the
+wiring costs it a fifth of its swing at tt and a third at slow (section 2.7). The drawn doubler,
+extracted, also fails the 5 GHz subharmonic row at slow at any code, and its quadrature zero lies
+outside the trim range at every corner, so its calibration ends with trim_error; the
+subharmonic figures of this README are the schematic doubler's. The logic's flow, the corner crossings of the
 blocks other than the oscillator and the datasheet are still to come (see `signoff/pending`).
 
 ## 1. Block diagram
@@ -123,11 +126,18 @@ fault and reads the model bench at tt, so that the fault reruns that bench at tt
 the `loopgain` bench (the model bench's block runs and loop figures alone, `benches/model.py
 --loop-only`) until run D, while the model bench also made the settling run; that bench is no
 longer in the configuration, because it repeated the model bench's block runs. The project rows after `logic_power` hold design
-review findings R5, R7, R8, F2, F3, H2, H6, M6 and J1. The rows hold_ratio_i and hold_ratio_q
+review findings R5, R7, R8, F2, F3, H2, H6, M6 and J1. The device-voltage rows name the
+oscillator, the comparator path, bias, vcobuf, div2, cml2cmos, doubler, bypass and outbuf, and
+the rule of at most 1.32 V across any two terminals of an sg13_lv device holds for those cells
+only: the E-TSPC div23 cells of the feedback divider bootstrap their dynamic nodes above vdd and
+below ground and exceed it at fast (listed as div23_device_voltage). The rows hold_ratio_i and hold_ratio_q
 (`benches/doubler_hold.sp`, operating points of the doubler with both paths held) give the held
 XOR output at hold polarity 1 over that at polarity 0 for each path, at every corner and at the
 two crossings slow_cold and fast_hot_low. The row subharmonic_corners runs the doubler bench at
-three samples at each of slow and fast. The rows vco_range_cold_slow,
+three samples at each of slow and fast. The figures of the three subharmonic rows are the
+schematic doubler's, with its estimated wire loads. The drawn doubler, extracted, fails them: at
+slow its subharmonic is above -35 dBc at any code, and at every corner its quadrature zero lies
+outside the trim range, so its calibration ends with trim_error (section 2.7). The rows vco_range_cold_slow,
 vco_startup_cold_slow and vco_range_hot_fast run the vco bench at two corner crossings of
 Specification §15, where the oscillator's margins are thinnest (slow models at -40 C, and fast
 models at 125 C with vdd at 1.14 V); in runs of the vco bench alone (`signoff sim`, commit
@@ -296,7 +306,7 @@ block-NAME` or the block bench run by hand at each corner).
 | cml2cmos | 10      | 0.10 to 0.13 mA vdd           | duty 49.1 to 50.7% from 1.075 to 1.5 GHz                        |
 | div23    | 18      | 0.27 to 0.30 mA vdd, the pair | MMD divides by 16 to 28 at 5 GHz and by 28 at 6 GHz at every corner |
 | fcount   | 40      | 0.27 mA vdd counting          | five bits, exact modulo 32 at 1.25 and 1.5 GHz at every corner  |
-| doubler  | 38      | 7.3 mA vcc, 0.02 mA vdd       | 0.341 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.225 V at slow); subharmonic -57.4 dBc at mid codes without mismatch; trim 17.2 deg in 0.56 deg steps, XOR zero at code 11.7; 8-bit offset DACs of at most 0.126, 0.132 and 0.138 deg a step at tt, slow and fast, +-40.1 and +-29.8 mV (I, Q; +-27.5 mV on Q at fast); each hold's two bases from matched dividers that swap between the polarities, held XOR output at polarity 1 over polarity 0 0.9983 to 1.0000 at every corner and crossing; hold switches at most 1.286 V (runs hold-2 and hold-sym, schematic, doc/doubler_plan.rst, doc/failures/doubler-hold-asymmetry.md) |
+| doubler  | 38      | 7.3 mA vcc, 0.02 mA vdd       | 0.341 V peak differential at 10 GHz into the outbuf input from the vcobuf with the bypass attached (0.225 V at slow); subharmonic -57.4 dBc at mid codes without mismatch; trim 17.2 deg in 0.56 deg steps, XOR zero at code 11.7 (on the drawn doubler the zero lies outside the trim range, section 2.7); 8-bit offset DACs of at most 0.126, 0.132 and 0.138 deg a step at tt, slow and fast, +-40.1 and +-29.8 mV (I, Q; +-27.5 mV on Q at fast); each hold's two bases from matched dividers that swap between the polarities, held XOR output at polarity 1 over polarity 0 0.9983 to 1.0000 at every corner and crossing; hold switches at most 1.286 V (runs hold-2 and hold-sym, schematic, doc/doubler_plan.rst, doc/failures/doubler-hold-asymmetry.md) |
 | bypass   | 5       | 1.05 mA vcc in bypass only    | loads the vcobuf by 0.009 dB in doubled mode                    |
 | outbuf   | 10      | 5.9 mA vcc                    | see the sign-off rows                                           |
 | dutycmp  | 21      | 0.03 mA vcc, 0.007 mA vdd     | one trim code of duty is +-1.68 mV at the comparator            |
@@ -384,8 +394,9 @@ in run J (commit 0d70a62), whose row figures were read from 30 ns.
 | fast | 2 | -40.540 | -40.317 | -39.821 | 0.5734, -0.1153  | 101 | 116 | 9  | 0.0142 | 218,484 | 37 | 538.9 |
 | fast | 3 | -48.213 | -47.225 | -45.872 | 0.2178, 0.1937   | 118 | 125 | 15 | 0.0290 | 218,484 | 37 | 530.0 |
 
-Every sample meets the -35 dBc rows (subharmonic at tt, subharmonic_corners at slow and fast),
-the worst at -40.540 dBc (fast, sample 2). The -45 dBc stretch row is met by samples 1, 3 and 4
+Every sample of the schematic doubler meets the -35 dBc rows (subharmonic at tt,
+subharmonic_corners at slow and fast), the worst at -40.540 dBc (fast, sample 2). The drawn
+doubler, extracted, fails them (section 2.7). The -45 dBc stretch row is met by samples 1, 3 and 4
 at tt and missed by samples 2 and 5 (-43.11 and -42.47 dBc); at slow only sample 1 and at fast
 samples 1 and 3 are below -45 dBc. Every settling check is within 0.03 deg, fast sample 3 by
 0.001 deg. A sample took 450 to 555 CPU-s, within 10 CPU-minutes but over the 4 CPU-minutes of
@@ -439,7 +450,7 @@ signoff/doubler.toml` at commit 871520c, extracted layout, corners tt, slow and 
 | DRC, kit deck                            | no violation (antenna and density rules not run) |
 | LVS against the schematic                | 180 devices and 35 ports match                   |
 | 10 GHz swing into the outbuf, mid codes  | 276.06 / 155.12 / 348.10 mV at tt / slow / fast (row 250 mV, missed at slow) |
-| IP output with the extracted doubler     | 346.0 / 253.5 / 371.2 mV at tt / slow / fast (row 300 mV, missed at slow; `signoff sim`, run N's layout) |
+| IP output with the extracted doubler     | 346.0 / 253.5 / 371.2 mV at tt / slow / fast, vcobuf driven by a source with the tank's swing at tt, band 16 at vtune 0.6 V (0.207 V a side behind 125 ohm, `benches/drive.inc`), at every corner (row 300 mV, missed at slow; `signoff sim`, run N's layout); with the oscillator itself at the band that gives 5 GHz at slow the output is lower |
 | Planted layout fault                     | trim column strips one unit short, caught by LVS |
 
 The schematic with its estimated wire loads gave 340.81 mV and 224.88 mV at tt and slow in the
@@ -452,6 +463,17 @@ signoff/doubler.toml output` with run N's layout, listed as `doubler:spec:output
 sized for the drawn loads. The schematic netlist keeps its estimated wire loads for those
 benches, and the layout is compared with it without them (`build/lvs/doubler.spice`, made by
 `make layout`).
+
+The drawn doubler, extracted, fails the 5 GHz subharmonic row of Specification §7 (at most
+-35 dBc after trim). Driven as in the core, by the oscillator on its coil at the band that gives
+5 GHz, its subharmonic at slow is above -35 dBc at any code, both at mid codes and at the codes
+that the logic's searches pick. At tt, slow and fast its XOR output's mean keeps one sign over
+the whole trim range, so its quadrature zero lies outside the trim range at every corner, and
+its calibration ends with trim_error. The same wiring loads that cost the swing cause it: they
+shrink the network's outputs, so at slow the I limiter does not limit, and they move the
+quadrature beyond the trim's reach. No bench in CI runs this case, because the loop's benches
+and the doubler bench simulate the schematic doubler (listed under `layout_doubler` and
+`bench_doubler`).
 
 ## 3. Simulation time
 

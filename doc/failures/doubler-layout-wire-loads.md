@@ -43,3 +43,7 @@ Not made yet. The network must be sized for the drawn loads: the I low-pass capa
 After attempt 2 the extraction puts 34 to 35 fF on each I phase node, 38 to 40 fF on each Q phase node, 59 fF on each split node, 23 to 24 fF on each I limiter output, 11 fF on each Q limiter output and 16 fF on each XOR gate. With the doubler's layout key in pll.toml the output bench reads 346.0, 253.5 and 371.2 mV at tt, slow and fast against the 300 mV row.
 
 The swing bench reads its tone 2 ns after the drive's ramp. At slow with run N's layout the same deck carried on gave 153.6 mV over the four periods before 10.8 ns against 155.1 mV at 2 ns, so the row's figure is within 1% of settled; the subharmonic at mid codes fell from -46.8 dBc at 2 ns to -55.4 dBc at 30 ns, so that figure is not a settled one (runs by hand on copies of the run N deck, not committed).
+
+## 5. Subharmonic and trim
+
+The same wiring also costs the doubler its 5 GHz subharmonic row and its trim. The extracted doubler of run N's layout was driven as in the core's `osc` level: the oscillator on its coil at the band that gives 5 GHz at vtune 0.45 V at the corner, both vcobufs with the first div2 latch on the divider side, the bypass, the outbuf into 200 fF a side and the dutycmp held, with the codes applied from static levels. At tt, slow and fast the XOR output's mean kept one sign over the whole trim range, so the quadrature zero lies outside the trim range at every corner, the first trim pass runs to its end and the calibration keeps the mid code with trim_error set. The schematic netlist without wire loads, in the same deck, crosses zero inside the range. At slow with one fixed-seed mismatch sample the subharmonic at the outbuf output was above -35 dBc both at mid codes and at the codes that the logic's searches pick. The cause is the one of section 2: the drawn loads on the phase and split nodes shrink the network's outputs, so at slow the I limiter does not limit, and they move the quadrature beyond the trim's reach. These runs were made by hand on copies of the decks and are not committed; no bench in CI runs the extracted doubler in the loop's drive, so the loop's benches and the doubler bench still read the schematic doubler. The fix is that of section 3, with the trim recentred on the extracted network.
