@@ -135,9 +135,8 @@ below ground and exceed it at fast (listed as div23_device_voltage). The rows ho
 XOR output at hold polarity 1 over that at polarity 0 for each path, at every corner and at the
 two crossings slow_cold and fast_hot_low. The row subharmonic_corners runs the doubler bench at
 three samples at each of slow and fast. The figures of the three subharmonic rows are the
-schematic doubler's, with its estimated wire loads. The drawn doubler, extracted, fails them: at
-slow its subharmonic is above -35 dBc at any code, and at every corner its quadrature zero lies
-outside the trim range, so its calibration ends with trim_error (section 2.7). The rows vco_range_cold_slow,
+schematic doubler's, with its estimated wire loads; the drawn doubler, extracted, fails them
+(section 2.7). The rows vco_range_cold_slow,
 vco_startup_cold_slow and vco_range_hot_fast run the vco bench at two corner crossings of
 Specification §15, where the oscillator's margins are thinnest (slow models at -40 C, and fast
 models at 125 C with vdd at 1.14 V); in runs of the vco bench alone (`signoff sim`, commit
@@ -450,7 +449,7 @@ signoff/doubler.toml` at commit 871520c, extracted layout, corners tt, slow and 
 | DRC, kit deck                            | no violation (antenna and density rules not run) |
 | LVS against the schematic                | 180 devices and 35 ports match                   |
 | 10 GHz swing into the outbuf, mid codes  | 276.06 / 155.12 / 348.10 mV at tt / slow / fast (row 250 mV, missed at slow) |
-| IP output with the extracted doubler     | 346.0 / 253.5 / 371.2 mV at tt / slow / fast, vcobuf driven by a source with the tank's swing at tt, band 16 at vtune 0.6 V (0.207 V a side behind 125 ohm, `benches/drive.inc`), at every corner (row 300 mV, missed at slow; `signoff sim`, run N's layout); with the oscillator itself at the band that gives 5 GHz at slow the output is lower |
+| IP output with the extracted doubler     | 346.0 / 253.5 / 371.2 mV at tt / slow / fast, vcobuf driven at every corner by a source of 0.207 V a side behind 125 ohm (`benches/drive.inc`), the tank's swing at tt, band 16 and vtune 0.6 V (193 to 213 mV a side in the doubler bench's oscillator runs at tt, schematic, clean-clone CI of commit 66d5b0d) (row 300 mV, missed at slow; `signoff sim`, run N's layout); with the oscillator itself at the band that gives 5 GHz at slow the output is lower |
 | Planted layout fault                     | trim column strips one unit short, caught by LVS |
 
 The schematic with its estimated wire loads gave 340.81 mV and 224.88 mV at tt and slow in the
@@ -471,9 +470,11 @@ that the logic's searches pick. At tt, slow and fast its XOR output's mean keeps
 the whole trim range, so its quadrature zero lies outside the trim range at every corner, and
 its calibration ends with trim_error. The same wiring loads that cost the swing cause it: they
 shrink the network's outputs, so at slow the I limiter does not limit, and they move the
-quadrature beyond the trim's reach. No bench in CI runs this case, because the loop's benches
-and the doubler bench simulate the schematic doubler (listed under `layout_doubler` and
-`bench_doubler`).
+quadrature beyond the trim's reach. These statements come from runs by hand on copies of the
+decks with run N's extracted layout, at tt without mismatch and at slow and fast with one
+fixed-seed mismatch sample; they are not committed (`doc/failures/doubler-layout-wire-loads.md`,
+section 5). No bench in CI runs this case, because the loop's benches and the doubler bench
+simulate the schematic doubler (listed under `layout_doubler` and `bench_doubler`).
 
 ## 3. Simulation time
 

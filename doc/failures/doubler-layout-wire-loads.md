@@ -46,4 +46,4 @@ The swing bench reads its tone 2 ns after the drive's ramp. At slow with run N's
 
 ## 5. Subharmonic and trim
 
-The same wiring also costs the doubler its 5 GHz subharmonic row and its trim. The extracted doubler of run N's layout was driven as in the core's `osc` level: the oscillator on its coil at the band that gives 5 GHz at vtune 0.45 V at the corner, both vcobufs with the first div2 latch on the divider side, the bypass, the outbuf into 200 fF a side and the dutycmp held, with the codes applied from static levels. At tt, slow and fast the XOR output's mean kept one sign over the whole trim range, so the quadrature zero lies outside the trim range at every corner, the first trim pass runs to its end and the calibration keeps the mid code with trim_error set. The schematic netlist without wire loads, in the same deck, crosses zero inside the range. At slow with one fixed-seed mismatch sample the subharmonic at the outbuf output was above -35 dBc both at mid codes and at the codes that the logic's searches pick. The cause is the one of section 2: the drawn loads on the phase and split nodes shrink the network's outputs, so at slow the I limiter does not limit, and they move the quadrature beyond the trim's reach. These runs were made by hand on copies of the decks and are not committed; no bench in CI runs the extracted doubler in the loop's drive, so the loop's benches and the doubler bench still read the schematic doubler. The fix is that of section 3, with the trim recentred on the extracted network.
+The same wiring also costs the doubler its 5 GHz subharmonic row and its trim. The extracted doubler of run N's layout was driven as in the core's `osc` level: the oscillator on its coil at the band that gives 5 GHz at vtune 0.45 V at the corner, both vcobufs with the first div2 latch on the divider side, the bypass, the outbuf into 200 fF a side and the dutycmp held, with the codes applied from static levels. At tt without mismatch, and at slow and fast with one fixed-seed mismatch sample, the XOR output's mean kept one sign over the whole trim range, so the quadrature zero lies outside the trim range at every corner, the first trim pass runs to its end and the calibration keeps the mid code with trim_error set. The schematic netlist without wire loads, in the same deck, crosses zero inside the range. At slow with one fixed-seed mismatch sample the subharmonic at the outbuf output was above -35 dBc both at mid codes and at the codes that the logic's searches pick. The cause is the one of section 2: the drawn loads on the phase and split nodes shrink the network's outputs, so at slow the I limiter does not limit, and they move the quadrature beyond the trim's reach. These runs were made by hand on copies of the decks and are not committed; no bench in CI runs the extracted doubler in the loop's drive, so the loop's benches and the doubler bench still read the schematic doubler. The fix is that of section 3, with the trim recentred on the extracted network.
